@@ -1,0 +1,32 @@
+# bigcopier-sizer
+
+DESIGN ?= designs/int1_sky130.toml
+SIGNOFF ?= signoff/int1_sky130.toml
+BUILD ?= build
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+BIGCOPIER = PYTHONPATH=src $(PYTHON) -m bigcopier
+
+.PHONY: all compile test unit-test signoff clean
+
+all: compile
+
+# Create the environment on first use
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --requirement requirements.txt
+	touch $@
+
+compile: $(PYTHON)
+	$(BIGCOPIER) compile $(DESIGN) --build $(BUILD)
+
+unit-test: $(PYTHON)
+	PYTHONPATH=src $(PYTHON) -m pytest -v tests
+
+signoff: compile
+	signoff run $(SIGNOFF)
+
+test: unit-test signoff
+
+clean:
+	rm -rf $(BUILD)

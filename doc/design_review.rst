@@ -1,0 +1,199 @@
+Design review
+=============
+
+Before any design work, the design of INT1 and DAC1 on SKY130 was read for faults in ordinary operation,
+at limits and mode changes, and against the budgets. Each fault that could be
+shown with numbers is listed below with the failing case, its severity, the fix adopted in the design and
+the test or run that covers it. No limit of the specification was changed. The status column tells you
+whether the covering test exists yet.
+
+Equation and table numbers refer to section 9.2.2 of the thesis chapter "Switched Current Micropower 2nd
+Order Sigma-Delta A/D Converter". I is the unit current of 5 uA, N = 4 is the internal dynamic range of
+INT1 and k is the unit count of OTA3.
+
+.. list-table:: Faults found before design work
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - With Δv read as I_D/g_m, the stack of Table 9.1 (0.75 + 0.55 + 0.2 + 0.3 V of overdrive, doubled)
+       needs about 3.6 V before any signal swing. An ``nfet_g5v0d10v5`` at ss and 85 C reaches
+       I_D/g_m = 0.75 V only at V_GS = 2.02 V.
+     - serious
+     - Δv is read as V_GS - V_T, which is about 2 I_D/g_m, and g_ms = I/Δv_s for a pair whose tail
+       current is I.
+     - A unit test sizes Table 9.1 at ss_cold and asserts that the stack plus the N I swing fits in 3.0 V,
+       and that C and I come within 5 % of 0.15 pF and 3.18 uA at 27 C.
+     - Not built yet. The test will belong to the sizing tool.
+   * - R2
+     - C in eqs 9.8 to 9.14 is the storage per unit g_ms. Built as the whole storage of a copier with
+       G = 4 g_ms, it gives a noise bandwidth 4 times larger, and the SNR at tt falls by about 6 dB
+       (70.7 to 64.7 dB), which fails rows snr_thermal and snr_prediction.
+     - serious
+     - The sizing tool writes the physical storage C_s = C G / g_ms and uses τ = C_s / G both in the
+       settling model and in ``bigcopier size --check``.
+     - A unit test compares the tool's sampled noise of one copier with .noise of the same copier at tt,
+       within 1 dB.
+     - Not built yet. The test will belong to the sizing tool and use the noise bench.
+   * - R3
+     - In .op a held storage node sits at 0.117 V instead of its tracked 1.5 V (off switch, 150 fF, tt),
+       so .noise and .ac would run the held copier and OTA3 at a bias that does not occur in operation.
+     - serious
+     - The .noise and .ac benches pin each held node to its tracked value through a 1 GH bench inductor,
+       print both voltages and stop when they differ by more than 10 mV.
+     - The noise bench at tt prints the held gate voltage from .op beside its value at the end of the
+       track phase in a transient.
+     - Not built yet. The check will be part of the noise bench.
+   * - R4
+     - INT1 alone is a lossless integrator. An offset of 1.5 % per period reaches 4 I within 267 periods,
+       so an open-loop start-up, mirror or ripple transient measures a clipped or drifting state, and
+       settle_us has no final value.
+     - moderate
+     - Transient benches close INT1 in a first-order loop with a bench comparator. The start-up bench
+       reads the supply current, the bias gates, the common mode of the summing nodes and the mean of the
+       bit stream, with the storage started at 0 V and at VDD. The mirror step lasts one period.
+     - The start-up bench at ss_hot on the extracted netlist prints the differential state at 20 us for
+       both initial conditions.
+     - Not built yet. The check will be part of the start-up bench.
+   * - R5
+     - A pair holding the loop's peak state of 3.2 I of a 4 I tail keeps 0.67 of its balanced gm, so a
+       copier sized for 6.91 time constants settles only to 0.97 %. A settling row stepped from rest sees
+       0.976 of gm and passes.
+     - serious
+     - Settling is sized at the smallest gm of the window, and the settling bench also steps from a held
+       state of 3.2 I. The row takes the worse of the two cases.
+     - The settling bench at ss_hot with INT1 preloaded to 3.2 I and a full-scale step.
+     - Not built yet. The case will be part of the settling bench, with the 3.2 I state taken from the
+       loop study. Row S2 below changes the step.
+   * - R6
+     - The gate side of the stack binds at ss, -40 C and 3.0 V, where a PMOS needs 0.22 V to 0.25 V more
+       V_GS than at 85 C, and no device table covered that pair. The sweep also stopped at 3.3 V, while
+       ff_cold runs at 3.6 V.
+     - serious
+     - Tables are built at five process and temperature pairs with VGS and VDS swept to 3.6 V. A lookup
+       outside the grid or at a corner with no table stops with an error.
+     - ``bigcopier size --check`` at ss_cold prints the stack margin at N I, and a unit test shows that a
+       missing table or a lookup at 3.7 V exits non-zero.
+     - Not built yet. The tests will belong to the device tables and the sizing tool.
+   * - R7
+     - Signoff plants each fault in a copy of the project. An installed or editable ``bigcopier`` package
+       runs the original code there, so the tiler faults draw all units and rings and no fault is caught.
+     - serious
+     - Make and the benches run ``PYTHONPATH=src python3 -m bigcopier``, and CI does not install the
+       package.
+     - A unit test applies the OTA3 patch to a temporary copy, runs ``make compile`` there and counts one
+       unit fewer in the copy's layout.
+     - Partly built. A unit test applies a patch that changes one unit's finger count in a temporary copy,
+       runs ``make compile`` there and shows that the copy's netlist and layout changed while those of the
+       original did not. The OTA3 patch test waits for the tiler.
+   * - R8
+     - Removing one guard ring around an NMOS array leaves its bodies tied through the other rings, so LVS
+       still matches. A unit dropped from the unit list that the netlister and the tiler share leaves both views equal. At
+       k = 16 one unit moves the scale by 3.2 %, and a design with a scale error of +1.5 % then still ends
+       inside 2 %.
+     - serious
+     - The guard_ring patch removes all rings in the tiler, and the rings are the only body ties of the
+       block. The OTA3 patch acts in the tiler after the unit list is shared with the netlister. k is
+       chosen so that one unit moves the scale by more than 2 % at each corner.
+     - ``signoff run --only faults`` on the built block, and the design notes giving k and the scale
+       error of one missing unit.
+     - Not built yet. The run will be carried by the signoff faults once the array compiler has its
+       tiler.
+   * - R9
+     - At 85 C and m = 0.85 the chapter's C = 0.15 pF gives 69.96 dB by eq 9.14, which misses the 70 dB
+       row even with a perfect prediction.
+     - serious
+     - The minimum-C optimisation targets 70 dB at 85 C plus a stated margin. The chapter's figures serve
+       only as a check of the coded equations.
+     - A unit test runs ``bigcopier size --check`` at ss_hot with C = 0.15 pF and expects 69.96 dB.
+     - Not built yet. The test will belong to the sizing tool.
+   * - R10
+     - With I fixed at 5 uA, 71.5 dB at ss_hot needs C = 0.239 pF and Δv_s = 0.709 V. Such a copier
+       needs the whole settling window, with nothing left for the conveyor pole, the switch resistance or
+       the wiring.
+     - serious
+     - Noise, settling and headroom are solved as one optimisation at the worst corner, and the sizing
+       report states the margin of each. A row that does not close stays in the pending list with its
+       best figure.
+     - The sizing report, listing the three margins at each corner and crossing.
+     - Not built yet. The report will be written by the sizing tool.
+   * - R11
+     - Seven benches at three corners plus two Monte Carlo rows of 40 samples make 101 runs, about
+       33 minutes at the first budgets, which brought the serial CI total to 63 minutes against a limit of
+       60 minutes.
+     - serious
+     - The budget counts benches times corners plus samples. The Monte Carlo benches are short (.ac
+       ripple and a one-period mirror), and each issue that adds a bench prints its measured time.
+     - ``time signoff run signoff/int1_sky130.toml`` on a two-core machine, recorded in the CI budget
+       table.
+     - Not built yet. The figures will go into the CI budget table once the benches exist.
+   * - R12
+     - The core current of 75 uA plus the 15 uA of the other branches already makes up the whole 90 uA
+       limit, and the 5 uA reference branch counts within the 15 uA. Four bias branches at I would give
+       100 uA.
+     - moderate
+     - Each branch is listed with its current at each corner, with at least 3 % margin at ff_cold.
+     - The supply bench at ff_cold and the branch list of the sizing report.
+     - Not built yet. The checks will be carried by the supply bench and the sizing tool.
+
+Second review
+-------------
+
+A second reading of the specification, without simulation, found three more cases. Each of them holds for
+the design as written. Their fixes are part of the design, and the rows are kept in the pending list until
+the covering test or run passes.
+
+.. list-table:: Cases found in the second reading
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - S1
+     - A steady input plus the current of DAC1 cancels over the two phases. Let OTA2 hold 0 while a
+       constant net current x enters the summing nodes. In phi1 OTA1 tracks and stores -x. In phi2 OTA2
+       sees x - x and stores 0, so the state does not grow by x per period. Reversing the copier polarity
+       gives 2x per period instead, which turns the loop swing of 3.2 I into 6.4 I, beyond N I = 4 I.
+     - serious
+     - Inside the block the input and DAC1 reach the summing nodes in phi1 only, and in phi2 they are
+       steered to a low-impedance dump node. The block description states the timing rule that dp and
+       dn change only during phi2 and that outp and outn are valid at the end of phi1. The benches drive
+       a continuous input.
+     - A transient bench with a continuous DC input of 0.1 I and the DAC data held for a period checks
+       that the state grows by 0.1 I per period. It runs on the INT1 netlist from the array compiler and
+       is part of the supply and settling benches.
+     - Not built yet, listed in the pending list under ``release2:int1_netlist``.
+   * - S2
+     - The settling bench steps away from the state of 3.2 I. Stepping outward from a held 3.2 I asks
+       4.2 I of a 4 I tail, so both the run at 2.048 MHz and the fs/16 reference clip and the error reads
+       near zero. Stepping inward ends at 2.2 I, where a square-law pair keeps 0.87 of its balanced gm
+       rather than 0.67. A design that reads 0.1 % there (6.9 time constants) has only 5.3 time constants
+       when it settles into 3.2 I, which gives about 0.5 % error.
+     - serious
+     - The settling bench steps from 2.2 I into 3.2 I in both polarities, with the current of DAC1
+       counted in the step, and checks that the fs/16 run reaches the expected unclipped state. This
+       replaces the step from a held 3.2 I of row R5.
+     - The settling bench.
+     - Not built yet, listed in the pending list under ``release2:bench_settling``.
+   * - S3
+     - The crossings are run only with the shortest bench (ripple, an .ac run with the held nodes
+       pinned), which cannot see what they are meant to test. Pinning removes the leakage droop of
+       ff_hot_low. At ss_cold the headroom binds at a large stored signal, which ripple does not apply.
+       ss_hot_fastpassive has the lowest storage C at 85 C and the worst thermal noise, which ripple does
+       not measure. With the storage varying by 10 % either way, 70.5 dB at ss_hot becomes about 69.6 dB
+       there.
+     - moderate
+     - Once per release, outside CI, the bench of each binding row runs at all four crossings against the
+       locked limits, and each miss is listed in the pending list.
+     - The release crossing run.
+     - Not built yet, listed in the pending list under ``release2:crossings``.

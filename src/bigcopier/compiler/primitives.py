@@ -1,0 +1,187 @@
+# SKY130 thick-oxide primitives in klayout.db
+
+import math
+
+import klayout.db as kdb
+
+
+def snap(value, grid):
+    return int(math.floor(value / grid + 0.5)) * grid
+
+
+def grown(box, amount):
+    return kdb.Box(box.left - amount, box.bottom - amount, box.right + amount, box.top + amount)
+
+
+class Drawing:
+    """Shapes of one cell, in nm, kept per kit layer name."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.shapes = {}
+        self.labels = []
+
+    def add(self, layer, box):
+        if layer not in self.kit.LAYERS:
+            raise KeyError(f"layer {layer} is not in the kit description")
+        self.shapes.setdefault(layer, kdb.Region()).insert(box)
+        return box
+
+    def label(self, text, box):
+        self.labels.append((text, box))
+
+    def bbox(self):
+        total = kdb.Box()
+        for region in self.shapes.values():
+            total += region.bbox()
+        return total
+
+    def region(self, layer):
+        return self.shapes.get(layer, kdb.Region())
+
+    def write(self, layout, cell):
+        for layer, region in self.shapes.items():
+            number, datatype = self.kit.LAYERS[layer]
+            index = layout.layer(number, datatype)
+            cell.shapes(index).insert(region.merged())
+        pin = layout.layer(*self.kit.LAYERS["met1_pin"])
+        text = layout.layer(*self.kit.LAYERS["met1_label"])
+        for name, box in self.labels:
+            cell.shapes(pin).insert(box)
+            cell.shapes(pin).insert(kdb.Text(name, kdb.Trans(box.center())))
+            cell.shapes(text).insert(kdb.Text(name, kdb.Trans(box.center())))
+
+
+def cut_row(start, stop, size, space):
+    """Centres of as many cuts of one size as fit between start and stop at the given spacing."""
+    count = max(1, (stop - start + space) // (size + space))
+    used = count * size + (count - 1) * space
+    first = start + (stop - start - used) // 2 + size // 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+def contact_column(drawing, x_centre, bottom, top):
+    """Diffusion contacts, local interconnect, mcons and a metal 1 strip over one source or drain."""
+    rules = drawing.kit.RULES
+    grid = drawing.kit.GRID
+    cut = rules["licon.1"]
+    half = cut // 2
+    for y in cut_row(bottom, top, cut, rules["licon.2"]):
+        drawing.add("licon", kdb.Box(x_centre - half, snap(y - half, grid), x_centre + half, snap(y + half, grid)))
+    li_half = half + rules["li.5"]
+    li_box = drawing.add("li", kdb.Box(x_centre - li_half, bottom - rules["li.5"], x_centre + li_half, top + rules["li.5"]))
+    mcon = rules["ct.1"]
+    ys = cut_row(li_box.bottom, li_box.top, mcon, rules["ct.2"])
+    for y in ys:
+        drawing.add("mcon", kdb.Box(x_centre - mcon // 2, snap(y - mcon // 2, grid), x_centre + mcon // 2, snap(y + mcon // 2, grid)))
+    m1_half = mcon // 2 + rules["m1.5"]
+    return kdb.Box(x_centre - m1_half, snap(ys[0] - mcon // 2, grid) - rules["m1.5"],
+                   x_centre + m1_half, snap(ys[-1] + mcon // 2, grid) + rules["m1.5"])
+
+
+def contact_stack(drawing, centre, poly=False):
+    """One licon with its local interconnect, mcon and metal 1 pads; returns the metal 1 pad."""
+    rules = drawing.kit.RULES
+    half = rules["licon.1"] // 2
+    pad = half + rules["li.5"]
+    x, y = centre
+    drawing.add("licon", kdb.Box(x - half, y - half, x + half, y + half))
+    if poly:
+        drawing.add("poly", kdb.Box(x - pad, y - pad, x + pad, y + pad))
+        npc = max(half + rules["licon.10"], rules["npc.1"] // 2)
+        drawing.add("npc", kdb.Box(x - npc, y - npc, x + npc, y + npc))
+    drawing.add("li", kdb.Box(x - pad, y - pad, x + pad, y + pad))
+    drawing.add("mcon", kdb.Box(x - half, y - half, x + half, y + half))
+    return drawing.add("met1", kdb.Box(x - pad, y - pad, x + pad, y + pad))
+
+
+def mosfet(drawing, device, width, length, fingers):
+    """A multi-finger thick-oxide MOSFET with its diffusion at the origin.
+
+    Sources are the even contact columns, strapped on metal 1 below the device; drains are the odd ones,
+    strapped above it. The gates join in a poly bar above the diffusion that ends in a contact pad on the
+    left. Returns the metal 1 shapes of the terminals.
+    """
+    kit = drawing.kit
+    rules = kit.RULES
+    cut = rules["licon.1"]
+    to_gate = 2 * rules["licon.11"]
+    end = rules["licon.5c"]
+    column = cut + 2 * to_gate
+    pitch = length + column
+
+    # diffusion and its columns
+    gate_left = [end + cut + to_gate + index * pitch for index in range(fingers)]
+    centres = [end + cut // 2] + [left + length + column // 2 for left in gate_left]
+    diff = drawing.add("diff", kdb.Box(0, 0, centres[-1] + cut // 2 + end, width))
+    strips = [contact_column(drawing, x, end, width - end) for x in centres]
+
+    # gates and their bar
+    overhang = max(rules["poly.8"], 150)
+    bar_gap = 250
+    bar_height = cut + 2 * rules["li.5"]
+    bar_bottom = width + bar_gap
+    for left in gate_left:
+        drawing.add("poly", kdb.Box(left, -overhang, left + length, bar_bottom))
+    pad_right = strips[0].left - rules["li.3"] - 80
+    pad_centre = (pad_right - bar_height // 2, bar_bottom + bar_height // 2)
+    drawing.add("poly", kdb.Box(pad_right - bar_height, bar_bottom, gate_left[-1] + length, bar_bottom + bar_height))
+    gate = contact_stack(drawing, pad_centre, poly=True)
+
+    # straps
+    strap = rules["ct.1"] + 2 * rules["m1.5"]
+    low = -overhang - 200
+    high = bar_bottom + bar_height + 200
+    sources = strips[0::2]
+    drains = strips[1::2]
+    for box in sources:
+        drawing.add("met1", kdb.Box(box.left, low - strap, box.right, box.top))
+    for box in drains:
+        drawing.add("met1", kdb.Box(box.left, box.bottom, box.right, high + strap))
+    source = drawing.add("met1", kdb.Box(sources[0].left, low - strap, sources[-1].right, low))
+    drain = drawing.add("met1", kdb.Box(drains[0].left, high, drains[-1].right, high + strap))
+
+    # implants and markers of the device
+    implant = "nsdm" if device["well"] == "p" else "psdm"
+    drawing.add(implant, grown(diff, rules["nsd.5a"]))
+    if device["well"] == "p":
+        drawing.add("hvntm", grown(diff, rules["hvntm.3"]))
+    return {"d": drain, "g": gate, "s": source, "diff": diff}
+
+
+def guard_ring(drawing, inner, well):
+    """A tap ring around the box inner, contacted to metal 1 all round; returns its outer box and metal."""
+    kit = drawing.kit
+    rules = kit.RULES
+    grid = kit.GRID
+    cut = rules["licon.1"]
+    ring = cut + 2 * rules["licon.7"]
+    outer = grown(inner, ring)
+    frame = kdb.Region(outer) - kdb.Region(inner)
+    drawing.shapes.setdefault("tap", kdb.Region()).insert(frame)
+
+    # contacts along the centre line
+    mid = grown(inner, ring // 2)
+    li_half = cut // 2 + rules["li.5"]
+    m1_half = rules["ct.1"] // 2 + rules["m1.5"]
+    li_frame = kdb.Region(grown(mid, li_half)) - kdb.Region(grown(mid, -li_half))
+    m1_frame = kdb.Region(grown(mid, m1_half)) - kdb.Region(grown(mid, -m1_half))
+    drawing.shapes.setdefault("li", kdb.Region()).insert(li_frame)
+    drawing.shapes.setdefault("met1", kdb.Region()).insert(m1_frame)
+    for layer, size, space in (("licon", cut, rules["licon.2"]), ("mcon", rules["ct.1"], rules["ct.2"])):
+        half = size // 2
+        centres = set()
+        for x in cut_row(mid.left - half, mid.right + half, size, space):
+            centres.add((x, mid.bottom))
+            centres.add((x, mid.top))
+        for y in cut_row(mid.bottom + half + space, mid.top - half - space, size, space):
+            centres.add((mid.left, y))
+            centres.add((mid.right, y))
+        for x, y in sorted(centres):
+            drawing.add(layer, kdb.Box(snap(x - half, grid), snap(y - half, grid), snap(x + half, grid), snap(y + half, grid)))
+
+    implant = "psdm" if well == "p" else "nsdm"
+    implant_frame = kdb.Region(grown(outer, rules["nsd.5a"])) - kdb.Region(grown(inner, -rules["nsd.5a"]))
+    drawing.shapes.setdefault(implant, kdb.Region()).insert(implant_frame)
+    metal = kdb.Box(mid.left - m1_half, mid.bottom - m1_half, mid.right + m1_half, mid.bottom + m1_half)
+    return outer, metal

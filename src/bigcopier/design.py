@@ -1,0 +1,113 @@
+# Design file reader
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from bigcopier.kits import KitError, load_kit
+
+UNIT_KEYS = {"device", "role", "w", "l", "fingers"}
+ROLES = {"memory", "cascode", "switch", "bias"}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    name: str
+    cell: str
+    device: str
+    role: str
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    path: Path
+    kit_name: str
+    kit: object
+    block: str
+    units: tuple
+
+
+MISSING = object()
+
+
+def _fail(path, key, value, reason):
+    if value is MISSING:
+        raise DesignError(f"{path}: {key}: {reason}")
+    raise DesignError(f"{path}: {key} = {value!r}: {reason}")
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(path, key, value, "not a number")
+    return float(value)
+
+
+def _on_grid(path, key, value, grid_nm):
+    if abs(value * 1000 / grid_nm - round(value * 1000 / grid_nm)) > 1e-6:
+        _fail(path, key, value, f"not on the {grid_nm} nm grid")
+
+
+def load_design(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    for key in ("kit", "block", "unit"):
+        if key not in data:
+            _fail(path, key, MISSING, "missing key")
+    unknown = set(data) - {"kit", "block", "unit"}
+    if unknown:
+        key = sorted(unknown)[0]
+        _fail(path, key, data[key], "unknown key")
+
+    try:
+        kit = load_kit(data["kit"])
+    except (KitError, TypeError) as error:
+        _fail(path, "kit", data["kit"], str(error))
+    block = data["block"]
+    if not isinstance(block, str) or not block.isidentifier():
+        _fail(path, "block", block, "not a plain cell name")
+    if not isinstance(data["unit"], dict) or not data["unit"]:
+        _fail(path, "unit", data["unit"], "no units listed")
+
+    units = []
+    for name, entry in data["unit"].items():
+        prefix = f"unit.{name}"
+        if not name.isidentifier():
+            _fail(path, prefix, name, "not a plain unit name")
+        if not isinstance(entry, dict):
+            _fail(path, prefix, entry, "not a table")
+        for key in sorted(UNIT_KEYS - set(entry)):
+            _fail(path, f"{prefix}.{key}", MISSING, "missing key")
+        for key in sorted(set(entry) - UNIT_KEYS):
+            _fail(path, f"{prefix}.{key}", entry[key], "unknown key")
+        if entry["device"] not in kit.DEVICES:
+            _fail(path, f"{prefix}.device", entry["device"], f"not a device of kit {data['kit']}")
+        if entry["role"] not in ROLES:
+            _fail(path, f"{prefix}.role", entry["role"], f"not one of {', '.join(sorted(ROLES))}")
+        width = _number(path, f"{prefix}.w", entry["w"])
+        length = _number(path, f"{prefix}.l", entry["l"])
+        for key, value, least in (("w", width, kit.MIN_W), ("l", length, kit.MIN_L)):
+            if value <= 0:
+                _fail(path, f"{prefix}.{key}", entry[key], "must be positive")
+            if value < least:
+                _fail(path, f"{prefix}.{key}", entry[key], f"below the kit minimum of {least} um")
+            _on_grid(path, f"{prefix}.{key}", value, kit.GRID)
+        fingers = entry["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            _fail(path, f"{prefix}.fingers", fingers, "must be a whole number of at least 1")
+        units.append(Unit(name, f"{block}_{name}", entry["device"], entry["role"], width, length, fingers))
+
+    return Design(path, data["kit"], kit, block, tuple(units))

@@ -1,0 +1,15 @@
+# Kit descriptions
+
+import importlib
+
+KITS = {"sky130": "bigcopier.kits.sky130"}
+
+
+class KitError(ValueError):
+    pass
+
+
+def load_kit(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r} (known: {', '.join(sorted(KITS))})")
+    return importlib.import_module(KITS[name])

@@ -1,0 +1,72 @@
+# SKY130 thick-oxide kit
+
+# GDS layer and datatype, from libs.tech/magic/sky130A.tech (cifoutput style gdsii)
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+}
+
+# Rule values in nm, named as in the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and the
+# drc section of libs.tech/magic/sky130A.tech
+RULES = {
+    "diff/tap.14": 290,     # MV diffusion width
+    "diff/tap.15a": 300,    # MV diffusion spacing
+    "diff/tap.15b": 370,    # MV N diffusion to MV P tap
+    "difftap.3": 270,       # diffusion to tap
+    "poly.1a": 150,         # poly width
+    "poly.2": 210,          # poly spacing
+    "poly.7": 250,          # diffusion beyond a gate
+    "poly.8": 130,          # poly beyond diffusion
+    "poly.13": 500,         # MV gate length
+    "licon.1": 170,         # contact size
+    "licon.2": 170,         # contact spacing
+    "licon.5a": 40,         # diffusion around a contact
+    "licon.5c": 60,         # diffusion around a contact, two opposite sides
+    "licon.7": 120,         # tap around a contact, two opposite sides
+    "licon.8": 50,          # poly around a contact
+    "licon.8a": 80,         # poly around a contact, two opposite sides
+    "licon.10": 100,        # npc around a poly contact
+    "licon.11": 55,         # diffusion contact to gate
+    "licon.14": 190,        # poly contact to diffusion
+    "li.1": 170,            # local interconnect width
+    "li.3": 170,            # local interconnect spacing
+    "li.5": 80,             # local interconnect around a contact
+    "ct.1": 170,            # mcon size
+    "ct.2": 190,            # mcon spacing
+    "m1.1": 140,            # metal 1 width
+    "m1.2": 140,            # metal 1 spacing
+    "m1.5": 60,             # metal 1 around mcon, two adjacent sides
+    "nwell.1": 840,         # n-well width
+    "diff/tap.19": 330,     # n-well around an MV N tap or MV P diffusion
+    "nsd.5a": 125,          # implant around diffusion
+    "nsdm.2": 380,          # implant width
+    "npc.1": 270,           # npc width
+    "hvi.1": 600,           # thick-oxide marker width
+    "hvi.enclosure": 185,   # thick-oxide marker around MV diffusion (Magic's HVI output grows 185)
+    "hvntm.1": 700,         # HVNTM width
+    "hvntm.3": 185,         # HVNTM around MV N diffusion
+}
+
+DEVICES = {
+    "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "well": "p"},
+    "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "well": "n"},
+}
+
+# Smallest drawn sizes in um: the models' smallest bin width and rule poly.13
+MIN_W = 0.42
+MIN_L = 0.5
+GRID = 5

@@ -1,0 +1,74 @@
+# bigcopier-sizer
+
+bigcopier-sizer designs the first integrator of a switched-current second-order sigma-delta modulator, INT1
+together with its feedback DAC1, and takes it from a written specification to an extracted, signed-off
+layout. The reference design is the fully differential, class A modulator of the thesis chapter "Switched
+Current Micropower 2nd Order Sigma-Delta A/D Converter" (section 9.2). The first target is SKY130 with the
+thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) at 3.3 V. IHP SG13G2 follows.
+
+The design file `designs/int1_sky130.toml` holds the unit cells of the block: their device, role, width per
+finger, length and finger count. Each unit is described once. The compiler writes its SPICE subcircuit and
+its layout from that description, so both views always carry the same devices. The layouts are drawn with
+the project's own klayout.db primitives (diffusion, poly, contacts, local interconnect, metal 1, implants,
+the thick-oxide marker, n-well, taps and guard rings), with layer numbers and rule values taken from the
+kit's technology files.
+
+## Usage
+
+You need two commands, run from the top of the repository.
+
+| Command | What it does |
+|---|---|
+| `make` | Creates the Python environment on first use and compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
+| `make test` | Runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
+
+To compile another design file, give it to make (`make DESIGN=designs/other.toml`). The package always runs
+from the working tree as `PYTHONPATH=src python3 -m bigcopier`, which is what the Makefile calls. Do not
+install it with pip, because signoff plants faults in a copy of the project and an installed package would
+run the original code there.
+
+A design file that cannot be built stops the compiler with a message that names the file, the key and the
+value. In that case nothing under `build/` is changed, because every view is written to a staging folder
+first and moved into place only when all of them exist.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, configured by `signoff/int1_sky130.toml`. The specification's
+limits and corners are in `signoff/int1_sky130.limits.toml`, a locked copy that the project never edits.
+The last line of a run is the verdict.
+
+| Last line | Meaning |
+|---|---|
+| SIGNOFF PASS | Every check passed. Only this is signed off. |
+| SIGNOFF OPEN | Everything that failed stands in `signoff/pending`, the list of what is not met or not built yet. |
+| SIGNOFF FAIL | A check failed that is not on the pending list. |
+
+At this stage the unit cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction.
+The specification's rows stay open until the block and its benches exist, and `signoff/pending` says why
+for each of them.
+
+## Tools
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45 | benches and device sweeps |
+| Magic | 8.3 | extraction and DRC, through signoff |
+| netgen | 1.5 | LVS, through signoff |
+| KLayout | 0.30 | DRC deck, through signoff |
+| OpenVAF | | compiling the Verilog-A model |
+| signoff | | the project's sign-off |
+| Python | 3.11 or newer | the package, with numpy, scipy, klayout, jinja2 and pytest pinned in `requirements.txt` |
+
+The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). On sky130A the models are loaded from
+`libs.tech/combined/sky130.lib.spice`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `src/bigcopier/` | the package: kit descriptions, design file reader and array compiler |
+| `designs/` | design files |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review table |
+| `tests/` | unit tests, with their own inputs in `tests/cases/` |
+| `.ci/run` | continuous integration, which installs what it needs and calls `make test` |
