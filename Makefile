@@ -21,10 +21,11 @@ compile: $(PYTHON)
 	$(BIGCOPIER) compile $(DESIGN) --build $(BUILD)
 
 unit-test: $(PYTHON)
-	PYTHONPATH=src $(PYTHON) -m pytest -v tests
+	PYTHONPATH=src $(PYTHON) -m pytest -v -s tests
 
 signoff: compile
-	signoff run $(SIGNOFF)
+	@start=$$(date +%s); signoff run $(SIGNOFF); status=$$?; \
+	echo "signoff run: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
 test: unit-test signoff
 

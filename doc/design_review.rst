@@ -168,7 +168,8 @@ the covering test or run passes.
      - Inside the block the input and DAC1 reach the summing nodes in phi1 only, and in phi2 they are
        steered to a low-impedance dump node. The block description states the timing rule that dp and
        dn change only during phi2 and that outp and outn are valid at the end of phi1. The benches drive
-       a continuous input.
+       a continuous input. The thesis chapter also connects DAC1 to the integrator on clock phase 1 only
+       (section 9.2.2).
      - A transient bench with a continuous DC input of 0.1 I and the DAC data held for a period checks
        that the state grows by 0.1 I per period. It runs on the INT1 netlist from the array compiler and
        is part of the supply and settling benches.

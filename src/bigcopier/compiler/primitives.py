@@ -1,12 +1,6 @@
 # SKY130 thick-oxide primitives in klayout.db
 
-import math
-
 import klayout.db as kdb
-
-
-def snap(value, grid):
-    return int(math.floor(value / grid + 0.5)) * grid
 
 
 def grown(box, amount):
@@ -21,11 +15,23 @@ class Drawing:
         self.shapes = {}
         self.labels = []
 
-    def add(self, layer, box):
+    def _check(self, layer, box):
         if layer not in self.kit.LAYERS:
             raise KeyError(f"layer {layer} is not in the kit description")
+        grid = self.kit.GRID
+        if any(value % grid for value in (box.left, box.bottom, box.right, box.top)):
+            raise ValueError(f"{layer} box {box} is off the {grid} nm grid")
+
+    def add(self, layer, box):
+        self._check(layer, box)
         self.shapes.setdefault(layer, kdb.Region()).insert(box)
         return box
+
+    def add_frame(self, layer, outer, inner):
+        """The area of outer that is not in inner."""
+        for box in (outer, inner):
+            self._check(layer, box)
+        self.shapes.setdefault(layer, kdb.Region()).insert(kdb.Region(outer) - kdb.Region(inner))
 
     def label(self, text, box):
         self.labels.append((text, box))
@@ -52,11 +58,14 @@ class Drawing:
             cell.shapes(text).insert(kdb.Text(name, kdb.Trans(box.center())))
 
 
-def cut_row(start, stop, size, space):
-    """Centres of as many cuts of one size as fit between start and stop at the given spacing."""
+def cut_row(start, stop, size, space, grid):
+    """Centres of as many cuts of one size as fit between start and stop at the given spacing.
+
+    The row is centred to the grid below, so every cut edge stays on the grid with no further snapping.
+    """
     count = max(1, (stop - start + space) // (size + space))
     used = count * size + (count - 1) * space
-    first = start + (stop - start - used) // 2 + size // 2
+    first = start + (stop - start - used) // (2 * grid) * grid + size // 2
     return [first + index * (size + space) for index in range(count)]
 
 
@@ -66,17 +75,16 @@ def contact_column(drawing, x_centre, bottom, top):
     grid = drawing.kit.GRID
     cut = rules["licon.1"]
     half = cut // 2
-    for y in cut_row(bottom, top, cut, rules["licon.2"]):
-        drawing.add("licon", kdb.Box(x_centre - half, snap(y - half, grid), x_centre + half, snap(y + half, grid)))
+    for y in cut_row(bottom, top, cut, rules["licon.2"], grid):
+        drawing.add("licon", kdb.Box(x_centre - half, y - half, x_centre + half, y + half))
     li_half = half + rules["li.5"]
     li_box = drawing.add("li", kdb.Box(x_centre - li_half, bottom - rules["li.5"], x_centre + li_half, top + rules["li.5"]))
     mcon = rules["ct.1"]
-    ys = cut_row(li_box.bottom, li_box.top, mcon, rules["ct.2"])
+    ys = cut_row(li_box.bottom, li_box.top, mcon, rules["ct.2"], grid)
     for y in ys:
-        drawing.add("mcon", kdb.Box(x_centre - mcon // 2, snap(y - mcon // 2, grid), x_centre + mcon // 2, snap(y + mcon // 2, grid)))
+        drawing.add("mcon", kdb.Box(x_centre - mcon // 2, y - mcon // 2, x_centre + mcon // 2, y + mcon // 2))
     m1_half = mcon // 2 + rules["m1.5"]
-    return kdb.Box(x_centre - m1_half, snap(ys[0] - mcon // 2, grid) - rules["m1.5"],
-                   x_centre + m1_half, snap(ys[-1] + mcon // 2, grid) + rules["m1.5"])
+    return kdb.Box(x_centre - m1_half, ys[0] - m1_half, x_centre + m1_half, ys[-1] + m1_half)
 
 
 def contact_stack(drawing, centre, poly=False):
@@ -157,31 +165,27 @@ def guard_ring(drawing, inner, well):
     cut = rules["licon.1"]
     ring = cut + 2 * rules["licon.7"]
     outer = grown(inner, ring)
-    frame = kdb.Region(outer) - kdb.Region(inner)
-    drawing.shapes.setdefault("tap", kdb.Region()).insert(frame)
+    drawing.add_frame("tap", outer, inner)
 
     # contacts along the centre line
     mid = grown(inner, ring // 2)
     li_half = cut // 2 + rules["li.5"]
     m1_half = rules["ct.1"] // 2 + rules["m1.5"]
-    li_frame = kdb.Region(grown(mid, li_half)) - kdb.Region(grown(mid, -li_half))
-    m1_frame = kdb.Region(grown(mid, m1_half)) - kdb.Region(grown(mid, -m1_half))
-    drawing.shapes.setdefault("li", kdb.Region()).insert(li_frame)
-    drawing.shapes.setdefault("met1", kdb.Region()).insert(m1_frame)
+    drawing.add_frame("li", grown(mid, li_half), grown(mid, -li_half))
+    drawing.add_frame("met1", grown(mid, m1_half), grown(mid, -m1_half))
     for layer, size, space in (("licon", cut, rules["licon.2"]), ("mcon", rules["ct.1"], rules["ct.2"])):
         half = size // 2
         centres = set()
-        for x in cut_row(mid.left - half, mid.right + half, size, space):
+        for x in cut_row(mid.left - half, mid.right + half, size, space, grid):
             centres.add((x, mid.bottom))
             centres.add((x, mid.top))
-        for y in cut_row(mid.bottom + half + space, mid.top - half - space, size, space):
+        for y in cut_row(mid.bottom + half + space, mid.top - half - space, size, space, grid):
             centres.add((mid.left, y))
             centres.add((mid.right, y))
         for x, y in sorted(centres):
-            drawing.add(layer, kdb.Box(snap(x - half, grid), snap(y - half, grid), snap(x + half, grid), snap(y + half, grid)))
+            drawing.add(layer, kdb.Box(x - half, y - half, x + half, y + half))
 
     implant = "psdm" if well == "p" else "nsdm"
-    implant_frame = kdb.Region(grown(outer, rules["nsd.5a"])) - kdb.Region(grown(inner, -rules["nsd.5a"]))
-    drawing.shapes.setdefault(implant, kdb.Region()).insert(implant_frame)
+    drawing.add_frame(implant, grown(outer, rules["nsd.5a"]), grown(inner, -rules["nsd.5a"]))
     metal = kdb.Box(mid.left - m1_half, mid.bottom - m1_half, mid.right + m1_half, mid.bottom + m1_half)
     return outer, metal
