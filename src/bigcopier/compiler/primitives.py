@@ -113,6 +113,9 @@ def mosfet(drawing, device, width, length, fingers):
     kit = drawing.kit
     rules = kit.RULES
     cut = rules["licon.1"]
+
+    # Contacts sit twice licon.11 from the gate, and the poly bar, gate pad and straps keep 80 nm to 250 nm
+    # above their rule minimums, so the unit stays clean in both the KLayout deck and Magic's full rules.
     to_gate = 2 * rules["licon.11"]
     end = rules["licon.5c"]
     column = cut + 2 * to_gate
