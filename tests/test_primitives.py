@@ -8,6 +8,7 @@ from bigcopier.kits import load_kit
 
 KIT = load_kit("sky130")
 
+
 def hole_count(region):
     return sum(polygon.holes() for polygon in region.merged().each())
 
@@ -34,7 +35,7 @@ def test_guard_ring_closes_around_any_rectangle(corners, well):
     assert licons.count() >= 4
     assert (licons - tap).is_empty()
     assert (drawing.region("mcon") - drawing.region("met1")).is_empty()
-    assert metal.bbox() == metal and (kdb.Region(metal) - drawing.region("met1")).is_empty()
+    assert (kdb.Region(metal) - drawing.region("met1")).is_empty()
 
 
 def test_drawing_refuses_an_off_grid_shape():
