@@ -7,7 +7,13 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 BIGCOPIER = PYTHONPATH=src $(PYTHON) -m bigcopier
 
-.PHONY: all compile test unit-test signoff clean
+# Device tables: the tests read them from build/tables
+TABLES = build/tables
+TABLE_KITS = sky130 ihp-sg13g2
+TABLE_SOURCES = $(wildcard src/bigcopier/tables/*.py src/bigcopier/kits/*.py) src/bigcopier/spice.py \
+	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2
+
+.PHONY: all compile tables test unit-test signoff clean
 
 all: compile
 
@@ -20,7 +26,13 @@ $(VENV)/bin/python: requirements.txt
 compile: $(PYTHON)
 	$(BIGCOPIER) compile $(DESIGN) --build $(BUILD)
 
-unit-test: $(PYTHON)
+tables: $(TABLE_KITS:%=$(TABLES)/%/.complete)
+
+$(TABLES)/%/.complete: $(TABLE_SOURCES) | $(PYTHON)
+	$(BIGCOPIER) tables --kit $* --tables $(TABLES)
+	touch $@
+
+unit-test: $(PYTHON) tables
 	PYTHONPATH=src $(PYTHON) -m pytest -v -s tests
 
 signoff: compile
@@ -30,4 +42,4 @@ signoff: compile
 test: unit-test signoff
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(TABLES)

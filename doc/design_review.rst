@@ -80,7 +80,10 @@ INT1 and k is the unit count of OTA3.
        outside the grid or at a corner with no table stops with an error.
      - ``bigcopier size --check`` at ss_cold prints the stack margin at N I, and a unit test shows that a
        missing table or a lookup at 3.7 V exits non-zero.
-     - Not built yet. The tests will belong to the device tables and the sizing tool.
+     - Partly built. The tables cover all five pairs with VGS and VDS to 3.6 V, and
+       ``test_lookup_command_errors`` and ``test_grid_edges`` pass (a missing table, a lookup at 3.7 V and
+       a step past each grid edge stop). The stack margin at ss_cold belongs to the sizing tool, which is
+       not built yet.
    * - R7
      - Signoff plants each fault in a copy of the project. An installed or editable ``bigcopier`` package
        runs the original code there, so the tiler faults draw all units and rings and no fault is caught.

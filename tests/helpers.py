@@ -20,3 +20,23 @@ def snapshot(folder):
     """Every file below folder with its bytes."""
     folder = Path(folder)
     return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+TABLES = ROOT / "build" / "tables"
+TABLE_DEVICES = [
+    ("sky130", "nfet_g5v0d10v5"),
+    ("sky130", "pfet_g5v0d10v5"),
+    ("ihp-sg13g2", "sg13_hv_nmos"),
+    ("ihp-sg13g2", "sg13_hv_pmos"),
+]
+
+
+def built_table(kit, device, corner):
+    """A table that make tables has built; a missing one fails the test, it is never skipped."""
+    import pytest
+
+    from bigcopier.tables import TableError, load_table
+
+    try:
+        return load_table(kit, device, corner, TABLES)
+    except TableError as error:
+        pytest.fail(f"{error}; run make tables first")

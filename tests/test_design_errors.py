@@ -12,6 +12,7 @@ BAD = [
     ("narrow_width.toml", "unit.casc_n.w", "0.415", "below the kit minimum of 0.42 um"),
     ("short_length.toml", "unit.sw_p.l", "0.495", "below the kit minimum of 0.5 um"),
     ("wrong_kit.toml", "kit", "'nokit'", "unknown kit"),
+    ("kit_without_cells.toml", "kit", "'ihp-sg13g2'", "no unit cells yet"),
     ("zero_fingers.toml", "unit.bias_p.fingers", "0", "at least 1"),
     ("garbled.toml", None, None, "not valid TOML"),
 ]

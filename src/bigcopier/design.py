@@ -76,6 +76,8 @@ def load_design(path):
         kit = load_kit(data["kit"])
     except (KitError, TypeError) as error:
         _fail(path, "kit", data["kit"], str(error))
+    if not hasattr(kit, "DEVICES"):
+        _fail(path, "kit", data["kit"], "this kit has device tables but no unit cells yet")
     block = data["block"]
     if not isinstance(block, str) or not block.isidentifier():
         _fail(path, "block", block, "not a plain cell name")

@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sky130": "bigcopier.kits.sky130"}
+KITS = {"sky130": "bigcopier.kits.sky130", "ihp-sg13g2": "bigcopier.kits.ihp_sg13g2"}
 
 
 class KitError(ValueError):

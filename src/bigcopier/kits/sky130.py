@@ -70,3 +70,43 @@ DEVICES = {
 MIN_W = 0.42
 MIN_L = 0.5
 GRID = 5
+
+# Device tables
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODEL_SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
+SPICEINIT = []
+
+# The kit sets scale=1e-6, so instance sizes are written in um
+INSTANCE = "{name} {drain} {gate} {source} {bulk} {subckt} w={w:.4g} l={l:.4g}"
+
+# BSIM4 reports intrinsic capacitances with cgs and cgd negative, and the overlaps separately
+OPERATING_POINT = {
+    "gm": {"gm": 1},
+    "gds": {"gds": 1},
+    "gmb": {"gmbs": 1},
+    "vth": {"vth": 1},
+    "vdsat": {"vdsat": 1},
+    "cgg": {"cgg": 1, "cgso": 1, "cgdo": 1, "cgbo": 1},
+    "cgs": {"cgs": -1, "cgso": 1},
+    "cgd": {"cgd": -1, "cgdo": 1},
+}
+
+# Every length bin edge of the models (0.5, 0.6, 0.8, 1, 2, 4 and 8 um) is a grid point
+TABLE_LENGTHS = [0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0]
+
+TABLE_DEVICES = {
+    "nfet_g5v0d10v5": {
+        "subckt": "sky130_fd_pr__nfet_g5v0d10v5",
+        "inner": "m.{instance}.msky130_fd_pr__nfet_g5v0d10v5",
+        "polarity": "n",
+        "width": 2.0,
+        "lengths": TABLE_LENGTHS,
+    },
+    "pfet_g5v0d10v5": {
+        "subckt": "sky130_fd_pr__pfet_g5v0d10v5",
+        "inner": "m.{instance}.msky130_fd_pr__pfet_g5v0d10v5",
+        "polarity": "p",
+        "width": 2.0,
+        "lengths": TABLE_LENGTHS,
+    },
+}

@@ -1,0 +1,137 @@
+# Table builds that fail or stop partway
+
+import subprocess
+import tomllib
+
+import numpy as np
+import pytest
+
+from bigcopier import corners
+from bigcopier.kits import load_kit
+from bigcopier.spice import SimulationError, read_raw
+from bigcopier.tables import TableError, build
+from helpers import ROOT, run_bigcopier
+
+RESISTOR_DECK = """* resistor sweep
+v1 in 0 0
+r1 in 0 1k
+.control
+set filetype=binary
+save v(in) i(v1)
+dc v1 0 1 0.25
+write sweep.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def raw_file(tmp_path):
+    (tmp_path / "deck.spice").write_text(RESISTOR_DECK)
+    subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+    return tmp_path / "sweep.raw"
+
+
+def test_raw_reader_reads_a_sweep(raw_file):
+    vectors = read_raw(raw_file)
+    print(f"vectors: {sorted(vectors)}")
+    assert np.allclose(vectors["v(in)"], [0, 0.25, 0.5, 0.75, 1.0])
+    assert np.allclose(vectors["i(v1)"], -vectors["v(in)"] / 1e3)
+
+
+def test_raw_reader_refuses_damaged_files(raw_file, tmp_path):
+    whole = raw_file.read_bytes()
+    damaged = {
+        "truncated.raw": (whole[:-12], "data bytes"),
+        "no_binary.raw": (whole.replace(b"Binary:", b"Bin4ry:"), "not a binary raw file"),
+        "no_count.raw": (whole.replace(b"No. Points:", b"No. Pints:"), "no variable or point count"),
+        "garbled_variable.raw": (whole.replace(b"\t1\t", b"\tx\t", 1), "garbled variable line"),
+    }
+    for name, (content, message) in damaged.items():
+        (tmp_path / name).write_bytes(content)
+        with pytest.raises(SimulationError, match=message):
+            read_raw(tmp_path / name)
+        print(f"{name}: refused with {message!r}")
+    with pytest.raises(SimulationError, match="no raw file"):
+        read_raw(tmp_path / "missing.raw")
+
+
+@pytest.fixture
+def short_sweep(monkeypatch):
+    """The IHP n-channel device at four lengths, which keeps a real ngspice run to a few seconds."""
+    kit = load_kit("ihp-sg13g2")
+    spec = dict(kit.TABLE_DEVICES["sg13_hv_nmos"], lengths=[0.45, 1.0, 2.0, 4.0])
+    monkeypatch.setitem(kit.TABLE_DEVICES, "sg13_hv_nmos", spec)
+    return spec
+
+
+def test_failed_run_names_its_deck_and_log(tmp_path, monkeypatch, short_sweep):
+    monkeypatch.setitem(short_sweep, "subckt", "sg13_hv_nmos_missing")
+    with pytest.raises(SimulationError) as failure:
+        build.build_tables("ihp-sg13g2", ["tt"], 1, tmp_path, ["sg13_hv_nmos"])
+    message = str(failure.value)
+    print(f"stopped with: {message}")
+    folder = tmp_path / "ihp-sg13g2" / "runs" / "sg13_hv_nmos-tt"
+    assert f"deck {folder / 'sweep.spice'}" in message
+    assert f"log {folder / 'sweep.log'}" in message
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_interrupted_build_leaves_the_earlier_table(tmp_path, monkeypatch, short_sweep):
+    target = tmp_path / "ihp-sg13g2" / "sg13_hv_nmos-tt.npz"
+    target.parent.mkdir(parents=True)
+    target.write_bytes(b"earlier table")
+
+    def interrupted(output, **arrays):
+        output.write(b"PK\x03\x04 half a table")
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(build.np, "savez", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        build.build_tables("ihp-sg13g2", ["tt"], 1, tmp_path, ["sg13_hv_nmos"])
+    left = sorted(path.name for path in target.parent.iterdir() if path.is_file())
+    print(f"files left: {left}")
+    assert target.read_bytes() == b"earlier table"
+    assert left == [target.name]
+
+
+def test_short_build_writes_a_whole_table(tmp_path, short_sweep):
+    build.build_tables("ihp-sg13g2", ["ff_hot_low"], 1, tmp_path, ["sg13_hv_nmos"])
+    table_file = tmp_path / "ihp-sg13g2" / "sg13_hv_nmos-ff_hot.npz"
+    with np.load(table_file) as table:
+        print(f"arrays: {sorted(table.files)}, id shape {table['id'].shape}")
+        assert table["id"].shape == (4, len(build.BULK_POINTS), 145, 37)
+    assert not list(table_file.parent.glob("runs/*/*.raw"))
+
+
+def test_tables_command_errors(tmp_path):
+    for arguments, message in [
+        (["--kit", "nokit"], "unknown kit 'nokit'"),
+        (["--kit", "sky130", "--corner", "nocorner"], "unknown corner 'nocorner'"),
+        (["--kit", "sky130", "--device", "nodevice"], "unknown device 'nodevice' on kit sky130"),
+    ]:
+        result = run_bigcopier("tables", *arguments, "--tables", tmp_path)
+        print(f"{message}: exit {result.returncode}")
+        assert result.returncode != 0
+        assert message in result.stderr
+        assert "Traceback" not in result.stderr
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_missing_pdk_root_stops(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(TableError, match="PDK_ROOT is not set"):
+        build.build_tables("sky130", ["tt"], 1, tmp_path)
+
+
+def test_corners_match_the_signoff_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "int1_sky130.limits.toml").read_text())
+    passives = {None: "typical", "high": "high", "low": "low"}
+    for entry in limits["corner"]:
+        corner = corners.CORNERS[entry["name"]]
+        print(f"{entry['name']}: {corner}")
+        assert (corner.process, corner.vdd, corner.temp) == (entry["process"], entry["vdd"], entry["temp"])
+        assert corner.passives == passives[entry.get("res")] == passives[entry.get("cap")]
+    assert sorted(entry["name"] for entry in limits["corner"]) == sorted(corners.SIGNOFF_CORNERS)
+    for corner in corners.CORNERS.values():
+        assert corners.TABLE_PAIRS[corner.table] == (corner.process, corner.temp)

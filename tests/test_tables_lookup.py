@@ -1,0 +1,250 @@
+# Device table lookups against second simulations and hand checks
+
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from bigcopier.kits import load_kit
+from bigcopier.tables import TableError
+from helpers import TABLE_DEVICES, TABLES, built_table, run_bigcopier
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+
+# an off-grid point per device: three fingers of the table width, L between grid lengths, and VGS, VDS and
+# VSB between grid voltages, in moderate to strong inversion
+OFF_GRID = {
+    "nfet_g5v0d10v5": {"fingers": 3, "l": 1.37, "vgs": 1.113, "vds": 1.234, "vsb": 0.37},
+    "pfet_g5v0d10v5": {"fingers": 3, "l": 1.37, "vgs": 1.287, "vds": 1.234, "vsb": 0.37},
+    "sg13_hv_nmos": {"fingers": 3, "l": 1.37, "vgs": 0.913, "vds": 1.234, "vsb": 0.37},
+    "sg13_hv_pmos": {"fingers": 3, "l": 1.37, "vgs": 0.963, "vds": 1.234, "vsb": 0.37},
+}
+
+
+def op_deck(kit_name, device, corner_process, temperature, fingers, length, vgs, vds, vsb, analysis="op"):
+    """A deck of its own for one device, written out here so that it does not share the sweep template."""
+    kit = load_kit(kit_name)
+    spec = kit.TABLE_DEVICES[device]
+    sign = 1 if spec["polarity"] == "n" else -1
+    lines = [f"* second simulation of {device}",
+             f".lib {PDK_ROOT}/{kit.MODEL_LIBRARY} {kit.MODEL_SECTIONS[corner_process]}",
+             f".temp {temperature}",
+             f"vg g 0 dc {sign * vgs} ac 1",
+             f"vd d 0 dc {sign * vds} ac 0",
+             f"vb b 0 {-sign * vsb}"]
+    for finger in range(fingers):
+        lines.append(kit.INSTANCE.format(name=f"x{finger}", drain="d", gate="g", source="0", bulk="b",
+                                         subckt=spec["subckt"], w=spec["width"], l=length))
+    inner = "@" + spec["inner"].format(instance="x0")
+    if analysis == "op":
+        control = ["op", f"print i(vd) {inner}[gm]"]
+    else:
+        # the gate driven, then the drain
+        control = ["ac lin 1 1e6 1e6", "let gate_driven = imag(i(vg))", "print gate_driven",
+                   "alter vg acmag = 0", "alter vd acmag = 1",
+                   "ac lin 1 1e6 1e6", "let drain_driven = imag(i(vg))", "print drain_driven"]
+    return "\n".join(lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def run_deck(folder, kit_name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = load_kit(kit_name)
+    (folder / ".spiceinit").write_text("".join(line.format(pdk_root=PDK_ROOT) + "\n" for line in kit.SPICEINIT))
+    (folder / "deck.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = dict(re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE))
+    return {name.lower(): float(value) for name, value in values.items()}
+
+
+@pytest.mark.parametrize("kit,device", TABLE_DEVICES, ids=[device for _, device in TABLE_DEVICES])
+def test_lookup_agrees_with_a_second_simulation(tmp_path, kit, device):
+    point = OFF_GRID[device]
+    table = built_table(kit, device, "tt")
+    width = point["fingers"] * table.width
+    looked_up = table.at(point["l"] * 1e-6, width, point["vgs"], point["vds"], point["vsb"])
+    deck = op_deck(kit, device, "tt", 27, point["fingers"], point["l"], point["vgs"], point["vds"], point["vsb"], "op")
+    simulated = run_deck(tmp_path, kit, deck)
+    current = abs(simulated["i(vd)"])
+    gm = point["fingers"] * next(value for name, value in simulated.items() if name.endswith("[gm]"))
+    print(f"{device}: id {looked_up['id']:.4e} against {current:.4e} A, gm {looked_up['gm']:.4e} against {gm:.4e} S")
+    assert looked_up["id"] == pytest.approx(current, rel=0.02)
+    assert looked_up["gm"] == pytest.approx(gm, rel=0.02)
+
+
+@pytest.mark.parametrize("kit,device", TABLE_DEVICES, ids=[device for _, device in TABLE_DEVICES])
+def test_gate_capacitances_agree_with_an_ac_simulation(tmp_path, kit, device):
+    table = built_table(kit, device, "tt")
+    bias = {"length": 1.0e-6, "width": table.width, "vgs": 1.5, "vds": 1.5, "vsb": 0.0}
+    looked_up = table.at(**bias)
+    omega = 2 * np.pi * 1e6
+    simulated = run_deck(tmp_path, kit, op_deck(kit, device, "tt", 27, 1, 1.0, 1.5, 1.5, 0.0, "ac"))
+
+    # the gate source delivers j w cgg with the gate driven, and takes j w cgd with the drain driven
+    cgg = -simulated["gate_driven"] / omega
+    cgd = simulated["drain_driven"] / omega
+    print(f"{device}: cgg {looked_up['cgg']:.4e} against {cgg:.4e} F, cgd {looked_up['cgd']:.4e} against {cgd:.4e} F")
+    assert looked_up["cgg"] == pytest.approx(cgg, rel=0.02)
+    assert looked_up["cgd"] == pytest.approx(cgd, rel=0.02)
+    assert 0 < looked_up["cgs"] and looked_up["cgs"] + looked_up["cgd"] < looked_up["cgg"]
+
+
+@pytest.mark.parametrize("kit,device", TABLE_DEVICES, ids=[device for _, device in TABLE_DEVICES])
+def test_stored_gm_is_the_slope_of_the_stored_current(kit, device):
+    table = built_table(kit, device, "tt")
+    length = int(np.flatnonzero(np.isclose(table.axes["length"], 1e-6))[0])
+    bulk = int(np.flatnonzero(np.isclose(table.axes["vsb"], 0.5))[0])
+    gate = int(np.flatnonzero(np.isclose(table.axes["vgs"], 1.5))[0])
+    drain = int(np.flatnonzero(np.isclose(table.axes["vds"], 2.0))[0])
+    current = table.data["id"][length]
+    step_gate = table.axes["vgs"][gate + 1] - table.axes["vgs"][gate - 1]
+    step_drain = table.axes["vds"][drain + 1] - table.axes["vds"][drain - 1]
+    step_bulk = table.axes["vsb"][bulk + 1] - table.axes["vsb"][bulk - 1]
+    slopes = {
+        "gm": (current[bulk, gate + 1, drain] - current[bulk, gate - 1, drain]) / step_gate,
+        "gds": (current[bulk, gate, drain + 1] - current[bulk, gate, drain - 1]) / step_drain,
+        "gmb": -(current[bulk + 1, gate, drain] - current[bulk - 1, gate, drain]) / step_bulk,
+    }
+    for name, slope in slopes.items():
+        stored = table.data[name][length, bulk, gate, drain]
+        print(f"{device}: {name} {stored:.4e} against a central difference of {slope:.4e}")
+        assert stored == pytest.approx(slope, rel=0.02)
+
+
+@pytest.mark.parametrize("kit,device", TABLE_DEVICES, ids=[device for _, device in TABLE_DEVICES])
+def test_corners_order_the_current(kit, device):
+    """In strong inversion ss gives less current than tt and tt less than ff, hot or cold."""
+    bias = {"length": 1e-6, "vgs": 2.5, "vds": 2.0, "vsb": 0.0}
+    current = {corner: built_table(kit, device, corner).at(width=built_table(kit, device, corner).width, **bias)["id"]
+               for corner in ("ss_hot", "tt", "ff_cold", "ss_cold", "ff_hot_low")}
+    print(f"{device}: " + ", ".join(f"{corner} {value * 1e6:.1f} uA" for corner, value in current.items()))
+    assert current["ss_hot"] < current["tt"] < current["ff_cold"]
+    assert current["ss_cold"] < current["ff_cold"]
+    assert current["ss_hot"] < current["ff_hot_low"]
+
+
+def test_ordering_check_catches_swapped_corners():
+    kit, device = TABLE_DEVICES[0]
+    bias = {"length": 1e-6, "vgs": 2.5, "vds": 2.0, "vsb": 0.0}
+    slow = built_table(kit, device, "ss_hot")
+    fast = built_table(kit, device, "ff_cold")
+    print("checking that ss_hot and ff_cold are told apart in both orders")
+    assert slow.at(width=slow.width, **bias)["id"] < fast.at(width=fast.width, **bias)["id"]
+    assert not fast.at(width=fast.width, **bias)["id"] < slow.at(width=slow.width, **bias)["id"]
+
+
+@pytest.mark.parametrize("kit,device", TABLE_DEVICES, ids=[device for _, device in TABLE_DEVICES])
+def test_gm_id_lookup_returns_to_its_gate_voltage(kit, device):
+    table = built_table(kit, device, "tt")
+    point = table.at(1e-6, table.width, 1.3, 1.5, 0.25)
+    gm_id = point["gm"] / point["id"]
+    vgs = table.vgs_for_gm_id(gm_id, 1e-6, 1.5, 0.25)
+    figures = table.at_gm_id(gm_id, 1e-6, 1.5, 0.25)
+    print(f"{device}: gm/ID {gm_id:.3f} 1/V at 1.3 V gives back {vgs:.4f} V, gm/gds {figures['gm_gds']:.1f}")
+    assert vgs == pytest.approx(1.3, abs=2e-3)
+    assert figures["id_per_width"] == pytest.approx(point["id"] / table.width, rel=0.01)
+    assert figures["gm_gds"] == pytest.approx(point["gm"] / point["gds"], rel=0.01)
+
+
+def test_tables_record_their_origin():
+    table = built_table("sky130", "nfet_g5v0d10v5", "ss_cold")
+    print(f"metadata: {table.meta}")
+    assert table.meta["kit"] == "sky130"
+    assert table.meta["process"] == "ss" and table.meta["temperature"] == -40
+    assert table.meta["model_file"].endswith("sky130.lib.spice")
+    assert table.meta["ngspice"].startswith("ngspice-")
+    assert table.axes["vgs"][0] == 0 and table.axes["vgs"][-1] == pytest.approx(3.6)
+    assert np.max(np.diff(table.axes["vgs"])) <= 0.025 + 1e-9
+    assert table.axes["vds"][-1] == pytest.approx(3.6)
+    assert len(table.axes["vsb"]) >= 4 and table.axes["vsb"][-1] == pytest.approx(1.5)
+    assert table.axes["length"][0] == pytest.approx(0.5e-6) and table.axes["length"][-1] == pytest.approx(8e-6)
+
+
+# Limits of the grid: the edge itself answers, a step past it stops
+EDGES = [
+    ("vgs", 3.6, 3.601),
+    ("vgs", 0.0, -0.001),
+    ("vds", 3.6, 3.601),
+    ("vsb", 1.5, 1.501),
+    ("vsb", 0.0, -0.001),
+    ("length", 0.5e-6, 0.495e-6),
+    ("length", 8e-6, 8.01e-6),
+]
+
+
+@pytest.mark.parametrize("name,edge,past", EDGES, ids=[f"{name}-{past}" for name, _, past in EDGES])
+def test_grid_edges(name, edge, past):
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    bias = {"length": 1e-6, "width": table.width, "vgs": 1.2, "vds": 1.5, "vsb": 0.0}
+    print(f"{name} = {edge:g} answers, {name} = {past:g} stops")
+    assert np.isfinite(table.at(**{**bias, name: edge})["id"])
+    with pytest.raises(TableError, match=rf"{name} = {past:g} .*outside the swept grid"):
+        table.at(**{**bias, name: past})
+
+
+def test_width_must_be_whole_fingers():
+    table = built_table("sky130", "pfet_g5v0d10v5", "tt")
+    print("a single 2.6 um device is refused, three 2 um fingers answer")
+    with pytest.raises(TableError, match="not a whole number of fingers"):
+        table.at(1e-6, 2.6e-6, 1.5, 1.5)
+    single = table.at(1e-6, table.width, 1.5, 1.5)["id"]
+    assert table.at(1e-6, 3 * table.width, 1.5, 1.5)["id"] == pytest.approx(3 * single)
+
+
+def test_gm_id_outside_the_swept_range_stops():
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    print("gm/ID = 60 1/V is beyond weak inversion and stops")
+    with pytest.raises(TableError, match="gm_id = 60 1/V is outside the swept range"):
+        table.vgs_for_gm_id(60, 1e-6, 1.5)
+
+
+LOOKUP = ["lookup", "--kit", "sky130", "--device", "nfet_g5v0d10v5", "--corner", "tt", "--length", "1u",
+          "--width", "2u", "--vgs", "1.2", "--vds", "1.5"]
+
+
+def test_lookup_command_prints_si_values():
+    built_table("sky130", "nfet_g5v0d10v5", "tt")
+    result = run_bigcopier(*LOOKUP, "--vsb", "0.3", "--tables", TABLES)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for name in ("id", "gm", "gds", "vth", "vdsat", "cgg"):
+        assert float(printed[name]) > 0
+    assert 0.5 < float(printed["vth"]) < 1.2
+    assert 1e-16 < float(printed["cgg"]) < 1e-13
+
+
+def replace(arguments, option, value):
+    arguments = list(arguments)
+    arguments[arguments.index(option) + 1] = value
+    return arguments
+
+
+def test_lookup_command_errors(tmp_path):
+    built_table("sky130", "nfet_g5v0d10v5", "tt")
+    only_tt = tmp_path / "only_tt"
+    (only_tt / "sky130").mkdir(parents=True)
+    shutil.copy(TABLES / "sky130" / "nfet_g5v0d10v5-tt.npz", only_tt / "sky130")
+    truncated = tmp_path / "truncated"
+    (truncated / "sky130").mkdir(parents=True)
+    whole = (TABLES / "sky130" / "nfet_g5v0d10v5-tt.npz").read_bytes()
+    (truncated / "sky130" / "nfet_g5v0d10v5-tt.npz").write_bytes(whole[: len(whole) // 2])
+
+    cases = [
+        (replace(LOOKUP, "--kit", "nokit") + ["--tables", TABLES], "unknown kit 'nokit'"),
+        (replace(LOOKUP, "--corner", "nocorner") + ["--tables", TABLES], "unknown corner 'nocorner'"),
+        (replace(LOOKUP, "--corner", "ss_cold") + ["--tables", only_tt], "nfet_g5v0d10v5-ss_cold.npz: no table for corner ss_cold"),
+        (replace(LOOKUP, "--vgs", "3.7") + ["--tables", TABLES], "nfet_g5v0d10v5-tt.npz: vgs = 3.7 V is outside the swept grid"),
+        (LOOKUP + ["--tables", truncated], "nfet_g5v0d10v5-tt.npz: unreadable table"),
+        (replace(LOOKUP, "--device", "nodevice") + ["--tables", TABLES], "unknown device 'nodevice' on kit sky130"),
+        (replace(LOOKUP, "--vds", "1.5x") + ["--tables", TABLES], "not a number"),
+    ]
+    for arguments, message in cases:
+        result = run_bigcopier(*arguments)
+        print(f"{message}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+        assert result.returncode != 0
+        assert message in result.stderr
+        assert "Traceback" not in result.stderr

@@ -15,12 +15,18 @@ kit's technology files.
 
 ## Usage
 
-You need two commands, run from the top of the repository.
+You need these commands, run from the top of the repository.
 
 | Command | What it does |
 |---|---|
 | `make` | Creates the Python environment on first use and compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
-| `make test` | Runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
+| `make tables` | Sweeps the thick-oxide devices of both kits at five process and temperature pairs into `build/tables/` |
+| `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
+
+The device tables and their lookup are described in `doc/device_tables.rst`. To read one bias point, run for
+example `PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_g5v0d10v5 --corner ss_cold
+--length 1u --width 4u --vgs 1.2 --vds 1.5`, which prints the drain current, transconductances, threshold,
+saturation voltage and capacitances in SI units.
 
 To compile another design file, give it to make (`make DESIGN=designs/other.toml`). The package always runs
 from the working tree as `PYTHONPATH=src python3 -m bigcopier`, which is what the Makefile calls. Do not
@@ -66,9 +72,11 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). On sky130A the mode
 
 | Path | Contents |
 |---|---|
-| `src/bigcopier/` | the package: kit descriptions, design file reader and array compiler |
+| `src/bigcopier/` | the package: kit descriptions, corners, design file reader, array compiler, device tables and their lookup |
+| `src/bigcopier/templates/` | jinja2 templates of the sweep deck and the SVG plots |
 | `designs/` | design files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table |
+| `doc/` | device tables with their figures, design review table |
+| `scripts/` | characterisation runs whose figures the documents quote, such as the lookup accuracy score |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `.ci/run` | continuous integration, which installs what it needs and calls `make test` |
