@@ -248,3 +248,14 @@ def test_lookup_command_errors(tmp_path):
         assert result.returncode != 0
         assert message in result.stderr
         assert "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("kit,device", TABLE_DEVICES, ids=[device for _, device in TABLE_DEVICES])
+def test_every_corner_and_crossing_reads_its_own_table(kit, device):
+    from bigcopier.corners import CORNERS
+
+    for corner in CORNERS.values():
+        table = built_table(kit, device, corner.name)
+        print(f"{device} at {corner.name}: {table.meta['process']}, {table.meta['temperature']} C")
+        assert (table.meta["process"], table.meta["temperature"]) == (corner.process, corner.temp)
+        assert np.isfinite(table.at(1e-6, table.width, 1.5, 1.5, 0.0)["id"])
