@@ -13,9 +13,9 @@ TABLE_KITS = sky130 ihp-sg13g2
 TABLE_SOURCES = $(wildcard src/bigcopier/tables/*.py src/bigcopier/kits/*.py) src/bigcopier/spice.py \
 	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2
 
-.PHONY: all compile tables test unit-test signoff clean
+.PHONY: all compile tables loop test unit-test signoff clean
 
-all: compile
+all: compile loop
 
 # Create the environment on first use
 $(VENV)/bin/python: requirements.txt
@@ -31,6 +31,12 @@ tables: $(TABLE_KITS:%=$(TABLES)/%/.complete)
 $(TABLES)/%/.complete: $(TABLE_SOURCES) | $(PYTHON)
 	$(BIGCOPIER) tables --kit $* --tables $(TABLES)
 	touch $@
+
+# Loop study, whose largest INT1 state the sizing tool reads
+loop: $(BUILD)/loop/loop_study.toml
+
+$(BUILD)/loop/loop_study.toml: $(wildcard src/bigcopier/loop/*.py) | $(PYTHON)
+	$(BIGCOPIER) loop --out $(BUILD)/loop
 
 unit-test: $(PYTHON) tables
 	PYTHONPATH=src $(PYTHON) -m pytest -v -s tests

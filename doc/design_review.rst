@@ -69,8 +69,9 @@ INT1 and k is the unit count of OTA3.
      - Settling is sized at the smallest gm of the window, and the settling bench also steps from a held
        state of 3.2 I. The row takes the worse of the two cases.
      - The settling bench at ss_hot with INT1 preloaded to 3.2 I and a full-scale step.
-     - Not built yet. The case will be part of the settling bench, with the 3.2 I state taken from the
-       loop study. Row S2 below changes the step.
+     - Partly built. The loop study gives the largest INT1 state at 0.85 as 3.20 I
+       (``build/loop/loop_study.toml``, ``test_chapter_loop_at_085``). The settling bench is not built
+       yet. Row S2 below changes the step.
    * - R6
      - The gate side of the stack binds at ss, -40 C and 3.0 V, where a PMOS needs 0.22 V to 0.25 V more
        V_GS than at 85 C, and no device table covered that pair. The sweep also stopped at 3.3 V, while

@@ -1,6 +1,7 @@
 # bigcopier command line
 
 import argparse
+import math
 import re
 import sys
 
@@ -43,6 +44,32 @@ def figures_command(args):
         print(f"table-figures: {path}")
 
 
+def loop_command(args):
+    from bigcopier import loop
+    from bigcopier.loop.study import Study, paper_lines
+
+    if args.sweep:
+        points = loop.run(loop.SWEEP, args.osr, args.record, noise_db=args.noise_db)
+        for point in points:
+            print(f"sweep: amplitude {point.amplitude:.4g} ({20 * math.log10(point.amplitude):.1f} dBFS): "
+                  f"snr_db = {point.figure('snr_db')}, int1_peak = {point.figure('int1_peak')}")
+    study = Study(args.osr, args.amplitude, args.record, args.noise_db)
+    for line in study.lines():
+        print(line)
+    if args.paper:
+        for line in paper_lines(args.record):
+            print(line)
+    if args.out:
+        print(f"loop: {study.write(args.out)}")
+
+
+def loop_figures_command(args):
+    from bigcopier.loop.study import write_figures
+
+    for path in write_figures(args.out):
+        print(f"loop-figures: {path}")
+
+
 def lookup_command(args):
     from bigcopier.tables import load_table
 
@@ -78,6 +105,22 @@ def main(argv=None):
     figures_parser.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
     figures_parser.set_defaults(run=figures_command)
 
+    loop_parser = commands.add_parser("loop", help="behavioural second-order loop of the thesis chapter's Fig. 9.3")
+    loop_parser.add_argument("--osr", type=int, default=128, help="oversampling ratio R (default: 128)")
+    drive = loop_parser.add_mutually_exclusive_group()
+    drive.add_argument("--amplitude", type=float, default=0.85, help="sine amplitude in full scale (default: 0.85)")
+    drive.add_argument("--sweep", action="store_true", help="also print the SNR of the Fig. 9.5 amplitude sweep")
+    loop_parser.add_argument("--noise-db", type=float, help="input-referred white noise, in-band power in dBFS")
+    loop_parser.add_argument("--record", type=int, default=2**16, help="samples, a power of two (default: 65536)")
+    loop_parser.add_argument("--paper", action="store_true", help="print Table 1 of the high-order paper beside "
+                             "the own loop at OSR 64")
+    loop_parser.add_argument("--out", help="folder for loop_study.toml, which the sizing tool reads")
+    loop_parser.set_defaults(run=loop_command)
+
+    loop_figures_parser = commands.add_parser("loop-figures", help="write the figures of doc/loop_study.rst")
+    loop_figures_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
+    loop_figures_parser.set_defaults(run=loop_figures_command)
+
     lookup_parser = commands.add_parser("lookup", help="device quantities at one bias point, in SI units")
     lookup_parser.add_argument("--kit", required=True)
     lookup_parser.add_argument("--device", required=True)
@@ -93,11 +136,12 @@ def main(argv=None):
     lookup_parser.set_defaults(run=lookup_command)
 
     args = parser.parse_args(argv)
+    from bigcopier.loop import LoopError
     from bigcopier.tables import TableError
 
     try:
         args.run(args)
-    except (DesignError, TableError, SimulationError, KitError, CornerError) as error:
+    except (DesignError, TableError, SimulationError, KitError, CornerError, LoopError) as error:
         print(f"bigcopier: error: {error}", file=sys.stderr)
         return 1
     return 0

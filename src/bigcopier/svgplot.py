@@ -17,8 +17,9 @@ def _nice_ticks(low, high, count=6):
         if span / (step * factor) <= count:
             step *= factor
             break
-    first = math.ceil(low / step - 1e-9) * step
-    return [round(first + index * step, 12) for index in range(int((high - first) / step + 1e-9) + 1)]
+    first = math.floor(low / step + 1e-9)
+    last = math.ceil(high / step - 1e-9)
+    return [round(index * step, 12) for index in range(first, last + 1)]
 
 
 def _label(value):
@@ -37,7 +38,9 @@ class Axis:
             if high == low:
                 high = low + 1
             self.ticks = _nice_ticks(low, high)
-            low, high = min(low, self.ticks[0]), max(high, self.ticks[-1])
+            if not limits:
+                low, high = self.ticks[0], self.ticks[-1]
+            self.ticks = [tick for tick in self.ticks if low - 1e-9 <= tick <= high + 1e-9]
         self.log, self.low, self.high, self.start, self.stop = log, low, high, start, stop
 
     def __call__(self, value):

@@ -21,12 +21,15 @@ You need these commands, run from the top of the repository.
 |---|---|
 | `make` | Creates the Python environment on first use and compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
 | `make tables` | Sweeps the thick-oxide devices of both kits at five process and temperature pairs into `build/tables/` |
+| `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
 
 The device tables and their lookup are described in `doc/device_tables.rst`. To read one bias point, run for
 example `PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_g5v0d10v5 --corner ss_cold
 --length 1u --width 4u --vgs 1.2 --vds 1.5`, which prints the drain current, transconductances, threshold,
-saturation voltage and capacitances in SI units.
+saturation voltage and capacitances in SI units. The behavioural loop, its state distributions, its SNR
+against amplitude and the comparison with Table 1 of the high-order paper are described in
+`doc/loop_study.rst`; `PYTHONPATH=src python3 -m bigcopier loop --paper` prints the figures.
 
 To compile another design file, give it to make (`make DESIGN=designs/other.toml`). The package always runs
 from the working tree as `PYTHONPATH=src python3 -m bigcopier`, which is what the Makefile calls. Do not
@@ -72,11 +75,11 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). On sky130A the mode
 
 | Path | Contents |
 |---|---|
-| `src/bigcopier/` | the package: kit descriptions, corners, design file reader, array compiler, device tables and their lookup |
+| `src/bigcopier/` | the package: kit descriptions, corners, design file reader, array compiler, device tables and their lookup, loop study |
 | `src/bigcopier/templates/` | jinja2 templates of the sweep deck and the SVG plots |
 | `designs/` | design files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | device tables with their figures, design review table |
+| `doc/` | device tables and loop study with their figures, design review table |
 | `scripts/` | characterisation runs whose figures the documents quote, such as the lookup accuracy score |
-| `tests/` | unit tests, with their own inputs in `tests/cases/` |
+| `tests/` | unit tests, with their own inputs in `tests/cases/` and figures from the reference documents in `tests/fixtures/` |
 | `.ci/run` | continuous integration, which installs what it needs and calls `make test` |
