@@ -41,7 +41,7 @@ not prime or lies outside the band, or a band of fewer than 8 bins is refused wi
 With white noise at the input the bit stream is no longer periodic in the record, and the rectangular
 window then leaks the shaped noise above the band into it. At 0.5 with -80 dBFS of noise this read 1 to
 7 dB low, depending on the noise draw. Runs with noise are therefore measured with a Hann window, in which the
-sine falls into three bins. A unit test holds both windows to the hand figure of a sine in white noise
+sine falls into three bins. A unit test holds both windows to the closed-form SNR of a sine in white noise
 within 0.1 dB.
 
 State distributions at 0.85

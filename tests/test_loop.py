@@ -19,7 +19,7 @@ def test_snr_measure_in_both_windows(window):
     noise_bins = record // (2 * osr) - (1 if window == "rectangular" else 4)
     expected = 10 * np.log10(amplitude**2 * record / (4 * noise_bins * sigma**2))
     measured = loop.snr_db(signal, cycles, osr, window)[0]
-    print(f"{window}: {measured:.3f} dB measured, {expected:.3f} dB by hand")
+    print(f"{window}: {measured:.3f} dB measured, {expected:.3f} dB in closed form")
     assert measured == pytest.approx(expected, abs=0.1)
 
 

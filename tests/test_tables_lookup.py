@@ -1,4 +1,4 @@
-# Device table lookups against second simulations and hand checks
+# Device table lookups against second simulations and closed-form checks
 
 import os
 import re
