@@ -13,7 +13,7 @@ TABLE_KITS = sky130 ihp-sg13g2
 TABLE_SOURCES = $(wildcard src/bigcopier/tables/*.py src/bigcopier/kits/*.py) src/bigcopier/spice.py \
 	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2
 
-.PHONY: all compile tables loop test unit-test signoff clean
+.PHONY: all compile tables loop size test unit-test signoff clean
 
 all: compile loop
 
@@ -38,7 +38,11 @@ loop: $(BUILD)/loop/loop_study.toml
 $(BUILD)/loop/loop_study.toml: $(wildcard src/bigcopier/loop/*.py) | $(PYTHON)
 	$(BIGCOPIER) loop --out $(BUILD)/loop
 
-unit-test: $(PYTHON) tables
+# Sizing of INT1 and DAC1 from the tables and the loop study
+size: tables loop
+	$(BIGCOPIER) size --build $(BUILD)
+
+unit-test: $(PYTHON) tables loop
 	PYTHONPATH=src $(PYTHON) -m pytest -v -s tests
 
 signoff: compile

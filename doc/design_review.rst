@@ -30,7 +30,10 @@ INT1 and k is the unit count of OTA3.
        current is I.
      - A unit test sizes Table 9.1 at ss_cold and asserts that the stack plus the N I swing fits in 3.0 V,
        and that C and I come within 5 % of 0.15 pF and 3.18 uA at 27 C.
-     - Not built yet. The test will belong to the sizing tool.
+     - Partly built. ``test_chapter_figures_at_27_c`` (C and I within 5 % at 27 C) and
+       ``test_overdrive_is_vgs_less_vt`` pass. With Table 9.1's overdrives the OTA output stack fits
+       3.0 V at ss_cold, but the storage node stack misses it by 0.29 V because it carries the memory
+       device's V_GS at N I. The sizing study records this.
    * - R2
      - C in eqs 9.8 to 9.14 is the storage per unit g_ms. Built as the whole storage of a copier with
        G = 4 g_ms, it gives a noise bandwidth 4 times larger, and the SNR at tt falls by about 6 dB
@@ -40,7 +43,8 @@ INT1 and k is the unit count of OTA3.
        settling model and in ``bigcopier size --check``.
      - A unit test compares the tool's sampled noise of one copier with .noise of the same copier at tt,
        within 1 dB.
-     - Not built yet. The test will belong to the sizing tool and use the noise bench.
+     - Partly built. The tool writes C_s = C G / g_ms and uses τ = C_s / G_state. The comparison
+       with .noise of one copier needs the noise bench, which is not built yet.
    * - R3
      - In .op a held storage node sits at 0.117 V instead of its tracked 1.5 V (off switch, 150 fF, tt),
        so .noise and .ac would run the held copier and OTA3 at a bias that does not occur in operation.
@@ -116,7 +120,7 @@ INT1 and k is the unit count of OTA3.
      - The minimum-C optimisation targets 70 dB at 85 C plus a stated margin. The chapter's figures serve
        only as a check of the coded equations.
      - A unit test runs ``bigcopier size --check`` at ss_hot with C = 0.15 pF and expects 69.96 dB.
-     - Not built yet. The test will belong to the sizing tool.
+     - Built. ``test_chapter_storage_misses_70_db_at_85_c`` prints 69.96 dB.
    * - R10
      - With I fixed at 5 uA, 71.5 dB at ss_hot needs C = 0.239 pF and Δv_s = 0.709 V. Such a copier
        needs the whole settling window, with nothing left for the conveyor pole, the switch resistance or
@@ -126,7 +130,9 @@ INT1 and k is the unit count of OTA3.
        report states the margin of each. A row that does not close stays in the pending list with its
        best figure.
      - The sizing report, listing the three margins at each corner and crossing.
-     - Not built yet. The report will be written by the sizing tool.
+     - Built. ``bigcopier size`` reports the margin of noise, settling, headroom, supply and the
+       conveyor at every corner and crossing. No point closes at I = 5 uA, and rows snr_thermal and
+       settling_error carry the best figures.
    * - R11
      - Seven benches at three corners plus two Monte Carlo rows of 40 samples make 101 runs, about
        33 minutes at the first budgets, which brought the serial CI total to 63 minutes against a limit of
@@ -144,7 +150,8 @@ INT1 and k is the unit count of OTA3.
      - moderate
      - Each branch is listed with its current at each corner, with at least 3 % margin at ff_cold.
      - The supply bench at ff_cold and the branch list of the sizing report.
-     - Not built yet. The checks will be carried by the supply bench and the sizing tool.
+     - Partly built. The sizing report lists every branch at every corner (85.5 uA at ff_cold,
+       5 % under 90 uA). The supply bench is not built yet.
 
 Second review
 -------------
@@ -202,3 +209,77 @@ the covering test or run passes.
        locked limits, and each miss is listed in the pending list.
      - The release crossing run.
      - Not built yet, listed in the pending list under ``release2:crossings``.
+
+Review of the changed plan
+--------------------------
+
+The plan as changed for rows S1 to S3 was read once more by a further reviewer, and five faults were found
+(R13 to R17). Each row below gives the fix adopted in the design and the test or run that covers it, and no
+limit of the specification was changed.
+
+.. list-table:: Faults found in the changed plan
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R13
+     - The outputs are valid from the end of phi2 and dp and dn can change at any time in phi2, so the
+       earliest a comparator on outp - outn can move DAC1 is one period late. The first-order bench loop
+       then reaches 3.5 I at a DC input of 0.85 I, against 1.8 I without the delay. At zero input it falls
+       into a limit cycle of period 6, and the start-up never settles. The second-order loop of the thesis
+       chapter becomes unstable, with poles at 1.19.
+     - serious
+     - dp and dn can change only while phi1 is low, and the dump node is selected for as long as phi1 is
+       low. A comparator on the output latches at the falling edge of phi2 and must settle within the
+       non-overlap gap. In the full modulator the comparator can instead read the phi1 copier of INT2 and
+       latch at the start of phi2.
+     - The growth check of the settling bench and the start-up bench, both run in the bench loop. They
+       print the peak of the state, which is expected to be at most about 2 I at a DC input of 0.85 I.
+     - Not built yet. The rule will be carried by the INT1 netlist and by the settling and start-up
+       benches.
+   * - R14
+     - At a fixed I the SNR scales as C_s Δv_s² / T. The combined models have a ute of -1.2 to -1.5 for
+       the nfet and -1.2 to -2.1 for the pfet, and Δv_s² therefore falls faster than T as the temperature
+       drops. Mobility times oxide capacitance is 12 to 14 % higher at ff than at ss, and low passives cost
+       about 0.9 dB. A design that reaches 71.5 dB at ss_hot gives only about 69 to 70 dB at ff_cold, which
+       is a CI corner.
+     - serious
+     - Noise is solved at the worst of all corners and crossings, which is expected to be ff_cold. The
+       reasons given in the crossing table were corrected.
+     - The margins of the sizing tool at each corner and crossing, and the noise bench at ff_cold.
+     - Partly built. The sizing tool solves noise at every corner and crossing; the noise bench at
+       ff_cold is not built yet.
+   * - R15
+     - Because OTA2 copies the value held by OTA1, the state after one period carries the errors of both
+       copiers. A design that meets its budget of 0.1 % in each half phase reads about 0.2 % of the step.
+       A start state that is reached by integration adds the errors of the earlier periods as well.
+     - serious
+     - The start state is preloaded with the slow clock in each run. Each half phase is measured alone
+       while the other half phase runs at its fs/16 length.
+     - Two runs of the settling bench at each corner, one for each half phase.
+     - Not built yet. The runs will be part of the settling bench.
+   * - R16
+     - At an input of 0.85 the loop enters states of 3.0 I and above with steps of 1.62 I to 1.85 I,
+       starting from 1.43 I or less. A bench step of I loads the conveyor less than the loop does, and a
+       conveyor can then stay linear in the bench while it slews in the loop.
+     - moderate
+     - The settling bench steps by 1.85 I from 1.35 I into 3.2 I in both polarities. The sizing tool
+       checks the range of the conveyor for that step.
+     - The settling bench, and the largest step into the largest state as given by the loop study.
+     - Partly built. The loop study prints int1_step_into_peak (1.85 I at 0.85 input) and the sizing
+       tool checks the conveyor bias against it; the settling bench is not built yet.
+   * - R17
+     - When the DAC data alternate, the growth read over two periods cancels the +I and -I of DAC1. A
+       DAC1 connected in both phases, in phi2 only or with dp and dn swapped then reads 0.2 I in each
+       case. Because the growth is read at the output, the 2 % tolerance also has to absorb the output
+       scale error.
+     - moderate
+     - The growth of each period is divided by the scale from the mirror bench and must be 1.1 I or
+       -0.9 I within 2 %.
+     - The growth check of the settling bench.
+     - Not built yet. The check will be part of the settling bench.

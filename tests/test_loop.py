@@ -76,6 +76,17 @@ def test_chapter_loop_at_085():
     assert 2.5 < point.int1_peak < 4
 
 
+def test_step_into_the_peak():
+    states = np.array([[0.0, 1.2, 3.1, 1.0, -1.5, -3.4, -2.9, 2.0]])
+    # 1.9 ends at 3.1 and 1.9 ends at -3.4; the change of 4.9 ends at 2.0, below the peak
+    print(f"largest step into a state of 3 or more: {loop.step_into_peak(states)[0]}")
+    assert loop.step_into_peak(states)[0] == pytest.approx(1.9)
+    assert loop.step_into_peak(np.array([[0.0, 1.0, 2.0]]))[0] == 0.0
+    point = loop.run([0.85])[0]
+    print(f"at 0.85: {point.int1_step_into_peak:.3f}")
+    assert 1.5 < point.int1_step_into_peak <= 1.85 + 1e-9
+
+
 def test_largest_state_in_both_orders():
     for peaks, name in [({"int1": 3.2, "int2": 3.9}, "int2"), ({"int2": 3.9, "int1": 3.2}, "int2"),
                         ({"int1": 3.9, "int2": 3.2}, "int1"), ({"int2": 3.2, "int1": 3.9}, "int1")]:
@@ -94,7 +105,7 @@ def test_state_bound_edges():
 
 
 def points(*rows):
-    return [loop.Point(amplitude, stable, snr, 3.0, 3.0, 3.0, 3.0) for amplitude, stable, snr in rows]
+    return [loop.Point(amplitude, stable, snr, 3.0, 3.0, 3.0, 3.0, 1.5) for amplitude, stable, snr in rows]
 
 
 def test_max_stable_finds_the_first_failure_in_either_order():
@@ -162,7 +173,7 @@ def test_study_file_errors(tmp_path):
     (tmp_path / "garbled.toml").write_text("int1_peak = = 3\n")
     with pytest.raises(loop.LoopError, match="not valid TOML"):
         load_study(tmp_path / "garbled.toml")
-    (tmp_path / "short.toml").write_text("osr = 128\namplitude = 0.85\nint2_peak = 3.9\n")
+    (tmp_path / "short.toml").write_text("osr = 128\namplitude = 0.85\nint2_peak = 3.9\nint1_step_into_peak = 1.8\n")
     with pytest.raises(loop.LoopError, match="int1_peak: missing or not a number"):
         load_study(tmp_path / "short.toml")
     with pytest.raises(loop.LoopError, match="unstable"):

@@ -70,6 +70,54 @@ def loop_figures_command(args):
         print(f"loop-figures: {path}")
 
 
+def size_command(args):
+    from bigcopier.sizing import chapter
+
+    if args.chapter:
+        figures = chapter.chapter_figures(args.temp, args.m)
+        for name in ("snr_db", "c_pf", "i_settle_ua"):
+            print(f"{name} = {figures[name]:.4g}")
+        return
+
+    from bigcopier.design import load_design
+    from bigcopier.loop.study import load_study
+    from bigcopier.sizing import report
+    from bigcopier.sizing.int1 import Corner, evaluate
+    from bigcopier.sizing.solve import CachedCorner, solve
+
+    if args.check:
+        design = load_design(args.check)
+        try:
+            sized = report.design_from_file(design)
+        except ValueError as error:
+            raise DesignError(str(error)) from None
+        for line in report.check_lines(evaluate(sized, Corner(args.corner, design.kit_name, args.tables))):
+            print(line)
+        return
+
+    study = load_study(args.loop)
+    result = solve(study, args.kit, args.tables, gap=args.gap * 1e-9, loop_gain=args.loop_gain)
+    models = {name: CachedCorner(name, args.kit, args.tables) for name in report.CORNER_NAMES}
+    figures = report.figures_at(result["design"], models)
+    command = "python3 -m bigcopier size" + (f" --gap {args.gap:g}" if args.gap != 10 else "") + \
+        (f" --loop-gain {args.loop_gain:g}" if args.loop_gain else "")
+    folder = f"{args.build}/{args.kit}/int1"
+    print(f"size: {report.write(f'{folder}/sizing.toml', report.sizing_toml(result, figures, command))}")
+    print(f"size: {report.write(f'{folder}/sizing_report.txt', report.report_text(result, figures, command))}")
+    for line in report.summary_lines(result, figures):
+        print(line)
+    if args.freeze:
+        path = report.write(args.design, report.design_file(result, figures, args.kit, command + " --freeze"))
+        print(f"size: froze {path}")
+
+
+def size_figures_command(args):
+    from bigcopier.sizing.study import write_figures
+
+    for path in write_figures(args.out, args.design, args.loop, args.tables):
+        print(f"size-figures: {path}")
+
+
 def lookup_command(args):
     from bigcopier.tables import load_table
 
@@ -120,6 +168,30 @@ def main(argv=None):
     loop_figures_parser = commands.add_parser("loop-figures", help="write the figures of doc/loop_study.rst")
     loop_figures_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
     loop_figures_parser.set_defaults(run=loop_figures_command)
+
+    size_parser = commands.add_parser("size", help="size INT1 and DAC1 at every corner and crossing")
+    size_parser.add_argument("--chapter", action="store_true", help="recompute the chapter's figures from Table 9.1")
+    size_parser.add_argument("--temp", type=float, default=27.0, help="temperature in C for --chapter (default: 27)")
+    size_parser.add_argument("--m", type=float, default=0.85, help="signal amplitude for --chapter (default: 0.85)")
+    size_parser.add_argument("--kit", default="sky130")
+    size_parser.add_argument("--check", metavar="DESIGN", help="figures of a frozen design file at --corner")
+    size_parser.add_argument("--corner", default="tt", help="corner or crossing for --check (default: tt)")
+    size_parser.add_argument("--freeze", action="store_true", help="write the sizes into --design")
+    size_parser.add_argument("--design", default="designs/int1_sky130.toml", help="design file that --freeze writes")
+    size_parser.add_argument("--gap", type=float, default=10.0, help="non-overlap gap of the clocks in ns (default: 10)")
+    size_parser.add_argument("--loop-gain", type=float, default=0.0,
+                             help="source degeneration of the copier pairs as gm R at tt (default: 0, none)")
+    size_parser.add_argument("--loop", default="build/loop/loop_study.toml", help="loop study file")
+    size_parser.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
+    size_parser.add_argument("--build", default="build", help="build folder (default: build)")
+    size_parser.set_defaults(run=size_command)
+
+    size_figures_parser = commands.add_parser("size-figures", help="write the figures of doc/sizing_study.rst")
+    size_figures_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
+    size_figures_parser.add_argument("--design", default="designs/int1_sky130.toml")
+    size_figures_parser.add_argument("--loop", default="build/loop/loop_study.toml")
+    size_figures_parser.add_argument("--tables", default="build/tables")
+    size_figures_parser.set_defaults(run=size_figures_command)
 
     lookup_parser = commands.add_parser("lookup", help="device quantities at one bias point, in SI units")
     lookup_parser.add_argument("--kit", required=True)

@@ -8,6 +8,7 @@ from pathlib import Path
 from bigcopier.kits import KitError, load_kit
 
 UNIT_KEYS = {"device", "role", "w", "l", "fingers"}
+SIZING_KEYS = {"c_pf", "c_s_pf", "c_mim_pf", "c_mim_ota2_pf", "state", "step", "gap_ns", "degeneration_ohm"}
 ROLES = {"memory", "cascode", "switch", "bias"}
 
 
@@ -33,6 +34,7 @@ class Design:
     kit: object
     block: str
     units: tuple
+    sizing: dict = None
 
 
 MISSING = object()
@@ -67,7 +69,7 @@ def load_design(path):
     for key in ("kit", "block", "unit"):
         if key not in data:
             _fail(path, key, MISSING, "missing key")
-    unknown = set(data) - {"kit", "block", "unit"}
+    unknown = set(data) - {"kit", "block", "unit", "sizing"}
     if unknown:
         key = sorted(unknown)[0]
         _fail(path, key, data[key], "unknown key")
@@ -112,4 +114,18 @@ def load_design(path):
             _fail(path, f"{prefix}.fingers", fingers, "must be a whole number of at least 1")
         units.append(Unit(name, f"{block}_{name}", entry["device"], entry["role"], width, length, fingers))
 
-    return Design(path, data["kit"], kit, block, tuple(units))
+    sizing = None
+    if "sizing" in data:
+        entry = data["sizing"]
+        if not isinstance(entry, dict):
+            _fail(path, "sizing", entry, "not a table")
+        for key in sorted(SIZING_KEYS - set(entry)):
+            _fail(path, f"sizing.{key}", MISSING, "missing key")
+        for key in sorted(set(entry) - SIZING_KEYS):
+            _fail(path, f"sizing.{key}", entry[key], "unknown key")
+        sizing = {key: _number(path, f"sizing.{key}", entry[key]) for key in SIZING_KEYS}
+        for key, value in sizing.items():
+            if value < 0:
+                _fail(path, f"sizing.{key}", entry[key], "must not be negative")
+
+    return Design(path, data["kit"], kit, block, tuple(units), sizing)

@@ -22,6 +22,9 @@ SEED = 1
 STATE_BOUND = 10.0
 SNR_DROP_DB = 6.0
 
+# Steps into states at least this large (full scale) count as steps into the peak
+PEAK_STATE = 3.0
+
 # Fig. 9.5 sweep: 20 amplitudes spaced in dB, then 10 across the top of the range
 SWEEP = np.concatenate([10 ** (np.linspace(-90, -10, 20) / 20),
                         [0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05]])
@@ -41,6 +44,7 @@ class Point:
     int1_p999: float
     int2_peak: float
     int2_p999: float
+    int1_step_into_peak: float
 
     def figure(self, name):
         """A figure of the point, or 'unstable' where the states grew without bound."""
@@ -153,6 +157,13 @@ def largest_state(peaks):
     return name, peaks[name]
 
 
+def step_into_peak(states, peak=PEAK_STATE):
+    """Largest one-period change of each row of states that ends at a state of peak or more, 0 where none does."""
+    change = np.abs(np.diff(states, axis=-1))
+    ends = np.abs(states[:, 1:]) >= peak
+    return np.where(ends, change, 0.0).max(axis=-1)
+
+
 def bounded(*peaks):
     """Whether every integrator stayed within STATE_BOUND full scale."""
     return bool(np.all(np.isfinite(peaks)) and max(peaks) <= STATE_BOUND)
@@ -169,6 +180,7 @@ def run(amplitudes, osr=OSR, record=RECORD, cycles=None, noise_db=None, loop="sc
         inputs = inputs + np.random.default_rng(seed).normal(0.0, noise_sigma(noise_db, osr), inputs.shape)
     bits, first, second = simulate(inputs, loop)
     snr = snr_db(bits, cycles, osr, "rectangular" if noise_db is None else "hann")
+    steps = step_into_peak(first)
     first, second = np.abs(first), np.abs(second)
     points = []
     for index, amplitude in enumerate(amplitudes):
@@ -176,7 +188,7 @@ def run(amplitudes, osr=OSR, record=RECORD, cycles=None, noise_db=None, loop="sc
         stable = bounded(*peaks)
         points.append(Point(float(amplitude), stable, float(snr[index]), float(peaks[0]),
                             float(np.percentile(first[index], 99.9)), float(peaks[1]),
-                            float(np.percentile(second[index], 99.9))))
+                            float(np.percentile(second[index], 99.9)), float(steps[index])))
     return points
 
 

@@ -33,7 +33,8 @@ class Study:
         if self.quantization is not None:
             lines.append(f"snr_quantization_db = {self.quantization.figure('snr_db')}")
         lines += [f"int1_peak = {point.figure('int1_peak')}", f"int1_p999 = {point.figure('int1_p999')}",
-                  f"int2_peak = {point.figure('int2_peak')}", f"int2_p999 = {point.figure('int2_p999')}"]
+                  f"int2_peak = {point.figure('int2_peak')}", f"int2_p999 = {point.figure('int2_p999')}",
+                  f"int1_step_into_peak = {point.figure('int1_step_into_peak')}"]
         if point.stable:
             name, value = loop.largest_state({"int1": point.int1_peak, "int2": point.int2_peak})
             lines.append(f"largest_state = {name}")
@@ -69,7 +70,7 @@ def load_study(path):
             from None
     except tomllib.TOMLDecodeError as error:
         raise loop.LoopError(f"{path}: not valid TOML ({error})") from None
-    for key in ("int1_peak", "int2_peak", "amplitude", "osr"):
+    for key in ("int1_peak", "int2_peak", "int1_step_into_peak", "amplitude", "osr"):
         if not isinstance(figures.get(key), (int, float)) or isinstance(figures.get(key), bool):
             raise loop.LoopError(f"{path}: {key}: missing or not a number")
     return figures

@@ -24,6 +24,14 @@ class TableError(ValueError):
     pass
 
 
+def grid_index(table, axis, value):
+    """Index of a grid point of the table; a value between grid points stops."""
+    matches = np.flatnonzero(np.isclose(table.axes[axis], value, rtol=0, atol=1e-9 * max(1.0, abs(value))))
+    if not len(matches):
+        raise TableError(f"{table.path}: {axis} = {value:g} is not a grid point")
+    return int(matches[0])
+
+
 def table_path(kit, device, corner, tables=DEFAULT_TABLES):
     return Path(tables) / kit / f"{device}-{corner}.npz"
 

@@ -1,0 +1,247 @@
+# INT1 and DAC1: device roles, branches, stacks and the figures at one corner
+
+import dataclasses
+import math
+
+from bigcopier.corners import CORNERS, CornerError
+from bigcopier.sizing import chapter
+from bigcopier.sizing.devices import DeviceModel
+
+I = chapter.UNIT_CURRENT
+N = chapter.N
+M = 0.85
+WINDOW_GAP = 10e-9
+SNR_LIMIT_DB = 70.0
+SNR_MARGIN_DB = 1.5
+SETTLING_LIMIT_PCT = 0.1
+SUPPLY_LIMIT_UA = 90.0
+SUPPLY_MARGIN = 0.03
+NOMINAL_VDD = 3.3
+
+# Each saturated device keeps this much drain-source voltage above its overdrive
+SATURATION_MARGIN = 0.05
+
+# Settling is held at the loop's largest INT1 state plus this margin toward N I
+STATE_MARGIN = 0.3
+
+# Passive corners of cap_mim_m3_1 and res_high_po (area capacitance and sheet resistance of the kit's
+# parameters_cap_low/_high and parameters_res_low/_high against nominal), with the poly body's temperature
+# coefficients about 30 C
+PASSIVES = {"typical": 1.0, "low": 1.78 / 2.0, "high": 2.23 / 2.0}
+RESISTORS = {"typical": 1.0, "low": 277.0 / 325.0, "high": 370.0 / 325.0}
+RESISTOR_TC = (0.514e-3, 0.122e-5)
+
+# Channel noise factor of eq 9.1
+GAMMA = 2 / 3
+
+
+@dataclasses.dataclass(frozen=True)
+class Role:
+    device: str
+    current: float
+    overdrive: str
+    least_length: float
+    vds: float
+    vsb: float
+    unit: str
+
+
+# Currents per device in units of I. The copier pairs carry N I / 2 per side at balance, the tails N I, and
+# the PMOS sources and cascodes of the OTA outputs and of the conveyor half the tail each.
+ROLES = {
+    "memory": Role("nfet", N / 2, "dv_s", 1.0e-6, 1.0, 0.25, "mem_n"),
+    "tail": Role("nfet", N, "dv_1", 2.0e-6, 0.5, 0.0, "bias_n"),
+    "ncascode": Role("nfet", N / 2, "dv_3", 0.5e-6, 1.0, 1.0, "casc_n"),
+    "pcascode": Role("pfet", N / 2, "dv_2", 0.5e-6, 1.0, 0.5, "casc_p"),
+    "psource": Role("pfet", N / 2, "dv_b", 2.0e-6, 1.0, 0.0, "bias_p"),
+    "conveyor": Role("pfet", N / 2, "dv_c", 1.0e-6, 1.0, 0.5, "conv_p"),
+}
+
+TABLE_DEVICES = {"sky130": {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5"}}
+
+# Supply branches in units of I: the chapter's 15 I core (section 9.4), the reference branch and five bias
+# branches at I / 5
+BRANCHES = {
+    "OTA1": N, "OTA2": N, "CCII- and CMR": N, "OTA3": N / 2, "DAC1": 1.0, "reference (ibias)": 1.0,
+    "NMOS cascode bias": 0.2, "PMOS cascode bias": 0.2, "PMOS source bias": 0.2, "conveyor bias": 0.2,
+    "CMR reference": 0.2,
+}
+
+# Stacks from ground to VDD: (role, what, current in units of I), where 'vgs' is the whole gate-source
+# voltage and 'sat' the overdrive plus the saturation margin
+STACKS = {
+    "storage node": [("tail", "sat", N), ("memory", "vgs", N), ("conveyor", "sat", N / 2), ("psource", "sat", N / 2)],
+    "OTA output": [("tail", "sat", N), ("memory", "sat", N), ("ncascode", "sat", N / 2), ("pcascode", "sat", N / 2),
+                   ("psource", "sat", N / 2)],
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Size:
+    length: float
+    fingers: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """Sizes of every role, the MIM storage per copier input, and the figures the sizes were chosen for."""
+    sizes: dict
+    c_mim: float
+    c_mim_ota2: float
+    state: float
+    step: float
+    gap: float = WINDOW_GAP
+    degeneration: float = 0.0
+
+
+def resistance(nominal, info):
+    """A poly resistor of nominal ohms at the passives and temperature of a corner."""
+    rise = info.temp - 30.0
+    return nominal * RESISTORS[info.passives] * (1 + RESISTOR_TC[0] * rise + RESISTOR_TC[1] * rise**2)
+
+
+def corner_of(name):
+    if name not in CORNERS:
+        raise CornerError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+class Corner:
+    """Device models of every role at one corner or crossing, shared by every design evaluated there."""
+
+    def __init__(self, name, kit="sky130", tables="build/tables", swap=False):
+        self.corner = corner_of(name)
+        self.name = name
+        devices = TABLE_DEVICES[kit]
+
+        # swap turns every role to the other polarity, which puts PMOS pairs in the copiers
+        polarity = {"nfet": "pfet", "pfet": "nfet"} if swap else {"nfet": "nfet", "pfet": "pfet"}
+        self.models = {role: DeviceModel(kit, devices[polarity[spec.device]], self.corner.table, spec.vds, spec.vsb,
+                                         tables)
+                       for role, spec in ROLES.items()}
+
+    def point(self, role, size, current_units):
+        return self.models[role].point(size.length, size.fingers, current_units * I)
+
+
+def evaluate(design, corner):
+    """Every figure of a design at one corner: overdrives, noise, settling of each half phase, stacks, supply."""
+    info = corner.corner
+    sizes = design.sizes
+    ops = {role: corner.point(role, sizes[role], ROLES[role].current) for role in ROLES}
+    dv = {ROLES[role].overdrive: float(ops[role]["vov"]) for role in ROLES}
+    degeneration = resistance(design.degeneration, info)
+
+    # a source resistor R per side turns each device's gm into gm / (1 + gm R)
+    def degenerated(gm):
+        return gm / (1 + gm * degeneration)
+
+    gm_device = float(ops["memory"]["gm"])
+    gm_pair = degenerated(gm_device)
+    loop_gain = gm_device * degeneration
+    dv_eff = dv["dv_s"] * (1 + loop_gain)
+    g_ms = I / dv_eff
+
+    # storage per copier input; OTA2's gates also drive OTA3, which has half of OTA2's fingers
+    ota3 = Size(sizes["memory"].length, max(1, sizes["memory"].fingers // 2))
+    c_gate = float(ops["memory"]["cgg"])
+    c_gate_ota3 = float(corner.point("memory", ota3, ROLES["memory"].current / 2)["cgg"])
+    passives = PASSIVES[info.passives]
+    storage = {"OTA1": design.c_mim * passives + c_gate,
+               "OTA2": design.c_mim_ota2 * passives + c_gate + c_gate_ota3}
+
+    # eq 9.14 with C per unit g_ms; the smaller storage sets the noise. Degeneration scales the pairs' own
+    # noise by (1 + gm R / gamma) / (1 + gm R), the resistors' thermal noise included.
+    c_unit = min(storage.values()) * g_ms / gm_pair
+    pair_factor = (1 + loop_gain / GAMMA) / (1 + loop_gain)
+    kt = chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
+    bracket = (4 * N * pair_factor + dv_eff / dv["dv_s"] + (6 * N + 1) * dv_eff / dv["dv_b"]
+               + 2 * N * dv_eff / dv["dv_c"])
+    snr = 10 * math.log10(M**2 * chapter.OSR * c_unit * dv_eff**2 / (kt * 8 / 3 * bracket))
+
+    # each copier settles in its own half phase at the slope of the pair holding the end state
+    low, high = (N - design.state) / 2, (N + design.state) / 2
+    gm_low = degenerated(float(corner.point("memory", sizes["memory"], low)["gm"]))
+    gm_high = degenerated(float(corner.point("memory", sizes["memory"], high)["gm"]))
+    slope = 2 * gm_low * gm_high / (gm_low + gm_high)
+    window = chapter.HALF_PHASE - design.gap
+    settling = {name: 100 * math.exp(-window * slope / value) for name, value in storage.items()}
+
+    # stacks with the stored signal at N I
+    stacks = {}
+    for name, parts in STACKS.items():
+        total = 0.0
+        terms = []
+        for role, what, current in parts:
+            op = corner.point(role, sizes[role], current)
+            value = float(op["vgs"]) if what == "vgs" else float(op["vov"]) + SATURATION_MARGIN
+            terms.append((role, what, current, value))
+            if role == "memory" and degeneration:
+                terms.append(("resistor", "drop", current, current * I * degeneration))
+                total += current * I * degeneration
+            total += value
+        stacks[name] = {"total": total, "margin": info.vdd - total, "terms": terms}
+
+    # supply: mirrored branches move with the output conductance of their PMOS source over the supply change
+    source = ops["psource"]
+    drift = float(source["gds"] / source["id"]) * (info.vdd - NOMINAL_VDD)
+    branches = {name: units * I * (1 + drift) for name, units in BRANCHES.items()}
+    branches["reference (ibias)"] = I
+    idd = sum(branches.values())
+
+    # the conveyor's branch bias against the largest step into the peak (class A)
+    conveyor_bias = ROLES["conveyor"].current
+    return {
+        "corner": info.name, "dv": dv, "dv_eff": dv_eff, "g_ms": g_ms, "gm_pair": gm_pair, "slope": slope,
+        "bracket": bracket, "degeneration": degeneration,
+        "slope_ratio": slope / gm_pair, "c_unit": c_unit, "storage": storage, "snr_db": snr,
+        "settling_pct": settling, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
+        "conveyor_margin": conveyor_bias / design.step - 1, "temp": info.temp, "vdd": info.vdd,
+    }
+
+
+def verdicts(figures):
+    """Pass or fail of every constraint at one corner, with its margin in the constraint's own unit."""
+    worst_half = max(figures["settling_pct"], key=figures["settling_pct"].get)
+    tightest = min(figures["stacks"], key=lambda name: figures["stacks"][name]["margin"])
+    target = SNR_LIMIT_DB + SNR_MARGIN_DB
+    supply_limit = SUPPLY_LIMIT_UA * (1 - SUPPLY_MARGIN)
+    return {
+        "noise": {"margin": figures["snr_db"] - target, "unit": "dB", "pass": figures["snr_db"] >= target},
+        "settling": {"margin": SETTLING_LIMIT_PCT - figures["settling_pct"][worst_half], "unit": "%",
+                     "pass": figures["settling_pct"][worst_half] <= SETTLING_LIMIT_PCT, "half": worst_half},
+        "headroom": {"margin": figures["stacks"][tightest]["margin"], "unit": "V",
+                     "pass": figures["stacks"][tightest]["margin"] >= 0, "stack": tightest},
+        "supply": {"margin": supply_limit - figures["idd_ua"], "unit": "uA",
+                   "pass": figures["idd_ua"] <= supply_limit},
+        "conveyor": {"margin": figures["conveyor_margin"], "unit": "of the step",
+                     "pass": figures["conveyor_margin"] >= 0},
+    }
+
+
+def settling_db(error_pct):
+    """Settling margin as the storage factor, in dB, that would bring the error to the limit."""
+    error = min(max(error_pct, 1e-300), 99.999)
+    return 10 * math.log10(math.log(100 / error) / math.log(100 / SETTLING_LIMIT_PCT))
+
+
+def relative_margin(name, check, figures):
+    """A margin as a fraction of what it is measured against: storage for noise and settling, the supply
+    voltage for headroom, the current limit for supply and the step for the conveyor."""
+    if name == "noise":
+        return 10 ** (check["margin"] / 10) - 1
+    if name == "settling":
+        return 10 ** (settling_db(SETTLING_LIMIT_PCT - check["margin"]) / 10) - 1
+    if name == "headroom":
+        return check["margin"] / figures["vdd"]
+    if name == "supply":
+        return check["margin"] / SUPPLY_LIMIT_UA
+    return check["margin"]
+
+
+def binding(checks_by_corner, figures_by_corner):
+    """The constraint and corner with the smallest relative margin; the first of equals in the order given."""
+    pairs = {(corner, name): relative_margin(name, check, figures_by_corner[corner])
+             for corner, checks in checks_by_corner.items() for name, check in checks.items()}
+    corner, name = min(pairs, key=pairs.get)
+    return name, corner

@@ -1,0 +1,224 @@
+# Sizing tool: the chapter's equations, the corner figures of the frozen design and the limit checks
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from bigcopier.design import load_design
+from bigcopier.sizing import chapter, int1
+from bigcopier.sizing.report import design_from_file
+from helpers import DESIGN, TABLES, built_table, run_bigcopier
+
+KELVIN = 273.15
+BOLTZMANN = 1.380649e-23
+
+
+def test_eq_9_14_against_the_closed_form():
+    # Table 9.1 at 85 C and m = 0.85, N = 4, R = 128, written out
+    temp = 85 + KELVIN
+    bracket = 17 + 25 * 0.75 / 0.55 + 8 * 0.75 / 0.7
+    snr = 10 * math.log10(0.85**2 * 128 * 0.15e-12 * 0.75**2 / (BOLTZMANN * temp * 8 / 3 * bracket))
+    tool = chapter.snr_db(0.15e-12, 0.75, 0.55, 0.7, 85, 0.85)
+    print(f"eq 9.14 at 85 C: {tool:.4f} dB from the tool, {snr:.4f} dB written out")
+    assert tool == pytest.approx(snr, abs=0.05)
+    current = 0.15e-12 * 0.75 * math.log(1000) / (1 / (2 * 2.048e6))
+    print(f"settling current of 0.15 pF: {chapter.settling_current(0.15e-12, 0.75) * 1e6:.4f} uA, "
+          f"{current * 1e6:.4f} uA written out")
+    assert chapter.settling_current(0.15e-12, 0.75) == pytest.approx(current, rel=0.01)
+
+
+def test_chapter_figures_at_27_c():
+    result = run_bigcopier("size", "--chapter", "--temp", "27", "--m", "1")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["c_pf"]) == pytest.approx(0.15, rel=0.05)
+    assert float(printed["i_settle_ua"]) == pytest.approx(3.18, rel=0.05)
+
+
+def test_chapter_storage_misses_70_db_at_85_c():
+    result = run_bigcopier("size", "--chapter", "--temp", "85", "--m", "0.85")
+    print(result.stdout)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["snr_db"]) < 70
+    assert float(printed["snr_db"]) == pytest.approx(69.96, abs=0.02)
+
+
+@pytest.fixture(scope="module")
+def frozen():
+    for corner in ("tt", "ss_hot", "ff_cold", "ss_cold"):
+        built_table("sky130", "nfet_g5v0d10v5", corner)
+        built_table("sky130", "pfet_g5v0d10v5", corner)
+    return design_from_file(load_design(DESIGN))
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {name: int1.Corner(name, "sky130", TABLES) for name in ("tt", "ss_hot", "ff_cold", "ss_cold")}
+
+
+def gate_voltage(table, length, width, current, vds, vsb):
+    """VGS for a drain current by bisection on the table lookup, apart from the sizing tool's own inverse."""
+    low, high = 0.0, 3.6
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.at(length, width, middle, vds, vsb)["id"] < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_overdrive_is_vgs_less_vt(frozen, corners):
+    size = frozen.sizes["memory"]
+    role = int1.ROLES["memory"]
+    point = corners["tt"].point("memory", size, role.current)
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    width = size.fingers * table.width
+    current = role.current * int1.I
+    vgs = gate_voltage(table, size.length, width, current, role.vds, role.vsb)
+    looked_up = table.at(size.length, width, vgs, role.vds, role.vsb)
+    overdrive = vgs - looked_up["vth"]
+    print(f"memory at {current * 1e6:g} uA: tool {float(point['vov']):.4f} V, table VGS - VT {overdrive:.4f} V, "
+          f"ID / gm {current / looked_up['gm']:.4f} V")
+    assert float(point["vov"]) == pytest.approx(overdrive, rel=0.05)
+    assert not float(point["vov"]) == pytest.approx(current / looked_up["gm"], rel=0.3)
+
+
+def test_storage_node_stack_at_ss_cold(frozen, corners):
+    figures = int1.evaluate(frozen, corners["ss_cold"])
+    tool = figures["stacks"]["storage node"]["total"]
+
+    # tail saturated at N I, memory gate at N I, conveyor and PMOS source saturated at N I / 2, written out
+    nfet = built_table("sky130", "nfet_g5v0d10v5", "ss_cold")
+    pfet = built_table("sky130", "pfet_g5v0d10v5", "ss_cold")
+    total = 0.0
+    for role, table, what, units in (("tail", nfet, "sat", 4), ("memory", nfet, "vgs", 4),
+                                     ("conveyor", pfet, "sat", 2), ("psource", pfet, "sat", 2)):
+        size, spec = frozen.sizes[role], int1.ROLES[role]
+        width = size.fingers * table.width
+        vgs = gate_voltage(table, size.length, width, units * int1.I, spec.vds, spec.vsb)
+        vth = table.at(size.length, width, vgs, spec.vds, spec.vsb)["vth"]
+        value = vgs if what == "vgs" else vgs - vth + int1.SATURATION_MARGIN
+        print(f"  {role}: {what} {value:.4f} V")
+        total += value
+    print(f"storage node stack at ss_cold: tool {tool:.4f} V, written out {total:.4f} V")
+    assert tool == pytest.approx(total, abs=0.05)
+
+
+def test_noise_is_worst_cold_and_fast(frozen, corners):
+    cold = int1.evaluate(frozen, corners["ff_cold"])
+    hot = int1.evaluate(frozen, corners["ss_hot"])
+
+    # eq 9.14 from the tables' overdrives, the two temperatures and the two storage values, with
+    # C = C_s g_ms / G and g_ms = I / dv_s
+    def closed_form(corner_name, temp, storage):
+        overdrives = {}
+        for role, device in (("memory", "nfet_g5v0d10v5"), ("psource", "pfet_g5v0d10v5"),
+                             ("conveyor", "pfet_g5v0d10v5")):
+            table = built_table("sky130", device, corner_name)
+            size, spec = frozen.sizes[role], int1.ROLES[role]
+            width = size.fingers * table.width
+            vgs = gate_voltage(table, size.length, width, spec.current * int1.I, spec.vds, spec.vsb)
+            point = table.at(size.length, width, vgs, spec.vds, spec.vsb)
+            overdrives[role] = (vgs - point["vth"], point["gm"])
+        dv_s, gm = overdrives["memory"]
+        c_unit = storage * (int1.I / dv_s) / gm
+        bracket = 17 + 25 * dv_s / overdrives["psource"][0] + 8 * dv_s / overdrives["conveyor"][0]
+        return 10 * math.log10(0.85**2 * 128 * c_unit * dv_s**2 / (BOLTZMANN * (temp + KELVIN) * 8 / 3 * bracket))
+
+    expected = closed_form("ff_cold", -40, min(cold["storage"].values())) - \
+        closed_form("ss_hot", 85, min(hot["storage"].values()))
+    print(f"SNR ff_cold {cold['snr_db']:.3f} dB, ss_hot {hot['snr_db']:.3f} dB: difference "
+          f"{cold['snr_db'] - hot['snr_db']:.3f} dB, written out {expected:.3f} dB")
+    assert cold["snr_db"] < hot["snr_db"]
+    assert cold["snr_db"] - hot["snr_db"] == pytest.approx(expected, abs=0.3)
+
+
+def figures(snr=72.0, ota1=0.05, ota2=0.05, storage=0.5, output=0.5, idd=85.0, vdd=3.0, conveyor=0.08):
+    return {"snr_db": snr, "settling_pct": {"OTA1": ota1, "OTA2": ota2},
+            "stacks": {"storage node": {"margin": storage}, "OTA output": {"margin": output}},
+            "idd_ua": idd, "conveyor_margin": conveyor, "vdd": vdd}
+
+
+def test_limits_just_past_and_just_inside():
+    target = int1.SNR_LIMIT_DB + int1.SNR_MARGIN_DB
+    supply = int1.SUPPLY_LIMIT_UA * (1 - int1.SUPPLY_MARGIN)
+    cases = [
+        ("noise", figures(snr=target - 0.01), False), ("noise", figures(snr=target + 0.01), True),
+        ("settling", figures(ota1=0.101), False), ("settling", figures(ota2=0.099), True),
+        ("supply", figures(idd=supply + 0.1), False), ("supply", figures(idd=supply - 0.1), True),
+        ("headroom", figures(output=-0.001), False), ("headroom", figures(storage=0.001), True),
+    ]
+    for name, values, passes in cases:
+        verdict = int1.verdicts(values)[name]
+        print(f"{name}: margin {verdict['margin']:+.4g} {verdict['unit']} -> {'pass' if verdict['pass'] else 'fail'}")
+        assert verdict["pass"] is passes
+
+
+def test_worse_half_phase_and_tighter_stack_in_both_orders():
+    for ota1, ota2, half in ((0.2, 0.05, "OTA1"), (0.05, 0.2, "OTA2")):
+        assert int1.verdicts(figures(ota1=ota1, ota2=ota2))["settling"]["half"] == half
+    for storage, output, stack in ((0.1, 0.4, "storage node"), (0.4, 0.1, "OTA output")):
+        assert int1.verdicts(figures(storage=storage, output=output))["headroom"]["stack"] == stack
+    print("the worse half phase and the tighter stack are found in both orders")
+
+
+def test_binding_constraint_in_both_orders():
+    tight = figures(snr=int1.SNR_LIMIT_DB + int1.SNR_MARGIN_DB - 2.0)
+    loose = figures(ota1=0.5)
+    for order in (("ff_cold", "ss_hot"), ("ss_hot", "ff_cold")):
+        values = {"ff_cold": tight, "ss_hot": loose}
+        values = {name: values[name] for name in order}
+        checks = {name: int1.verdicts(entry) for name, entry in values.items()}
+        print(f"order {order}: binding {int1.binding(checks, values)}")
+        assert int1.binding(checks, values) == ("noise", "ff_cold")
+
+
+def test_size_command_errors(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kit = = sky130\n")
+    no_sizing = tmp_path / "no_sizing.toml"
+    no_sizing.write_text("\n".join(line for line in DESIGN.read_text().splitlines()
+                                   if not line.startswith(("[sizing]", "c_", "state", "step", "gap", "degeneration"))))
+    short_study = tmp_path / "loop_study.toml"
+    short_study.write_text("osr = 128\namplitude = 0.85\nint1_peak = 3.2\nint2_peak = 3.9\n")
+    cases = [
+        (["--check", DESIGN, "--corner", "nocorner"], "unknown corner 'nocorner'"),
+        (["--check", DESIGN, "--corner", "tt", "--tables", tmp_path / "empty"], "no table for corner tt"),
+        (["--check", garbled], "not valid TOML"),
+        (["--check", no_sizing], "no [sizing] table"),
+        (["--loop", tmp_path / "missing.toml"], "no loop study"),
+        (["--loop", short_study], "int1_step_into_peak: missing or not a number"),
+    ]
+    for arguments, message in cases:
+        result = run_bigcopier("size", *arguments)
+        print(f"{message}: exit {result.returncode}")
+        assert result.returncode != 0, result.stdout
+        assert message in result.stderr, result.stderr
+        assert "Traceback" not in result.stderr
+
+
+def test_check_prints_every_figure():
+    result = run_bigcopier("size", "--check", DESIGN, "--corner", "ss_cold", "--tables", TABLES)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for name in ("snr_db", "settling_error_pct", "idd_ua", "headroom_v.storage_node", "headroom_v.OTA_output"):
+        assert np.isfinite(float(printed[name]))
+
+
+def test_frozen_design_carries_the_sizes_of_the_tool(tmp_path):
+    result = run_bigcopier("size", "--build", tmp_path, "--design", tmp_path / "frozen.toml", "--freeze",
+                           "--tables", TABLES)
+    print(result.stdout.splitlines()[0] if result.stdout else result.stderr)
+    assert result.returncode == 0, result.stderr
+    fresh = design_from_file(load_design(tmp_path / "frozen.toml"))
+    committed = design_from_file(load_design(DESIGN))
+    for role in int1.ROLES:
+        print(f"{role}: committed {committed.sizes[role]}, fresh {fresh.sizes[role]}")
+        assert fresh.sizes[role] == committed.sizes[role]
+    assert fresh.c_mim == pytest.approx(committed.c_mim, rel=1e-4)
+    assert (tmp_path / "sky130" / "int1" / "sizing_report.txt").is_file()

@@ -22,6 +22,7 @@ You need these commands, run from the top of the repository.
 | `make` | Creates the Python environment on first use and compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
 | `make tables` | Sweeps the thick-oxide devices of both kits at five process and temperature pairs into `build/tables/` |
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
+| `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
 
 The device tables and their lookup are described in `doc/device_tables.rst`. To read one bias point, run for
@@ -30,6 +31,12 @@ example `PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_g
 saturation voltage and capacitances in SI units. The behavioural loop, its state distributions, its SNR
 against amplitude and the comparison with Table 1 of the high-order paper are described in
 `doc/loop_study.rst`; `PYTHONPATH=src python3 -m bigcopier loop --paper` prints the figures.
+
+The sizing tool is described in `doc/sizing_study.rst`. `PYTHONPATH=src python3 -m bigcopier size --freeze`
+writes its sizes into the design file, and `PYTHONPATH=src python3 -m bigcopier size --check
+designs/int1_sky130.toml --corner ss_cold` prints the predicted SNR, settling error, supply current and
+headroom of the frozen design at one corner or crossing. At I = 5 uA no point closes noise, settling and
+headroom together, and the study gives the best figures and the attempts.
 
 To compile another design file, give it to make (`make DESIGN=designs/other.toml`). The package always runs
 from the working tree as `PYTHONPATH=src python3 -m bigcopier`, which is what the Makefile calls. Do not
@@ -75,11 +82,11 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). On sky130A the mode
 
 | Path | Contents |
 |---|---|
-| `src/bigcopier/` | the package: kit descriptions, corners, design file reader, array compiler, device tables and their lookup, loop study |
+| `src/bigcopier/` | the package: kit descriptions, corners, design file reader, array compiler, device tables and their lookup, loop study, sizing tool |
 | `src/bigcopier/templates/` | jinja2 templates of the sweep deck and the SVG plots |
 | `designs/` | design files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | device tables and loop study with their figures, design review table |
+| `doc/` | device tables, loop study and sizing study with their figures, design review table |
 | `scripts/` | characterisation runs whose figures the documents quote, such as the lookup accuracy score |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` and figures from the reference documents in `tests/fixtures/` |
 | `.ci/run` | continuous integration, which installs what it needs and calls `make test` |
