@@ -222,3 +222,41 @@ def test_frozen_design_carries_the_sizes_of_the_tool(tmp_path):
         assert fresh.sizes[role] == committed.sizes[role]
     assert fresh.c_mim == pytest.approx(committed.c_mim, rel=1e-4)
     assert (tmp_path / "sky130" / "int1" / "sizing_report.txt").is_file()
+
+
+def test_pair_slope_of_a_square_law_pair():
+    # gm goes as the square root of the current; a pair holding 3.2 I of a 4 I tail keeps 0.67 of its slope
+    balanced = int1.pair_slope(math.sqrt(0.5), math.sqrt(0.5))
+    held = int1.pair_slope(math.sqrt(0.1), math.sqrt(0.9))
+    print(f"square-law pair at 3.2 I of 4 I: {held / balanced:.4f} of the balanced slope")
+    assert held / balanced == pytest.approx(0.671, abs=0.002)
+    assert int1.pair_slope(math.sqrt(0.9), math.sqrt(0.1)) == pytest.approx(held)
+
+
+def test_settling_error_at_ss_hot_written_out(frozen, corners):
+    figures = int1.evaluate(frozen, corners["ss_hot"])
+    table = built_table("sky130", "nfet_g5v0d10v5", "ss_hot")
+    size, spec = frozen.sizes["memory"], int1.ROLES["memory"]
+    width = size.fingers * table.width
+
+    # the pair devices at (N - s) I / 2 and (N + s) I / 2, written out from the table
+    slopes = []
+    for units in ((int1.N - frozen.state) / 2, (int1.N + frozen.state) / 2):
+        vgs = gate_voltage(table, size.length, width, units * int1.I, spec.vds, spec.vsb)
+        slopes.append(table.at(size.length, width, vgs, spec.vds, spec.vsb)["gm"])
+    slope = 2 * slopes[0] * slopes[1] / (slopes[0] + slopes[1])
+    window = 1 / (2 * 2.048e6) - 10e-9
+
+    # OTA1's storage: its MIM at high passives (2.23 fF/um2 against 2 nominal) and the memory gates at balance
+    vgs = gate_voltage(table, size.length, width, spec.current * int1.I, spec.vds, spec.vsb)
+    storage = frozen.c_mim * 2.23 / 2.0 + table.at(size.length, width, vgs, spec.vds, spec.vsb)["cgg"]
+    expected = 100 * math.exp(-window * slope / storage)
+    print(f"OTA1 at ss_hot: tool {figures['settling_pct']['OTA1']:.4f} %, written out {expected:.4f} %")
+    assert figures["settling_pct"]["OTA1"] == pytest.approx(expected, rel=0.02)
+
+
+def test_supply_at_tt_is_the_branch_sum(frozen, corners):
+    figures = int1.evaluate(frozen, corners["tt"])
+    # 15 I of core, the 5 uA reference and five branches of I / 5 at 3.3 V
+    print(f"IDD at tt: {figures['idd_ua']:.3f} uA")
+    assert figures["idd_ua"] == pytest.approx(15 * 5 + 5 + 5 * 1, abs=1e-6)

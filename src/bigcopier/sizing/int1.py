@@ -100,6 +100,11 @@ def resistance(nominal, info):
     return nominal * RESISTORS[info.passives] * (1 + RESISTOR_TC[0] * rise + RESISTOR_TC[1] * rise**2)
 
 
+def pair_slope(gm_low, gm_high):
+    """Differential transconductance of a pair with an ideal tail whose devices have gm_low and gm_high."""
+    return 2 * gm_low * gm_high / (gm_low + gm_high)
+
+
 def corner_of(name):
     if name not in CORNERS:
         raise CornerError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
@@ -163,7 +168,7 @@ def evaluate(design, corner):
     low, high = (N - design.state) / 2, (N + design.state) / 2
     gm_low = degenerated(float(corner.point("memory", sizes["memory"], low)["gm"]))
     gm_high = degenerated(float(corner.point("memory", sizes["memory"], high)["gm"]))
-    slope = 2 * gm_low * gm_high / (gm_low + gm_high)
+    slope = pair_slope(gm_low, gm_high)
     window = chapter.HALF_PHASE - design.gap
     settling = {name: 100 * math.exp(-window * slope / value) for name, value in storage.items()}
 
