@@ -32,7 +32,7 @@ INT1 and k is the unit count of OTA3.
        and that C and I come within 5 % of 0.15 pF and 3.18 uA at 27 C.
      - Partly built. ``test_chapter_figures_at_27_c`` (C and I within 5 % at 27 C) and
        ``test_overdrive_is_vgs_less_vt`` pass. With Table 9.1's overdrives the OTA output stack fits
-       3.0 V at ss_cold, but the storage node stack misses it by 0.29 V because it carries the memory
+       3.0 V at ss_cold, but the storage node stack misses it by 0.73 V because it carries the memory
        device's V_GS at N I. The sizing study records this.
    * - R2
      - C in eqs 9.8 to 9.14 is the storage per unit g_ms. Built as the whole storage of a copier with
@@ -150,8 +150,8 @@ INT1 and k is the unit count of OTA3.
      - moderate
      - Each branch is listed with its current at each corner, with at least 3 % margin at ff_cold.
      - The supply bench at ff_cold and the branch list of the sizing report.
-     - Partly built. The sizing report lists every branch at every corner (85.5 uA at ff_cold,
-       5 % under 90 uA). The supply bench is not built yet.
+     - Partly built. The sizing report lists every branch at every corner (85.1 uA at ff_cold,
+       5.5 % under 90 uA). The supply bench is not built yet.
 
 Second review
 -------------
@@ -283,3 +283,96 @@ limit of the specification was changed.
        -0.9 I within 2 %.
      - The growth check of the settling bench.
      - Not built yet. The check will be part of the settling bench.
+
+Review of the sizing model
+--------------------------
+
+The sizing tool adds a model of INT1 of the project's own (the storage and output stacks, the supply
+rule, the conveyor check) and two measurement rules of the loop study. One fresh reviewer read these
+additions with the issue of the sizing tool, the locked limits and the plan, and worked short numpy
+calculations on the device tables. The model was changed for Q1, Q2, Q4, Q5 and Q7, and the frozen design
+and the figures of the sizing study were made again after the change, which cost about 1 dB of the best
+noise figure.
+
+.. list-table:: Faults found in the sizing model
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - Q1
+     - The storage node hangs below the summing node through the conveyor's common-gate device, and the
+       summing node below VDD through the OTA's PMOS cascode and source. The storage node stack counted
+       only one PMOS overdrive above the storage node, which left out the PMOS cascode (0.33 V at ss_hot)
+       and turned a margin of 0.084 V into about -0.30 V.
+     - serious
+     - The storage node stack carries the conveyor device, the PMOS cascode and the PMOS source above the
+       storage node.
+     - ``test_storage_node_stack`` writes the sum out at ss_cold and ss_hot.
+     - Built.
+   * - Q2
+     - With the gates' common mode held, the tail node rises when the pair unbalances (0.10 V at ss_hot
+       and 3.9 I), so the on device's gate sits higher than the model's tail at its saturation voltage.
+     - moderate
+     - The stacks take the on device at N I and the off device at I / 20 with the gates' common mode held,
+       and add the tail's rise.
+     - ``test_storage_node_stack`` includes the rise.
+     - Built. The memory VSB stays at the grid value of 0.25 V, so the body effect of the risen tail is
+       not followed.
+   * - Q3
+     - The storage node stack binds at ss_hot (3.04 V) rather than at ss_cold (2.65 V), because the on
+       device's overdrive at N I lies above the point where V_GS stops falling with temperature. A check at
+       ss_cold alone would pass points about 0.39 V over the supply.
+     - moderate
+     - None needed in the tool, which holds headroom at every corner and crossing. The sizing study states
+       that the stack binds at ss_hot.
+     - ``test_storage_node_stack`` at ss_hot and ss_cold.
+     - Built.
+   * - Q4
+     - The supply drift used the PMOS source's g_ds / I_D at VDS = 1 V, while the stack leaves it about
+       0.6 V, where g_ds / I_D is nearly twice as large. At ff_cold that moves the total across the
+       87.3 uA limit for some sizes.
+     - moderate
+     - The drift uses g_ds / I_D at the grid drain voltage at or above the source's overdrive plus 50 mV,
+       with the whole supply change across it. The bias branches run at I / 8. The reference stays at
+       5 uA.
+     - ``test_supply_at_tt_is_the_branch_sum`` and the just-past-limit case of
+       ``test_limits_just_past_and_just_inside``.
+     - Built. The rule bounds the cascoded branches from above, and the supply bench will measure them.
+   * - Q5
+     - The conveyor check set the differential step of 1.85 I against the per-side bias of 2 I, so a
+       2 I step would have failed a circuit with margin, and the summing nodes were not checked.
+     - minor
+     - The conveyor carries half the step plus DAC1's common mode of I / 2 on a side. The pair's class A
+       range is checked as the settling state against N I.
+     - ``test_conveyor_carries_one_side_of_the_step``.
+     - Built.
+   * - Q6
+     - C = C_s g_ms / G takes G from the tables and g_ms = I / Δv_s from the square law. G Δv_s / (N I)
+       is 0.93 for one memory size and 0.75 for another, so the prediction could be 0.3 to 1.3 dB off if
+       eq 9.14 assumes G = N g_ms. This is a suspicion that no number here settles.
+     - minor
+     - None in the tool, which follows the plan's reading of Δv and C. The single-copier comparison with
+       .noise decides it.
+     - The noise bench's single-copier comparison at tt and at ff_cold.
+     - Not built yet. The row snr_prediction stays in the pending list.
+   * - Q7
+     - The OTA output stack took the NMOS cascode's overdrive at its balanced current, although at N I it
+       carries twice as much (0.14 V against 0.10 V).
+     - minor
+     - The NMOS cascode is taken at N I.
+     - ``bigcopier size --check`` prints the stack, and the sizing report lists its terms.
+     - Built.
+   * - Q8
+     - The loop study calls an amplitude unstable only when a state passes 10 full scale, while INT1 clips
+       at N I = 4. An input that drives INT1 between 4 and 10 would count as stable.
+     - minor
+     - The loop study also prints ``max_within_n``, the largest input on its stability grid whose INT1
+       state stays within N I. It is 0.95, above the largest stable input of 0.93, so the stable range is
+       not set by the clip.
+     - ``test_loop_command_prints_its_figures``.
+     - Built.

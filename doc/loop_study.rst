@@ -105,8 +105,12 @@ Commands
    PYTHONPATH=src python3 -m bigcopier loop --out build/loop
    PYTHONPATH=src python3 -m bigcopier loop-figures
 
-``loop`` prints ``snr_db``, ``int1_peak``, ``int1_p999``, ``int2_peak``, ``int2_p999``, ``largest_state`` and
-``max_stable`` for a sine of 0.85 at R = 128 unless told otherwise. ``--sweep`` adds a line per amplitude of
+``loop`` prints ``snr_db``, ``int1_peak``, ``int1_p999``, ``int2_peak``, ``int2_p999``,
+``int1_step_into_peak``, ``largest_state``, ``max_stable`` and ``max_within_n`` for a sine of 0.85 at R = 128
+unless told otherwise. ``int1_step_into_peak`` is the largest one-period change of INT1 that ends at a state
+of 3 full scale or more (1.85 at 0.85), which the sizing tool checks against the conveyor's bias.
+``max_within_n`` is the largest stable input of the stability grid whose INT1 state stays within the chapter's
+N = 4, 0.95 at R = 128, so INT1's range does not limit the stable range. ``--sweep`` adds a line per amplitude of
 the Fig. 9.5 sweep, and ``--paper`` prints the paper's row beside the same figures of the scaled loop at
 OSR 64. ``make loop`` runs ``loop --out build/loop``, which writes ``build/loop/loop_study.toml`` for the
 sizing tool.

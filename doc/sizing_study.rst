@@ -7,10 +7,10 @@ at every corner and crossing. It reads every overdrive, transconductance and gat
 device tables and the largest INT1 state from the loop study. Nothing is typed in from a datasheet.
 
 The question the block hangs on is whether thermal noise, settling and headroom close together with the
-unit current fixed at 5 uA. In the topology described below they do not. The best point misses the noise
-target by 2.85 dB at ff_cold and settles only to 2.69 % at ss_hot, and the recorded attempts move that by
-less than 1 dB without breaking the headroom. The rows snr_thermal and settling_error therefore stay in
-``signoff/pending`` with these figures.
+unit current fixed at 5 uA. In the topology described below they do not. The best point that keeps its
+headroom reaches 67.65 dB at ff_cold, 3.85 dB under the noise target, and settles only to 5.71 % at ss_hot,
+and the recorded attempts move that by less than 1 dB without breaking the headroom. The rows snr_thermal and
+settling_error therefore stay in ``signoff/pending`` with these figures.
 
 The chapter's figures
 ---------------------
@@ -28,12 +28,12 @@ Reading Δv and C
 ----------------
 
 Δv is read as V_GS - V_T from the tables, and g_ms = I / Δv_s for a pair whose tail current is I. For the
-frozen memory device at 10 uA and tt the tables give V_GS - V_T = 0.452 V, while I_D / g_m is 0.243 V, so
-reading I_D / g_m would halve every Δv of eq 9.14 and double the overdrives of the stack.
+frozen memory device at 10 uA and tt the tables give V_GS - V_T = 0.299 V, while I_D / g_m is 0.166 V, so
+reading I_D / g_m would nearly halve every Δv of eq 9.14 and double the overdrives of the stack.
 
 C in eq 9.14 is the storage per unit g_ms. A copier OTA whose pair has the tail N I has the transconductance
 G of one pair device at N I / 2, so the physical storage at each copier input is C_s = C G / g_ms. For the
-frozen design C_s is 3.7 times C at tt (1.10 pF against 0.29 pF). Settling uses τ = C_s / G_state, with
+frozen design C_s is 3.6 times C at tt (1.83 pF against 0.51 pF). Settling uses τ = C_s / G_state, with
 G_state the slope of the pair while it holds the end state.
 
 The model of INT1
@@ -42,8 +42,8 @@ The model of INT1
 The chapter's Cascode II circuit is not available, so the tool sizes the project's own topology. Each
 copier OTA is an NMOS pair with an NMOS tail, NMOS cascodes above the pair and cascoded PMOS sources as its
 loads, and its output node is the summing node of the conveyor. The conveyor's output drives the storage
-node of the tracking copier through a PMOS source and a PMOS cascode. The release 2 netlist must follow the
-same roles.
+node of the tracking copier through a PMOS common-gate device whose source is the summing node. The release 2
+netlist must follow the same roles.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,10 @@ The figures at each corner are found as follows.
 - Noise is eq 9.14 with Δv_s, Δv_b and Δv_c from the tables at the corner, the corner's temperature and
   C = C_s g_ms / G. The smaller of OTA1's and OTA2's storage sets it. The target is 71.5 dB, which is the
   70 dB of row snr_thermal plus the 1.5 dB of row snr_prediction.
+- The sampling switch of each storage node sits in series with the conveyor's current output, so its noise
+  voltage does not reach the storage node while the copier tracks, and the model carries no kT/C term for it.
+  The noise bench must confirm this, with the switch noise treated explicitly because the kit's models read
+  low for a fully-on thick-oxide switch.
 - The storage C_s is the MIM capacitance plus the memory gates' capacitance. The MIM part follows the
   passives of the corner (0.89, 1 or 1.115 of nominal, from the kit's capacitor corners). OTA2's storage also
   carries OTA3's gates, which have half of OTA2's fingers, and OTA2's MIM is reduced by OTA3's gate
@@ -100,17 +104,24 @@ The figures at each corner are found as follows.
   non-overlap gap, 234.1 ns. The end state is the loop's largest INT1 state of 3.2 I plus a margin of 0.3 I
   toward N I, and G_state = 2 g_m1 g_m2 / (g_m1 + g_m2) of the pair devices at (N ± 3.5) I / 2. The error of
   the worse half phase must be at most 0.1 %.
-- Headroom is checked along two stacks with the stored signal at N I, so one pair device carries the whole
-  tail. The storage node stack is the tail's overdrive, the memory device's V_GS, the conveyor device's and
-  the PMOS source's overdrives. The OTA output stack is the tail, memory, NMOS cascode, PMOS cascode and PMOS
-  source overdrives. Each saturated device keeps 50 mV above its overdrive.
+- Headroom is checked along two stacks with the stored signal at N I. The on device of the pair then
+  carries the whole tail and the off device I / 20, and with the gates' common mode held the tail node rises
+  by the balanced V_GS less the mean of the two. The storage node stack is the tail's overdrive, that rise,
+  the on device's V_GS, and the overdrives of the conveyor device, the PMOS cascode and the PMOS source above
+  the summing node. The OTA output stack is the tail, the rise, the on device and its NMOS cascode at N I, the
+  PMOS cascode and the PMOS source. Each saturated device keeps 50 mV above its overdrive. Every corner and
+  crossing is checked.
 - The supply current is the chapter's 15 I core (section 9.4), the 5 uA reference branch and five bias
-  branches of I / 5. Each mirrored branch moves with its PMOS source's g_ds / I_D over the supply's departure
-  from 3.3 V. The sum must stay 3 % under row supply_current, at most 87.3 uA.
-- The conveyor's branch bias of N I / 2 = 2 I must exceed the loop's largest step into the peak, 1.85 I.
+  branches of I / 8. Each mirrored branch moves as if the whole departure of the supply from 3.3 V fell
+  across its PMOS source, at the g_ds / I_D of that source at the drain voltage the stack leaves it. This
+  bounds the cascoded branches from above. The reference stays at 5 uA. The sum must stay 3 % under row
+  supply_current, at most 87.3 uA.
+- The conveyor's branch bias of N I / 2 = 2 I must exceed one side's share of the loop's largest step into
+  the peak (half of 1.85 I) plus DAC1's common mode of I / 2.
+- The pair stays in class A while the settling state of 3.5 I is below N I.
 
-The search sizes every role for its overdrive at tt. Δv_s runs from 0.30 to 1.20 V and Δv_b and Δv_c from
-0.3 to 1.2 V, while Δv_1, Δv_2 and Δv_3 keep Table 9.1's values. For each candidate the MIM storage is the
+The search sizes every role for its overdrive at tt. Δv_s runs from 0.20 to 1.20 V and Δv_b and Δv_c from
+0.2 to 1.2 V, while Δv_1, Δv_2 and Δv_3 keep Table 9.1's values. For each candidate the MIM storage is the
 least that meets noise at every corner and crossing. Where that exceeds the most that settles, the storage is
 set where the noise and settling shortfalls are equal in dB of storage, and the candidate with the best such
 figure among those that keep their headroom is chosen.
@@ -119,8 +130,8 @@ Why the noise is worst cold and fast
 ------------------------------------
 
 With I fixed, the SNR goes as C_s Δv_s² / T, and the mobility makes Δv_s² fall faster than T. For the frozen
-memory device Δv_s is 0.363 V at ff_cold and 0.531 V at ss_hot. Together with low passives this costs
-2.26 dB at ff_cold against ss_hot, although ff_cold is 125 C colder. A unit test computes the same
+memory device Δv_s is 0.239 V at ff_cold and 0.352 V at ss_hot. Together with low passives this costs
+2.41 dB at ff_cold against ss_hot, although ff_cold is 125 C colder. A unit test computes the same
 difference from the tables' overdrives, temperatures and storage values. Settling is worst at ss_hot for the
 same reason, because Δv_s is largest and G smallest there.
 
@@ -133,14 +144,16 @@ Every attempt keeps I, N, m, the corners and the limits. Its best point is given
 
 The attempts show where the shortfall comes from. A larger Δv_s lowers G, which helps settling and, through
 eq 9.14, the noise as well, and larger Δv_b and Δv_c shrink the bracket of eq 9.14. The storage node stack
-then needs the memory device's V_GS at N I above the tail plus the conveyor's and source's overdrives, and
-with Δv_s = 0.45 V it already comes within 84 mV of 3.0 V at ss_hot. Table 9.1's own overdrives miss that
-stack by 0.29 V at ss_cold. With the headroom left out (A6) the search reaches Δv_s = 0.95 V and
-Δv_b = Δv_c = 1.2 V and comes within about 0.85 dB of both noise and settling, but that point needs 2.7 V
-more than the supply gives. The remaining gap comes from the overdrive of a fixed device, which spreads by a
+then needs the on device's V_GS at N I above the risen tail, with three PMOS overdrives above the storage
+node, and with Δv_s = 0.30 V it already comes within 60 mV of 3.0 V at ss_hot. The stack binds at ss_hot
+rather than at ss_cold, because an overdrive of a few hundred mV at N I lies above the point where V_GS
+stops falling with temperature. Table 9.1's own overdrives miss that stack by 0.73 V at ss_cold. With the
+headroom left out (A6) the search reaches Δv_s = 0.95 V and Δv_b = Δv_c = 1.2 V and comes within about
+0.85 dB of both noise and settling, but that point needs 3.3 V more than the supply gives. The remaining gap comes from the overdrive of a fixed device, which spreads by a
 factor of 1.46 between ff_cold and ss_hot. A shorter non-overlap gap (A2) gains 0.07 dB. Degenerating the
 pairs with poly resistors (A3, A4) makes G follow the resistor rather than the mobility and narrows the
-spread, but the resistor drop at N I takes headroom that the stack does not have at gm R = 4. PMOS pairs (A5)
+spread, and at gm R = 1 (A3) it gains 0.24 dB while keeping its headroom. At gm R = 4 (A4) the resistor drop
+at N I takes 0.64 V more headroom than the stack has. PMOS pairs (A5)
 behave as NMOS pairs do.
 
 The frozen design

@@ -145,6 +145,7 @@ def test_loop_command_prints_its_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(printed["snr_db"]) < float(printed["snr_quantization_db"])
     assert 0.85 < float(printed["max_stable"]) < 1.05
+    assert float(printed["max_stable"]) <= float(printed["max_within_n"])
     study = load_study(tmp_path / "loop_study.toml")
     assert study["int1_peak"] == pytest.approx(float(printed["int1_peak"]))
 

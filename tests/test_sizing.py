@@ -87,24 +87,29 @@ def test_overdrive_is_vgs_less_vt(frozen, corners):
     assert not float(point["vov"]) == pytest.approx(current / looked_up["gm"], rel=0.3)
 
 
-def test_storage_node_stack_at_ss_cold(frozen, corners):
-    figures = int1.evaluate(frozen, corners["ss_cold"])
+@pytest.mark.parametrize("corner", ["ss_cold", "ss_hot"])
+def test_storage_node_stack(frozen, corners, corner):
+    figures = int1.evaluate(frozen, corners[corner])
     tool = figures["stacks"]["storage node"]["total"]
+    nfet = built_table("sky130", "nfet_g5v0d10v5", corner)
+    pfet = built_table("sky130", "pfet_g5v0d10v5", corner)
 
-    # tail saturated at N I, memory gate at N I, conveyor and PMOS source saturated at N I / 2, written out
-    nfet = built_table("sky130", "nfet_g5v0d10v5", "ss_cold")
-    pfet = built_table("sky130", "pfet_g5v0d10v5", "ss_cold")
-    total = 0.0
-    for role, table, what, units in (("tail", nfet, "sat", 4), ("memory", nfet, "vgs", 4),
-                                     ("conveyor", pfet, "sat", 2), ("psource", pfet, "sat", 2)):
+    def bias(role, table, units):
         size, spec = frozen.sizes[role], int1.ROLES[role]
         width = size.fingers * table.width
         vgs = gate_voltage(table, size.length, width, units * int1.I, spec.vds, spec.vsb)
-        vth = table.at(size.length, width, vgs, spec.vds, spec.vsb)["vth"]
-        value = vgs if what == "vgs" else vgs - vth + int1.SATURATION_MARGIN
-        print(f"  {role}: {what} {value:.4f} V")
-        total += value
-    print(f"storage node stack at ss_cold: tool {tool:.4f} V, written out {total:.4f} V")
+        return vgs, vgs - table.at(size.length, width, vgs, spec.vds, spec.vsb)["vth"]
+
+    # the on device at N I, the off device at I / 20 and the balanced pair at N I / 2, the gates' common mode
+    # held; the tail saturated at N I, and the conveyor, PMOS cascode and PMOS source saturated at N I / 2
+    on, _ = bias("memory", nfet, 4)
+    off, _ = bias("memory", nfet, 0.05)
+    balanced, _ = bias("memory", nfet, 2)
+    rise = balanced - (on + off) / 2
+    total = bias("tail", nfet, 4)[1] + int1.SATURATION_MARGIN + rise + on
+    for role in ("conveyor", "pcascode", "psource"):
+        total += bias(role, pfet, 2)[1] + int1.SATURATION_MARGIN
+    print(f"storage node stack at {corner}: tool {tool:.4f} V, written out {total:.4f} V (tail rise {rise:.3f} V)")
     assert tool == pytest.approx(total, abs=0.05)
 
 
@@ -137,10 +142,11 @@ def test_noise_is_worst_cold_and_fast(frozen, corners):
     assert cold["snr_db"] - hot["snr_db"] == pytest.approx(expected, abs=0.3)
 
 
-def figures(snr=72.0, ota1=0.05, ota2=0.05, storage=0.5, output=0.5, idd=85.0, vdd=3.0, conveyor=0.08):
+def figures(snr=72.0, ota1=0.05, ota2=0.05, storage=0.5, output=0.5, idd=85.0, vdd=3.0, conveyor=0.08,
+            state=0.1):
     return {"snr_db": snr, "settling_pct": {"OTA1": ota1, "OTA2": ota2},
             "stacks": {"storage node": {"margin": storage}, "OTA output": {"margin": output}},
-            "idd_ua": idd, "conveyor_margin": conveyor, "vdd": vdd}
+            "idd_ua": idd, "conveyor_margin": conveyor, "vdd": vdd, "state_margin": state}
 
 
 def test_limits_just_past_and_just_inside():
@@ -156,6 +162,16 @@ def test_limits_just_past_and_just_inside():
         verdict = int1.verdicts(values)[name]
         print(f"{name}: margin {verdict['margin']:+.4g} {verdict['unit']} -> {'pass' if verdict['pass'] else 'fail'}")
         assert verdict["pass"] is passes
+
+
+def test_conveyor_carries_one_side_of_the_step(frozen, corners):
+    # a differential step of 2 I (full-scale input and DAC1) puts I on a side, plus DAC1's common mode of I / 2
+    design = int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state, 2.0)
+    margin = int1.evaluate(design, corners["tt"])["conveyor_margin"]
+    print(f"2 I step: conveyor margin {margin:+.3f} of the side current")
+    assert margin == pytest.approx(2.0 / 1.5 - 1)
+    past = int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state, 3.02)
+    assert not int1.verdicts(int1.evaluate(past, corners["tt"]))["conveyor"]["pass"]
 
 
 def test_worse_half_phase_and_tighter_stack_in_both_orders():
@@ -257,6 +273,6 @@ def test_settling_error_at_ss_hot_written_out(frozen, corners):
 
 def test_supply_at_tt_is_the_branch_sum(frozen, corners):
     figures = int1.evaluate(frozen, corners["tt"])
-    # 15 I of core, the 5 uA reference and five branches of I / 5 at 3.3 V
+    # 15 I of core, the 5 uA reference and five branches of I / 8 at 3.3 V
     print(f"IDD at tt: {figures['idd_ua']:.3f} uA")
-    assert figures["idd_ua"] == pytest.approx(15 * 5 + 5 + 5 * 1, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(15 * 5 + 5 + 5 * 5 / 8, abs=1e-6)

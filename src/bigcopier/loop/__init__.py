@@ -17,6 +17,9 @@ OSR = 128
 AMPLITUDE = 0.85
 SEED = 1
 
+# INT1 holds states up to N full scale (the chapter's internal dynamic range, Table 9.1)
+N = 4
+
 # A state beyond 10 full scale has left the stable range for good; an SNR more than 6 dB below the best one at
 # smaller inputs marks the sharp fall at the onset of overload
 STATE_BOUND = 10.0

@@ -26,6 +26,8 @@ class Study:
             self.quantization = loop.run([amplitude], osr, record, self.cycles, None, loop_name)[0]
         self.grid = loop.run(loop.STABILITY_GRID, osr, record, self.cycles, noise_db, loop_name)
         self.max_stable = loop.max_stable(self.grid)
+        within = [point.amplitude for point in self.grid if point.stable and point.int1_peak <= loop.N]
+        self.max_within_n = max(within) if within else None
 
     def lines(self):
         point = self.point
@@ -39,6 +41,7 @@ class Study:
             name, value = loop.largest_state({"int1": point.int1_peak, "int2": point.int2_peak})
             lines.append(f"largest_state = {name}")
         lines.append(f"max_stable = {self.max_stable:.3g}")
+        lines.append("max_within_n = " + (f"{self.max_within_n:.3g}" if self.max_within_n else "none"))
         return lines
 
     def write(self, folder):

@@ -17,6 +17,7 @@ SETTLING_LIMIT_PCT = 0.1
 SUPPLY_LIMIT_UA = 90.0
 SUPPLY_MARGIN = 0.03
 NOMINAL_VDD = 3.3
+VDS_STEP = 0.1
 
 # Each saturated device keeps this much drain-source voltage above its overdrive
 SATURATION_MARGIN = 0.05
@@ -60,21 +61,15 @@ ROLES = {
 TABLE_DEVICES = {"sky130": {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5"}}
 
 # Supply branches in units of I: the chapter's 15 I core (section 9.4), the reference branch and five bias
-# branches at I / 5
+# branches at I / 8
 BRANCHES = {
     "OTA1": N, "OTA2": N, "CCII- and CMR": N, "OTA3": N / 2, "DAC1": 1.0, "reference (ibias)": 1.0,
-    "NMOS cascode bias": 0.2, "PMOS cascode bias": 0.2, "PMOS source bias": 0.2, "conveyor bias": 0.2,
-    "CMR reference": 0.2,
+    "NMOS cascode bias": 0.125, "PMOS cascode bias": 0.125, "PMOS source bias": 0.125, "conveyor bias": 0.125,
+    "CMR reference": 0.125,
 }
 
-# Stacks from ground to VDD: (role, what, current in units of I), where 'vgs' is the whole gate-source
-# voltage and 'sat' the overdrive plus the saturation margin
-STACKS = {
-    "storage node": [("tail", "sat", N), ("memory", "vgs", N), ("conveyor", "sat", N / 2), ("psource", "sat", N / 2)],
-    "OTA output": [("tail", "sat", N), ("memory", "sat", N), ("ncascode", "sat", N / 2), ("pcascode", "sat", N / 2),
-                   ("psource", "sat", N / 2)],
-}
-
+# At N I the off device of the pair carries this much of I
+OFF_CURRENT = 0.05
 
 @dataclasses.dataclass(frozen=True)
 class Size:
@@ -117,6 +112,7 @@ class Corner:
     def __init__(self, name, kit="sky130", tables="build/tables", swap=False):
         self.corner = corner_of(name)
         self.name = name
+        self.kit, self.tables, self._other = kit, tables, {}
         devices = TABLE_DEVICES[kit]
 
         # swap turns every role to the other polarity, which puts PMOS pairs in the copiers
@@ -127,6 +123,15 @@ class Corner:
 
     def point(self, role, size, current_units):
         return self.models[role].point(size.length, size.fingers, current_units * I)
+
+    def point_at(self, role, size, current_units, vds):
+        """A role's device at another grid drain voltage."""
+        key = (role, round(vds, 6))
+        if key not in self._other:
+            model = self.models[role]
+            self._other[key] = DeviceModel(self.kit, model.device, self.corner.table, vds, ROLES[role].vsb,
+                                           self.tables)
+        return self._other[key].point(size.length, size.fingers, current_units * I)
 
 
 def evaluate(design, corner):
@@ -172,36 +177,48 @@ def evaluate(design, corner):
     window = chapter.HALF_PHASE - design.gap
     settling = {name: 100 * math.exp(-window * slope / value) for name, value in storage.items()}
 
-    # stacks with the stored signal at N I
-    stacks = {}
-    for name, parts in STACKS.items():
-        total = 0.0
-        terms = []
-        for role, what, current in parts:
-            op = corner.point(role, sizes[role], current)
-            value = float(op["vgs"]) if what == "vgs" else float(op["vov"]) + SATURATION_MARGIN
-            terms.append((role, what, current, value))
-            if role == "memory" and degeneration:
-                terms.append(("resistor", "drop", current, current * I * degeneration))
-                total += current * I * degeneration
-            total += value
-        stacks[name] = {"total": total, "margin": info.vdd - total, "terms": terms}
+    # stacks with the stored signal at N I and the gates' common mode held: the on device carries N I, the
+    # off device next to nothing, and the tail node rises by the balanced gate voltage less the mean of the two
+    balanced = ops["memory"]
+    on = corner.point("memory", sizes["memory"], N)
+    off = corner.point("memory", sizes["memory"], OFF_CURRENT)
+    rise = max(0.0, float(balanced["vgs"] - (on["vgs"] + off["vgs"]) / 2))
 
-    # supply: mirrored branches move with the output conductance of their PMOS source over the supply change
-    source = ops["psource"]
+    def saturated(role, units):
+        return float(corner.point(role, sizes[role], units)["vov"]) + SATURATION_MARGIN
+
+    bottom = [("tail", saturated("tail", N)), ("tail rise at N I", rise), ("resistor", N * I * degeneration)]
+    top = [("PMOS cascode", saturated("pcascode", N / 2)), ("PMOS source", saturated("psource", N / 2))]
+    terms = {
+        "storage node": bottom + [("memory gate at N I", float(on["vgs"])),
+                                  ("conveyor", saturated("conveyor", N / 2))] + top,
+        "OTA output": bottom + [("memory at N I", saturated("memory", N)),
+                                ("NMOS cascode at N I", saturated("ncascode", N))] + top,
+    }
+    stacks = {name: {"total": sum(value for _, value in parts), "terms": parts} for name, parts in terms.items()}
+    for entry in stacks.values():
+        entry["margin"] = info.vdd - entry["total"]
+
+    # supply: every mirrored branch moves as if the whole supply change fell across its PMOS source at the
+    # drain voltage the stack leaves it, which bounds the cascoded branches from above
+    source_vds = math.ceil((dv["dv_b"] + SATURATION_MARGIN) / VDS_STEP - 1e-9) * VDS_STEP
+    source = corner.point_at("psource", sizes["psource"], ROLES["psource"].current, source_vds)
     drift = float(source["gds"] / source["id"]) * (info.vdd - NOMINAL_VDD)
     branches = {name: units * I * (1 + drift) for name, units in BRANCHES.items()}
     branches["reference (ibias)"] = I
     idd = sum(branches.values())
 
-    # the conveyor's branch bias against the largest step into the peak (class A)
+    # the conveyor's branch bias against one side's share of the largest step into the peak, with DAC1's
+    # common mode of I / 2 on top (class A)
     conveyor_bias = ROLES["conveyor"].current
+    side_current = design.step / 2 + 0.5
     return {
         "corner": info.name, "dv": dv, "dv_eff": dv_eff, "g_ms": g_ms, "gm_pair": gm_pair, "slope": slope,
         "bracket": bracket, "degeneration": degeneration,
         "slope_ratio": slope / gm_pair, "c_unit": c_unit, "storage": storage, "snr_db": snr,
         "settling_pct": settling, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
-        "conveyor_margin": conveyor_bias / design.step - 1, "temp": info.temp, "vdd": info.vdd,
+        "conveyor_margin": conveyor_bias / side_current - 1, "temp": info.temp, "vdd": info.vdd,
+        "state_margin": (N - design.state) / N,
     }
 
 
@@ -219,8 +236,9 @@ def verdicts(figures):
                      "pass": figures["stacks"][tightest]["margin"] >= 0, "stack": tightest},
         "supply": {"margin": supply_limit - figures["idd_ua"], "unit": "uA",
                    "pass": figures["idd_ua"] <= supply_limit},
-        "conveyor": {"margin": figures["conveyor_margin"], "unit": "of the step",
+        "conveyor": {"margin": figures["conveyor_margin"], "unit": "of the side current",
                      "pass": figures["conveyor_margin"] >= 0},
+        "class A": {"margin": figures["state_margin"], "unit": "of N I", "pass": figures["state_margin"] >= 0},
     }
 
 
@@ -232,7 +250,7 @@ def settling_db(error_pct):
 
 def relative_margin(name, check, figures):
     """A margin as a fraction of what it is measured against: storage for noise and settling, the supply
-    voltage for headroom, the current limit for supply and the step for the conveyor."""
+    voltage for headroom, the current limit for supply, the side current for the conveyor and N I for class A."""
     if name == "noise":
         return 10 ** (check["margin"] / 10) - 1
     if name == "settling":

@@ -15,9 +15,9 @@ from bigcopier.sizing.int1 import (I, M, N, PASSIVES, ROLES, SETTLING_LIMIT_PCT,
 # Overdrives of the roles that the search leaves at the chapter's Table 9.1
 FIXED = {"tail": 0.2, "ncascode": 0.1, "pcascode": 0.3}
 SEARCH = {
-    "dv_s": np.round(np.arange(0.30, 1.20 + 1e-9, 0.05), 3),
-    "dv_b": np.round(np.arange(0.30, 1.20 + 1e-9, 0.1), 3),
-    "dv_c": np.round(np.arange(0.30, 1.20 + 1e-9, 0.1), 3),
+    "dv_s": np.round(np.arange(0.20, 1.20 + 1e-9, 0.05), 3),
+    "dv_b": np.round(np.arange(0.20, 1.20 + 1e-9, 0.1), 3),
+    "dv_c": np.round(np.arange(0.20, 1.20 + 1e-9, 0.1), 3),
 }
 MOST_FINGERS = 64
 
@@ -29,6 +29,10 @@ class CachedCorner(Corner):
     @functools.lru_cache(maxsize=None)
     def point(self, role, size, current_units):
         return Corner.point(self, role, size, current_units)
+
+    @functools.lru_cache(maxsize=None)
+    def point_at(self, role, size, current_units, vds):
+        return Corner.point_at(self, role, size, current_units, vds)
 
 
 def size_role(corner, role, target):
