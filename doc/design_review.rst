@@ -210,14 +210,14 @@ the covering test or run passes.
      - The release crossing run.
      - Not built yet, listed in the pending list under ``release2:crossings``.
 
-Review of the changed plan
---------------------------
+Review of the changed design
+----------------------------
 
-The plan as changed for rows S1 to S3 was read once more by a further reviewer, and five faults were found
+The design as changed for rows S1 to S3 was read once more by a further reviewer, and five faults were found
 (R13 to R17). Each row below gives the fix adopted in the design and the test or run that covers it, and no
 limit of the specification was changed.
 
-.. list-table:: Faults found in the changed plan
+.. list-table:: Faults found in the changed design
    :header-rows: 1
    :widths: 4 26 8 24 22 16
 
@@ -289,7 +289,7 @@ Review of the sizing model
 
 The sizing tool adds a model of INT1 of the project's own (the storage and output stacks, the supply
 rule, the conveyor check) and two measurement rules of the loop study. One fresh reviewer read these
-additions with the issue of the sizing tool, the locked limits and the plan, and worked short numpy
+additions with the specification's limits and the design description, and worked short numpy
 calculations on the device tables. The model was changed for Q1, Q2, Q4, Q5 and Q7, and the frozen design
 and the figures of the sizing study were made again after the change, which cost about 1 dB of the best
 noise figure.
@@ -356,8 +356,8 @@ noise figure.
        is 0.93 for one memory size and 0.75 for another, so the prediction could be 0.3 to 1.3 dB off if
        eq 9.14 assumes G = N g_ms. This is a suspicion that no number here settles.
      - minor
-     - None in the tool, which follows the plan's reading of Δv and C. The single-copier comparison with
-       .noise decides it.
+     - None in the tool, which follows the project's reading of Δv and C (rows R1 and R2). The
+       single-copier comparison with .noise decides it.
      - The noise bench's single-copier comparison at tt and at ff_cold.
      - Not built yet. The row snr_prediction stays in the pending list.
    * - Q7
