@@ -1,7 +1,6 @@
 # Sizing tool: the chapter's equations, the corner figures of the frozen design and the limit checks
 
 import math
-import shutil
 
 import numpy as np
 import pytest

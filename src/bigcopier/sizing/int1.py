@@ -4,6 +4,7 @@ import dataclasses
 import math
 
 from bigcopier.corners import CORNERS, CornerError
+from bigcopier.kits import KitError
 from bigcopier.sizing import chapter
 from bigcopier.sizing.devices import DeviceModel
 
@@ -71,6 +72,7 @@ BRANCHES = {
 # At N I the off device of the pair carries this much of I
 OFF_CURRENT = 0.05
 
+
 @dataclasses.dataclass(frozen=True)
 class Size:
     length: float
@@ -113,6 +115,8 @@ class Corner:
         self.corner = corner_of(name)
         self.name = name
         self.kit, self.tables, self._other = kit, tables, {}
+        if kit not in TABLE_DEVICES:
+            raise KitError(f"kit {kit!r} has no sizing model yet (known: {', '.join(TABLE_DEVICES)})")
         devices = TABLE_DEVICES[kit]
 
         # swap turns every role to the other polarity, which puts PMOS pairs in the copiers

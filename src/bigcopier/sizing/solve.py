@@ -8,7 +8,7 @@ import numpy as np
 
 from bigcopier.corners import CORNERS
 from bigcopier.sizing import chapter
-from bigcopier.sizing.int1 import (I, M, N, PASSIVES, ROLES, SETTLING_LIMIT_PCT, SNR_LIMIT_DB, SNR_MARGIN_DB,
+from bigcopier.sizing.int1 import (I, N, PASSIVES, ROLES, SETTLING_LIMIT_PCT, SNR_LIMIT_DB, SNR_MARGIN_DB,
                                    STATE_MARGIN, WINDOW_GAP, Corner, Design, Size, binding, evaluate,
                                    settling_db, verdicts)
 

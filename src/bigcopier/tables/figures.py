@@ -2,8 +2,6 @@
 
 from pathlib import Path
 
-import numpy as np
-
 from bigcopier.corners import TABLE_PAIRS
 from bigcopier.kits import load_kit
 from bigcopier.svgplot import plot
