@@ -242,7 +242,7 @@ def verdicts(figures):
                    "pass": figures["idd_ua"] <= supply_limit},
         "conveyor": {"margin": figures["conveyor_margin"], "unit": "of the side current",
                      "pass": figures["conveyor_margin"] >= 0},
-        "class A": {"margin": figures["state_margin"], "unit": "of N I", "pass": figures["state_margin"] >= 0},
+        "class_a": {"margin": figures["state_margin"], "unit": "of N I", "pass": figures["state_margin"] >= 0},
     }
 
 
