@@ -149,12 +149,12 @@ node, and with Δv_s = 0.30 V it already comes within 60 mV of 3.0 V at ss_hot. 
 rather than at ss_cold, because an overdrive of a few hundred mV at N I lies above the point where V_GS
 stops falling with temperature. Table 9.1's own overdrives miss that stack by 0.73 V at ss_cold. With the
 headroom left out (A6) the search reaches Δv_s = 0.95 V and Δv_b = Δv_c = 1.2 V and comes within about
-0.85 dB of both noise and settling, but that point needs 3.3 V more than the supply gives. The remaining gap comes from the overdrive of a fixed device, which spreads by a
-factor of 1.46 between ff_cold and ss_hot. A shorter non-overlap gap (A2) gains 0.07 dB. Degenerating the
-pairs with poly resistors (A3, A4) makes G follow the resistor rather than the mobility and narrows the
-spread, and at gm R = 1 (A3) it gains 0.24 dB while keeping its headroom. At gm R = 4 (A4) the resistor drop
-at N I takes 0.64 V more headroom than the stack has. PMOS pairs (A5)
-behave as NMOS pairs do.
+0.85 dB of both noise and settling, but that point needs 3.3 V more than the supply gives. The remaining gap
+comes from the overdrive of a fixed device, which spreads by a factor of 1.47 between ff_cold and ss_hot. A
+shorter non-overlap gap (A2) gains 0.07 dB. Degenerating the pairs with poly resistors (A3, A4) makes G
+follow the resistor rather than the mobility and narrows the spread, and at gm R = 1 (A3) it gains 0.24 dB
+while keeping its headroom. At gm R = 4 (A4) the resistor drop at N I takes 0.64 V more headroom than the
+stack has. PMOS pairs (A5) behave as NMOS pairs do.
 
 The frozen design
 -----------------
