@@ -83,22 +83,18 @@ def size_command(args):
     from bigcopier.loop.study import load_study
     from bigcopier.sizing import report
     from bigcopier.sizing.int1 import Corner, evaluate
-    from bigcopier.sizing.solve import CachedCorner, solve
+    from bigcopier.sizing.solve import solve
 
     if args.check:
         design = load_design(args.check)
-        try:
-            sized = report.design_from_file(design)
-        except ValueError as error:
-            raise DesignError(str(error)) from None
+        sized = report.design_from_file(design)
         for line in report.check_lines(evaluate(sized, Corner(args.corner, design.kit_name, args.tables))):
             print(line)
         return
 
     study = load_study(args.loop)
     result = solve(study, args.kit, args.tables, gap=args.gap * 1e-9, loop_gain=args.loop_gain)
-    models = {name: CachedCorner(name, args.kit, args.tables) for name in report.CORNER_NAMES}
-    figures = report.figures_at(result["design"], models)
+    figures = result["figures"]
     command = "python3 -m bigcopier size" + (f" --gap {args.gap:g}" if args.gap != 10 else "") + \
         (f" --loop-gain {args.loop_gain:g}" if args.loop_gain else "")
     folder = f"{args.build}/{args.kit}/int1"
