@@ -11,11 +11,12 @@ BIGCOPIER = PYTHONPATH=src $(PYTHON) -m bigcopier
 TABLES = build/tables
 TABLE_KITS = sky130 ihp-sg13g2
 TABLE_SOURCES = $(wildcard src/bigcopier/tables/*.py src/bigcopier/kits/*.py) src/bigcopier/spice.py \
-	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2
+	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2 src/bigcopier/templates/noise.spice.j2
 
-.PHONY: all compile tables loop size test unit-test signoff clean
+.PHONY: all compile check tables loop size test unit-test signoff clean
 
-all: compile loop
+# The whole chain for the default design
+all: tables loop check compile
 
 # Create the environment on first use
 $(VENV)/bin/python: requirements.txt
@@ -37,6 +38,10 @@ loop: $(BUILD)/loop/loop_study.toml
 
 $(BUILD)/loop/loop_study.toml: $(wildcard src/bigcopier/loop/*.py) | $(PYTHON)
 	$(BIGCOPIER) loop --out $(BUILD)/loop
+
+# Figures of the design file at tt
+check: tables
+	$(BIGCOPIER) size --check $(DESIGN) --corner tt --tables $(TABLES)
 
 # Sizing of INT1 and DAC1 from the tables and the loop study
 size: tables loop

@@ -109,6 +109,69 @@ For a p-channel device every voltage and current is a magnitude, so vgs means VS
 of the drain. The models report their intrinsic capacitances apart from the overlaps (BSIM4 as cgso and
 cgdo, PSP as cgsol, cgdol and the constant CGBOV), and the sweep adds them. All values are in SI units.
 
+Drain noise
+-----------
+
+Each table also holds the drain thermal noise current PSD ``sid`` in A²/Hz, from ngspice ``.noise`` analyses
+on a grid of its own. VGS runs from 0 to 3.6 V in 0.1 V steps, VDS takes the values 0.5, 1, 2 and 3 V and VSB
+the values 0, 0.25, 0.5 and 1 V, which are the bulk voltages of the sizing tool's roles, at every table
+length. Every point of this grid is also a point of the DC grid, so ``gamma = sid / (4 k T gm)`` is stored
+with the DC sweep's own gm. Where gm is below 10 nS/um, gamma is nan.
+
+The gate, source and bulk sit on ideal sources, and each drain returns through its own zero-volt ammeter.
+The ammeters drive 1 ohm CCVSs in series to make the output, which then carries every drain noise current
+with unit gain and adds no noise of its own, and ngspice's noise summary of each instance splits it by
+length.
+
+``sid`` is the sum of every noise generator of the model except flicker, read at 100 kHz. The flicker noise
+of both kits is still a large part of the drain noise of the short devices at 1 GHz, so no reading frequency
+leaves it out, and the flicker generators are left out by name instead (1overf in BSIM4, flicker in PSP).
+The PSP models also add induced gate noise and gate resistance noise that rise with frequency above about
+1 MHz. The build stops unless ``sid`` at 10 kHz and at 100 kHz agree within 1 % at every point that carries
+at least 1 nA/um.
+
+The table below gives gamma at L = 2 um, one 2 um finger, VDS = 1 V and VSB = 0, printed by ``python3 -m
+bigcopier lookup --kit KIT --device DEVICE --corner CORNER --length 2u --width 2u --gm-id 5 --vds 1`` (and
+``--gm-id 10``) from the tables of ``make tables``. The range covers the five tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - gm/ID = 5 1/V, tt
+     - gm/ID = 5 1/V, five tables
+     - gm/ID = 10 1/V, tt
+     - gm/ID = 10 1/V, five tables
+   * - nfet_g5v0d10v5
+     - 1.34
+     - 1.33 to 1.36
+     - 1.40
+     - 1.38 to 1.40
+   * - pfet_g5v0d10v5
+     - 0.57
+     - 0.55 to 0.58
+     - 0.58
+     - 0.57 to 0.58
+   * - sg13_hv_nmos
+     - 0.83
+     - 0.80 to 0.86
+     - 0.82
+     - 0.81 to 0.83
+   * - sg13_hv_pmos
+     - 0.99
+     - 0.98 to 1.00
+     - 0.94
+     - 0.93 to 0.96
+
+None of them is the 2/3 of eq 9.1 of the thesis chapter "Switched Current Micropower 2nd Order Sigma-Delta
+A/D Converter" (section 9.2.2). Gamma also rises with overdrive. With ``--vgs 2.4 --vds 2`` in place of
+``--gm-id`` the lookup gives 1.72 for nfet_g5v0d10v5 at L = 2 um and 2.91 at L = 0.5 um.
+
+The triode points are stored as the models give them, but they must not be used for the noise of a switch,
+because the models read low thermal noise for a fully-on thick-oxide device. In deep triode at VDS = 0.5 V,
+VGS above 3 V and the shortest lengths the BSIM4 noise of nfet_g5v0d10v5 is not a number. Those points stay
+nan, ``noise_undefined`` in the metadata counts them, and a lookup next to one stops.
+
 Building the tables
 -------------------
 
@@ -118,12 +181,14 @@ Building the tables
 
    PYTHONPATH=src python3 -m bigcopier tables --kit sky130 --corner ss_cold --jobs 2
 
-Each sweep is one ngspice run with one thread. It covers every length of one device at one pair, and is
-written from ``src/bigcopier/templates/sweep.spice.j2`` into ``build/tables/KIT/runs/DEVICE-CORNER/``
-together with its log. The runs go in parallel up to ``--jobs``, which defaults to the number of cores the
-process may use, and one line is printed as each run finishes. A run that fails stops the build with the
-paths of its deck and log. A table is written under a temporary name and renamed only when it is complete,
-so an interrupted build leaves either the earlier table or none.
+Each table takes two ngspice runs with one thread each, the DC sweep and the noise sweep, which both cover
+every length of one device at one pair. They are written from ``src/bigcopier/templates/sweep.spice.j2`` into
+``build/tables/KIT/runs/DEVICE-CORNER/`` and from ``src/bigcopier/templates/noise.spice.j2`` into
+``build/tables/KIT/runs/DEVICE-CORNER-noise/``, each together with its log. The runs go in parallel up to
+``--jobs``, which defaults to the number of cores the process may use, and one line is printed as each run
+finishes. A run that fails stops the build with the paths of its deck and log. A table is written only when
+both of its runs are complete, under a temporary name that is renamed when the file is whole, so an
+interrupted build leaves either the earlier table or none.
 
 Looking up a point
 ------------------
@@ -133,10 +198,10 @@ Looking up a point
    PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_g5v0d10v5 --corner ss_cold \
        --length 1u --width 4u --vgs 1.2 --vds 1.5 --vsb 0.3
 
-The command prints ``id``, ``gm``, ``gds``, ``vth``, ``vdsat`` and ``cgg``, then ``gmb``, ``cgs`` and
-``cgd``, one ``name = value`` line each. Sizes and voltages take SPICE suffixes (``1u``) or plain SI
-numbers. With ``--gm-id`` in place of ``--vgs`` it first finds the gate voltage that gives that gm/ID and
-prints it as ``vgs``.
+The command prints ``id``, ``gm``, ``gds``, ``vth``, ``vdsat`` and ``cgg``, then ``gmb``, ``cgs``, ``cgd``,
+``sid`` and ``gamma``, one ``name = value`` line each, so the point must also lie on the noise grid. Sizes
+and voltages take SPICE suffixes (``1u``) or plain SI numbers. With ``--gm-id`` in place of ``--vgs`` it
+first finds the gate voltage that gives that gm/ID and prints it as ``vgs``.
 
 In Python, ``load_table(kit, device, corner)`` from ``bigcopier.tables`` returns a table with these methods:
 
@@ -154,12 +219,16 @@ In Python, ``load_table(kit, device, corner)`` from ``bigcopier.tables`` returns
    * - ``at_gm_id(gm_id, length, vds, vsb)``
      - gate voltage, current density ``id_per_width`` (A/m, the same as uA/um), intrinsic gain
        ``gm_gds``, ``cgg_per_width`` and ``ft`` at a gm/ID
+   * - ``noise_at(length, width, vgs, vds, vsb)``
+     - ``sid`` at one bias point and ``gamma`` from it and the interpolated gm
 
 Between grid points the lookup interpolates with cubics through the four nearest points along VSB, VGS and
 VDS, and along log L. Where all four points are positive it interpolates the logarithm, which follows the
 exponential current of weak inversion and the power laws in L. A lookup outside the grid, at a corner or
 kit with no table, or on a table that cannot be read stops with an error that names the table and the
-value. Nothing is extrapolated.
+value. Nothing is extrapolated. ``sid`` is interpolated in the same way on the noise grid, and a point
+outside that grid, such as VDS = 0.4 V, stops in the same way. A table without the noise part stops with
+"rebuild with make tables".
 
 The width must be a whole number of fingers of the table's 2 um. The models move with width through
 narrow-width effects and, on SKY130, through width bins and a width term in the threshold, so a single
@@ -314,7 +383,8 @@ Build time
 ----------
 
 These times were measured with ``make tables`` and with ``python3 -m bigcopier tables --kit sky130`` on
-this project's machine, on two cores (the process confined to two CPUs, two jobs) and on eight.
+this project's machine, on two cores (the process confined to two CPUs with ``taskset``, two jobs) and on
+eight, with the noise sweeps in. Other work was running on the machine at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -324,12 +394,14 @@ this project's machine, on two cores (the process confined to two CPUs, two jobs
      - Two cores
      - Eight cores
    * - ``tables --kit sky130``, all five pairs
-     - 10
-     - 46 s
-     - 17 s
-   * - ``make tables``, both kits at all five pairs (the CI set)
      - 20
-     - 101 s
-     - 39 s
+     - 79 s
+     - 27 s
+   * - ``make tables``, both kits at all five pairs (the CI set)
+     - 40
+     - 153 s
+     - 56 s
+
+Without the noise sweeps ``make tables`` took 41 s on eight cores.
 
 The target for the CI set is at most 4 minutes on two cores.

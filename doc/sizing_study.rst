@@ -90,8 +90,11 @@ read from the tables without interpolation in length. The memory pair is read at
 The figures at each corner are found as follows.
 
 - Noise is eq 9.14 with Δv_s, Δv_b and Δv_c from the tables at the corner, the corner's temperature and
-  C = C_s g_ms / G. The smaller of OTA1's and OTA2's storage sets it. The target is 71.5 dB, which is the
-  70 dB of row snr_thermal plus the 1.5 dB of row snr_prediction.
+  C = C_s g_ms / G, but each term of its bracket is scaled from the 2/3 of eq 9.1 to the tables' γ of its
+  own device at that device's operating point. The 4N pair term takes the memory device's γ, DAC1's switch
+  pair (the +1 of 4N + 1) and the 6N + 1 source term take the PMOS source's, and the 2N conveyor term takes
+  the conveyor device's. The smaller of OTA1's and OTA2's storage sets it. The target is 71.5 dB, which is
+  the 70 dB of row snr_thermal plus the 1.5 dB of row snr_prediction.
 - The sampling switch of each storage node sits in series with the conveyor's current output, so its noise
   voltage does not reach the storage node while the copier tracks, and the model carries no kT/C term for it.
   The noise bench must confirm this, with the switch noise treated explicitly because the kit's models read

@@ -5,11 +5,13 @@ import shutil
 import subprocess
 import sys
 
-from helpers import CASES, ROOT
+from bigcopier.design import load_design
+from helpers import CASES, DESIGN, ROOT
 from test_units import drawn_gate_area, netlist_gate_area
 
 PATCH = CASES / "extra_memory_finger.patch"
 CELL = "int1_mem_n"
+FINGERS = {unit.cell: unit.fingers for unit in load_design(DESIGN).units}[CELL]
 
 
 def make_compile(project, build):
@@ -35,7 +37,7 @@ def test_patch_in_a_copy_changes_only_the_copy(tmp_path):
     source = ROOT / "src" / "bigcopier" / "compiler" / "units.py"
     source_before = digest(source)
     original = make_compile(ROOT, tmp_path / "original")
-    assert fingers_of(original) == (2, 2)
+    assert fingers_of(original) == (FINGERS, FINGERS)
     netlists_before = {path.name: path.read_text() for path in (original / "spice").glob("*.spice")}
 
     copy = tmp_path / "copy"
@@ -46,11 +48,12 @@ def test_patch_in_a_copy_changes_only_the_copy(tmp_path):
 
     patched = make_compile(copy, copy / "build")
     print(f"  original {CELL}: {fingers_of(original)} devices and gates, copy: {fingers_of(patched)}")
-    assert fingers_of(patched) == (3, 3)
+    assert fingers_of(patched) == (FINGERS + 1, FINGERS + 1)
     assert (patched / "spice" / f"{CELL}.spice").read_text() != netlists_before[f"{CELL}.spice"]
+    assert (patched / "spice" / "int1.spice").read_text() != netlists_before["int1.spice"]
 
     # the original tree and a fresh build of it are as before
     again = make_compile(ROOT, tmp_path / "again")
     assert digest(source) == source_before
-    assert fingers_of(again) == (2, 2)
+    assert fingers_of(again) == (FINGERS, FINGERS)
     assert {path.name: path.read_text() for path in (again / "spice").glob("*.spice")} == netlists_before

@@ -15,6 +15,22 @@ BAD = [
     ("kit_without_cells.toml", "kit", "'ihp-sg13g2'", "no unit cells yet"),
     ("zero_fingers.toml", "unit.bias_p.fingers", "0", "at least 1"),
     ("garbled.toml", None, None, "not valid TOML"),
+    ("unknown_topology.toml", "topology", "'folded_nothing'", "unknown topology"),
+    ("missing_topology.toml", "topology", None, "missing key"),
+    ("extra_unit.toml", "unit.spare_n", None, "not a unit of topology folded_pair"),
+    ("missing_unit.toml", "unit.cmr_n", None, "missing unit of topology folded_pair"),
+    ("wrong_device.toml", "unit.mem_n.device", "'pfet'", "must be nfet in topology folded_pair"),
+    ("missing_count_table.toml", "count", None, "missing key"),
+    ("unknown_count.toml", "count.spare", "1", "not a count of topology folded_pair"),
+    ("missing_count.toml", "count.dump", None, "missing key"),
+    ("zero_count.toml", "count.switch", "0", "must be at least 1"),
+    ("negative_count.toml", "count.load", "-2", "must not be negative"),
+    ("fractional_count.toml", "count.conveyor", "1.5", "not a whole number"),
+    ("ota3_pair_above_most.toml", "count.ota3_pair", "13", "more than 12"),
+    ("ota3_pair_not_half.toml", "count.ota3_pair", "2", "must be half of count.pair = 2"),
+    ("ota3_tail_not_half.toml", "count.ota3_tail", "3", "must be half of count.tail = 4"),
+    ("no_sizing.toml", "sizing", None, "missing key"),
+    ("small_mim.toml", "sizing.c_mim_pf", "0.00263", "below the kit's least side of 1 um"),
 ]
 
 
@@ -37,7 +53,7 @@ def test_bad_design_stops_and_keeps_the_build(built, case, key, value, reason):
     if value is not None:
         assert f"{key} = {value}:" in result.stderr
     elif key is not None:
-        assert f"{key}: missing key" in result.stderr
+        assert f"{key}: {reason}" in result.stderr
     assert "Traceback" not in result.stderr
     assert snapshot(built) == before
 
@@ -79,8 +95,11 @@ def test_failure_midway_replaces_nothing(built, monkeypatch):
 
 
 def test_smallest_devices_compile(tmp_path):
-    print("checking that units at exactly the kit minimum of 0.42 by 0.5 um compile")
+    print("checking that units at exactly the kit minimum of 0.42 by 0.5 um and MIMs of 1 um compile")
     result = run_bigcopier("compile", CASES / "smallest_units.toml", "--build", tmp_path)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
-    assert len(list((tmp_path / "sky130" / "gds").glob("*.gds"))) == 2
+    units = load_design(CASES / "smallest_units.toml").units
+    assert len(list((tmp_path / "sky130" / "gds").glob("*.gds"))) == len(units) == 15
+    block = (tmp_path / "sky130" / "spice" / "small.spice").read_text()
+    assert block.count("sky130_fd_pr__cap_mim_m3_1 w=1 l=1") == 4

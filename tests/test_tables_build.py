@@ -99,9 +99,71 @@ def test_short_build_writes_a_whole_table(tmp_path, short_sweep):
     build.build_tables("ihp-sg13g2", ["ff_hot_low"], 1, tmp_path, ["sg13_hv_nmos"])
     table_file = tmp_path / "ihp-sg13g2" / "sg13_hv_nmos-ff_hot.npz"
     with np.load(table_file) as table:
-        print(f"arrays: {sorted(table.files)}, id shape {table['id'].shape}")
+        print(f"arrays: {sorted(table.files)}, id shape {table['id'].shape}, sid shape {table['sid'].shape}")
         assert table["id"].shape == (4, len(build.BULK_POINTS), 145, 37)
+        noise_shape = (4, len(build.NOISE_BULK_POINTS), 37, len(build.NOISE_DRAIN_POINTS))
+        assert table["sid"].shape == table["gamma"].shape == noise_shape
+        assert np.allclose(table["noise_vds"], build.NOISE_DRAIN_POINTS)
+        assert np.allclose(table["noise_vsb"], build.NOISE_BULK_POINTS)
+        assert table["noise_vgs"][-1] == pytest.approx(3.6) and float(table["noise_frequency"]) == 1e5
+        assert np.all(table["sid"] > 0)
+    assert (tmp_path / "ihp-sg13g2" / "runs" / "sg13_hv_nmos-ff_hot-noise" / "noise.spice").is_file()
     assert not list(table_file.parent.glob("runs/*/*.raw"))
+
+
+def test_failed_noise_run_leaves_no_table(tmp_path, monkeypatch, short_sweep):
+    kit = load_kit("ihp-sg13g2")
+    monkeypatch.setattr(kit, "FLICKER", ("noflicker",))
+    with pytest.raises(SimulationError) as failure:
+        build.build_tables("ihp-sg13g2", ["tt"], 1, tmp_path, ["sg13_hv_nmos"])
+    message = str(failure.value)
+    print(f"stopped with: {message}")
+    folder = tmp_path / "ihp-sg13g2" / "runs" / "sg13_hv_nmos-tt-noise"
+    assert "no thermal and flicker generators" in message
+    assert f"deck {folder / 'noise.spice'}" in message and f"log {folder / 'noise.log'}" in message
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def flat_noise(step, current=1e-6):
+    """sid, its reading at the check frequency and the drain current of a two-point grid."""
+    check = np.array([1e-24, 2e-24])
+    return check * (1 + np.array([0.0, step])), check, np.array([current, current])
+
+
+def test_noise_flatness_just_past_and_just_inside():
+    width = 2e-6
+    for step, passes in ((0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)):
+        sid, check, current = flat_noise(step)
+        print(f"sid {step:+.2%} off its check reading: {'passes' if passes else 'stops'}")
+        if passes:
+            assert build.noise_flatness(sid, check, current, width, "deck") == pytest.approx(abs(step))
+        else:
+            with pytest.raises(SimulationError, match="differ by 1.01 %"):
+                build.noise_flatness(sid, check, current, width, "deck")
+
+    # the worst step is found whichever point holds it
+    sid, check, current = flat_noise(0.005)
+    assert build.noise_flatness(sid[::-1], check[::-1], current, width, "deck") == pytest.approx(0.005)
+
+    # a point below LEAST_DENSITY is not judged, a nan point is left to the lookup
+    sid, check, current = flat_noise(0.5)
+    current[1] = 0.99 * build.LEAST_DENSITY * width
+    assert build.noise_flatness(sid, check, current, width, "deck") == 0.0
+    sid, check, current = flat_noise(0.0)
+    sid[1] = np.nan
+    assert build.noise_flatness(sid, check, current, width, "deck") == 0.0
+
+
+def test_noise_flatness_refuses_what_it_cannot_judge():
+    width = 2e-6
+    sid, check, current = flat_noise(0.0, current=1e-12)
+    with pytest.raises(SimulationError, match="no conducting point"):
+        build.noise_flatness(sid, check, current, width, "deck")
+    sid, check, current = flat_noise(0.0)
+    check[0] = sid[0] = 0.0
+    with pytest.raises(SimulationError, match="sid of zero at a conducting point"):
+        build.noise_flatness(sid, check, current, width, "deck")
+    print("a grid without conducting points and a conducting point of zero noise both stop")
 
 
 def test_tables_command_errors(tmp_path):

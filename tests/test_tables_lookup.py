@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from bigcopier.kits import load_kit
-from bigcopier.tables import TableError
+from bigcopier.tables import TableError, lookup
 from helpers import TABLE_DEVICES, TABLES, built_table, run_bigcopier
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -46,6 +46,26 @@ def op_deck(kit_name, device, corner_process, temperature, fingers, length, vgs,
         control = ["ac lin 1 1e6 1e6", "let gate_driven = imag(i(vg))", "print gate_driven",
                    "alter vg acmag = 0", "alter vd acmag = 1",
                    "ac lin 1 1e6 1e6", "let drain_driven = imag(i(vg))", "print drain_driven"]
+    return "\n".join(lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def noise_deck(kit_name, device, corner_process, temperature, fingers, length, vgs, vds, vsb, frequency):
+    """A lone device whose whole output noise is read at one frequency, apart from the table's summed generators."""
+    kit = load_kit(kit_name)
+    spec = kit.TABLE_DEVICES[device]
+    sign = 1 if spec["polarity"] == "n" else -1
+    lines = [f"* lone noise run of {device}",
+             f".lib {PDK_ROOT}/{kit.MODEL_LIBRARY} {kit.MODEL_SECTIONS[corner_process]}",
+             f".temp {temperature}",
+             f"vg g 0 dc {sign * vgs} ac 1",
+             f"vd d 0 dc {sign * vds}",
+             f"vb b 0 {-sign * vsb}",
+             "vam d sensed 0",
+             "hout out 0 vam 1"]
+    for finger in range(fingers):
+        lines.append(kit.INSTANCE.format(name=f"x{finger}", drain="sensed", gate="g", source="0", bulk="b",
+                                         subckt=spec["subckt"], w=spec["width"], l=length))
+    control = [f"noise v(out) vg lin 1 {frequency:g} {frequency:g}", "setplot noise1", "print onoise_spectrum"]
     return "\n".join(lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
@@ -259,3 +279,164 @@ def test_every_corner_and_crossing_reads_its_own_table(kit, device):
         print(f"{device} at {corner.name}: {table.meta['process']}, {table.meta['temperature']} C")
         assert (table.meta["process"], table.meta["temperature"]) == (corner.process, corner.temp)
         assert np.isfinite(table.at(1e-6, table.width, 1.5, 1.5, 0.0)["id"])
+
+
+def gate_for_current(table, length, width, current, vds, vsb):
+    """VGS at which the table's lookup gives current, by bisection."""
+    low, high = 0.0, 3.6
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.at(length, width, middle, vds, vsb)["id"] < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# Saturated grid points of the noise part; the lone run reads its whole output at 1 GHz, where flicker noise
+# of a 2 um long device is below 1 % of its thermal noise
+NOISE_POINTS = [
+    ("sky130", "nfet_g5v0d10v5", {"fingers": 1, "l": 2.0, "vgs": 1.4, "vds": 1.0, "vsb": 0.0}),
+    ("sky130", "pfet_g5v0d10v5", {"fingers": 2, "l": 2.0, "vgs": 1.5, "vds": 2.0, "vsb": 0.0}),
+]
+
+
+@pytest.mark.parametrize("kit,device,point", NOISE_POINTS, ids=[device for _, device, _ in NOISE_POINTS])
+def test_sid_agrees_with_a_lone_noise_run(tmp_path, kit, device, point):
+    table = built_table(kit, device, "tt")
+    width = point["fingers"] * table.width
+    looked_up = table.noise_at(point["l"] * 1e-6, width, point["vgs"], point["vds"], point["vsb"])
+    deck = noise_deck(kit, device, "tt", 27, point["fingers"], point["l"], point["vgs"], point["vds"], point["vsb"],
+                      1e9)
+    simulated = run_deck(tmp_path, kit, deck)["onoise_spectrum"] ** 2
+    print(f"{device}: sid {looked_up['sid']:.4e} A^2/Hz from the table, {simulated:.4e} A^2/Hz from a lone run "
+          f"at 1 GHz, gamma {looked_up['gamma']:.3f}")
+    assert looked_up["sid"] == pytest.approx(simulated, rel=0.05)
+
+
+# The kit's channel noise against eq 9.1's 2/3: a saturated nfet_g5v0d10v5 of W/L = 2/2 um at 14.5 uA and a
+# pfet_g5v0d10v5 of 4/2 um at 6 uA
+GAMMA_RANGES = [
+    ("nfet_g5v0d10v5", 1, 14.5e-6, (1.2, 1.5)),
+    ("pfet_g5v0d10v5", 2, 6e-6, (0.45, 0.7)),
+]
+
+
+@pytest.mark.parametrize("device,fingers,current,limits", GAMMA_RANGES, ids=[row[0] for row in GAMMA_RANGES])
+def test_gamma_of_a_saturated_device(device, fingers, current, limits):
+    table = built_table("sky130", device, "tt")
+    width = fingers * table.width
+    for vds in (1.0, 2.0):
+        vgs = gate_for_current(table, 2e-6, width, current, vds, 0.0)
+        point = table.at(2e-6, width, vgs, vds, 0.0)
+        assert vds > point["vdsat"] + 0.1
+        gamma = table.noise_at(2e-6, width, vgs, vds, 0.0)["gamma"]
+        print(f"{device} at {current * 1e6:g} uA, VDS = {vds:g} V: VGS {vgs:.3f} V, gamma {gamma:.3f}")
+        assert limits[0] < gamma < limits[1]
+
+
+def test_gamma_is_sid_over_4ktgm_at_a_grid_point():
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    grid = table.noise_axes
+    length, bulk, gate, drain = (int(np.flatnonzero(np.isclose(grid[axis], value))[0])
+                                 for axis, value in (("length", 2e-6), ("vsb", 0.25), ("vgs", 1.3), ("vds", 1.0)))
+    stored = table.noise["sid"][length, bulk, gate, drain], table.noise["gamma"][length, bulk, gate, drain]
+    looked_up = table.noise_at(2e-6, table.width, 1.3, 1.0, 0.25)
+    gm = table.at(2e-6, table.width, 1.3, 1.0, 0.25)["gm"]
+    written_out = stored[0] / (4 * 1.380649e-23 * (27 + 273.15) * gm)
+    print(f"sid {stored[0]:.4e} stored, {looked_up['sid']:.4e} looked up; gamma {stored[1]:.4f} stored, "
+          f"{looked_up['gamma']:.4f} looked up, {written_out:.4f} written out")
+    assert looked_up["sid"] == pytest.approx(stored[0], rel=1e-6)
+    assert stored[1] == pytest.approx(written_out, rel=1e-3)
+    assert looked_up["gamma"] == pytest.approx(written_out, rel=1e-3)
+    assert table.noise_frequency == pytest.approx(1e5)
+
+
+def test_gamma_floor_just_past_and_just_inside(monkeypatch):
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    gm = table.at(2e-6, table.width, 0.6, 1.0, 0.0)["gm"]
+    for factor, defined in ((0.999, True), (1.001, False)):
+        monkeypatch.setattr(lookup, "LEAST_GM_DENSITY", factor * gm / table.width)
+        gamma = table.noise_at(2e-6, table.width, 0.6, 1.0, 0.0)["gamma"]
+        print(f"floor at {factor:g} of gm = {gm:.3e} S: gamma {gamma:.4f}")
+        assert bool(np.isfinite(gamma)) is defined
+    stored = table.noise["gamma"][:, :, 0, :]
+    print(f"at VGS = 0 every stored gamma is nan: {bool(np.all(np.isnan(stored)))}")
+    assert np.all(np.isnan(stored))
+
+
+# Limits of the noise grid, which is narrower than the DC grid in VDS and VSB
+NOISE_EDGES = [
+    ("vds", 0.5, 0.499),
+    ("vds", 3.0, 3.001),
+    ("vsb", 1.0, 1.001),
+    ("vsb", 0.0, -0.001),
+]
+
+
+@pytest.mark.parametrize("name,edge,past", NOISE_EDGES, ids=[f"{name}-{past}" for name, _, past in NOISE_EDGES])
+def test_noise_grid_edges(name, edge, past):
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    bias = {"length": 1e-6, "width": table.width, "vgs": 1.2, "vds": 1.5, "vsb": 0.0}
+    print(f"noise at {name} = {edge:g} answers, {name} = {past:g} stops")
+    assert np.isfinite(table.noise_at(**{**bias, name: edge})["sid"])
+    with pytest.raises(TableError, match=rf"nfet_g5v0d10v5-tt.npz: {name} = {past:g} .*outside the noise grid"):
+        table.noise_at(**{**bias, name: past})
+
+
+def test_noise_where_the_model_gives_none_stops():
+    # the kit's BSIM4 noise is not a number in deep triode at VDS = 0.5 V and VGS above 3 V for the short lengths
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    print(f"{table.meta['noise_undefined']} grid points without noise")
+    assert table.meta["noise_undefined"] > 0
+    with pytest.raises(TableError, match="sid is not defined at vgs = 3.5 V"):
+        table.noise_at(0.5e-6, table.width, 3.5, 0.5, 0.0)
+
+
+def test_lookup_command_prints_the_noise():
+    built_table("sky130", "nfet_g5v0d10v5", "tt")
+    result = run_bigcopier(*LOOKUP, "--tables", TABLES)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert 1e-26 < float(printed["sid"]) < 1e-22
+    assert 0.5 < float(printed["gamma"]) < 2.0
+
+    result = run_bigcopier(*replace(LOOKUP, "--vds", "0.4"), "--tables", TABLES)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "nfet_g5v0d10v5-tt.npz: vds = 0.4 V is outside the noise grid" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def rewritten(tmp_path, source, change):
+    """A copy of a table with some arrays changed or left out, under the table layout load_table expects."""
+    with np.load(source) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    change(arrays)
+    target = tmp_path / "sky130" / source.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(target, **arrays)
+    return target
+
+
+def test_table_without_the_noise_part_stops(tmp_path):
+    built_table("sky130", "nfet_g5v0d10v5", "tt")
+    source = TABLES / "sky130" / "nfet_g5v0d10v5-tt.npz"
+    cases = [
+        ("no_sid", lambda arrays: arrays.pop("sid"), "no noise part (no sid); rebuild with make tables"),
+        ("no_axes", lambda arrays: [arrays.pop(name) for name in ("noise_vds", "noise_vsb")],
+         "no noise part (no noise_vsb, noise_vds); rebuild with make tables"),
+        ("short_sid", lambda arrays: arrays.update(sid=arrays["sid"][:, :, :-1]), "sid has shape"),
+        ("garbled_axis", lambda arrays: arrays.update(noise_vds=np.array([0.5, np.nan, 2.0, 3.0])),
+         "noise_vds axis is not rising"),
+        ("garbled_frequency", lambda arrays: arrays.update(noise_frequency=np.array([1e4, 1e5])),
+         "noise_frequency is not one number"),
+    ]
+    for name, change, message in cases:
+        path = rewritten(tmp_path / name, source, change)
+        print(f"{name}: refused with {message!r}")
+        with pytest.raises(TableError, match=re.escape(message)):
+            lookup.Table(path)
+        result = run_bigcopier(*LOOKUP, "--tables", tmp_path / name)
+        assert result.returncode != 0 and message in result.stderr

@@ -1,9 +1,11 @@
 # bigcopier command line
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
+from pathlib import Path
 
 from bigcopier.corners import CornerError
 from bigcopier.design import DesignError
@@ -27,8 +29,8 @@ def compile_command(args):
     from bigcopier.design import load_design
 
     design = load_design(args.design)
-    written = compile_design(design, args.build)
-    print(f"compile: {len(written)} files written for {len(design.units)} units of {design.block}")
+    written = compile_design(design, args.build, f"python3 -m bigcopier compile {args.design}")
+    print(f"compile: {len(written)} files written for {design.block} and its {len(design.units)} units")
 
 
 def tables_command(args):
@@ -88,9 +90,19 @@ def size_command(args):
     if args.check:
         design = load_design(args.check)
         sized = report.design_from_file(design)
+        if args.state is not None or args.step is not None:
+            sized = dataclasses.replace(sized, state=sized.state if args.state is None else args.state,
+                                        step=sized.step if args.step is None else args.step)
         for line in report.check_lines(evaluate(sized, Corner(args.corner, design.kit_name, args.tables))):
             print(line)
         return
+
+    # a frozen file keeps the counts and unsized units of the file it replaces
+    current = None
+    if args.freeze and Path(args.design).exists():
+        current = load_design(args.design)
+    elif args.freeze:
+        print(f"size: no design file at {args.design}, so the units and counts start from the topology's drafts")
 
     study = load_study(args.loop)
     result = solve(study, args.kit, args.tables, gap=args.gap * 1e-9, loop_gain=args.loop_gain)
@@ -103,7 +115,8 @@ def size_command(args):
     for line in report.summary_lines(result, figures):
         print(line)
     if args.freeze:
-        path = report.write(args.design, report.design_file(result, figures, args.kit, command + " --freeze"))
+        text = report.design_file(result, figures, args.kit, command + " --freeze", current)
+        path = report.write(args.design, text)
         print(f"size: froze {path}")
 
 
@@ -112,6 +125,15 @@ def size_figures_command(args):
 
     for path in write_figures(args.out, args.design, args.loop, args.tables):
         print(f"size-figures: {path}")
+
+
+def bench_command(args):
+    from bigcopier.benches import run_bench
+
+    for corner in args.corner:
+        for name, value in run_bench(args.name, corner, args.build, args.netlist).items():
+            print(f"{args.name}.{name} = {value:.6g}" if len(args.corner) == 1 else
+                  f"{corner}: {args.name}.{name} = {value:.6g}")
 
 
 def lookup_command(args):
@@ -123,7 +145,8 @@ def lookup_command(args):
         vgs = table.vgs_for_gm_id(args.gm_id, args.length, args.vds, args.vsb)
         print(f"vgs = {vgs:.6g}")
     point = table.at(args.length, args.width, vgs, args.vds, args.vsb)
-    for name in ("id", "gm", "gds", "vth", "vdsat", "cgg", "gmb", "cgs", "cgd"):
+    point.update(table.noise_at(args.length, args.width, vgs, args.vds, args.vsb))
+    for name in ("id", "gm", "gds", "vth", "vdsat", "cgg", "gmb", "cgs", "cgd", "sid", "gamma"):
         print(f"{name} = {point[name]:.6g}")
 
 
@@ -131,7 +154,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="bigcopier", description="Switched-current integrator compiler")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    compile_parser = commands.add_parser("compile", help="write the netlist and layout of every unit cell")
+    compile_parser = commands.add_parser("compile", help="write the block netlist and every unit cell")
     compile_parser.add_argument("design", help="design file, such as designs/int1_sky130.toml")
     compile_parser.add_argument("--build", default="build", help="build folder (default: build)")
     compile_parser.set_defaults(run=compile_command)
@@ -172,6 +195,10 @@ def main(argv=None):
     size_parser.add_argument("--kit", default="sky130")
     size_parser.add_argument("--check", metavar="DESIGN", help="figures of a frozen design file at --corner")
     size_parser.add_argument("--corner", default="tt", help="corner or crossing for --check (default: tt)")
+    size_parser.add_argument("--state", type=float, help="end state of the settling step for --check, in I "
+                             "(default: the design file's)")
+    size_parser.add_argument("--step", type=float, help="size of the settling step for --check, in I "
+                             "(default: the design file's)")
     size_parser.add_argument("--freeze", action="store_true", help="write the sizes into --design")
     size_parser.add_argument("--design", default="designs/int1_sky130.toml", help="design file that --freeze writes")
     size_parser.add_argument("--gap", type=float, default=10.0, help="non-overlap gap of the clocks in ns (default: 10)")
@@ -188,6 +215,13 @@ def main(argv=None):
     size_figures_parser.add_argument("--loop", default="build/loop/loop_study.toml")
     size_figures_parser.add_argument("--tables", default="build/tables")
     size_figures_parser.set_defaults(run=size_figures_command)
+
+    bench_parser = commands.add_parser("bench", help="run a bench of benches/sky130 at corners or crossings")
+    bench_parser.add_argument("name", help="settling or noise")
+    bench_parser.add_argument("--corner", action="append", required=True, help="corner or crossing, repeatable")
+    bench_parser.add_argument("--build", default="build", help="build folder (default: build)")
+    bench_parser.add_argument("--netlist", default="build/sky130/spice/int1.spice", help="block netlist to simulate")
+    bench_parser.set_defaults(run=bench_command)
 
     lookup_parser = commands.add_parser("lookup", help="device quantities at one bias point, in SI units")
     lookup_parser.add_argument("--kit", required=True)

@@ -5,11 +5,13 @@ import math
 import tomllib
 from pathlib import Path
 
+from bigcopier.compiler.topology import TOPOLOGIES
 from bigcopier.kits import KitError, load_kit
 
 UNIT_KEYS = {"device", "role", "w", "l", "fingers"}
 SIZING_KEYS = {"c_pf", "c_s_pf", "c_mim_pf", "c_mim_ota2_pf", "state", "step", "gap_ns", "degeneration_ohm"}
 ROLES = {"memory", "cascode", "switch", "bias"}
+TOP_KEYS = ("kit", "block", "topology", "unit", "count")
 
 
 class DesignError(ValueError):
@@ -35,6 +37,8 @@ class Design:
     block: str
     units: tuple
     sizing: dict = None
+    topology: object = None
+    counts: dict = None
 
 
 MISSING = object()
@@ -66,10 +70,10 @@ def load_design(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
-    for key in ("kit", "block", "unit"):
+    for key in TOP_KEYS:
         if key not in data:
             _fail(path, key, MISSING, "missing key")
-    unknown = set(data) - {"kit", "block", "unit", "sizing"}
+    unknown = set(data) - {*TOP_KEYS, "sizing"}
     if unknown:
         key = sorted(unknown)[0]
         _fail(path, key, data[key], "unknown key")
@@ -83,6 +87,9 @@ def load_design(path):
     block = data["block"]
     if not isinstance(block, str) or not block.isidentifier():
         _fail(path, "block", block, "not a plain cell name")
+    if not isinstance(data["topology"], str) or data["topology"] not in TOPOLOGIES:
+        _fail(path, "topology", data["topology"], f"unknown topology (known: {', '.join(sorted(TOPOLOGIES))})")
+    topology = TOPOLOGIES[data["topology"]]
     if not isinstance(data["unit"], dict) or not data["unit"]:
         _fail(path, "unit", data["unit"], "no units listed")
 
@@ -114,6 +121,18 @@ def load_design(path):
             _fail(path, f"{prefix}.fingers", fingers, "must be a whole number of at least 1")
         units.append(Unit(name, f"{block}_{name}", entry["device"], entry["role"], width, length, fingers))
 
+    # units against the topology
+    for name in data["unit"]:
+        if name not in topology.units:
+            _fail(path, f"unit.{name}", MISSING, f"not a unit of topology {topology.name}")
+    for name, draft in topology.units.items():
+        if name not in data["unit"]:
+            _fail(path, f"unit.{name}", MISSING, f"missing unit of topology {topology.name}")
+        if data["unit"][name]["device"] != draft["device"]:
+            _fail(path, f"unit.{name}.device", data["unit"][name]["device"],
+                  f"must be {draft['device']} in topology {topology.name}")
+    counts = _counts(path, data["count"], topology)
+
     sizing = None
     if "sizing" in data:
         entry = data["sizing"]
@@ -128,4 +147,30 @@ def load_design(path):
             if value < 0:
                 _fail(path, f"sizing.{key}", entry[key], "must not be negative")
 
-    return Design(path, data["kit"], kit, block, tuple(units), sizing)
+    return Design(path, data["kit"], kit, block, tuple(units), sizing, topology, counts)
+
+
+def _counts(path, entry, topology):
+    if not isinstance(entry, dict):
+        _fail(path, "count", entry, "not a table")
+    for key in entry:
+        if key not in topology.counts:
+            _fail(path, f"count.{key}", entry[key], f"not a count of topology {topology.name}")
+    for key in topology.counts:
+        if key not in entry:
+            _fail(path, f"count.{key}", MISSING, "missing key")
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, int):
+            _fail(path, f"count.{key}", value, "not a whole number")
+        if value < 0:
+            _fail(path, f"count.{key}", value, "must not be negative")
+        if value == 0:
+            _fail(path, f"count.{key}", value, "must be at least 1")
+
+    # OTA3 is built from half of OTA2's instances
+    for half, whole in topology.halves.items():
+        if entry[half] > topology.most_half:
+            _fail(path, f"count.{half}", entry[half], f"more than {topology.most_half}, the most OTA3 takes")
+        if 2 * entry[half] != entry[whole]:
+            _fail(path, f"count.{half}", entry[half], f"must be half of count.{whole} = {entry[whole]}")
+    return dict(entry)

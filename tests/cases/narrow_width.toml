@@ -1,29 +1,52 @@
 # Test input: unit casc_n is narrower than the kit allows
 kit = "sky130"
 block = "int1"
+topology = "folded_pair"
 
-# Unit sizes in um (w is per finger). These are drafts until the sizing tool freezes its own.
+# Unit sizes in um (w is per finger). A sized role's device is its unit times its count. The switches and the
+# bias units are not sized from noise and keep their drafts.
 
 [unit.mem_n]
 device = "nfet"
 role = "memory"
-w = 1.0
-l = 4.0
+w = 2.0
+l = 2.0
+fingers = 1
+
+[unit.bias_n]
+device = "nfet"
+role = "bias"
+w = 2.0
+l = 2.0
 fingers = 2
 
 [unit.casc_n]
 device = "nfet"
 role = "cascode"
 w = 0.415
-l = 1.0
-fingers = 2
+l = 0.5
+fingers = 1
 
 [unit.casc_p]
 device = "pfet"
 role = "cascode"
-w = 4.0
+w = 2.0
+l = 0.8
+fingers = 1
+
+[unit.bias_p]
+device = "pfet"
+role = "bias"
+w = 2.0
+l = 5.0
+fingers = 5
+
+[unit.conv_p]
+device = "pfet"
+role = "cascode"
+w = 2.0
 l = 1.0
-fingers = 2
+fingers = 6
 
 [unit.sw_n]
 device = "nfet"
@@ -39,16 +62,80 @@ w = 2.0
 l = 0.5
 fingers = 1
 
-[unit.bias_n]
+[unit.ref_n]
 device = "nfet"
 role = "bias"
-w = 1.0
-l = 8.0
+w = 0.5
+l = 2.0
 fingers = 1
 
-[unit.bias_p]
+[unit.ref_p]
 device = "pfet"
 role = "bias"
-w = 1.0
-l = 8.0
-fingers = 2
+w = 1.25
+l = 5.0
+fingers = 1
+
+[unit.dio_cp]
+device = "pfet"
+role = "bias"
+w = 0.5
+l = 10.0
+fingers = 1
+
+[unit.dio_cc]
+device = "pfet"
+role = "bias"
+w = 0.5
+l = 20.0
+fingers = 1
+
+[unit.dio_cm]
+device = "pfet"
+role = "bias"
+w = 0.5
+l = 3.5
+fingers = 1
+
+[unit.dio_cn]
+device = "nfet"
+role = "bias"
+w = 0.5
+l = 4.0
+fingers = 1
+
+[unit.cmr_n]
+device = "nfet"
+role = "bias"
+w = 0.5
+l = 4.0
+fingers = 1
+
+# Unit instances at each device position of the topology
+[count]
+reference = 1     # bias_n diodes that sink ibias
+load = 2          # bias_p sources and casc_p cascodes of each summing-node branch
+conveyor = 1      # conv_p devices of the conveyor, per side
+sink = 1          # bias_n sinks of the storage bus, per side
+cmr_sink = 1      # bias_n sinks that the common-mode loop drives, per side
+tail = 4          # bias_n devices in the tail of OTA1 and of OTA2
+pair = 2          # mem_n devices per side of the OTA1 and OTA2 pairs
+ota_cascode = 1   # casc_n cascodes per side of OTA1 and OTA2
+ota3_tail = 2     # bias_n devices in the tail of OTA3, half of tail
+ota3_pair = 1     # mem_n devices per side of OTA3, half of pair
+ota3_cascode = 1  # casc_n cascodes per side of OTA3
+ota3_load = 1     # bias_p sources and casc_p cascodes per output
+switch = 1        # sw_p devices in each storage switch
+dac_source = 1    # bias_p sources and casc_p cascodes of DAC1
+dump = 1          # conv_p followers that hold the dump node
+
+# Storage per copier input at tt: C per unit g_ms and the physical C_s, with its MIM part
+[sizing]
+c_pf = 0.509321
+c_s_pf = 1.8313
+c_mim_pf = 1.81215
+c_mim_ota2_pf = 1.80258
+state = 3.496
+step = 1.849
+gap_ns = 10
+degeneration_ohm = 0

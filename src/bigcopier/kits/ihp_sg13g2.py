@@ -41,3 +41,8 @@ TABLE_DEVICES = {
         "lengths": [0.4, 0.45, *TABLE_LENGTHS],
     },
 }
+
+# PSP noise generators of one instance in ngspice's noise summary, and the flicker generators (listed twice
+# under one name) that the tables leave out of sid
+NOISE_PREFIX = "onoise_{inner}_"
+FLICKER = ("flicker",)

@@ -110,3 +110,18 @@ TABLE_DEVICES = {
         "lengths": TABLE_LENGTHS,
     },
 }
+
+# BSIM4 noise generators of one instance in ngspice's noise summary, and the flicker generator that the
+# tables leave out of sid
+NOISE_PREFIX = "onoise.{inner}."
+FLICKER = ("1overf",)
+
+# MIM storage capacitor at nominal, C = area_capacitance (w + growth)(l + growth) in F with w and l in um.
+# The values are sw_cap_mim_ca and sw_cap_mim_dw of libs.tech/combined/continuous/parameters_cap_nom.spice, and
+# least_side is rule capm.1.
+MIM = {
+    "model": "sky130_fd_pr__cap_mim_m3_1",
+    "area_capacitance": 2e-15,
+    "growth": 0.15,
+    "least_side": 1.0,
+}

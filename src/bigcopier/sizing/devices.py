@@ -3,7 +3,8 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from bigcopier.tables.lookup import LEAST_DENSITY, TableError, grid_index, load_table
+from bigcopier.tables.lookup import (BOLTZMANN, KELVIN, LEAST_DENSITY, LEAST_GM_DENSITY, TableError, grid_index,
+                                     load_table)
 
 QUANTITIES = ("gm", "gds", "gmb", "cgg", "vth", "vdsat")
 PER_WIDTH = ("gm", "gds", "gmb", "cgg")
@@ -27,6 +28,17 @@ class DeviceModel:
                         for quantity in ("id", *QUANTITIES)}
         self._inverse = {}
 
+        # read sid at the noise grid's drain and bulk voltage nearest to the device's own, the lower of two equally
+        # near; every role's voltages are noise grid points, so for the roles the two are the same
+        noise = self.table.noise_axes
+        noise_drain = int(np.argmin(np.abs(noise["vds"] - vds)))
+        noise_bulk = int(np.argmin(np.abs(noise["vsb"] - vsb)))
+        self.noise_vds, self.noise_vsb = float(noise["vds"][noise_drain]), float(noise["vsb"][noise_bulk])
+        self.noise_gates = noise["vgs"]
+        self.sid = np.asarray(self.table.noise["sid"][:, noise_bulk, :, noise_drain], dtype=float)
+        self.kt = BOLTZMANN * (self.table.temperature + KELVIN)
+        self._noise = {}
+
     def length_index(self, length):
         matches = np.flatnonzero(np.isclose(self.lengths, length, rtol=1e-6))
         if not len(matches):
@@ -44,6 +56,26 @@ class DeviceModel:
                                     float(current[keep][0]), float(current[keep][-1]))
         return self._inverse[index]
 
+    def _noise_curve(self, index):
+        if index not in self._noise:
+            values = self.sid[index]
+            defined = np.isfinite(values)
+            # interpolate the logarithm where it exists, which follows the exponential rise of weak inversion
+            logarithmic = bool(np.all(values[defined] > 0))
+            samples = np.log(values[defined]) if logarithmic else values[defined]
+            self._noise[index] = (PchipInterpolator(self.noise_gates[defined], samples), logarithmic, defined)
+        return self._noise[index]
+
+    def noise(self, length, vgs):
+        """sid per finger at the given gate voltages; a voltage next to a grid point without noise stops."""
+        curve, logarithmic, defined = self._noise_curve(self.length_index(length))
+        vgs = np.asarray(vgs, dtype=float)
+        upper = np.clip(np.searchsorted(self.noise_gates, vgs), 1, len(self.noise_gates) - 1)
+        if not np.all(defined[upper] & defined[upper - 1]):
+            raise TableError(f"{self.table.path}: sid is not defined near vgs = {np.max(vgs):g} V at "
+                             f"L = {length:g} m, vds = {self.noise_vds:g} V, vsb = {self.noise_vsb:g} V")
+        return np.exp(curve(vgs)) if logarithmic else curve(vgs)
+
     def gate_voltage(self, length, fingers, current):
         """VGS at which fingers of the table width at length carry current; outside the swept range stops."""
         index = self.length_index(length)
@@ -55,7 +87,8 @@ class DeviceModel:
         return inverse(np.log(per_finger))
 
     def point(self, length, fingers, current):
-        """Gate voltage, overdrive VGS - VT and the small-signal quantities of the whole device."""
+        """Gate voltage, overdrive VGS - VT, the small-signal quantities and the drain noise of the whole device,
+        with gamma = sid / (4 k T gm), nan where gm is below LEAST_GM_DENSITY."""
         index = self.length_index(length)
         vgs = self.gate_voltage(length, fingers, current)
         result = {"vgs": vgs, "id": np.asarray(current, dtype=float)}
@@ -63,6 +96,10 @@ class DeviceModel:
             value = PchipInterpolator(self.gates, self.columns[quantity][index])(vgs)
             result[quantity] = value * fingers if quantity in PER_WIDTH else value
         result["vov"] = vgs - result["vth"]
+        result["sid"] = self.noise(length, vgs) * fingers
+        floor = LEAST_GM_DENSITY * self.finger * fingers
+        with np.errstate(divide="ignore", invalid="ignore"):
+            result["gamma"] = np.where(result["gm"] >= floor, result["sid"] / (4 * self.kt * result["gm"]), np.nan)
         return result
 
     def overdrive_grid(self, current, most_fingers):

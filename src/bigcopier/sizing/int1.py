@@ -5,8 +5,9 @@ import math
 
 from bigcopier.corners import CORNERS, CornerError
 from bigcopier.kits import KitError
-from bigcopier.sizing import chapter
+from bigcopier.sizing import chapter, settle
 from bigcopier.sizing.devices import DeviceModel
+from bigcopier.tables import TableError
 
 I = chapter.UNIT_CURRENT
 N = chapter.N
@@ -33,7 +34,8 @@ PASSIVES = {"typical": 1.0, "low": 1.78 / 2.0, "high": 2.23 / 2.0}
 RESISTORS = {"typical": 1.0, "low": 277.0 / 325.0, "high": 370.0 / 325.0}
 RESISTOR_TC = (0.514e-3, 0.122e-5)
 
-# Channel noise factor of eq 9.1
+# Channel noise factor of eq 9.1, the 2/3 inside the 8 / 3 of eq 9.14. Each term of the bracket is scaled by
+# the tables' gamma of its own device against it.
 GAMMA = 2 / 3
 
 
@@ -164,22 +166,35 @@ def evaluate(design, corner):
     storage = {"OTA1": design.c_mim * passives + c_gate,
                "OTA2": design.c_mim_ota2 * passives + c_gate + c_gate_ota3}
 
-    # eq 9.14 with C per unit g_ms; the smaller storage sets the noise. Degeneration scales the pairs' own
-    # noise by (1 + gm R / gamma) / (1 + gm R), the resistors' thermal noise included.
+    # read gamma = sid / (4 k T gm) of every role at its own operating point
+    gamma = {role: float(ops[role]["gamma"]) for role in ROLES}
+    undefined = [role for role, value in gamma.items() if not math.isfinite(value)]
+    if undefined:
+        raise TableError(f"no gamma for {', '.join(undefined)} at {info.name}: gm is below the tables' floor")
+    scale = {role: value / GAMMA for role, value in gamma.items()}
+
+    # eq 9.14 with C per unit g_ms; the smaller storage sets the noise. The pairs' term carries the memory
+    # device's gamma, DAC1's switch pair (the +1 of 4N + 1) and the sources the PMOS source's, and the conveyor
+    # its own. Degeneration scales the pairs' own noise by (1 + gm R / gamma) / (1 + gm R), the resistors'
+    # thermal noise included.
     c_unit = min(storage.values()) * g_ms / gm_pair
-    pair_factor = (1 + loop_gain / GAMMA) / (1 + loop_gain)
+    pair_factor = (1 + loop_gain / gamma["memory"]) / (1 + loop_gain)
     kt = chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
-    bracket = (4 * N * pair_factor + dv_eff / dv["dv_s"] + (6 * N + 1) * dv_eff / dv["dv_b"]
-               + 2 * N * dv_eff / dv["dv_c"])
+    bracket = (4 * N * scale["memory"] * pair_factor + scale["psource"] * dv_eff / dv["dv_s"]
+               + (6 * N + 1) * scale["psource"] * dv_eff / dv["dv_b"] + 2 * N * scale["conveyor"] * dv_eff / dv["dv_c"])
     snr = 10 * math.log10(M**2 * chapter.OSR * c_unit * dv_eff**2 / (kt * 8 / 3 * bracket))
 
-    # each copier settles in its own half phase at the slope of the pair holding the end state
+    # each copier settles in its own half phase along the pair's large-signal current over the step into the
+    # end state; the slope at the end state is kept for the reports
     low, high = (N - design.state) / 2, (N + design.state) / 2
     gm_low = degenerated(float(corner.point("memory", sizes["memory"], low)["gm"]))
     gm_high = degenerated(float(corner.point("memory", sizes["memory"], high)["gm"]))
     slope = pair_slope(gm_low, gm_high)
     window = chapter.HALF_PHASE - design.gap
-    settling = {name: 100 * math.exp(-window * slope / value) for name, value in storage.items()}
+    shape = settle.profile(corner.models["memory"], sizes["memory"], N * I, (design.state - design.step) * I,
+                           design.state * I, degeneration)
+    settling = {name: 100 * settle.step_error(shape, value, window) for name, value in storage.items()}
+    settling_storage = settle.largest_storage(shape, SETTLING_LIMIT_PCT / 100, window)
 
     # stacks with the stored signal at N I and the gates' common mode held: the on device carries N I, the
     # off device next to nothing, and the tail node rises by the balanced gate voltage less the mean of the two
@@ -218,9 +233,9 @@ def evaluate(design, corner):
     side_current = design.step / 2 + 0.5
     return {
         "corner": info.name, "dv": dv, "dv_eff": dv_eff, "g_ms": g_ms, "gm_pair": gm_pair, "slope": slope,
-        "bracket": bracket, "degeneration": degeneration,
+        "bracket": bracket, "gamma": gamma, "degeneration": degeneration,
         "slope_ratio": slope / gm_pair, "c_unit": c_unit, "storage": storage, "snr_db": snr,
-        "settling_pct": settling, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
+        "settling_pct": settling, "settling_storage": settling_storage, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
         "conveyor_margin": conveyor_bias / side_current - 1, "temp": info.temp, "vdd": info.vdd,
         "state_margin": (N - design.state) / N,
     }

@@ -2,18 +2,17 @@
 
 from pathlib import Path
 
+from bigcopier.compiler.topology import DEFAULT, TOPOLOGIES
 from bigcopier.design import DesignError
 from bigcopier.sizing.int1 import BRANCHES, ROLES, SNR_LIMIT_DB, SNR_MARGIN_DB, Design, Size, verdicts
 
-SWITCH_UNITS = {
-    "sw_n": {"device": "nfet", "role": "switch", "w": 1.0, "l": 0.5, "fingers": 1},
-    "sw_p": {"device": "pfet", "role": "switch", "w": 2.0, "l": 0.5, "fingers": 1},
-}
 # Every sized device is made of fingers of the device tables' width
 FINGER_WIDTH = 2.0
 
-UNIT_ROLES = {"memory": "memory", "tail": "bias", "ncascode": "cascode", "pcascode": "cascode", "psource": "bias",
-              "conveyor": "cascode"}
+UNIT_NOTE = [
+    "# Unit sizes in um (w is per finger). A sized role's device is its unit times its count. The switches and the",
+    "# bias units are not sized from noise and keep their drafts.",
+]
 
 
 def summary_lines(result, figures):
@@ -44,6 +43,7 @@ def check_lines(figures):
     lines.append(f"idd_ua = {figures['idd_ua']:.2f}")
     for stack, values in figures["stacks"].items():
         lines.append(f"headroom_v.{stack.replace(' ', '_')} = {values['margin']:.3f}")
+    lines += [f"gamma.{role} = {value:.4f}" for role, value in figures["gamma"].items()]
     lines += [f"{name}_pass = {'yes' if check['pass'] else 'no'}" for name, check in checks.items()]
     return lines
 
@@ -114,40 +114,70 @@ def sizing_toml(result, figures, command):
     return "\n".join(lines)
 
 
-def design_file(result, figures, kit, command):
+def frozen_units(design, current):
+    """Units and counts of a frozen design: the sized roles' units from the solved sizes, the rest and every
+    count from the current design file, or from the topology's drafts where there is none. Each role's
+    fingers are shared out over its count, so a role whose fingers do not divide by it moves to the nearest
+    whole number of fingers a unit; the moves are returned as (role, chosen, frozen) fingers."""
+    topology = current.topology if current else TOPOLOGIES[DEFAULT]
+    if current:
+        units = {unit.name: {"device": unit.device, "role": unit.role, "w": unit.w, "l": unit.l,
+                             "fingers": unit.fingers} for unit in current.units}
+        counts = dict(current.counts)
+    else:
+        units = {name: dict(draft) for name, draft in topology.units.items()}
+        counts = dict(topology.counts)
+    moved = []
+    for role, size in design.sizes.items():
+        name, key = topology.roles[role]
+        per_unit = max(1, int(size.fingers / counts[key] + 0.5))
+        units[name].update(w=FINGER_WIDTH, l=round(size.length * 1e6, 4), fingers=per_unit)
+        if per_unit * counts[key] != size.fingers:
+            moved.append((role, size.fingers, per_unit * counts[key]))
+    return topology, units, counts, moved
+
+
+def design_file(result, figures, kit, command, current=None):
     """A design file whose units carry the solved sizes and whose [sizing] table records C and C_s."""
     design = result["design"]
     typical = figures["tt"]
-    lines = [f"# INT1 and DAC1 on SKY130, thick-oxide devices at 3.3 V, sized by {command}", f'kit = "{kit}"',
-             'block = "int1"', "",
-             "# Unit sizes in um (w is per finger). The switches are not sized from noise and keep their drafts.", ""]
-    units = {}
-    for role, size in design.sizes.items():
-        units[ROLES[role].unit] = {"device": ROLES[role].device, "role": UNIT_ROLES[role], "w": FINGER_WIDTH,
-                                   "l": round(size.length * 1e6, 4), "fingers": size.fingers}
-    units.update(SWITCH_UNITS)
+    topology, units, counts, moved = frozen_units(design, current)
+    lines = [f"# INT1 and DAC1 on SKY130, thick-oxide devices at 3.3 V, sized by {command}"]
+    for role, chosen, frozen in moved:
+        name, key = topology.roles[role]
+        lines.append(f"# The {role} has {frozen} fingers in place of the {chosen} the search chose, {counts[key]} "
+                     f"instances of {name} with {frozen // counts[key]} each.")
+    block = current.block if current else "int1"
+    lines += [f'kit = "{kit}"', f'block = "{block}"', f'topology = "{topology.name}"', "", *UNIT_NOTE, ""]
     for name, unit in units.items():
         lines += [f"[unit.{name}]", f'device = "{unit["device"]}"', f'role = "{unit["role"]}"', f"w = {unit['w']}",
                   f"l = {unit['l']}", f"fingers = {unit['fingers']}", ""]
-    lines += ["# Storage per copier input at tt: C per unit g_ms and the physical C_s, with its MIM part",
+    lines += ["# Unit instances at each device position of the topology", "[count]"]
+    width = max(len(f"{key} = {value}") for key, value in counts.items())
+    for key, value in counts.items():
+        lines.append(f"{f'{key} = {value}':{width}s}  # {topology.notes[key]}")
+    lines += ["", "# Storage per copier input at tt: C per unit g_ms and the physical C_s, with its MIM part",
               "[sizing]", *sizing_lines(design, typical), ""]
     return "\n".join(lines)
 
 
 def design_from_file(design):
-    """The sizing of a frozen design file; a file without a [sizing] table or a role's unit stops."""
+    """The sizing of a frozen design file; a file without a [sizing] table stops. Each role's device is its
+    unit's fingers times the topology's count for it."""
     if design.sizing is None:
         raise DesignError(f"{design.path}: no [sizing] table, so the design was not frozen by bigcopier size")
+    topology = design.topology
     units = {unit.name: unit for unit in design.units}
     sizes = {}
-    for role, spec in ROLES.items():
-        if spec.unit not in units:
-            raise DesignError(f"{design.path}: unit.{spec.unit}: missing, the {role} role has no unit")
-        unit = units[spec.unit]
+    for role in ROLES:
+        if role not in topology.roles:
+            raise DesignError(f"{design.path}: topology = {topology.name!r}: no unit for the {role} role")
+        name, key = topology.roles[role]
+        unit = units[name]
         if abs(unit.w - FINGER_WIDTH) > 1e-9:
-            raise DesignError(f"{design.path}: unit.{spec.unit}.w = {unit.w}: the tables answer "
+            raise DesignError(f"{design.path}: unit.{name}.w = {unit.w}: the tables answer "
                               f"{FINGER_WIDTH:g} um fingers only")
-        sizes[role] = Size(unit.l * 1e-6, unit.fingers)
+        sizes[role] = Size(unit.l * 1e-6, unit.fingers * design.counts[key])
     sizing = design.sizing
     return Design(sizes, sizing["c_mim_pf"] * 1e-12, sizing["c_mim_ota2_pf"] * 1e-12, sizing["state"], sizing["step"],
                   sizing["gap_ns"] * 1e-9, sizing["degeneration_ohm"])

@@ -56,16 +56,16 @@ def size_role(corner, role, target):
     return Size(float(lengths[index[0]]), int(index[1] + 1))
 
 
-def storage_bounds(sizes, corner, reference, state, gap, degeneration=0.0):
+def storage_bounds(sizes, corner, reference, state, gap, degeneration=0.0, step=1.0):
     """Least and largest MIM storage per copier input that meets noise and settling at one corner."""
-    figures = evaluate(Design(sizes, 0.0, 0.0, state, 1.0, gap, degeneration), corner)
+    figures = evaluate(Design(sizes, 0.0, 0.0, state, step, gap, degeneration), corner)
     passives = PASSIVES[corner.corner.passives]
 
     # the SNR is proportional to the smaller storage; OTA2's MIM is cut by OTA3's gate capacitance at tt
     c_gate = figures["storage"]["OTA1"]
     offset = figures["storage"]["OTA2"] - c_gate - reference * passives
     least_storage = min(figures["storage"].values()) * 10 ** ((SNR_LIMIT_DB + SNR_MARGIN_DB - figures["snr_db"]) / 10)
-    largest_storage = (chapter.HALF_PHASE - gap) * figures["slope"] / math.log(1 / chapter.SETTLING_ERROR)
+    largest_storage = figures["settling_storage"]
     least = (least_storage - c_gate - min(0.0, offset)) / passives
     largest = (largest_storage - c_gate - max(0.0, offset)) / passives
     return least, largest
@@ -97,7 +97,7 @@ def solve(study, kit="sky130", tables="build/tables", gap=WINDOW_GAP, search=SEA
             ota3[memory] = float(typical.point("memory", half, ROLES["memory"].current / 2)["cgg"])
         # the source resistors are set for gm R = loop_gain at tt
         resistor = loop_gain / float(typical.point("memory", memory, ROLES["memory"].current)["gm"])
-        bounds = [storage_bounds(sizes, model, ota3[memory], state, gap, resistor) for model in models.values()]
+        bounds = [storage_bounds(sizes, model, ota3[memory], state, gap, resistor, step) for model in models.values()]
         least = max(0.0, max(bound[0] for bound in bounds))
         largest = min(bound[1] for bound in bounds)
 

@@ -1,6 +1,5 @@
 # Figures of the sizing study
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +8,7 @@ from bigcopier.corners import CORNERS
 from bigcopier.design import load_design
 from bigcopier.loop.study import load_study
 from bigcopier.sizing import chapter
-from bigcopier.sizing.int1 import (BRANCHES, SETTLING_LIMIT_PCT, SNR_LIMIT_DB, SNR_MARGIN_DB, Design, evaluate,
+from bigcopier.sizing.int1 import (BRANCHES, SNR_LIMIT_DB, SNR_MARGIN_DB, Design, evaluate,
                                    verdicts)
 from bigcopier.sizing.report import design_from_file
 from bigcopier.sizing.solve import FIXED, CachedCorner, size_role, solve
@@ -77,9 +76,7 @@ def write_figures(out="doc", design_path="designs/int1_sky130.toml", loop="build
         values = evaluate(trial, models[noise_corner])
         snr.append(values["snr_db"])
         storage.append(values["storage"]["OTA1"] * 1e12)
-    slow = figures[settling_corner]
-    ratio = slow["slope"]
-    largest = (chapter.HALF_PHASE - design.gap) * ratio / math.log(100 / SETTLING_LIMIT_PCT) * 1e12
+    largest = figures[settling_corner]["settling_storage"] * 1e12
     target = SNR_LIMIT_DB + SNR_MARGIN_DB
     headroom = min(min(stack["margin"] for stack in values["stacks"].values()) for values in figures.values())
     svg = plot([(f"SNR, {noise_corner}", storage, snr),

@@ -16,8 +16,18 @@ PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 AXES = ("length", "vsb", "vgs", "vds")
 DEFAULT_TABLES = Path("build/tables")
 
+# Drain noise part, indexed [length, noise_vsb, noise_vgs, noise_vds]
+NOISE_QUANTITIES = ("sid", "gamma")
+NOISE_AXES = ("noise_vsb", "noise_vgs", "noise_vds")
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
 # 1 nA/um in A/m; below it drain leakage and the model's noise floor bend gm / ID
 LEAST_DENSITY = 1e-3
+
+# 10 nS/um in S/m; below it gamma is nan, because toward the off state junction leakage and not the channel
+# sets sid
+LEAST_GM_DENSITY = 1e-2
 
 
 class TableError(ValueError):
@@ -36,11 +46,11 @@ def table_path(kit, device, corner, tables=DEFAULT_TABLES):
     return Path(tables) / kit / f"{device}-{corner}.npz"
 
 
-def _within(path, name, value, axis, unit):
+def _within(path, name, value, axis, unit, grid="swept grid"):
     low, high = float(axis[0]), float(axis[-1])
     slack = 1e-9 * max(abs(low), abs(high), 1e-6)
     if not np.isfinite(value) or value < low - slack or value > high + slack:
-        raise TableError(f"{path}: {name} = {value:g} {unit} is outside the swept grid ({low:g} to {high:g} {unit})")
+        raise TableError(f"{path}: {name} = {value:g} {unit} is outside the {grid} ({low:g} to {high:g} {unit})")
     return min(max(value, low), high)
 
 
@@ -56,6 +66,17 @@ def _cubic(axes, values):
     # scipy's default iterative spline solver stops at an absolute tolerance, which rounds quantities as small
     # as a capacitance to zero, so a direct solver is used
     return RegularGridInterpolator(axes, values, method="cubic", solver=spsolve)
+
+
+def _cubic_block(axes, grid, point):
+    """Cubic interpolation on the 4 x 4 x 4 grid points around point, in logarithms where the block allows."""
+    pick = [_bracket(axis, value, 4) for axis, value in zip(axes, point)]
+    values = grid[pick[0], pick[1], pick[2]].astype(float)
+    axes = [axis[piece] for axis, piece in zip(axes, pick)]
+    # follow the exponential current of weak inversion wherever the block allows a logarithm
+    if np.all(values > 0):
+        return float(np.exp(_cubic(axes, np.log(values))(point)))
+    return float(_cubic(axes, values)(point))
 
 
 def _cubic_column(axes, values, points):
@@ -97,6 +118,32 @@ class Table:
             values = self.axes[axis]
             if len(values) < 4 or np.any(np.diff(values) <= 0):
                 raise TableError(f"{self.path}: unreadable table ({axis} axis is not rising with 4 or more points)")
+        self._load_noise(contents)
+
+    def _load_noise(self, contents):
+        missing = [name for name in (*NOISE_QUANTITIES, *NOISE_AXES, "noise_frequency") if name not in contents]
+        if missing:
+            raise TableError(f"{self.path}: no noise part (no {', '.join(missing)}); rebuild with make tables")
+        try:
+            self.temperature = float(self.meta["temperature"])
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{self.path}: unreadable table (no temperature in the metadata)") from None
+        self.noise_axes = {"length": self.axes["length"],
+                           **{axis.removeprefix("noise_"): np.asarray(contents[axis], dtype=float)
+                              for axis in NOISE_AXES}}
+        if contents["noise_frequency"].shape != ():
+            raise TableError(f"{self.path}: unreadable table (noise_frequency is not one number)")
+        self.noise_frequency = float(contents["noise_frequency"])
+        shape = tuple(len(self.noise_axes[axis]) for axis in AXES)
+        for quantity in NOISE_QUANTITIES:
+            if contents[quantity].shape != shape:
+                raise TableError(f"{self.path}: unreadable table ({quantity} has shape "
+                                 f"{contents[quantity].shape}, the noise grid {shape})")
+        self.noise = {quantity: np.asarray(contents[quantity], dtype=float) for quantity in NOISE_QUANTITIES}
+        for axis in NOISE_AXES:
+            values = self.noise_axes[axis.removeprefix("noise_")]
+            if len(values) < 4 or not np.all(np.diff(values) > 0):
+                raise TableError(f"{self.path}: unreadable table ({axis} axis is not rising with 4 or more points)")
 
     def _check(self, length, width, vgs, vds, vsb):
         # the models move with width (narrow-width effects and width bins), so only whole fingers of the
@@ -127,13 +174,8 @@ class Table:
 
     def _local(self, quantity, length_index, vsb, vgs, vds):
         """Cubic interpolation on the 4 x 4 x 4 points around (vsb, vgs, vds) at one grid length."""
-        pick = [_bracket(self.axes[axis], value, 4) for axis, value in (("vsb", vsb), ("vgs", vgs), ("vds", vds))]
-        values = self.data[quantity][length_index][pick[0], pick[1], pick[2]].astype(float)
-        axes = [self.axes[axis][piece] for axis, piece in zip(("vsb", "vgs", "vds"), pick)]
-        # follow the exponential current of weak inversion wherever the block allows a logarithm
-        if np.all(values > 0):
-            return float(np.exp(_cubic(axes, np.log(values))((vsb, vgs, vds))))
-        return float(_cubic(axes, values)((vsb, vgs, vds)))
+        axes = [self.axes[axis] for axis in ("vsb", "vgs", "vds")]
+        return _cubic_block(axes, self.data[quantity][length_index], (vsb, vgs, vds))
 
     def at(self, length, width, vgs, vds, vsb=0.0):
         """Every quantity at one bias point, in SI units, scaled to width."""
@@ -145,6 +187,26 @@ class Table:
             value = float(self._along_length(length, samples))
             result[quantity] = value * width / self.width if quantity in PER_WIDTH else value
         return result
+
+    def noise_at(self, length, width, vgs, vds, vsb=0.0):
+        """Drain thermal noise current PSD sid (A^2/Hz) at one bias point, scaled to width, and gamma =
+        sid / (4 k T gm), which is nan where gm is below LEAST_GM_DENSITY."""
+        grid = self.noise_axes
+        length, vsb, vgs, vds = (_within(self.path, name, value, grid[name], unit, "noise grid")
+                                 for name, value, unit in (("length", length, "m"), ("vsb", vsb, "V"),
+                                                           ("vgs", vgs, "V"), ("vds", vds, "V")))
+        self._check(length, width, vgs, vds, vsb)
+        indices = range(len(grid["length"]))[_bracket(grid["length"], length, 4)]
+        axes = [grid[axis] for axis in ("vsb", "vgs", "vds")]
+        samples = [_cubic_block(axes, self.noise["sid"][index], (vsb, vgs, vds)) for index in indices]
+        if not np.all(np.isfinite(samples)):
+            raise TableError(f"{self.path}: sid is not defined at vgs = {vgs:g} V, vds = {vds:g} V, vsb = {vsb:g} V, "
+                             f"L = {length:g} m, because the model's noise is not a number at a grid point next to it")
+        sid = float(self._along_length(length, samples))
+        gm = self.at(length, self.width, vgs, vds, vsb)["gm"]
+        kt = BOLTZMANN * (self.temperature + KELVIN)
+        gamma = sid / (4 * kt * gm) if gm >= LEAST_GM_DENSITY * self.width else float("nan")
+        return {"sid": sid * width / self.width, "gamma": gamma}
 
     def column(self, length, vds, vsb=0.0):
         """Every quantity along the swept gate voltages at one length, drain and bulk voltage, per table width."""

@@ -1,0 +1,90 @@
+# Block topologies
+
+import dataclasses
+
+
+@dataclasses.dataclass(frozen=True)
+class Topology:
+    """The units, instance counts and ports of one block template, and where the sizing roles sit in it.
+
+    units and counts hold the drafts that bigcopier size --freeze writes when it has no design file to copy
+    them from. A sizing role's device is its unit's fingers times its count, and each key of halves names
+    an OTA3 count that must be half of the OTA2 count it maps to, at most most_half.
+    """
+    name: str
+    template: str
+    ports: tuple
+    units: dict
+    counts: dict
+    notes: dict
+    roles: dict
+    halves: dict
+    most_half: int
+
+
+FOLDED_PAIR = Topology(
+    name="folded_pair",
+    template="int1_folded_pair.spice.j2",
+    ports=("vdd", "vss", "inp", "inn", "outp", "outn", "dp", "dn", "phi1", "phi2", "ibias"),
+    units={
+        "mem_n": {"device": "nfet", "role": "memory", "w": 2.0, "l": 2.0, "fingers": 1},
+        "bias_n": {"device": "nfet", "role": "bias", "w": 2.0, "l": 2.0, "fingers": 2},
+        "casc_n": {"device": "nfet", "role": "cascode", "w": 2.0, "l": 0.5, "fingers": 1},
+        "casc_p": {"device": "pfet", "role": "cascode", "w": 2.0, "l": 0.8, "fingers": 1},
+        "bias_p": {"device": "pfet", "role": "bias", "w": 2.0, "l": 5.0, "fingers": 4},
+        "conv_p": {"device": "pfet", "role": "cascode", "w": 2.0, "l": 1.0, "fingers": 6},
+        "sw_n": {"device": "nfet", "role": "switch", "w": 1.0, "l": 0.5, "fingers": 1},
+        "sw_p": {"device": "pfet", "role": "switch", "w": 2.0, "l": 0.5, "fingers": 1},
+        "ref_n": {"device": "nfet", "role": "bias", "w": 2.0, "l": 2.0, "fingers": 1},
+        "ref_p": {"device": "pfet", "role": "bias", "w": 2.0, "l": 5.0, "fingers": 1},
+        "ref_pc": {"device": "pfet", "role": "cascode", "w": 2.0, "l": 1.6, "fingers": 1},
+        "dio_cp": {"device": "pfet", "role": "bias", "w": 0.5, "l": 18.0, "fingers": 1},
+        "dio_cc": {"device": "pfet", "role": "bias", "w": 2.0, "l": 2.2, "fingers": 1},
+        "dio_cm": {"device": "pfet", "role": "bias", "w": 0.42, "l": 8.0, "fingers": 1},
+        "dio_cmn": {"device": "nfet", "role": "bias", "w": 0.7, "l": 20.0, "fingers": 1},
+        "dio_cn": {"device": "nfet", "role": "bias", "w": 0.5, "l": 4.0, "fingers": 1},
+        "cmr_n": {"device": "nfet", "role": "bias", "w": 0.5, "l": 1.0, "fingers": 1},
+    },
+    counts={
+        "reference": 1, "load": 2, "conv_load": 1, "conveyor": 1, "sink_trim": 1, "cmr_sink": 1, "tail": 4,
+        "pair": 2, "ota_cascode": 1, "ota3_tail": 2, "ota3_pair": 1, "ota3_cascode": 1, "ota3_load": 1,
+        "switch": 1, "dac_source": 1, "twin": 2, "dump": 1, "ref_stack_n": 5, "ref_stack_p": 2,
+        "ref_diode_p": 2, "cm_stack": 3,
+    },
+    notes={
+        "reference": "bias_n diodes that sink ibias",
+        "load": "bias_p sources and casc_p cascodes of OTA1's and of OTA2's load, per side",
+        "conv_load": "bias_p sources and casc_p cascodes of the conveyor's own bias, per side",
+        "conveyor": "conv_p devices of the conveyor, per side",
+        "sink_trim": "ref_n fingers that sink a fixed part of the storage bus current, per side",
+        "cmr_sink": "bias_n sinks that the common-mode loop drives, per side",
+        "tail": "bias_n devices in the tail of OTA1 and of OTA2",
+        "pair": "mem_n devices per side of the OTA1 and OTA2 pairs (2k)",
+        "ota_cascode": "casc_n cascodes per side of OTA1 and OTA2",
+        "ota3_tail": "bias_n devices in the tail of OTA3, half of tail",
+        "ota3_pair": "mem_n devices per side of OTA3, half of pair (k)",
+        "ota3_cascode": "casc_n cascodes per side of OTA3",
+        "ota3_load": "bias_p sources and casc_p cascodes per output",
+        "switch": "transmission gates in each storage switch",
+        "dac_source": "bias_p sources and casc_p cascodes of DAC1",
+        "twin": "ref_p fingers per side of DAC1's common-mode twin",
+        "dump": "conv_p followers that hold the dump node",
+        "ref_stack_n": "ref_n fingers in series in each weak bias sink",
+        "ref_stack_p": "ref_p fingers in series in each weak PMOS branch",
+        "ref_diode_p": "ref_p fingers of the vbp diode",
+        "cm_stack": "dio_cmn devices in series under the common-mode reference",
+    },
+    roles={
+        "memory": ("mem_n", "pair"),
+        "tail": ("bias_n", "tail"),
+        "ncascode": ("casc_n", "ota_cascode"),
+        "pcascode": ("casc_p", "load"),
+        "psource": ("bias_p", "load"),
+        "conveyor": ("conv_p", "conveyor"),
+    },
+    halves={"ota3_pair": "pair", "ota3_tail": "tail"},
+    most_half=12,
+)
+
+TOPOLOGIES = {FOLDED_PAIR.name: FOLDED_PAIR}
+DEFAULT = FOLDED_PAIR.name

@@ -1,0 +1,513 @@
+# Bench post scripts on synthetic raw files
+
+import contextlib
+import importlib.util
+import io
+import math
+
+import numpy as np
+import pytest
+
+from helpers import ROOT
+
+BENCHES = ROOT / "benches" / "sky130"
+NFET = "msky130_fd_pr__nfet_g5v0d10v5"
+PFET = "msky130_fd_pr__pfet_g5v0d10v5"
+
+# settling.spice clock, in seconds and volts
+PERIOD = 244.140625e-9
+SLOW = 16 * PERIOD
+GAP = 10e-9
+EDGE = 1e-9
+RESET = 1e-6
+STOP = 17e-6
+SUPPLY = 5.0
+UNIT_CURRENT = 5e-6
+COMMON_CURRENT = 20e-6
+START = 1.35
+
+# saved device values: gm per finger in S, cgg per finger and MIM in F
+GM = {(1, "p"): (21e-6, 19e-6), (1, "n"): (17e-6, 18e-6), (2, "p"): (24e-6, 22e-6), (2, "n"): (20e-6, 23e-6)}
+CGG = {(1, "p"): (30e-15, 32e-15), (1, "n"): (29e-15, 31e-15), (2, "p"): (33e-15, 35e-15),
+       (2, "n"): (34e-15, 36e-15), (3, "p"): (12e-15,), (3, "n"): (14e-15,)}
+MIM = {1: 2e-12, 2: 1.5e-12}
+
+# noise.spice figures: held2 p n, tracked1 p n, tracked2 p n in V; switch resistances in ohm
+PINS = (1.21, 1.23, 1.31, 1.29, 1.22, 1.24)
+SWITCH = (2.1e3, 2.3e3)
+DENSITIES = (1.0e-14, 1.5e-14)
+TRANSFERS = (1.0e5, 1.2e5)
+CUTOFF = 1e8
+FLICKER_CORNER = 1e7
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+settling = load_script("settling_post")
+noise = load_script("noise_post")
+FAILURES = (settling.BenchError, noise.BenchError, settling.SimulationError)
+
+
+def write_raw(path, vectors):
+    """A binary ngspice raw file of one real plot; the first vector is the scale."""
+    names = list(vectors)
+    data = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    kinds = {"time": "time", "frequency": "frequency"}
+    lines = ["Title: synthetic bench", "Plotname: synthetic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = kinds.get(name, "voltage" if name.startswith("v(") else "current" if name.startswith("i(") else "notype")
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode("ascii") + data.tobytes())
+
+
+def damage(path, kind):
+    """Spoil one raw file: missing, empty, a garbled header or a truncated data block."""
+    data = path.read_bytes()
+    if kind == "missing":
+        path.unlink()
+        return
+    spoiled = {"empty": b"",
+               "garbled count": data.replace(b"No. Points: ", b"No. Points: x", 1),
+               "garbled variable": data.replace(b"Variables:\n\t0\t", b"Variables:\n\tzero\t", 1),
+               "truncated": data[:-8]}[kind]
+    assert spoiled != data
+    path.write_bytes(spoiled)
+
+
+def run_main(module):
+    """Exit code, standard output and standard error of a post script's main()."""
+    output, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        code = module.main()
+    return code, output.getvalue(), errors.getvalue()
+
+
+def parse(lines):
+    return {name: value for name, _, value in (line.partition(" = ") for line in lines)}
+
+
+def device_vectors(points):
+    """Every gm and cgg the settling post script sums, and the two MIM capacitances, constant in time."""
+    vectors = {}
+    for quantity, table in (("gm", GM), ("cgg", CGG)):
+        for (copier, side), fingers in table.items():
+            for finger, value in enumerate(fingers):
+                vectors[f"@m.xdut.xpair{copier}_{side}{finger}.xm1.{NFET}[{quantity}]"] = np.full(points, value)
+    for copier, value in MIM.items():
+        vectors[f"@c.xdut.xcs{copier}_p.c1[capacitance]"] = np.full(points, value)
+    return vectors
+
+
+def settling_run(index, start, end, read_edge=True):
+    """Vectors of one settling.spice run whose state moves from start to end over the step period."""
+    first = PERIOD if index == 1 else SLOW
+    second = PERIOD if index == 2 else SLOW
+    preload = RESET + GAP
+    step = preload + 2 * SLOW
+    read = step + first + second
+    phi1 = [(0, 1), (RESET, 1), (RESET + EDGE, 0), (preload, 0), (preload + EDGE, 1), (preload + SLOW - GAP, 1),
+            (preload + SLOW - GAP + EDGE, 0), (step, 0), (step + EDGE, 1), (step + first - GAP, 1),
+            (step + first - GAP + EDGE, 0), (read, 0)]
+    if read_edge:
+        phi1.append((read + EDGE, 1))
+    phi2 = [(0, 1), (RESET, 1), (RESET + EDGE, 0), (preload + SLOW, 0), (preload + SLOW + EDGE, 1),
+            (preload + 2 * SLOW - GAP, 1), (preload + 2 * SLOW - GAP + EDGE, 0), (step + first, 0),
+            (step + first + EDGE, 1), (step + first + second - GAP, 1), (step + first + second - GAP + EDGE, 0)]
+    state = [(0, start), (step + 150e-9, start), (read, end)]
+    time = np.union1d(np.linspace(0, STOP, 1701), [at for at, _ in phi1 + phi2 + state])
+
+    def draw(points):
+        return np.interp(time, *zip(*points))
+
+    # split the output current evenly over the two sources
+    half = 0.25 * UNIT_CURRENT * draw(state)
+    vectors = {"time": time, "v(phi1)": SUPPLY * draw(phi1), "v(phi2)": SUPPLY * draw(phi2),
+               "i(vop)": COMMON_CURRENT + half, "i(von)": COMMON_CURRENT - half}
+    vectors.update(device_vectors(len(time)))
+    return vectors
+
+
+def settling_states(errors=(0.1, -0.2, 0.3, -0.4), references=(3.2, 3.2)):
+    """Start and end states of the six runs: each polarity's reference runs from 1.35 I to its end, and each
+    fast case misses the reference increment by its error in percent (pos phi1, pos phi2, neg phi1, neg phi2)."""
+    states = {}
+    cases = iter(errors)
+    for polarity, sign, end in zip(("pos", "neg"), (1, -1), references):
+        states[(polarity, 0)] = (sign * START, sign * end)
+        for index in (1, 2):
+            states[(polarity, index)] = (sign * START, sign * (START + (end - START) * (1 + next(cases) / 100)))
+    return states
+
+
+def write_settling(folder, states):
+    for (polarity, index), (start, end) in states.items():
+        write_raw(folder / f"settling_{polarity}_{index}.raw", settling_run(index, start, end))
+
+
+def noise_spectrum(density, flicker_corner=0.0):
+    """A .noise plot: a flat thermal density to CUTOFF and none above, plus a 1/f part split over two generators."""
+    frequency = np.concatenate([np.geomspace(100, CUTOFF, 121), np.geomspace(CUTOFF * (1 + 1e-6), 1e10, 41)])
+    thermal = np.concatenate([np.full(121, density), np.zeros(41)])
+    flicker = density * flicker_corner / frequency
+    total = np.sqrt(thermal + flicker)
+    return {"frequency": frequency, "onoise_spectrum": total, "inoise_spectrum": total / 1e5,
+            f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.id": np.sqrt(0.7 * thermal),
+            "onoise_r.rsw1p": np.sqrt(0.3 * thermal),
+            f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.1overf": np.sqrt(0.36 * flicker),
+            f"onoise_m.xdut.xsw1p_p0.xm1.{PFET}_1overf": np.sqrt(0.64 * flicker)}
+
+
+def phase_check(phase, transfer, offset=(0.0, 0.0)):
+    """The check vector of a phase's operating point: the tracking copier's gates moved by offset."""
+    held2, tracked1, tracked2 = np.array(PINS[0:2]), np.array(PINS[2:4]), np.array(PINS[4:6])
+    gates1 = tracked1 + offset if phase == 1 else tracked1
+    gates2 = held2 if phase == 1 else tracked2 + offset
+    return np.array([*gates1, *gates2, *SWITCH, transfer])
+
+
+def write_noise(folder, transfers=TRANSFERS, offsets=None, flicker_corner=0.0):
+    write_raw(folder / "noise_tracked.raw", {"pins": np.array(PINS)})
+    for phase, density, transfer in zip((1, 2), DENSITIES, transfers):
+        offset = (offsets or {}).get(phase, (0.0, 0.0))
+        write_raw(folder / f"noise_phase{phase}_op.raw", {"check": phase_check(phase, transfer, offset)})
+        write_raw(folder / f"noise_phase{phase}.raw", noise_spectrum(density, flicker_corner))
+
+
+def hand_snr():
+    """SNR of the flat densities to CUTOFF through TRANSFERS, worked out by hand."""
+    # integrate each flat density from 0 Hz to the cutoff
+    variances = [density * CUTOFF for density in DENSITIES]
+    # refer each storage voltage to the input current: the test source drives 2 A per A
+    currents = [(2 / transfer) * math.sqrt(variance) for transfer, variance in zip(TRANSFERS, variances)]
+    # compare a 0.85 I sine with the in-band noise
+    signal = (0.85 * 5e-6) ** 2 / 2
+    return 10 * math.log10(signal / ((currents[0] ** 2 + currents[1] ** 2) / 128))
+
+
+def rewrite(path, change):
+    """Read a raw file of the synthetic set, let change edit its vectors, and write it back."""
+    vectors = settling.read_raw(path)
+    change(vectors)
+    write_raw(path, vectors)
+
+
+@pytest.mark.parametrize("errors, key", [
+    ((0.9, 0.3, -0.5, 0.2), ("pos", "phi1")),
+    ((0.2, 0.3, -0.5, 0.9), ("neg", "phi2")),
+    ((0.5, 0.1, -0.8, 0.2), ("neg", "phi1")),
+    ((-0.8, 0.1, 0.5, 0.2), ("pos", "phi1")),
+])
+def test_settling_worst_case(tmp_path, errors, key):
+    print(f"checking that errors {errors} (pos phi1, pos phi2, neg phi1, neg phi2) give {key} as the worst")
+    write_settling(tmp_path, settling_states(errors))
+    values = parse(settling.figures(tmp_path))
+    signed = dict(zip([("pos", "phi1"), ("pos", "phi2"), ("neg", "phi1"), ("neg", "phi2")], errors))
+    print(f"  error_pct {values['error_pct']}, worst_polarity {values['worst_polarity']}, "
+          f"worst_phase {values['worst_phase']}")
+
+    # check each signed error, then the pick
+    for (polarity, case), error in signed.items():
+        assert float(values[f"error_pct_{polarity}_{case}"]) == pytest.approx(error, abs=1e-4)
+    assert float(values["error_pct"]) == pytest.approx(abs(signed[key]), abs=1e-4)
+    assert values["worst_polarity"] == ("1" if key[0] == "pos" else "-1")
+    assert values["worst_phase"] == key[1][-1]
+    assert float(values["state_start_pos"]) == pytest.approx(START, abs=1e-5)
+    assert float(values["state_reference_neg"]) == pytest.approx(-3.2, abs=1e-5)
+
+
+def test_settling_main_prints_the_figures(tmp_path, monkeypatch):
+    print("checking that main() prints the figures and returns 0 on a good set")
+    write_settling(tmp_path, settling_states())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, output, errors = run_main(settling)
+    print(f"  exit {code}, {len(output.splitlines())} lines")
+    assert code == 0, errors
+    assert parse(output.splitlines())["error_pct"] == f"{0.4:.5f}"
+
+
+@pytest.mark.parametrize("polarity", ["pos", "neg"])
+@pytest.mark.parametrize("reference, passes", [
+    (3.2 * 1.02 - 1e-4, True),
+    (3.2 * 0.98 + 1e-4, True),
+    (3.2 * 1.02 + 1e-4, False),
+    (3.2 * 0.98 - 1e-4, False),
+])
+def test_settling_reference_tolerance(tmp_path, polarity, reference, passes):
+    print(f"checking that a {polarity} reference ending at {reference:.5f} I {'passes' if passes else 'fails'}")
+    references = (reference, 3.2) if polarity == "pos" else (3.2, reference)
+    write_settling(tmp_path, settling_states(references=references))
+    if passes:
+        values = parse(settling.figures(tmp_path))
+        print(f"  state_reference_{polarity} = {values[f'state_reference_{polarity}']}")
+        return
+    with pytest.raises(settling.BenchError, match="not within 2 %") as raised:
+        settling.figures(tmp_path)
+    print(f"  {raised.value}")
+
+
+def test_settling_reference_that_does_not_move(tmp_path):
+    print("checking that a reference run whose state stays at 3.2 I fails")
+    states = settling_states()
+    states[("neg", 0)] = (-3.2, -3.2)
+    write_settling(tmp_path, states)
+    with pytest.raises(settling.BenchError, match="did not move") as raised:
+        settling.figures(tmp_path)
+    print(f"  {raised.value}")
+
+
+def test_settling_single_pole_error(tmp_path):
+    print("checking the slope, C_s and single-pole error lines against a hand calculation")
+    write_settling(tmp_path, settling_states())
+    values = parse(settling.figures(tmp_path))
+
+    # copier 1: gm p 21 + 19 = 40 uS, n 17 + 18 = 35 uS; cgg p 30 + 32 = 62 fF, n 29 + 31 = 60 fF; MIM 2 pF
+    slope1 = 2 * 40e-6 * 35e-6 / (40e-6 + 35e-6)
+    storage1 = 2e-12 + (62e-15 + 60e-15) / 2
+    # copier 2: gm p 24 + 22 = 46 uS, n 20 + 23 = 43 uS; cgg p 33 + 35 + 12 = 80 fF, n 34 + 36 + 14 = 84 fF
+    # with copier 3's gates on its storage; MIM 1.5 pF
+    slope2 = 2 * 46e-6 * 43e-6 / (46e-6 + 43e-6)
+    storage2 = 1.5e-12 + (80e-15 + 84e-15) / 2
+    for copier, slope, storage in ((1, slope1, storage1), (2, slope2, storage2)):
+        expected = 100 * math.exp(-234.140625e-9 * slope / storage)
+        print(f"  copier {copier}: slope {slope * 1e6:.5f} uS, C_s {storage * 1e12:.5f} pF, "
+              f"error {expected:.5f} %, script {values[f'single_pole_error{copier}_pct']} %")
+        assert float(values[f"slope{copier}_us"]) == pytest.approx(slope * 1e6, abs=1e-5)
+        assert float(values[f"storage{copier}_pf"]) == pytest.approx(storage * 1e12, abs=1e-5)
+        assert float(values[f"single_pole_error{copier}_pct"]) == pytest.approx(expected, abs=1e-5)
+
+
+def two_rises(path):
+    write_raw(path, settling_run(0, -START, -3.2, read_edge=False))
+
+
+def nan_output(path):
+    rewrite(path, lambda vectors: vectors["i(vop)"].__setitem__(400, np.nan))
+
+
+def infinite_output(path):
+    rewrite(path, lambda vectors: vectors["i(von)"].__setitem__(1200, np.inf))
+
+
+def nan_gm(path):
+    rewrite(path, lambda vectors: vectors[f"@m.xdut.xpair1_n1.xm1.{NFET}[gm]"].__setitem__(900, np.nan))
+
+
+@pytest.mark.parametrize("name, spoil", [
+    ("settling_neg_2.raw", lambda path: damage(path, "missing")),
+    ("settling_pos_1.raw", lambda path: damage(path, "empty")),
+    ("settling_pos_0.raw", lambda path: damage(path, "garbled count")),
+    ("settling_neg_1.raw", lambda path: damage(path, "garbled variable")),
+    ("settling_pos_2.raw", lambda path: damage(path, "truncated")),
+    ("settling_neg_0.raw", two_rises),
+    ("settling_pos_2.raw", nan_output),
+    ("settling_neg_1.raw", infinite_output),
+    ("settling_pos_0.raw", nan_gm),
+], ids=["missing", "empty", "garbled count", "garbled variable", "truncated", "two rises", "nan output",
+        "infinite output", "nan gm"])
+def test_settling_bad_input(tmp_path, monkeypatch, name, spoil):
+    print(f"checking that a spoiled {name} fails in figures() and in main()")
+    write_settling(tmp_path, settling_states())
+    spoil(tmp_path / name)
+    with pytest.raises(FAILURES) as raised:
+        settling.figures(tmp_path)
+    print(f"  figures: {raised.value}")
+
+    # run main on the same folder
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, output, errors = run_main(settling)
+    print(f"  main: exit {code}, {errors.strip()}")
+    assert code != 0
+    assert errors.startswith("settling_post: error: ")
+    assert output == ""
+
+
+def test_noise_snr_against_hand_calculation(tmp_path):
+    print("checking the SNR of flat thermal densities against a hand calculation")
+    write_noise(tmp_path)
+    values = parse(noise.figures(tmp_path, None))
+    expected = hand_snr()
+    print(f"  hand {expected:.4f} dB, script {values['snr_db']} dB")
+    assert float(values["snr_db"]) == pytest.approx(expected, abs=0.01)
+    assert values["unread_devices1"] == values["unread_devices2"] == "0"
+    assert "predicted_snr_db" not in values
+
+
+def test_noise_flicker_is_subtracted(tmp_path):
+    print(f"checking that a 1/f part with a {FLICKER_CORNER:g} Hz corner listed in 1overf vectors is subtracted")
+    write_noise(tmp_path, flicker_corner=FLICKER_CORNER)
+    values = parse(noise.figures(tmp_path, None))
+    expected = hand_snr()
+    # integrate the 1/f part, held flat below 100 Hz, against the thermal part
+    ratio = FLICKER_CORNER * (1 + math.log(1e10 / 100)) / CUTOFF
+    print(f"  1/f power {ratio:.2f} times the thermal, hand thermal {expected:.4f} dB, script {values['snr_db']} dB")
+    assert ratio > 1
+    assert float(values["snr_db"]) == pytest.approx(expected, abs=0.01)
+
+
+def test_noise_flicker_larger_than_total(tmp_path):
+    print("checking that a flicker part larger than the total fails")
+    write_noise(tmp_path)
+    path = tmp_path / "noise_phase2.raw"
+    vectors = noise_spectrum(DENSITIES[1])
+    vectors[f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.1overf"] = 1.01 * vectors["onoise_spectrum"]
+    write_raw(path, vectors)
+    with pytest.raises(noise.BenchError, match="more than the total") as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+def test_noise_without_flicker_vectors(tmp_path):
+    print("checking that a run with no 1overf vector fails")
+    write_noise(tmp_path)
+    vectors = {name: values for name, values in noise_spectrum(DENSITIES[0]).items() if not name.endswith("1overf")}
+    write_raw(tmp_path / "noise_phase1.raw", vectors)
+    with pytest.raises(noise.BenchError, match="no flicker") as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+@pytest.mark.parametrize("gate", ["p", "n"])
+@pytest.mark.parametrize("offset, passes", [(9.9e-3, True), (10.1e-3, False)])
+def test_noise_pin_offset(tmp_path, phase, gate, offset, passes):
+    print(f"checking that phase {phase}'s {gate} gate {1e3 * offset:.1f} mV from its tracked value "
+          f"{'passes' if passes else 'fails'}")
+    shift = (offset, 0.0) if gate == "p" else (0.0, -offset)
+    write_noise(tmp_path, offsets={phase: shift})
+    if passes:
+        values = parse(noise.figures(tmp_path, None))
+        print(f"  pin_offset{phase}_mv = {values[f'pin_offset{phase}_mv']}")
+        assert float(values[f"pin_offset{phase}_mv"]) == pytest.approx(1e3 * offset, abs=1e-3)
+        return
+    with pytest.raises(noise.BenchError, match=f"phase {phase}: the tracking storage") as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+def test_noise_nan_in_total(tmp_path):
+    print("checking that a nan in onoise_spectrum fails")
+    write_noise(tmp_path)
+    vectors = noise_spectrum(DENSITIES[0])
+    vectors["onoise_spectrum"][30] = np.nan
+    write_raw(tmp_path / "noise_phase1.raw", vectors)
+    with pytest.raises(noise.BenchError, match="total spectrum") as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+def test_noise_nan_in_thermal_device(tmp_path):
+    print("checking that a nan in a device's thermal vector is counted and leaves the SNR alone")
+    write_noise(tmp_path)
+    vectors = noise_spectrum(DENSITIES[1])
+    vectors[f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.id"][:] = np.nan
+    write_raw(tmp_path / "noise_phase2.raw", vectors)
+    values = parse(noise.figures(tmp_path, None))
+    print(f"  unread_devices1 {values['unread_devices1']}, unread_devices2 {values['unread_devices2']}, "
+          f"snr_db {values['snr_db']}")
+    assert values["unread_devices1"] == "0"
+    assert values["unread_devices2"] == "1"
+    assert float(values["snr_db"]) == pytest.approx(hand_snr(), abs=0.01)
+
+
+def test_noise_nan_in_flicker(tmp_path):
+    print("checking that a nan in a 1overf vector fails")
+    write_noise(tmp_path, flicker_corner=FLICKER_CORNER)
+    vectors = noise_spectrum(DENSITIES[0], FLICKER_CORNER)
+    vectors[f"onoise_m.xdut.xsw1p_p0.xm1.{PFET}_1overf"][50] = np.nan
+    write_raw(tmp_path / "noise_phase1.raw", vectors)
+    with pytest.raises(noise.BenchError, match="1overf holds values that are not finite") as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+def test_noise_nan_in_frequency(tmp_path):
+    print("checking that a nan among the frequencies fails")
+    write_noise(tmp_path)
+    vectors = noise_spectrum(DENSITIES[1])
+    vectors["frequency"][70] = np.nan
+    write_raw(tmp_path / "noise_phase2.raw", vectors)
+    with pytest.raises(noise.BenchError) as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+@pytest.mark.parametrize("transfer", [0.0, -1e5])
+def test_noise_transfer_not_positive(tmp_path, phase, transfer):
+    print(f"checking that a transfer of {transfer:g} V/A in phase {phase} fails")
+    transfers = (transfer, TRANSFERS[1]) if phase == 1 else (TRANSFERS[0], transfer)
+    write_noise(tmp_path, transfers=transfers)
+    with pytest.raises(noise.BenchError, match="no transfer") as raised:
+        noise.figures(tmp_path, None)
+    print(f"  {raised.value}")
+
+
+def unreached(corner):
+    raise AssertionError("the prediction was asked for although a raw file was spoiled")
+
+
+@pytest.mark.parametrize("name, kind", [
+    ("noise_tracked.raw", "missing"),
+    ("noise_phase1_op.raw", "missing"),
+    ("noise_phase2.raw", "missing"),
+    ("noise_phase1.raw", "empty"),
+    ("noise_tracked.raw", "empty"),
+    ("noise_phase2_op.raw", "garbled count"),
+    ("noise_phase1.raw", "garbled variable"),
+    ("noise_phase2.raw", "truncated"),
+    ("noise_tracked.raw", "truncated"),
+])
+def test_noise_bad_files(tmp_path, monkeypatch, name, kind):
+    print(f"checking that a {kind} {name} fails in figures() and in main()")
+    write_noise(tmp_path)
+    damage(tmp_path / name, kind)
+    with pytest.raises(FAILURES) as raised:
+        noise.figures(tmp_path, None)
+    print(f"  figures: {raised.value}")
+
+    # run main with a corner, and keep the sizing tool out of it
+    monkeypatch.setattr(noise, "predicted_snr", unreached)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, output, errors = run_main(noise)
+    print(f"  main: exit {code}, {errors.strip()}")
+    assert code != 0
+    assert errors.startswith("noise_post: error: ")
+    assert output == ""
+
+
+def test_noise_main_without_corner(tmp_path, monkeypatch):
+    print("checking that main() without SIGNOFF_CORNER fails")
+    write_noise(tmp_path)
+    monkeypatch.setattr(noise, "predicted_snr", unreached)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    code, output, errors = run_main(noise)
+    print(f"  exit {code}, {errors.strip()}")
+    assert code != 0
+    assert "SIGNOFF_CORNER" in errors
+    assert output == ""
+
+
+@pytest.mark.parametrize("margin", [1.5, -2.25])
+def test_noise_prediction_error(tmp_path, monkeypatch, margin):
+    predicted = hand_snr() + margin
+    print(f"checking prediction_error_db with a predicted SNR {margin:+g} dB from the bench's")
+    write_noise(tmp_path)
+    monkeypatch.setattr(noise, "predicted_snr", lambda corner: predicted)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, output, errors = run_main(noise)
+    values = parse(output.splitlines())
+    print(f"  exit {code}, snr_db {values.get('snr_db')}, predicted_snr_db {values.get('predicted_snr_db')}, "
+          f"prediction_error_db {values.get('prediction_error_db')}")
+    assert code == 0, errors
+    assert float(values["predicted_snr_db"]) == pytest.approx(predicted, abs=1e-4)
+    assert float(values["prediction_error_db"]) == pytest.approx(abs(float(values["snr_db"]) - predicted), abs=2e-4)
+    assert float(values["prediction_error_db"]) == pytest.approx(abs(margin), abs=0.01)

@@ -1,0 +1,182 @@
+# Settling and noise benches against hand calculations and the sizing tool
+
+import concurrent.futures
+import math
+import os
+
+import pytest
+
+from bigcopier.benches import run_bench
+from helpers import DESIGN, ROOT, run_bigcopier
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+WINDOW = 234.140625e-9
+BENCH_STATE = 3.2
+BENCH_STEP = 1.85
+NOISE_AGREEMENT_DB = 1.0
+EXPONENT_AGREEMENT = 0.15
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Both benches at the three corners, from a netlist compiled for this test."""
+    build = tmp_path_factory.mktemp("build")
+    result = run_bigcopier("compile", DESIGN, "--build", build)
+    assert result.returncode == 0, result.stderr
+    netlist = build / "sky130" / "spice" / "int1.spice"
+    jobs = [(bench, corner) for bench in ("settling", "noise") for corner in CORNERS]
+    print(f"running {len(jobs)} bench runs in {build}")
+    workers = min(len(jobs), len(os.sched_getaffinity(0)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {job: pool.submit(run_bench, *job, build, netlist) for job in jobs}
+        results = {job: future.result() for job, future in futures.items()}
+    results["netlist"] = netlist
+    return results
+
+
+def check(corner, *extra):
+    result = run_bigcopier("size", "--check", DESIGN, "--corner", corner, *extra)
+    assert result.returncode == 0, result.stderr
+    return {name: value for name, _, value in (line.partition(" = ") for line in result.stdout.splitlines())}
+
+
+def exponent(error_pct):
+    return math.log(100 / error_pct)
+
+
+def test_settling_against_the_single_pole_of_its_end_state(runs):
+    figures = runs[("settling", "tt")]
+    print("checking the bench's settling at tt against exp(-234.1 ns x slope / C_s) of its own end state")
+    for copier in (1, 2):
+        slope = figures[f"slope{copier}_us"] * 1e-6
+        storage = figures[f"storage{copier}_pf"] * 1e-12
+        hand = WINDOW * slope / storage
+        measured = exponent(figures["error_pct"])
+        print(f"  copier {copier}: slope {slope * 1e6:.2f} uS, C_s {storage * 1e12:.3f} pF, exponent "
+              f"{hand:.3f} by hand and {measured:.3f} measured")
+
+        # the slope only grows toward the start of the step, so the bench settles faster than the end
+        # state's single pole, but by far less than a factor of 2 in slope or C_s
+        assert hand <= measured <= 1.5 * hand
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_settling_model_against_the_bench(runs, corner):
+    bench = runs[("settling", corner)]["error_pct"]
+    model = float(check(corner, "--state", str(BENCH_STATE), "--step", str(BENCH_STEP))["settling_error_pct"])
+    ratio = exponent(model) / exponent(bench)
+    print(f"{corner}: settling error {bench:.4f} % on the bench, {model:.4f} % from size --check, "
+          f"exponent ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= EXPONENT_AGREEMENT
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_noise_model_against_the_bench(runs, corner):
+    bench = runs[("noise", corner)]
+    model = float(check(corner)["snr_db"])
+    print(f"{corner}: SNR {bench['snr_db']:.2f} dB on the bench, {model:.2f} dB from size --check")
+    assert abs(bench["snr_db"] - model) <= NOISE_AGREEMENT_DB
+    assert bench["prediction_error_db"] == pytest.approx(abs(bench["snr_db"] - model), abs=0.01)
+
+
+def test_noise_bench_pins_the_held_storage(runs):
+    figures = runs[("noise", "tt")]
+    print("checking that each phase's tracking storage sits within 10 mV of its tracked value at tt")
+    for phase in (1, 2):
+        print(f"  phase {phase}: {figures[f'pin_offset{phase}_mv']:.3f} mV")
+        assert figures[f"pin_offset{phase}_mv"] < 10
+
+
+def test_runner_refuses_a_missing_netlist(tmp_path):
+    print("checking that a bench without a block netlist fails")
+    result = run_bigcopier("bench", "noise", "--corner", "tt", "--build", tmp_path, "--netlist",
+                           tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert "absent.spice: no block netlist" in result.stderr
+
+
+def test_runner_refuses_an_unknown_corner(tmp_path):
+    print("checking that a bench at an unknown corner fails")
+    result = run_bigcopier("bench", "noise", "--corner", "nokit_corner", "--build", tmp_path)
+    assert result.returncode != 0
+    assert "unknown corner" in result.stderr
+
+
+# Devices whose drain noise reaches the summing nodes in phase 1: both pairs, the PMOS sources, DAC1 (dp high
+# steers it into xp) and the storage bus sinks, as (instance, fingers, device, side)
+PHASE1_SOURCES = (
+    [(f"xpair{copier}_{side}{index}", 1, "nfet", side) for copier in (1, 2) for side in "pn" for index in (0, 1)]
+    + [(f"xsrc_{group}_{side}{index}", 4, "pfet", side) for group in ("ota1", "ota2") for side in "pn" for index in (0, 1)]
+    + [(f"xsrc_conv_{side}0", 4, "pfet", side) for side in "pn"]
+    + [("xdac_src0", 4, "pfet", "p")]
+    + [(f"xcmsink_{side}0", 2, "nfet", side) for side in "pn"]
+    + [(f"xsink_trim_{side}0", 1, "nfet", side) for side in "pn"]
+)
+LENGTHS = {"xpair": 2e-6, "xsrc": 5e-6, "xdac": 5e-6, "xcmsink": 2e-6, "xsink": 2e-6}
+FINGER = 2e-6
+MIM_SIDE = 29.95
+BOLTZMANN = 1.380649e-23
+
+
+def phase1_op(figures, netlist, folder):
+    """Operating point of phase 1 with OTA2's storage pinned, and each listed finger's bias."""
+    from bigcopier.benches import header
+    from bigcopier.corners import CORNERS
+
+    names = []
+    for instance, fingers, device, _ in PHASE1_SOURCES:
+        for finger in range(1, fingers + 1):
+            names.append(f"@m.xdut.{instance}.xm{finger}.msky130_fd_pr__{device}_g5v0d10v5")
+    deck = ["INT1 phase 1 operating point for the noise hand calculation", *header(CORNERS["tt"]),
+            f".include {netlist}", "xdut vdd vss inp inn outp outn dp dn phi1 phi2 ibias int1",
+            "vdd vdd 0 {vdd}", "vss vss 0 0", "iref vdd ibias 5u", "vop outp 0 {vdd - 1.1}",
+            "von outn 0 {vdd - 1.1}", "iin inn inp 0", "vphi1 phi1 0 {vdd}", "vphi2 phi2 0 0", "vdp dp 0 {vdd}",
+            "vdn dn 0 0", f"lp xdut.g2p pp 1G", f"vpp pp 0 {figures['held2p']}", f"ln xdut.g2n pn 1G",
+            f"vpn pn 0 {figures['held2n']}", ".control", "set num_threads=1", "op"]
+    deck += [f"echo \"{name} $&{name}[gm] $&{name}[vgs] $&{name}[vds] $&{name}[vbs] $&{name}[cgg]\"" for name in names]
+    deck += [".endc", ".end"]
+    (folder / "op.sp").write_text("\n".join(deck) + "\n")
+    from bigcopier.spice import run_ngspice
+
+    log = run_ngspice(folder / "op.sp").read_text()
+    points = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 6 and parts[0] in names:
+            points[parts[0]] = [abs(float(value)) for value in parts[1:]]
+    missing = [name for name in names if name not in points]
+    assert not missing, f"no operating point for {missing[:3]}"
+    return points
+
+
+def test_noise_against_eq_9_9_at_tt(runs, tmp_path):
+    from bigcopier.tables import load_table
+
+    figures = runs[("noise", "tt")]
+    points = phase1_op(figures, runs["netlist"], tmp_path)
+    tables = {device: load_table("sky130", f"{device}_g5v0d10v5", "tt", ROOT / "build" / "tables")
+              for device in ("nfet", "pfet")}
+    print("checking the bench's phase 1 sample at tt against eq 9.9 with the operating point and the tables")
+
+    # two-sided drain noise of every listed finger, per side, and OTA1's slope and storage
+    noise = {"p": 0.0, "n": 0.0}
+    gm = {"p": 0.0, "n": 0.0}
+    gates = {"p": 0.0, "n": 0.0}
+    for instance, fingers, device, side in PHASE1_SOURCES:
+        length = next(value for prefix, value in LENGTHS.items() if instance.startswith(prefix))
+        for finger in range(1, fingers + 1):
+            name = f"@m.xdut.{instance}.xm{finger}.msky130_fd_pr__{device}_g5v0d10v5"
+            transconductance, vgs, vds, vbs, cgg = points[name]
+            noise[side] += tables[device].noise_at(length, FINGER, vgs, vds, vbs)["sid"] / 2
+            if instance.startswith("xpair1"):
+                gm[side] += transconductance
+                gates[side] += cgg
+    slope = 2 * gm["p"] * gm["n"] / (gm["p"] + gm["n"])
+    storage = 2e-15 * (MIM_SIDE + 0.15) ** 2 + (gates["p"] + gates["n"]) / 2
+
+    # eq 9.8 with C = C_s g_ms / G: the sample's variance is S G / (2 C_s)
+    hand = (noise["p"] + noise["n"]) * slope / (2 * storage)
+    measured = (figures["sampled_noise1_na"] * 1e-9) ** 2
+    print(f"  G {slope * 1e6:.2f} uS, C_s {storage * 1e12:.3f} pF, S {noise['p'] + noise['n']:.3e} A^2/Hz: "
+          f"{math.sqrt(hand) * 1e9:.3f} nA by hand, {math.sqrt(measured) * 1e9:.3f} nA on the bench")
+    assert 0.75 <= hand / measured <= 1.25

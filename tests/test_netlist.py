@@ -1,0 +1,259 @@
+# Block netlist and frozen design files
+
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bigcopier.compiler.netlist import NetlistError, check_block, mim_side, um_text
+from bigcopier.design import load_design
+from bigcopier.kits import load_kit
+from bigcopier.spice import SimulationError, run_ngspice
+from helpers import DESIGN, TABLES, run_bigcopier
+
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "dp", "dn", "phi1", "phi2", "ibias")
+IDEAL = set("RCLVIEFGHB")
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# A count of every position, unlike the design file's, so that a count the compiler ignored shows
+OTHER_COUNTS = {"reference": 2, "load": 3, "conveyor": 2, "sink": 2, "cmr_sink": 3, "tail": 6, "pair": 4,
+                "ota_cascode": 2, "ota3_tail": 3, "ota3_pair": 2, "ota3_cascode": 2, "ota3_load": 2, "switch": 2,
+                "dac_source": 2, "dump": 2}
+
+
+def instances_per_cell(count):
+    """Instances of each unit in the template, written out from its positions."""
+    return {
+        "sw_p": 2 + 4 * count["switch"] + 5 + 4,
+        "sw_n": 2,
+        "bias_n": count["reference"] + 2 * count["sink"] + 2 * count["cmr_sink"] + 2 * count["tail"]
+        + count["ota3_tail"],
+        "mem_n": 4 * count["pair"] + 2 * count["ota3_pair"],
+        "casc_n": 4 * count["ota_cascode"] + 2 * count["ota3_cascode"],
+        "bias_p": 6 * count["load"] + 2 * count["ota3_load"] + count["dac_source"],
+        "casc_p": 6 * count["load"] + 2 * count["ota3_load"] + count["dac_source"],
+        "conv_p": 2 * count["conveyor"] + count["dump"],
+        "ref_n": 7, "ref_p": 4, "dio_cp": 1, "dio_cc": 1, "dio_cm": 1, "dio_cn": 2, "cmr_n": 4,
+    }
+
+
+def with_counts(text, counts):
+    for key, value in counts.items():
+        text, replaced = re.subn(rf"^{key} = \d+", f"{key} = {value}", text, flags=re.M)
+        assert replaced == 1, key
+    return text
+
+
+def compile_block(design, build):
+    result = run_bigcopier("compile", design, "--build", build)
+    print(f"  {result.stdout.strip().splitlines()[-1] if result.stdout.strip() else result.stderr.strip()}")
+    assert result.returncode == 0, result.stderr
+    return build / "sky130" / "spice" / f"{load_design(design).block}.spice"
+
+
+def block_instances(path, block="int1"):
+    """(name, nodes, cell) of every line of the block's subcircuit."""
+    rows, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == block
+            if inside:
+                assert tuple(words[2:]) == PORTS
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            rows.append((words[0], nodes[:-1], nodes[-1]))
+    return rows
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    print("compiling the design file")
+    return compile_block(DESIGN, tmp_path_factory.mktemp("build"))
+
+
+def test_operating_point_converges(netlist, tmp_path):
+    print("running an operating point of the block in phase 1 at tt")
+    (tmp_path / "op.spice").write_text(operating_point_deck(netlist))
+    log = run_ngspice(tmp_path / "op.spice", timeout=300)
+    values = printed(log)
+    for name, value in values.items():
+        print(f"  {name} = {value:.4g}")
+    assert set(values) == {"v(ibias)", "v(xdut.xp)", "v(xdut.zp)", "v(xdut.g1p)", "i(vdd)"}
+    assert all(math.isfinite(value) for value in values.values())
+    assert 0 < values["v(ibias)"] < 3.3
+    assert values["i(vdd)"] < 0
+
+
+def test_operating_point_fails_on_a_broken_netlist(netlist, tmp_path):
+    print("checking that a netlist with an undefined unit cell fails in ngspice")
+    broken = tmp_path / "broken.spice"
+    broken.write_text(netlist.read_text().replace(".subckt int1_mem_n ", ".subckt int1_nothing ", 1))
+    (tmp_path / "op.spice").write_text(operating_point_deck(broken))
+    with pytest.raises(SimulationError):
+        printed(run_ngspice(tmp_path / "op.spice", timeout=300))
+
+
+def operating_point_deck(path):
+    return "\n".join([
+        "INT1 operating point in phase 1",
+        f".lib {MODELS} tt",
+        f".include {path}",
+        "Vdd vdd 0 3.3",
+        "Vss vss 0 0",
+        "Ibias vdd ibias 5u",
+        "Voutp outp 0 2.0",
+        "Voutn outn 0 2.0",
+        "Vphi1 phi1 0 3.3",
+        "Vphi2 phi2 0 0",
+        "Vdp dp 0 3.3",
+        "Vdn dn 0 0",
+        "Iin inp inn 0",
+        f"Xdut {' '.join(PORTS)} int1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(ibias) v(xdut.xp) v(xdut.zp) v(xdut.g1p) i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def printed(log):
+    """name = value lines of the print statement; no line means the operating point did not converge."""
+    text = log.read_text(errors="replace")
+    if re.search(r"aborted|no convergence|singular matrix", text, re.IGNORECASE):
+        raise SimulationError(f"operating point did not converge: {log}")
+    values = {match.group(1).lower(): float(match.group(2))
+              for match in re.finditer(r"^(v\([^)]+\)|i\([^)]+\)) = (\S+)", text, re.MULTILINE)}
+    if not values:
+        raise SimulationError(f"no printed values in {log}")
+    return values
+
+
+@pytest.mark.parametrize("counts", [None, OTHER_COUNTS], ids=["design", "other_counts"])
+def test_instances_follow_the_counts(tmp_path, counts):
+    design = DESIGN
+    if counts:
+        design = tmp_path / "other.toml"
+        design.write_text(with_counts(DESIGN.read_text(), counts))
+    print(f"checking the instance count of every unit in the netlist of {design.name}")
+    count = load_design(design).counts
+    rows = block_instances(compile_block(design, tmp_path / "build"))
+    found = {}
+    for _, _, cell in rows:
+        found[cell] = found.get(cell, 0) + 1
+    expected = {f"int1_{name}": value for name, value in instances_per_cell(count).items()}
+    for cell, value in expected.items():
+        print(f"  {cell}: {found.get(cell, 0)} instances, {value} expected")
+    assert {cell: value for cell, value in found.items() if cell in expected} == expected
+
+    # OTA2 and OTA3 share the storage of copier 2, 2k and k a side
+    for side in ("p", "n"):
+        memory = [nodes for _, nodes, cell in rows if cell == "int1_mem_n" and nodes[1] == f"g2{side}"]
+        ota2 = sum(1 for nodes in memory if nodes[2] == "tail2")
+        ota3 = sum(1 for nodes in memory if nodes[2] == "tail3")
+        print(f"  g2{side}: OTA2 {ota2}, OTA3 {ota3} memory instances")
+        assert (ota2, ota3) == (count["pair"], count["ota3_pair"])
+        assert ota2 == 2 * ota3
+
+
+def test_no_multiplier_and_no_ideal_element(netlist):
+    print("checking that every element is an X instance, with no m= anywhere")
+    kit = load_kit("sky130")
+    cells = {f"int1_{unit.name}" for unit in load_design(DESIGN).units}
+    lines = [line for line in netlist.read_text().splitlines() if line.strip() and not line.startswith(("*", "."))]
+    assert not [line for line in lines if re.search(r"(^|\s)m\s*=", line, re.IGNORECASE)]
+    assert not [line for line in lines if line[0].upper() in IDEAL]
+    rows = block_instances(netlist)
+    print(f"  {len(rows)} instances in the block, {len(lines)} element lines in the file")
+    assert rows and all(name[0].upper() == "X" and cell in cells | {kit.MIM["model"]} for name, _, cell in rows)
+
+
+@pytest.mark.parametrize("line,reason", [
+    ("R1 g1p vss 1k", "an ideal element"),
+    ("Cs g1p vss 1p", "an ideal element"),
+    ("Xa d g s b int1_mem_n m=2", "a multiplier"),
+    ("Xa d g s int1_mem_n", "takes 4 nodes"),
+    ("Xa d g s b int1_nothing", "neither a unit cell"),
+])
+def test_netlist_rules_stop_a_bad_line(line, reason):
+    print(f"checking that {line!r} stops the compiler with {reason!r}")
+    text = "\n".join([".subckt int1 " + " ".join(PORTS), "Xgood d g s b int1_mem_n", line, ".ends int1", ""])
+    check_block(text.replace(line + "\n", ""), "int1", PORTS, {"int1_mem_n"}, "sky130_fd_pr__cap_mim_m3_1")
+    with pytest.raises(NetlistError, match=reason):
+        check_block(text, "int1", PORTS, {"int1_mem_n"}, "sky130_fd_pr__cap_mim_m3_1")
+
+
+def test_mim_side_against_a_hand_calculation(netlist):
+    mim = load_kit("sky130").MIM
+
+    # 1.81215 pF at 2 fF/um2 is 906.075 um2, a square of 30.1011 um drawn 0.15 um smaller: 29.9511 um
+    print(f"1.81215 pF: side {um_text(mim_side(1.81215, mim, 5))} um, 29.95 by hand")
+    assert um_text(mim_side(1.81215, mim, 5)) == "29.95"
+
+    # sides just either side of the midpoint between two grid points
+    for side, grid in ((10.0026, "10.005"), (10.0024, "10")):
+        capacitance = 2e-15 * (side + 0.15) ** 2 * 1e12
+        print(f"{capacitance:.7f} pF: side {um_text(mim_side(capacitance, mim, 5))} um, {grid} by hand")
+        assert um_text(mim_side(capacitance, mim, 5)) == grid
+
+    # the netlist's MIMs against the same formula
+    sizing = load_design(DESIGN).sizing
+    drawn = {}
+    for line in netlist.read_text().splitlines():
+        if line.startswith(("Xcs1_", "Xcs2_")):
+            width = float(re.search(r"\bw=(\S+)", line).group(1))
+            length = float(re.search(r"\bl=(\S+)", line).group(1))
+            drawn.setdefault(line[:4], set()).add((width, length))
+    for name, key in (("Xcs1", "c_mim_pf"), ("Xcs2", "c_mim_ota2_pf")):
+        side = round((math.sqrt(sizing[key] * 1e-12 / 2e-15) - 0.15) / 0.005) * 0.005
+        print(f"  {name}: {sorted(drawn[name])} um for {sizing[key]} pF, {side:.3f} um by hand")
+        assert len(drawn[name]) == 1
+        width, length = drawn[name].pop()
+        assert width == pytest.approx(side, abs=1e-9) and length == pytest.approx(side, abs=1e-9)
+
+
+def test_half_rule_stops_the_compiler(tmp_path):
+    print("checking that OTA3 with as many memory instances as OTA2 stops the compiler")
+    count = load_design(DESIGN).counts
+    design = tmp_path / "ota3_pair.toml"
+    design.write_text(with_counts(DESIGN.read_text(), {"ota3_pair": count["ota3_pair"] + 1}))
+    result = run_bigcopier("compile", design, "--build", tmp_path / "build")
+    print(f"  exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert f"count.ota3_pair = {count['ota3_pair'] + 1}: must be half of count.pair" in result.stderr
+    assert not (tmp_path / "build" / "sky130" / "spice").exists()
+
+
+def test_frozen_file_keeps_counts_and_drafts_and_compiles(tmp_path):
+    print("freezing over a design file with other counts and a changed draft, then compiling it")
+    current = with_counts(DESIGN.read_text(), {"load": 3})
+    current, replaced = re.subn(r"(\[unit\.dio_cc\]\n(?:.*\n)*?)l = .*\n", r"\g<1>l = 15.0\n", current)
+    assert replaced == 1
+    design = tmp_path / "frozen.toml"
+    design.write_text(current)
+    result = run_bigcopier("size", "--build", tmp_path, "--design", design, "--freeze", "--tables", TABLES)
+    print(f"  {result.stdout.strip().splitlines()[-1] if result.stdout.strip() else result.stderr.strip()}")
+    assert result.returncode == 0, result.stderr
+
+    frozen = load_design(design)
+    units = {unit.name: unit for unit in frozen.units}
+    chosen = tomllib.loads((tmp_path / "sky130" / "int1" / "sizing.toml").read_text())["role"]["psource"]["fingers"]
+    print(f"  psource: {chosen} fingers chosen, {units['bias_p'].fingers} a unit on 3 loads")
+    assert frozen.counts == load_design(DESIGN).counts | {"load": 3}
+    assert units["bias_p"].fingers == max(1, math.floor(chosen / 3 + 0.5))
+    assert units["dio_cc"].l == 15.0
+    header = design.read_text().split("kit =")[0]
+    assert ("The psource has" in header) == (chosen % 3 != 0)
+    compile_block(design, tmp_path / "build")

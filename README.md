@@ -13,17 +13,33 @@ the project's own klayout.db primitives (diffusion, poly, contacts, local interc
 the thick-oxide marker, n-well, taps and guard rings), with layer numbers and rule values taken from the
 kit's technology files.
 
+The `topology` key of the design file names the circuit of the block, and with it the template
+`src/bigcopier/templates/int1_<topology>.spice.j2` that the block netlist is written from. The only topology
+is `folded_pair`. The `[count]` table gives the number of unit instances at each device position of the
+topology, such as `pair` (memory units per side of the OTA1 and OTA2 pairs) or `load` (PMOS sources and
+cascodes of each summing-node branch). A device that the sizing tool sizes is its unit's fingers times its
+count, so the tail of 4 `bias_n` units of 2 fingers is a device of 8 fingers. OTA3 must take exactly half of
+OTA2's pair and tail instances (`ota3_pair` and `ota3_tail`), and at most 12 of each. Every unit and count of
+the topology must be given, and the block holds only instances of the unit cells and of the kit's MIM
+capacitor, whose square side is set from `c_mim_pf` and `c_mim_ota2_pf` of the `[sizing]` table.
+
 ## Usage
 
 You need these commands, run from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the Python environment on first use and compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
+| `make` | Creates the Python environment on first use and runs the whole chain for the design file: tables, loop study, `size --check` at tt and the compile |
+| `make compile` | Compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
 | `make tables` | Sweeps the thick-oxide devices of both kits at five process and temperature pairs into `build/tables/` |
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
+
+After `make`, the device tables are in `build/tables/` and the loop study in `build/loop/`. The block
+netlist `build/sky130/spice/int1.spice` holds the block with every unit cell it uses, so it can be included on
+its own. Each unit cell is also written to its own files, `build/sky130/spice/int1_<unit>.spice` and
+`build/sky130/gds/int1_<unit>.gds`. The block has no layout yet.
 
 The device tables and their lookup are described in `doc/device_tables.rst`. To read one bias point, run for
 example `PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_g5v0d10v5 --corner ss_cold
@@ -33,9 +49,11 @@ against amplitude and the comparison with Table 1 of the high-order paper are de
 `doc/loop_study.rst`; `PYTHONPATH=src python3 -m bigcopier loop --paper` prints the figures.
 
 The sizing tool is described in `doc/sizing_study.rst`. `PYTHONPATH=src python3 -m bigcopier size --freeze`
-writes its sizes into the design file, and `PYTHONPATH=src python3 -m bigcopier size --check
-designs/int1_sky130.toml --corner ss_cold` prints the predicted SNR, settling error, supply current and
-headroom of the frozen design at one corner or crossing. At I = 5 uA no point closes noise, settling and
+writes its sizes into the design file. It keeps the counts and the units it does not size from the file it
+replaces, and shares each role's fingers out over the role's count, so a role whose fingers do not divide by
+its count is rounded to whole fingers a unit and the header of the file says so. `PYTHONPATH=src python3 -m
+bigcopier size --check designs/int1_sky130.toml --corner ss_cold` prints the predicted SNR, settling error,
+supply current and headroom of the frozen design at one corner or crossing. At I = 5 uA no point closes noise, settling and
 headroom together, and the study gives the best figures and the attempts.
 
 To compile another design file, give it to make (`make DESIGN=designs/other.toml`). The package always runs
@@ -83,7 +101,7 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). On sky130A the mode
 | Path | Contents |
 |---|---|
 | `src/bigcopier/` | the package: kit descriptions, corners, design file reader, array compiler, device tables and their lookup, loop study, sizing tool |
-| `src/bigcopier/templates/` | jinja2 templates of the sweep deck and the SVG plots |
+| `src/bigcopier/templates/` | jinja2 templates of the block netlist, the sweep deck and the SVG plots |
 | `designs/` | design files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | device tables, loop study and sizing study with their figures, design review table |
