@@ -100,6 +100,6 @@ def test_smallest_devices_compile(tmp_path):
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
     units = load_design(CASES / "smallest_units.toml").units
-    assert len(list((tmp_path / "sky130" / "gds").glob("*.gds"))) == len(units) == 15
+    assert len(list((tmp_path / "sky130" / "gds").glob("*.gds"))) == len(units) == 17
     block = (tmp_path / "sky130" / "spice" / "small.spice").read_text()
     assert block.count("sky130_fd_pr__cap_mim_m3_1 w=1 l=1") == 4

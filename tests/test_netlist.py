@@ -19,24 +19,26 @@ IDEAL = set("RCLVIEFGHB")
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # A count of every position, unlike the design file's, so that a count the compiler ignored shows
-OTHER_COUNTS = {"reference": 2, "load": 3, "conveyor": 2, "sink": 2, "cmr_sink": 3, "tail": 6, "pair": 4,
-                "ota_cascode": 2, "ota3_tail": 3, "ota3_pair": 2, "ota3_cascode": 2, "ota3_load": 2, "switch": 2,
-                "dac_source": 2, "dump": 2}
+OTHER_COUNTS = {"reference": 2, "load": 3, "conv_load": 2, "conveyor": 2, "sink_trim": 2, "cmr_sink": 3, "tail": 6,
+                "pair": 4, "ota_cascode": 2, "ota3_tail": 3, "ota3_pair": 2, "ota3_cascode": 2, "ota3_load": 2,
+                "switch": 2, "dac_source": 2, "twin": 3, "dump": 2, "ref_stack_n": 4, "ref_stack_p": 3,
+                "ref_diode_p": 3, "cm_stack": 2}
 
 
 def instances_per_cell(count):
     """Instances of each unit in the template, written out from its positions."""
     return {
-        "sw_p": 2 + 4 * count["switch"] + 5 + 4,
-        "sw_n": 2,
-        "bias_n": count["reference"] + 2 * count["sink"] + 2 * count["cmr_sink"] + 2 * count["tail"]
-        + count["ota3_tail"],
+        "sw_p": 17 + 4 * count["switch"],
+        "sw_n": 4 + 4 * count["switch"],
+        "bias_n": count["reference"] + 2 * count["cmr_sink"] + 2 * count["tail"] + count["ota3_tail"],
         "mem_n": 4 * count["pair"] + 2 * count["ota3_pair"],
-        "casc_n": 4 * count["ota_cascode"] + 2 * count["ota3_cascode"],
-        "bias_p": 6 * count["load"] + 2 * count["ota3_load"] + count["dac_source"],
-        "casc_p": 6 * count["load"] + 2 * count["ota3_load"] + count["dac_source"],
+        "casc_n": 4 * count["ota_cascode"] + 2 * count["ota3_cascode"] + 1,
+        "bias_p": 4 * count["load"] + 2 * count["conv_load"] + 2 * count["ota3_load"] + count["dac_source"],
+        "casc_p": 4 * count["load"] + 2 * count["conv_load"] + 2 * count["ota3_load"] + count["dac_source"] + 2,
         "conv_p": 2 * count["conveyor"] + count["dump"],
-        "ref_n": 7, "ref_p": 4, "dio_cp": 1, "dio_cc": 1, "dio_cm": 1, "dio_cn": 2, "cmr_n": 4,
+        "ref_n": 1 + 5 * count["ref_stack_n"] + 2 * count["sink_trim"],
+        "ref_p": count["ref_diode_p"] + 3 * count["ref_stack_p"] + 2 * count["twin"],
+        "ref_pc": 1, "dio_cp": 1, "dio_cc": 2, "dio_cm": 1, "dio_cmn": count["cm_stack"], "dio_cn": 2, "cmr_n": 4,
     }
 
 

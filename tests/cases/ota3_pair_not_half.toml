@@ -1,4 +1,4 @@
-# Test input: OTA3 takes as many memory instances as OTA2
+# Test input: OTA3 with as many pair units as OTA2
 kit = "sky130"
 block = "int1"
 topology = "folded_pair"
@@ -39,7 +39,7 @@ device = "pfet"
 role = "bias"
 w = 2.0
 l = 5.0
-fingers = 5
+fingers = 4
 
 [unit.conv_p]
 device = "pfet"
@@ -65,36 +65,50 @@ fingers = 1
 [unit.ref_n]
 device = "nfet"
 role = "bias"
-w = 0.5
+w = 2.0
 l = 2.0
 fingers = 1
 
 [unit.ref_p]
 device = "pfet"
 role = "bias"
-w = 1.25
+w = 2.0
 l = 5.0
+fingers = 1
+
+[unit.ref_pc]
+device = "pfet"
+role = "cascode"
+w = 2.0
+l = 1.6
 fingers = 1
 
 [unit.dio_cp]
 device = "pfet"
 role = "bias"
 w = 0.5
-l = 10.0
+l = 18.0
 fingers = 1
 
 [unit.dio_cc]
 device = "pfet"
 role = "bias"
-w = 0.5
-l = 20.0
+w = 2.0
+l = 2.2
 fingers = 1
 
 [unit.dio_cm]
 device = "pfet"
 role = "bias"
-w = 0.5
-l = 3.5
+w = 0.42
+l = 8.0
+fingers = 1
+
+[unit.dio_cmn]
+device = "nfet"
+role = "bias"
+w = 0.7
+l = 20.0
 fingers = 1
 
 [unit.dio_cn]
@@ -108,26 +122,31 @@ fingers = 1
 device = "nfet"
 role = "bias"
 w = 0.5
-l = 4.0
+l = 1.0
 fingers = 1
 
-# Unit instances at each device position of the topology
 [count]
 reference = 1     # bias_n diodes that sink ibias
-load = 2          # bias_p sources and casc_p cascodes of each summing-node branch
+load = 2          # bias_p sources and casc_p cascodes of OTA1's and of OTA2's load, per side
+conv_load = 1     # bias_p sources and casc_p cascodes of the conveyor's own bias, per side
 conveyor = 1      # conv_p devices of the conveyor, per side
-sink = 1          # bias_n sinks of the storage bus, per side
+sink_trim = 1     # ref_n fingers that sink a fixed part of the storage bus current, per side
 cmr_sink = 1      # bias_n sinks that the common-mode loop drives, per side
 tail = 4          # bias_n devices in the tail of OTA1 and of OTA2
-pair = 2          # mem_n devices per side of the OTA1 and OTA2 pairs
+pair = 2          # mem_n devices per side of the OTA1 and OTA2 pairs (2k)
 ota_cascode = 1   # casc_n cascodes per side of OTA1 and OTA2
 ota3_tail = 2     # bias_n devices in the tail of OTA3, half of tail
-ota3_pair = 2     # mem_n devices per side of OTA3, half of pair
+ota3_pair = 2     # mem_n devices per side of OTA3, half of pair (k)
 ota3_cascode = 1  # casc_n cascodes per side of OTA3
 ota3_load = 1     # bias_p sources and casc_p cascodes per output
-switch = 1        # sw_p devices in each storage switch
+switch = 1        # transmission gates in each storage switch
 dac_source = 1    # bias_p sources and casc_p cascodes of DAC1
+twin = 2          # ref_p fingers per side of DAC1's common-mode twin
 dump = 1          # conv_p followers that hold the dump node
+ref_stack_n = 5   # ref_n fingers in series in each weak bias sink
+ref_stack_p = 2   # ref_p fingers in series in each weak PMOS branch
+ref_diode_p = 2   # ref_p fingers of the vbp diode
+cm_stack = 3      # dio_cmn devices in series under the common-mode reference
 
 # Storage per copier input at tt: C per unit g_ms and the physical C_s, with its MIM part
 [sizing]
