@@ -75,7 +75,7 @@ def corners():
 def gate_voltage(table, length, width, current, vds, vsb):
     """VGS for a drain current by bisection on the table lookup, apart from the sizing tool's own inverse."""
     low, high = 0.0, 3.6
-    for _ in range(60):
+    for _ in range(32):
         middle = (low + high) / 2
         if table.at(length, width, middle, vds, vsb)["id"] < current:
             low = middle
@@ -349,11 +349,12 @@ def test_settling_error_at_ss_hot_written_out(frozen, corners):
 
     # the step from (s - step) I into s I along the pair's own current, on a plain grid of the current
     tail = int1.N * int1.I
-    current = np.linspace(frozen.state - frozen.step, frozen.state, 200001)[:-1] * int1.I
-    voltage = [gate_voltage(table, size.length, width, (tail + value) / 2, spec.vds, spec.vsb)
-               - gate_voltage(table, size.length, width, (tail - value) / 2, spec.vds, spec.vsb)
-               for value in current[::5000]]
-    voltage = np.interp(current, current[::5000], voltage)
+    coarse = np.linspace(frozen.state - frozen.step, frozen.state, 21) * int1.I
+    coarse_voltage = [gate_voltage(table, size.length, width, (tail + value) / 2, spec.vds, spec.vsb)
+                      - gate_voltage(table, size.length, width, (tail - value) / 2, spec.vds, spec.vsb)
+                      for value in coarse]
+    current = np.linspace(coarse[0], coarse[-1], 200001)[:-1]
+    voltage = np.interp(current, coarse, coarse_voltage)
     remaining = frozen.state * int1.I - current
     time = np.concatenate([[0.0], np.cumsum(storage * np.diff(voltage) / remaining[1:])])
     expected = 100 * np.interp(window, time, remaining) / (frozen.step * int1.I)
