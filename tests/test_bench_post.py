@@ -256,9 +256,31 @@ def test_settling_reference_that_does_not_move(tmp_path):
     states = settling_states()
     states[("neg", 0)] = (-3.2, -3.2)
     write_settling(tmp_path, states)
-    with pytest.raises(settling.BenchError, match="did not move") as raised:
+    with pytest.raises(settling.BenchError, match="did not move|before the step") as raised:
         settling.figures(tmp_path)
     print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("start,passes", [(1.35 * 1.02 - 1e-4, True), (1.35 * 1.02 + 1e-4, False),
+                                          (1.35 * 0.98 + 1e-4, True), (1.35 * 0.98 - 1e-4, False)])
+def test_settling_start_state_tolerance(tmp_path, start, passes):
+    print(f"checking a reference run that starts at {start:.5f} I ({'passes' if passes else 'fails'})")
+    states = settling_states()
+    states[("pos", 0)] = (start, 3.2)
+    write_settling(tmp_path, states)
+    if passes:
+        settling.figures(tmp_path)
+    else:
+        with pytest.raises(settling.BenchError, match="before the step"):
+            settling.figures(tmp_path)
+
+
+def test_settling_swapped_outputs_fail(tmp_path):
+    print("checking that every state of the wrong sign, as from swapped outputs, fails")
+    states = {key: (-before, -after) for key, (before, after) in settling_states().items()}
+    write_settling(tmp_path, states)
+    with pytest.raises(settling.BenchError, match="not within"):
+        settling.figures(tmp_path)
 
 
 def test_settling_single_pole_error(tmp_path):

@@ -81,14 +81,22 @@ rsw2n xdut.zn xdut.g2n {rsw2n}
 set num_threads=1
 set filetype=binary
 
-* tracked values on the slow clock: end of the second period's phi2, the third's phi1 and phi2
+* tracked values on the slow clock, 2 ns before the falling edges that end the second period's phi2 and the
+* third period's phi1 and phi2 (the reset's own edges are the first)
 tran 1n 25u 0 10n
-meas tran held2p find v(xdut.g2p) at=16.623u
-meas tran held2n find v(xdut.g2n) at=16.623u
-meas tran tracked1p find v(xdut.g1p) at=20.52925u
-meas tran tracked1n find v(xdut.g1n) at=20.52925u
-meas tran tracked2p find v(xdut.g2p) at=24.4355u
-meas tran tracked2n find v(xdut.g2n) at=24.4355u
+let half = v(vdd)[0] / 2
+meas tran end2 when v(phi2) = $&half fall = 3
+meas tran end1 when v(phi1) = $&half fall = 4
+meas tran end3 when v(phi2) = $&half fall = 4
+let at2 = end2 - 2n
+let at1 = end1 - 2n
+let at3 = end3 - 2n
+meas tran held2p find v(xdut.g2p) at = $&at2
+meas tran held2n find v(xdut.g2n) at = $&at2
+meas tran tracked1p find v(xdut.g1p) at = $&at1
+meas tran tracked1n find v(xdut.g1n) at = $&at1
+meas tran tracked2p find v(xdut.g2p) at = $&at3
+meas tran tracked2n find v(xdut.g2n) at = $&at3
 let pins = vector(6)
 let pins[0] = held2p
 let pins[1] = held2n

@@ -13,6 +13,7 @@ from bigcopier.spice import SimulationError, read_raw  # noqa: E402
 
 UNIT_CURRENT = 5e-6
 OUTPUT_SCALE = 0.5
+START_STATE = 1.35
 END_STATE = 3.2
 STATE_TOLERANCE = 0.02
 READ_DELAY = 100e-9
@@ -123,11 +124,14 @@ def worst(result):
 
 
 def check_reference(states):
+    """The reference runs start at 1.35 I and end at 3.2 I of their own sign, each within 2 %."""
     for polarity in POLARITIES:
-        reached = abs(states[(polarity, "ref")]["after"])
-        if abs(reached - END_STATE) > STATE_TOLERANCE * END_STATE:
-            raise BenchError(f"{polarity}: the reference run reached {reached:.4f} I, not within "
-                             f"{100 * STATE_TOLERANCE:g} % of {END_STATE} I")
+        sign = 1 if polarity == "pos" else -1
+        for name, target in (("before", START_STATE), ("after", END_STATE)):
+            reached = sign * states[(polarity, "ref")][name]
+            if abs(reached - target) > STATE_TOLERANCE * target:
+                raise BenchError(f"{polarity}: the reference run's state {name} the step is {sign * reached:.4f} I, "
+                                 f"not within {100 * STATE_TOLERANCE:g} % of {sign * target} I")
 
 
 def figures(folder):
