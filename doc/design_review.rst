@@ -43,8 +43,9 @@ INT1 and k is the unit count of OTA3.
        settling model and in ``bigcopier size --check``.
      - A unit test compares the tool's sampled noise of one copier with .noise of the same copier at tt,
        within 1 dB.
-     - Partly built. The tool writes C_s = C G / g_ms and uses τ = C_s / G_state. The comparison
-       with .noise of one copier needs the noise bench, which is not built yet.
+     - Built on the whole block (design review T4). ``test_noise_model_against_the_bench`` holds the noise bench's
+       SNR to ``size --check`` within 1 dB at tt, ss_hot and ff_cold; the runs differ by 0.07, 0.14 and 0.01
+       dB.
    * - R3
      - In .op a held storage node sits at 0.117 V instead of its tracked 1.5 V (off switch, 150 fF, tt),
        so .noise and .ac would run the held copier and OTA3 at a bias that does not occur in operation.
@@ -53,7 +54,10 @@ INT1 and k is the unit count of OTA3.
        print both voltages and stop when they differ by more than 10 mV.
      - The noise bench at tt prints the held gate voltage from .op beside its value at the end of the
        track phase in a transient.
-     - Not built yet. The check will be part of the noise bench.
+     - Built. The noise bench pins the held storage through 1 GH, prints the held and tracked gate voltages and stops
+       beyond 10 mV. At tt the tracking storage sits 0.08 mV from its tracked value
+       (``test_noise_bench_pins_the_held_storage``), and ``tests/test_bench_post.py`` holds the check at 9.9
+       and 10.1 mV.
    * - R4
      - INT1 alone is a lossless integrator. An offset of 1.5 % per period reaches 4 I within 267 periods,
        so an open-loop start-up, mirror or ripple transient measures a clipped or drifting state, and
@@ -73,9 +77,8 @@ INT1 and k is the unit count of OTA3.
      - Settling is sized at the smallest gm of the window, and the settling bench also steps from a held
        state of 3.2 I. The row takes the worse of the two cases.
      - The settling bench at ss_hot with INT1 preloaded to 3.2 I and a full-scale step.
-     - Partly built. The loop study gives the largest INT1 state at 0.85 as 3.20 I
-       (``build/loop/loop_study.toml``, ``test_chapter_loop_at_085``). The settling bench is not built
-       yet. Row S2 below changes the step.
+     - Built on the schematic. The settling bench steps into 3.2 I as row S2 asks and reads 1.708 % at ss_hot. It has
+       not run on the extracted netlist (V1).
    * - R6
      - The gate side of the stack binds at ss, -40 C and 3.0 V, where a PMOS needs 0.22 V to 0.25 V more
        V_GS than at 85 C, and no device table covered that pair. The sweep also stopped at 3.3 V, while
@@ -184,7 +187,9 @@ the covering test or run passes.
      - A transient bench with a continuous DC input of 0.1 I and the DAC data held for a period checks
        that the state grows by 0.1 I per period. It runs on the INT1 netlist from the array compiler and
        is part of the supply and settling benches.
-     - Not built yet, listed in the pending list under ``release2:int1_netlist``.
+     - Netlist timing built: ``test_summing_nodes_get_the_current_in_phi1_only`` reads the input's and DAC1's gate
+       and dump currents in phi1, phi2 and the gap. The growth check is not built yet and stays under
+       ``release2:bench_settling``.
    * - S2
      - The settling bench steps away from the state of 3.2 I. Stepping outward from a held 3.2 I asks
        4.2 I of a 4 I tail, so both the run at 2.048 MHz and the fs/16 reference clip and the error reads
@@ -196,7 +201,9 @@ the covering test or run passes.
        counted in the step, and checks that the fs/16 run reaches the expected unclipped state. This
        replaces the step from a held 3.2 I of row R5.
      - The settling bench.
-     - Not built yet, listed in the pending list under ``release2:bench_settling``.
+     - Built on the schematic. The settling bench steps by 1.85 I from 1.35 I into 3.2 I in both polarities and stops
+       when a reference run misses 1.35 I or 3.2 I by more than 2 %. It has not run on the extracted netlist
+       (V1).
    * - S3
      - The crossings are run only with the shortest bench (ripple, an .ac run with the held nodes
        pinned), which cannot see what they are meant to test. Pinning removes the leakage droop of
@@ -240,8 +247,11 @@ limit of the specification was changed.
        latch at the start of phi2.
      - The growth check of the settling bench and the start-up bench, both run in the bench loop. They
        print the peak of the state, which is expected to be at most about 2 I at a DC input of 0.85 I.
-     - Not built yet. The rule will be carried by the INT1 netlist and by the settling and start-up
-       benches.
+     - Netlist timing built: the input and DAC1 go to the dump whenever phi1 is low
+       (``test_summing_nodes_get_the_current_in_phi1_only``), and
+       ``test_outputs_hold_from_the_end_of_phi2_through_phi1`` holds the output's drift in that window under
+       0.1 % of a period's step. The bench comparator and the start-up bench are not built yet
+       (``release2:bench_startup``).
    * - R14
      - At a fixed I the SNR scales as C_s Δv_s² / T. The combined models have a ute of -1.2 to -1.5 for
        the nfet and -1.2 to -2.1 for the pfet, and Δv_s² therefore falls faster than T as the temperature
@@ -262,7 +272,8 @@ limit of the specification was changed.
      - The start state is preloaded with the slow clock in each run. Each half phase is measured alone
        while the other half phase runs at its fs/16 length.
      - Two runs of the settling bench at each corner, one for each half phase.
-     - Not built yet. The runs will be part of the settling bench.
+     - Built. The settling bench runs each half phase alone with the other at its fs/16 length, against a reference
+       with both at fs/16.
    * - R16
      - At an input of 0.85 the loop enters states of 3.0 I and above with steps of 1.62 I to 1.85 I,
        starting from 1.43 I or less. A bench step of I loads the conveyor less than the loop does, and a
@@ -271,8 +282,7 @@ limit of the specification was changed.
      - The settling bench steps by 1.85 I from 1.35 I into 3.2 I in both polarities. The sizing tool
        checks the range of the conveyor for that step.
      - The settling bench, and the largest step into the largest state as given by the loop study.
-     - Partly built. The loop study prints int1_step_into_peak (1.85 I at 0.85 input) and the sizing
-       tool checks the conveyor bias against it; the settling bench is not built yet.
+     - Built. The settling bench steps by 1.85 I, and the sizing tool checks the conveyor bias against it.
    * - R17
      - When the DAC data alternate, the growth read over two periods cancels the +I and -I of DAC1. A
        DAC1 connected in both phases, in phi2 only or with dp and dn swapped then reads 0.2 I in each
@@ -282,7 +292,7 @@ limit of the specification was changed.
      - The growth of each period is divided by the scale from the mirror bench and must be 1.1 I or
        -0.9 I within 2 %.
      - The growth check of the settling bench.
-     - Not built yet. The check will be part of the settling bench.
+     - Not built yet. The growth check stays under ``release2:bench_settling``.
 
 Review of the sizing model
 --------------------------
@@ -359,7 +369,9 @@ noise figure.
      - None in the tool, which follows the project's reading of Δv and C (rows R1 and R2). The
        single-copier comparison with .noise decides it.
      - The noise bench's single-copier comparison at tt and at ff_cold.
-     - Not built yet. The row snr_prediction stays in the pending list.
+     - Built on the schematic. The noise bench and ``size --check`` agree within 0.14 dB at tt, ss_hot and ff_cold,
+       so the mix of the table's G and the square-law g_ms costs no measurable error in this design. Row
+       snr_prediction stays pending only because the block has no layout.
    * - Q7
      - The OTA output stack took the NMOS cascode's overdrive at its balanced current, although at N I it
        carries twice as much (0.14 V against 0.10 V).
@@ -375,4 +387,145 @@ noise figure.
        state stays within N I. It is 0.95, above the largest stable input of 0.93, so the stable range is
        not set by the clip.
      - ``test_loop_command_prints_its_figures``.
+     - Built.
+
+Review of the closure plan
+--------------------------
+
+After the sizing study, the plan gained the levers of its section "Closing INT1 at I = 5 uA", and one fresh
+reviewer read them by hand calculation. Findings T1 to T3 and T5 belong to the closure attempts and are
+added with them. T4 decides where the benches run, so it is listed here.
+
+.. list-table:: Faults found in the closure plan
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - T4
+     - A single copier on a bench carries about half of INT1's summing-node capacitance, no DAC1, no held
+       second OTA and no OTA3 gates, so its conveyor pole sits about twice as high and its common-mode
+       loop never sees DAC1's step of I / 2. A lever could pass there and fail in INT1.
+     - serious
+     - The settling and noise benches are built on the whole block, and the attempts are measured there.
+     - The settling and noise benches of INT1 in ``signoff run``, and ``tests/test_benches.py``.
+     - Built on the schematic. Both benches instantiate ``int1`` and run at tt, ss_hot and ff_cold in
+       ``signoff run``. The noise bench prints the share of each device group. At tt the
+       storage bus sinks carry 28.4 % of the thermal variance in phase 1 (``sink_noise1_pct`` of
+       ``bigcopier bench noise --corner tt``).
+
+Review of the netlist and benches
+---------------------------------
+
+Once the block netlist and its settling and noise benches existed, one fresh reviewer read them with the
+issue that asked for them, the locked limits and the plan. The reviewer ran the project's bench runner at
+tt, ss_hot, ff_cold, ss_cold and ff_hot_low, own decks with more signals saved, and both benches on a copy
+of the netlist with renamed instances in place of an extraction. No fault falsified a row's figure on the
+schematic. The reviewer saw the sizing tool before its settling model was changed for V3.
+
+.. list-table:: Faults found in the netlist and benches
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - Neither bench runs on an extracted netlist. With the pair, switch and storage instances renamed, the
+       settling runs stop on the saves of the pairs' gm and cgg and of the MIM value, and the noise bench
+       stops on the storage switches' NMOS halves. The noise bench also pins the storage, storage-bus and
+       summing nets, which exist after extraction only where they are labelled.
+     - serious
+     - Move the slope and C_s lines into a deck of their own that needs the schematic, read the switch
+       resistance from a unit-cell run, and label the pinned nets in the top cell.
+     - Both benches on a netlist with renamed instances, then on the extracted netlist.
+     - Not built yet. The block has no layout, and the rows run on the schematic only. It is part of
+       ``release2:int1_layout``.
+   * - V2
+     - At the end state of 3.2 I the conveyor device is out of saturation by 130 mV at ss_hot and 116 mV at
+       ss_cold, and DAC1's cascode by 57 mV at ss_hot. The storage bus's common mode climbs with the
+       state, by 105 mV against vcm at ss_hot, because the sense pairs leave their linear range.
+     - moderate
+     - A common-mode sense that stays linear over the state's swing, or more room for the conveyor at
+       3.0 V. This is the headroom that the sizing study already finds short at ss_hot.
+     - A saturation check of every device at both end states at ss_hot and ss_cold, and at 3.5 I.
+     - Not built yet. It is a lever of the closure attempts (issue of the attempts).
+   * - V3
+     - The sizing tool's settling error, at the slope of the end state, was 30 to 36 % short in the
+       exponent ln(100 / error) against the bench at tt, ss_hot and ff_cold, past the 15 % wanted.
+     - moderate
+     - The tool now integrates the step along the pair's large-signal current from the tables.
+     - ``test_settling_model_against_the_bench`` at tt, ss_hot and ff_cold.
+     - Built. The exponents now agree within 0.3, 3.9 and 11.9 %.
+   * - V4
+     - The settling response is not monotonic. At ff_cold the reference run's error crosses zero near the
+       end of the window and reaches +0.02 % later, and at tt a tail of +0.015 % is still there at 400 ns,
+       so one sample near a zero crossing can move by about 0.02 points.
+     - moderate
+     - Report the worst error over the end of the window plus and minus 10 ns, and find the slow tail's
+       source.
+     - A settling run with the gap changed.
+     - Not built yet. The figure still samples the end of the window.
+   * - V5
+     - DAC1 stays at +I into the read period, so OTA1 is asked for 4.2 I there and the read state moves by
+       about 0.1 % of the increment. Flipping the data before the read moves the errors by 0.008 to 0.013
+       points.
+     - minor
+     - Flip dp and dn in the gap before the read period, or read in the gap after phi2.
+     - The settling bench at tt and ss_hot.
+     - Not built yet.
+   * - V6
+     - The reference check took the state's magnitude, so swapped outputs passed, and the 1.35 I start was
+       not checked.
+     - minor
+     - The post script checks the signed start and end states of each polarity within 2 %.
+     - ``test_settling_start_state_tolerance`` and ``test_settling_swapped_outputs_fail``.
+     - Built.
+   * - V7
+     - DAC1 reaches the summing nodes in phi1 only, so its flicker noise is not removed by correlated
+       double sampling. In the phase 1 configuration its path gives 1.73 nA rms in 100 Hz to 8 kHz,
+       against 1.165 nA of in-band thermal noise. The loop's bit stream moves much of it out of band.
+     - moderate
+     - Print DAC1's flicker as a figure of its own and check it in the loop.
+     - A noise bench line for DAC1's flicker and a loop run with its spectrum.
+     - Not built yet. Row snr_thermal is thermal noise by its definition, and DAC1's flicker noise is
+       listed here and in the closing note.
+   * - V8
+     - ngspice leaves a generator that reads nan out of the total without an error. The clock inverters'
+       NMOS devices read nan, and a nan on a device in the signal path would give an optimistic SNR.
+     - minor
+     - Fail unless every device that reads nan is on a list of devices outside the signal path.
+     - A post-script test with a nan on a pair device.
+     - Not built yet. The post script counts such devices in ``unread_devices``.
+   * - V9
+     - At the rise of phi1 both input switches are off for about 0.3 ns and inp jumps by 0.5 V, and at the
+       fall of phi1 the input and DAC1 start to move to the dump while the storage switch is still on,
+       which moves the stored value by about 0.05 % of the step. Both are the same in every settling run,
+       so they show as a gain error.
+     - minor
+     - Open the storage switches on an earlier edge than the input and DAC1 gates, and make the input
+       switch make before it breaks.
+     - The growth check and the mirror bench.
+     - Not built yet.
+   * - V10
+     - In the reset state (dp and dn both high, phi1 high) DAC1's steering node floats, its source
+       collapses and DAC1 overshoots to 5.21 uA at the start of the preload. The first operating point
+       needs gmin stepping.
+     - minor
+     - Keep dp and dn complementary in the reset.
+     - The operating point converging without gmin stepping at every corner.
+     - Not built yet. The preload is on the slow clock, so the figure does not see it.
+   * - V11
+     - The noise bench read its tracked values at fixed times, which would go wrong if a timing parameter
+       changed.
+     - minor
+     - The tracked values are read 2 ns before the clock edges that the deck measures.
+     - The noise bench at tt, which gives the same figures as before.
      - Built.

@@ -23,6 +23,10 @@ SWITCH_DEVICES = ("onoise.m.xdut.xsw1", "onoise.m.xdut.xsw2")
 SWITCH_RESISTORS = ("onoise_rsw",)
 DEVICE_SUFFIXES = ("g5v0d10v5",)
 
+# device groups whose share of the thermal variance is printed
+GROUPS = {"pair": ("onoise.m.xdut.xpair1", "onoise.m.xdut.xpair2"),
+          "sink": ("onoise.m.xdut.xcmsink", "onoise.m.xdut.xsink_trim")}
+
 
 class BenchError(RuntimeError):
     pass
@@ -70,7 +74,15 @@ def thermal_spectrum(path):
         if (switch_device or (name.startswith(SWITCH_RESISTORS) and name.endswith("_thermal"))) and \
                 np.all(np.isfinite(values)):
             switches += values**2
-    return frequency, np.clip(thermal, 0, None), unread, switches
+    groups = {}
+    for group, prefixes in GROUPS.items():
+        groups[group] = np.zeros_like(total)
+        for name, values in vectors.items():
+            if name.startswith(prefixes) and not name.endswith(("1overf", *DEVICE_SUFFIXES)) and \
+                    np.all(np.isfinite(values)):
+                groups[group] += values**2
+    groups["switch"] = switches
+    return frequency, np.clip(thermal, 0, None), unread, groups
 
 
 def sampled_variance(frequency, power):
@@ -88,15 +100,15 @@ def phase_figures(folder, phase, tracked):
     transfer = float(check[6])
     if transfer <= 0:
         raise BenchError(f"phase {phase}: no transfer from the summing nodes to the storage")
-    frequency, power, unread, switches = thermal_spectrum(folder / f"noise_phase{phase}.raw")
+    frequency, power, unread, groups = thermal_spectrum(folder / f"noise_phase{phase}.raw")
     variance = sampled_variance(frequency, power)
-    switch_share = sampled_variance(frequency, switches) / variance
+    shares = {group: sampled_variance(frequency, values) / variance for group, values in groups.items()}
 
     # the test source drives the differential input current 2 A per A, so the transconductance is 2 / transfer
     transconductance = 2 / transfer
     return {"gates": gates, "offset": float(offsets.max()), "transconductance": transconductance,
             "voltage": math.sqrt(variance), "current": transconductance * math.sqrt(variance), "unread": unread,
-            "switch": check[4:6], "switch_share": switch_share}
+            "switch": check[4:6], "shares": shares}
 
 
 def snr_db(currents):
@@ -136,7 +148,7 @@ def figures(folder, corner):
                   f"sampled_noise{phase}_na = {values['current'] * 1e9:.5f}",
                   f"unread_devices{phase} = {values['unread']}",
                   f"switch_resistance{phase}_kohm = {values['switch'][0] / 1e3:.4f}",
-                  f"switch_noise{phase}_pct = {100 * values['switch_share']:.4f}"]
+                  *(f"{group}_noise{phase}_pct = {100 * share:.4f}" for group, share in values["shares"].items())]
     snr = snr_db([values["current"] for values in phases.values()])
     lines.append(f"snr_db = {snr:.4f}")
     if corner:
