@@ -8,9 +8,10 @@ device tables and the largest INT1 state from the loop study. Nothing is typed i
 
 The question the block hangs on is whether thermal noise, settling and headroom close together with the
 unit current fixed at 5 uA. In the topology described below they do not. The best point that keeps its
-headroom reaches 67.65 dB at ff_cold, 3.85 dB under the noise target, and settles only to 5.71 % at ss_hot,
-and the recorded attempts move that by less than 1 dB without breaking the headroom. The rows snr_thermal and
-settling_error therefore stay in ``signoff/pending`` with these figures.
+headroom reaches 67.57 dB at ff_cold, 3.93 dB under the noise target, and settles only to 3.85 % at ss_hot,
+and the recorded attempts move that by about 1 dB without breaking the headroom. The benches of the block
+agree with the tool within 0.14 dB of noise and 12 % of the settling exponent at tt, ss_hot and ff_cold, and
+the rows snr_thermal and settling_error stay in ``signoff/pending`` with the benches' figures.
 
 The chapter's figures
 ---------------------
@@ -97,16 +98,19 @@ The figures at each corner are found as follows.
   the 70 dB of row snr_thermal plus the 1.5 dB of row snr_prediction.
 - The sampling switch of each storage node sits in series with the conveyor's current output, so its noise
   voltage does not reach the storage node while the copier tracks, and the model carries no kT/C term for it.
-  The noise bench must confirm this, with the switch noise treated explicitly because the kit's models read
-  low for a fully-on thick-oxide switch.
+  The noise bench confirms this: the storage switches carry about 0.1 % of the storage noise at tt.
 - The storage C_s is the MIM capacitance plus the memory gates' capacitance. The MIM part follows the
   passives of the corner (0.89, 1 or 1.115 of nominal, from the kit's capacitor corners). OTA2's storage also
   carries OTA3's gates, which have half of OTA2's fingers, and OTA2's MIM is reduced by OTA3's gate
   capacitance at tt so that the two copiers match there.
-- Each copier settles in its own half phase as a single pole. The window is the half phase less the 10 ns
-  non-overlap gap, 234.1 ns. The end state is the loop's largest INT1 state of 3.2 I plus a margin of 0.3 I
-  toward N I, and G_state = 2 g_m1 g_m2 / (g_m1 + g_m2) of the pair devices at (N ± 3.5) I / 2. The error of
-  the worse half phase must be at most 0.1 %.
+- Each copier settles in its own half phase along the pair's large-signal current. The window is the half
+  phase less the 10 ns non-overlap gap, 234.1 ns. The end state is the loop's largest INT1 state of 3.2 I
+  plus a margin of 0.3 I toward N I, and the step into it is the loop's largest, 1.85 I. The storage
+  integrates the difference between the target and the pair's current, whose differential gate voltage at
+  each current is read from the tables, so the time to reach an error e is C_s times the integral of
+  dv / (I_end - I) from the start of the step. The error of the worse half phase must be at most 0.1 %. The
+  slope at the end state, G_state = 2 g_m1 g_m2 / (g_m1 + g_m2) of the pair devices at (N ± 3.5) I / 2, is
+  still printed in the report.
 - Headroom is checked along two stacks with the stored signal at N I. The on device of the pair then
   carries the whole tail and the off device I / 20, and with the gates' common mode held the tail node rises
   by the balanced V_GS less the mean of the two. The storage node stack is the tail's overdrive, that rise,
@@ -134,7 +138,7 @@ Why the noise is worst cold and fast
 
 With I fixed, the SNR goes as C_s Δv_s² / T, and the mobility makes Δv_s² fall faster than T. For the frozen
 memory device Δv_s is 0.239 V at ff_cold and 0.352 V at ss_hot. Together with low passives this costs
-2.41 dB at ff_cold against ss_hot, although ff_cold is 125 C colder. A unit test computes the same
+2.30 dB at ff_cold against ss_hot, although ff_cold is 125 C colder. A unit test computes the same
 difference from the tables' overdrives, temperatures and storage values. Settling is worst at ss_hot for the
 same reason, because Δv_s is largest and G smallest there.
 
@@ -145,25 +149,29 @@ Every attempt keeps I, N, m, the corners and the limits. Its best point is given
 
 .. include:: sizing_attempts.inc
 
-The attempts show where the shortfall comes from. A larger Δv_s lowers G, which helps settling and, through
-eq 9.14, the noise as well, and larger Δv_b and Δv_c shrink the bracket of eq 9.14. The storage node stack
-then needs the on device's V_GS at N I above the risen tail, with three PMOS overdrives above the storage
-node, and with Δv_s = 0.30 V it already comes within 60 mV of 3.0 V at ss_hot. The stack binds at ss_hot
-rather than at ss_cold, because an overdrive of a few hundred mV at N I lies above the point where V_GS
-stops falling with temperature. Table 9.1's own overdrives miss that stack by 0.73 V at ss_cold. With the
-headroom left out (A6) the search reaches Δv_s = 0.95 V and Δv_b = Δv_c = 1.2 V and comes within about
-0.85 dB of both noise and settling, but that point needs 3.3 V more than the supply gives. The remaining gap
-comes from the overdrive of a fixed device, which spreads by a factor of 1.47 between ff_cold and ss_hot. A
-shorter non-overlap gap (A2) gains 0.07 dB. Degenerating the pairs with poly resistors (A3, A4) makes G
-follow the resistor rather than the mobility and narrows the spread, and at gm R = 1 (A3) it gains 0.24 dB
-while keeping its headroom. At gm R = 4 (A4) the resistor drop at N I takes 0.64 V more headroom than the
-stack has. PMOS pairs (A5) behave as NMOS pairs do.
+The attempts were made again with the tables' γ and the large-signal settling of the section below, which
+changed the chosen overdrives and moved the figures first recorded (A1 from 67.65 dB and 5.71 % to 67.57 dB
+and 3.85 %). They show where the shortfall comes from. A larger Δv_s lowers G, which helps settling and, through eq 9.14,
+the noise as well, and larger Δv_b and Δv_c shrink the bracket of eq 9.14. The storage node stack then needs
+the on device's V_GS at N I above the risen tail, with three PMOS overdrives above the storage node, and with
+Δv_s = 0.35 V it already comes within 76 mV of 3.0 V at ss_hot. The stack binds at ss_hot rather than at
+ss_cold, because an overdrive of a few hundred mV at N I lies above the point where V_GS stops falling with
+temperature. Table 9.1's own overdrives miss that stack by 0.73 V at ss_cold. With the headroom left out (A6)
+the search reaches Δv_s = 0.95 V and Δv_b = Δv_c = 1.2 V and comes within about 1.1 dB of the noise target,
+but that point needs 3.3 V more than the supply gives. A shorter non-overlap gap (A2) gains 0.07 dB.
+Degenerating the pairs with poly resistors (A3, A4) makes G follow the resistor rather than the mobility and
+narrows the spread, and at gm R = 1 (A3) it gains 0.55 dB while keeping its headroom. At gm R = 4 (A4) the
+resistor drop at N I takes 0.64 V more headroom than the stack has. PMOS pairs (A5) lose 0.75 dB against A1 with
+the tables' γ, where with 2/3 they were level with it.
 
 The frozen design
 -----------------
 
-``python3 -m bigcopier size --freeze`` wrote the sizes of attempt A1 into ``designs/int1_sky130.toml``. Its
-units pass DRC, LVS and extraction in ``signoff run``.
+``python3 -m bigcopier size --freeze`` wrote the sizes of the first attempt into ``designs/int1_sky130.toml``
+before the tool took the tables' γ and the large-signal settling. The netlist then set the tail to 8 fingers
+and each PMOS source to 8, so that OTA3's tail is half of OTA2's and one ``bias_p`` unit carries I. The file
+keeps those sizes, and the figures below are the tool's for them. The storage node stack misses by 11 mV at
+ss_hot. Its units pass DRC, LVS and extraction in ``signoff run``.
 
 .. include:: sizing_design.inc
 
@@ -171,6 +179,61 @@ units pass DRC, LVS and extraction in ``signoff run``.
 
    SNR of the frozen design at ff_cold against its storage per copier input, with the target and the largest
    storage that settles at ss_hot (``python3 -m bigcopier size-figures``)
+
+Model against the benches
+-------------------------
+
+The settling and noise benches of the block (``doc/int1_block.rst``) measure the figures that the tool
+predicts, and ``tests/test_benches.py`` holds the two side by side at tt, ss_hot and ff_cold. For settling
+the tool is asked about the bench's own step with ``size --check --state 3.2 --step 1.85``. The figures
+below come from that test's runs of ``bigcopier bench`` and ``size --check`` on the frozen design.
+
+.. list-table:: Bench and tool on the frozen design
+   :header-rows: 1
+
+   * - Corner
+     - Settling, bench (%)
+     - Settling, tool (%)
+     - Exponent ratio
+     - SNR, bench (dB)
+     - SNR, tool (dB)
+   * - tt
+     - 0.459
+     - 0.451
+     - 1.003
+     - 68.23
+     - 68.16
+   * - ss_hot
+     - 1.708
+     - 1.458
+     - 1.039
+     - 69.37
+     - 69.23
+   * - ff_cold
+     - 0.0228
+     - 0.0619
+     - 0.881
+     - 66.92
+     - 66.93
+
+The tool first modelled settling as a single pole at the slope of the pair holding the end state. Against the
+bench that gave an exponent ln(100 / error) 30 to 36 % short at the three corners, because the pair's slope
+only falls to its end value near the end of the step. The tool now integrates the step along the pair's
+large-signal current from the tables, and the exponents agree within 12 %. What remains is largest at
+ff_cold, where the bench settles faster than the tool: the conveyor, the common-mode loop and the bus short
+in the gaps are not in the model, and the reviewer of the benches found the bench's response crossing zero
+near the end of the window there (design review V4), so a single sample carries about 0.02 points.
+
+The noise agrees within 0.14 dB at the three corners once every device's γ comes from the tables. The terms
+do not map one to one. The bench's noise bench prints the share of each device group, and at tt the pairs
+carry 46 % of the storage voltage's thermal variance in phase 1 and the storage bus sinks 28 %
+(``pair_noise1_pct`` and ``sink_noise1_pct`` of ``bigcopier bench noise --corner tt``). The sinks have no
+term of their own in eq 9.14, and the bracket's conveyor and source terms stand in for them at about the same
+weight in this design. A design that moves current between the sinks and the sources would need the sinks
+modelled as they are. Design review Q6 (C = C_s g_ms / G with the tables' G) costs no measurable error here.
+The bench removes every generator's flicker part, because correlated double sampling removes it for the
+copiers. DAC1 reaches the summing nodes in phi1 only, so its flicker noise is not removed that way, and the
+bench does not count it (design review V7).
 
 Commands
 --------
@@ -182,7 +245,8 @@ Commands
    PYTHONPATH=src python3 -m bigcopier size --check designs/int1_sky130.toml --corner ss_cold
    PYTHONPATH=src python3 -m bigcopier size-figures
 
-``size --chapter`` prints ``snr_db``, ``c_pf`` and ``i_settle_ua``. ``size`` writes
+``size --check`` also takes ``--state`` and ``--step`` in units of I, to evaluate the settling of another step
+than the design file's. ``size --chapter`` prints ``snr_db``, ``c_pf`` and ``i_settle_ua``. ``size`` writes
 ``build/sky130/int1/sizing.toml`` and ``sizing_report.txt`` and prints the binding constraint and the
 figures of every corner. ``size --check`` prints ``snr_db``, ``settling_error_pct`` of the worse half phase
 and of each copier, ``idd_ua``, the headroom margin of each stack and a pass or fail per constraint for one

@@ -35,11 +35,16 @@ You need these commands, run from the top of the repository.
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
+| `PYTHONPATH=src python3 -m bigcopier bench settling --corner ss_cold` | Runs one bench of `benches/sky130/` at a corner or crossing in `build/bench/` and prints its figures |
 
 After `make`, the device tables are in `build/tables/` and the loop study in `build/loop/`. The block
 netlist `build/sky130/spice/int1.spice` holds the block with every unit cell it uses, so it can be included on
 its own. Each unit cell is also written to its own files, `build/sky130/spice/int1_<unit>.spice` and
 `build/sky130/gds/int1_<unit>.gds`. The block has no layout yet.
+
+The circuit of the block, its timing and its settling and noise benches are described in `doc/int1_block.rst`.
+The benches are plain ngspice decks with Python post scripts, and `signoff run` runs them on the schematic at
+tt, ss_hot and ff_cold until the block has a layout.
 
 The device tables and their lookup are described in `doc/device_tables.rst`. To read one bias point, run for
 example `PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_g5v0d10v5 --corner ss_cold
@@ -104,7 +109,8 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). On sky130A the mode
 | `src/bigcopier/templates/` | jinja2 templates of the block netlist, the sweep deck and the SVG plots |
 | `designs/` | design files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | device tables, loop study and sizing study with their figures, design review table |
+| `benches/sky130/` | ngspice benches of the block and their post scripts |
+| `doc/` | block and benches, device tables, loop study and sizing study with their figures, design review table |
 | `scripts/` | characterisation runs whose figures the documents quote, such as the lookup accuracy score |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` and figures from the reference documents in `tests/fixtures/` |
 | `.ci/run` | continuous integration, which installs what it needs and calls `make test` |
