@@ -392,8 +392,8 @@ noise figure.
 Review of the closure plan
 --------------------------
 
-After the sizing study, the plan gained the levers of its section "Closing INT1 at I = 5 uA", and one fresh
-reviewer read them by hand calculation. Findings T1 to T3 and T5 belong to the closure attempts and are
+After the sizing study, the design description gained the levers of its section "Closing INT1 at I = 5 uA",
+and one fresh reviewer read them with written-out calculations. Findings T1 to T3 and T5 belong to the closure attempts and are
 added with them. T4 decides where the benches run, so it is listed here.
 
 .. list-table:: Faults found in the closure plan
@@ -422,7 +422,7 @@ Review of the netlist and benches
 ---------------------------------
 
 Once the block netlist and its settling and noise benches existed, one fresh reviewer read them with the
-issue that asked for them, the locked limits and the plan. The reviewer ran the project's bench runner at
+issue that asked for them, the locked limits and the design description. The reviewer ran the project's bench runner at
 tt, ss_hot, ff_cold, ss_cold and ff_hot_low, own decks with more signals saved, and both benches on a copy
 of the netlist with renamed instances in place of an extraction. No fault falsified a row's figure on the
 schematic. The reviewer saw the sizing tool before its settling model was changed for V3.

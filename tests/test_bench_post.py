@@ -180,7 +180,7 @@ def write_noise(folder, transfers=TRANSFERS, offsets=None, flicker_corner=0.0):
 
 
 def hand_snr():
-    """SNR of the flat densities to CUTOFF through TRANSFERS, worked out by hand."""
+    """SNR of the flat densities to CUTOFF through TRANSFERS, written out."""
     # integrate each flat density from 0 Hz to the cutoff
     variances = [density * CUTOFF for density in DENSITIES]
     # refer each storage voltage to the input current: the test source drives 2 A per A

@@ -53,7 +53,7 @@ def test_settling_against_the_single_pole_of_its_end_state(runs):
         hand = WINDOW * slope / storage
         measured = exponent(figures["error_pct"])
         print(f"  copier {copier}: slope {slope * 1e6:.2f} uS, C_s {storage * 1e12:.3f} pF, exponent "
-              f"{hand:.3f} by hand and {measured:.3f} measured")
+              f"{hand:.3f} written out and {measured:.3f} measured")
 
         # the slope only grows toward the start of the step, so the bench settles faster than the end
         # state's single pole, but by far less than a factor of 2 in slope or C_s
@@ -178,5 +178,5 @@ def test_noise_against_eq_9_9_at_tt(runs, tmp_path):
     hand = (noise["p"] + noise["n"]) * slope / (2 * storage)
     measured = (figures["sampled_noise1_na"] * 1e-9) ** 2
     print(f"  G {slope * 1e6:.2f} uS, C_s {storage * 1e12:.3f} pF, S {noise['p'] + noise['n']:.3e} A^2/Hz: "
-          f"{math.sqrt(hand) * 1e9:.3f} nA by hand, {math.sqrt(measured) * 1e9:.3f} nA on the bench")
+          f"{math.sqrt(hand) * 1e9:.3f} nA written out, {math.sqrt(measured) * 1e9:.3f} nA on the bench")
     assert 0.75 <= hand / measured <= 1.25

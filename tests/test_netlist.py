@@ -201,13 +201,13 @@ def test_mim_side_against_a_hand_calculation(netlist):
     mim = load_kit("sky130").MIM
 
     # 1.81215 pF at 2 fF/um2 is 906.075 um2, a square of 30.1011 um drawn 0.15 um smaller: 29.9511 um
-    print(f"1.81215 pF: side {um_text(mim_side(1.81215, mim, 5))} um, 29.95 by hand")
+    print(f"1.81215 pF: side {um_text(mim_side(1.81215, mim, 5))} um, 29.95 written out")
     assert um_text(mim_side(1.81215, mim, 5)) == "29.95"
 
     # sides just either side of the midpoint between two grid points
     for side, grid in ((10.0026, "10.005"), (10.0024, "10")):
         capacitance = 2e-15 * (side + 0.15) ** 2 * 1e12
-        print(f"{capacitance:.7f} pF: side {um_text(mim_side(capacitance, mim, 5))} um, {grid} by hand")
+        print(f"{capacitance:.7f} pF: side {um_text(mim_side(capacitance, mim, 5))} um, {grid} written out")
         assert um_text(mim_side(capacitance, mim, 5)) == grid
 
     # the netlist's MIMs against the same formula
@@ -220,7 +220,7 @@ def test_mim_side_against_a_hand_calculation(netlist):
             drawn.setdefault(line[:4], set()).add((width, length))
     for name, key in (("Xcs1", "c_mim_pf"), ("Xcs2", "c_mim_ota2_pf")):
         side = round((math.sqrt(sizing[key] * 1e-12 / 2e-15) - 0.15) / 0.005) * 0.005
-        print(f"  {name}: {sorted(drawn[name])} um for {sizing[key]} pF, {side:.3f} um by hand")
+        print(f"  {name}: {sorted(drawn[name])} um for {sizing[key]} pF, {side:.3f} um written out")
         assert len(drawn[name]) == 1
         width, length = drawn[name].pop()
         assert width == pytest.approx(side, abs=1e-9) and length == pytest.approx(side, abs=1e-9)
