@@ -40,3 +40,15 @@ def built_table(kit, device, corner):
         return load_table(kit, device, corner, TABLES)
     except TableError as error:
         pytest.fail(f"{error}; run make tables first")
+
+
+def gate_voltage(table, length, width, current, vds, vsb):
+    """VGS for a drain current by bisection on the table lookup, apart from the sizing tool's own inverse."""
+    low, high = 0.0, 3.6
+    for _ in range(32):
+        middle = (low + high) / 2
+        if table.at(length, width, middle, vds, vsb)["id"] < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

@@ -9,7 +9,7 @@ from bigcopier.design import load_design
 from bigcopier.sizing import chapter, devices, int1
 from bigcopier.sizing.report import design_from_file
 from bigcopier.tables import TableError
-from helpers import DESIGN, TABLES, built_table, run_bigcopier
+from helpers import DESIGN, TABLES, built_table, gate_voltage, run_bigcopier
 
 KELVIN = 273.15
 BOLTZMANN = 1.380649e-23
@@ -70,18 +70,6 @@ def frozen():
 @pytest.fixture(scope="module")
 def corners():
     return {name: int1.Corner(name, "sky130", TABLES) for name in ("tt", "ss_hot", "ff_cold", "ss_cold")}
-
-
-def gate_voltage(table, length, width, current, vds, vsb):
-    """VGS for a drain current by bisection on the table lookup, apart from the sizing tool's own inverse."""
-    low, high = 0.0, 3.6
-    for _ in range(32):
-        middle = (low + high) / 2
-        if table.at(length, width, middle, vds, vsb)["id"] < current:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
 
 
 def test_overdrive_is_vgs_less_vt(frozen, corners):

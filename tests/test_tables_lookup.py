@@ -10,7 +10,7 @@ import pytest
 
 from bigcopier.kits import load_kit
 from bigcopier.tables import TableError, lookup
-from helpers import TABLE_DEVICES, TABLES, built_table, run_bigcopier
+from helpers import TABLE_DEVICES, TABLES, built_table, gate_voltage, run_bigcopier
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 
@@ -281,18 +281,6 @@ def test_every_corner_and_crossing_reads_its_own_table(kit, device):
         assert np.isfinite(table.at(1e-6, table.width, 1.5, 1.5, 0.0)["id"])
 
 
-def gate_for_current(table, length, width, current, vds, vsb):
-    """VGS at which the table's lookup gives current, by bisection."""
-    low, high = 0.0, 3.6
-    for _ in range(60):
-        middle = (low + high) / 2
-        if table.at(length, width, middle, vds, vsb)["id"] < current:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
 # Saturated grid points of the noise part; the lone run reads its whole output at 1 GHz, where flicker noise
 # of a 2 um long device is below 1 % of its thermal noise
 NOISE_POINTS = [
@@ -327,7 +315,7 @@ def test_gamma_of_a_saturated_device(device, fingers, current, limits):
     table = built_table("sky130", device, "tt")
     width = fingers * table.width
     for vds in (1.0, 2.0):
-        vgs = gate_for_current(table, 2e-6, width, current, vds, 0.0)
+        vgs = gate_voltage(table, 2e-6, width, current, vds, 0.0)
         point = table.at(2e-6, width, vgs, vds, 0.0)
         assert vds > point["vdsat"] + 0.1
         gamma = table.noise_at(2e-6, width, vgs, vds, 0.0)["gamma"]
