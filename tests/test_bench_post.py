@@ -31,6 +31,12 @@ GM = {(1, "p"): (21e-6, 19e-6), (1, "n"): (17e-6, 18e-6), (2, "p"): (24e-6, 22e-
 CGG = {(1, "p"): (30e-15, 32e-15), (1, "n"): (29e-15, 31e-15), (2, "p"): (33e-15, 35e-15),
        (2, "n"): (34e-15, 36e-15), (3, "p"): (12e-15,), (3, "n"): (14e-15,)}
 MIM = {1: 2e-12, 2: 1.5e-12}
+GDS = 0.2e-6
+GMBS = 4e-6
+
+# saturation margins |vds| - |vdsat| of the stacks' devices in V, and the mean supply current in A
+SATURATION = {"xtail2_0": 0.31, "xconv_p0": 0.12, "xconv_n0": 0.08, "xsrc_ota2_p0": 0.21}
+SUPPLY_CURRENT = 82e-6
 
 # noise.spice figures: held2 p n, tracked1 p n, tracked2 p n in V; switch resistances in ohm
 PINS = (1.21, 1.23, 1.31, 1.29, 1.22, 1.24)
@@ -93,12 +99,20 @@ def parse(lines):
 
 
 def device_vectors(points):
-    """Every gm and cgg the settling post script sums, and the two MIM capacitances, constant in time."""
+    """Every pair quantity the settling post script reads, the stacks' vds and vdsat, and the two MIM
+    capacitances, constant in time."""
     vectors = {}
     for quantity, table in (("gm", GM), ("cgg", CGG)):
         for (copier, side), fingers in table.items():
             for finger, value in enumerate(fingers):
                 vectors[f"@m.xdut.xpair{copier}_{side}{finger}.xm1.{NFET}[{quantity}]"] = np.full(points, value)
+                if quantity == "gm":
+                    for name, other in (("gds", GDS), ("gmbs", GMBS)):
+                        vectors[f"@m.xdut.xpair{copier}_{side}{finger}.xm1.{NFET}[{name}]"] = np.full(points, other)
+    for device, margin in SATURATION.items():
+        model = PFET if "conv" in device or "src" in device else NFET
+        vectors[f"@m.xdut.{device}.xm1.{model}[vds]"] = np.full(points, -1.0 if model == PFET else 1.0)
+        vectors[f"@m.xdut.{device}.xm1.{model}[vdsat]"] = np.full(points, 1.0 - margin)
     for copier, value in MIM.items():
         vectors[f"@c.xdut.xcs{copier}_p.c1[capacitance]"] = np.full(points, value)
     return vectors
@@ -128,7 +142,8 @@ def settling_run(index, start, end, read_edge=True):
     # split the output current evenly over the two sources
     half = 0.25 * UNIT_CURRENT * draw(state)
     vectors = {"time": time, "v(phi1)": SUPPLY * draw(phi1), "v(phi2)": SUPPLY * draw(phi2),
-               "i(vop)": COMMON_CURRENT + half, "i(von)": COMMON_CURRENT - half}
+               "i(vop)": COMMON_CURRENT + half, "i(von)": COMMON_CURRENT - half,
+               "i(vdd)": np.full(len(time), -SUPPLY_CURRENT)}
     vectors.update(device_vectors(len(time)))
     return vectors
 
@@ -304,6 +319,63 @@ def test_settling_single_pole_error(tmp_path):
         assert float(values[f"single_pole_error{copier}_pct"]) == pytest.approx(expected, abs=1e-5)
 
 
+def test_stack_gm_against_hand_calculation():
+    print("checking the transconductance of two devices in series against a hand calculation")
+    bottom = {"gm": 10e-6, "gds": 50e-6, "gmbs": 3e-6}
+    top = {"gm": 20e-6, "gds": 0.2e-6, "gmbs": 4e-6}
+
+    # bottom: i = gm1 + gds1 v1; top: i = gm2 - (gm2 + gmbs2 + gds2) v1
+    total = top["gm"] + top["gmbs"] + top["gds"]
+    hand = (top["gm"] * bottom["gds"] + total * bottom["gm"]) / (bottom["gds"] + total)
+    script = settling.stack_gm([bottom, top])
+    print(f"  hand {hand * 1e6:.4f} uS, script {script * 1e6:.4f} uS")
+    assert script == pytest.approx(hand, rel=1e-9)
+    assert settling.stack_gm([top]) == top["gm"]
+
+    # a stack is never better than its top device alone, and swapping the order changes the figure
+    assert script < top["gm"]
+    assert settling.stack_gm([top, bottom]) != pytest.approx(script, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12), (-0.03, 0.2), (0.2, -0.03)])
+def test_settling_least_saturation(tmp_path, monkeypatch, first, second):
+    print(f"checking that the least saturation margin of {first} V and {second} V is {min(first, second)} V")
+    monkeypatch.setitem(SATURATION, "xconv_p0", first)
+    monkeypatch.setitem(SATURATION, "xconv_n0", second)
+    write_settling(tmp_path, settling_states())
+    values = parse(settling.figures(tmp_path))
+    print(f"  least_saturation_v = {values['least_saturation_v']}")
+    assert float(values["least_saturation_v"]) == pytest.approx(min(first, second), abs=1e-4)
+    assert float(values["saturation_v_xconv_p0"]) == pytest.approx(first, abs=1e-4)
+
+
+def test_settling_supply_current(tmp_path):
+    print("checking the supply current line against the synthetic supply")
+    write_settling(tmp_path, settling_states())
+    values = parse(settling.figures(tmp_path))
+    print(f"  supply_ua = {values['supply_ua']}")
+    assert float(values["supply_ua"]) == pytest.approx(SUPPLY_CURRENT * 1e6, abs=1e-3)
+
+
+def without_saturation(path):
+    rewrite(path, lambda vectors: [vectors.pop(name) for name in list(vectors) if name.endswith("[vdsat]")])
+
+
+def absent_device(path):
+    def change(vectors):
+        for quantity in ("vds", "vdsat"):
+            vectors[f"@m.xdut.xtail2_0.xm1.{NFET}[{quantity}]"][:] = 0.0
+    rewrite(path, change)
+
+
+def without_supply(path):
+    rewrite(path, lambda vectors: vectors.pop("i(vdd)"))
+
+
+def without_gds(path):
+    rewrite(path, lambda vectors: vectors.pop(f"@m.xdut.xpair2_p0.xm1.{NFET}[gds]"))
+
+
 def two_rises(path):
     write_raw(path, settling_run(0, -START, -3.2, read_edge=False))
 
@@ -330,8 +402,12 @@ def nan_gm(path):
     ("settling_pos_2.raw", nan_output),
     ("settling_neg_1.raw", infinite_output),
     ("settling_pos_0.raw", nan_gm),
+    ("settling_pos_0.raw", without_saturation),
+    ("settling_pos_0.raw", without_supply),
+    ("settling_pos_0.raw", absent_device),
+    ("settling_pos_0.raw", without_gds),
 ], ids=["missing", "empty", "garbled count", "garbled variable", "truncated", "two rises", "nan output",
-        "infinite output", "nan gm"])
+        "infinite output", "nan gm", "no vdsat", "no supply", "absent device", "no gds"])
 def test_settling_bad_input(tmp_path, monkeypatch, name, spoil):
     print(f"checking that a spoiled {name} fails in figures() and in main()")
     write_settling(tmp_path, settling_states())

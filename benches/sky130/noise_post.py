@@ -21,7 +21,7 @@ DESIGN = "designs/int1_sky130.toml"
 
 SWITCH_DEVICES = ("onoise.m.xdut.xsw1", "onoise.m.xdut.xsw2")
 SWITCH_RESISTORS = ("onoise_rsw",)
-DEVICE_SUFFIXES = ("g5v0d10v5",)
+DEVICE_SUFFIXES = ("g5v0d10v5", "03v3_nvt")
 
 # device groups whose share of the thermal variance is printed
 GROUPS = {"pair": ("onoise.m.xdut.xpair1", "onoise.m.xdut.xpair2"),

@@ -66,14 +66,34 @@ foreach sign 1 -1
       alterparam fast2 = 0
     end
     reset
-    save v(phi1) v(phi2) i(vop) i(von)
-    * every finger of the pairs of OTA1 and OTA2, and OTA3's gates on OTA2's storage
-    save @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]
-    save @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]
-    save @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair3_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdut.xpair3_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save v(phi1) v(phi2) i(vop) i(von) i(vdd)
+    * pair probes, written by bigcopier bench for the netlist it runs
+    save @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair3_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair3_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xtail1_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xtail2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xconv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xsrc_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xsrc_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsn2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcsn2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsn2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcsn2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xsink_trim_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsink_trim_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xsink_trim_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsink_trim_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcmsink_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmsink_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcmsink_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmsink_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @c.xdut.xcs1_p.c1[capacitance] @c.xdut.xcs2_p.c1[capacitance]
+    * end of pair probes
     tran 1n 17u 0 10n
     if $sign > 0
       write settling_pos_{$case}.raw

@@ -21,6 +21,13 @@ PASSIVE_FILES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low":
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 RUN_SECONDS = 1800
 
+# The settling deck's device saves sit between these lines. bigcopier bench writes them afresh for the netlist
+# it runs, because their names follow the memory unit's device and stack.
+PROBES = ("* pair probes, written by bigcopier bench for the netlist it runs", "* end of pair probes")
+PAIR_QUANTITIES = ("gm", "gds", "gmbs", "cgg")
+SATURATED = ("xtail1_0", "xtail2_0", "xconv_p0", "xconv_n0", "xcsp_ota2_p0", "xcsp_ota2_n0", "xsrc_ota2_p0",
+             "xsrc_ota2_n0", "xcsn2_p0", "xcsn2_n0", "xsink_trim_p0", "xsink_trim_n0", "xcmsink_p0", "xcmsink_n0")
+
 
 def header(corner):
     """Model and corner lines in the order signoff writes them for a sky130 corner."""
@@ -40,6 +47,67 @@ def header(corner):
     lines += [f".include {models / name}" for name in files]
     lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return lines
+
+
+def subcircuits(text):
+    """Instance lines of every subcircuit of a netlist: {name: [(instance, nodes, cell or model)]}."""
+    found, inside = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower()
+            found[inside] = []
+        elif keyword == ".ends":
+            inside = None
+        elif inside and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            found[inside].append((keyword, nodes[:-1], nodes[-1].lower()))
+    return found
+
+
+def device_paths(cells, instance, cell):
+    """ngspice paths of every transistor of a unit instance in xdut."""
+    if cell not in cells:
+        raise SimulationError(f"instance {instance} of cell {cell}, which the netlist does not define")
+    return [f"@m.xdut.{instance}.{finger}.m{model}" for finger, _, model in cells[cell]]
+
+
+def probe_lines(text, block="int1"):
+    """save lines for the pair devices of OTA1, OTA2 and OTA3, the storage MIMs and the saturated devices of the
+    storage node and OTA output stacks."""
+    cells = subcircuits(text)
+    if block not in cells:
+        raise SimulationError(f"no .subckt {block} in the netlist")
+    instances = {instance: cell for instance, _, cell in cells[block]}
+    lines = [PROBES[0]]
+    pairs = [instance for instance in instances if instance.startswith(("xpair1_", "xpair2_", "xpair3_"))]
+    if not pairs:
+        raise SimulationError(f"{block} has no pair instances xpair1_, xpair2_ or xpair3_")
+    for instance in pairs:
+        quantities = ("cgg",) if instance.startswith("xpair3_") else PAIR_QUANTITIES
+        paths = device_paths(cells, instance, instances[instance])
+        lines.append("save " + " ".join(f"{path}[{quantity}]" for path in paths for quantity in quantities))
+    for instance in SATURATED:
+        if instance not in instances:
+            raise SimulationError(f"{block} has no instance {instance}")
+        path = device_paths(cells, instance, instances[instance])[0]
+        lines.append(f"save {path}[vds] {path}[vdsat]")
+    lines.append("save @c.xdut.xcs1_p.c1[capacitance] @c.xdut.xcs2_p.c1[capacitance]")
+    return lines + [PROBES[1]]
+
+
+def with_probes(deck, netlist_text):
+    """The deck with its probe lines written for the netlist."""
+    lines = deck.splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip() in PROBES]
+    if len(marks) != 2 or lines[marks[0]].strip() != PROBES[0]:
+        return deck
+    indent = lines[marks[0]][:len(lines[marks[0]]) - len(lines[marks[0]].lstrip())]
+    probes = [indent + line for line in probe_lines(netlist_text)]
+    return "\n".join(lines[:marks[0]] + probes + lines[marks[1] + 1:]) + "\n"
 
 
 def figures_of(text):
@@ -69,7 +137,7 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    title, _, body = deck_path.read_text().partition("\n")
+    title, _, body = with_probes(deck_path.read_text(), netlist.read_text()).partition("\n")
     deck = folder / "run.sp"
     deck.write_text("\n".join([title, *header(corner), f".include {netlist}", body]))
 

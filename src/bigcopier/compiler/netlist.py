@@ -66,6 +66,7 @@ def block_netlist(design, generator):
     template = topology.template
     context = {
         "block": design.block,
+        "topology": design.topology.name,
         "generator": generator,
         "source": str(design.path),
         "units": [unit_netlist(unit, design.kit).strip() for unit in design.units],

@@ -20,6 +20,7 @@ class Topology:
     roles: dict
     halves: dict
     most_half: int
+    levers: dict = dataclasses.field(default_factory=dict)
 
 
 FOLDED_PAIR = Topology(
@@ -86,5 +87,24 @@ FOLDED_PAIR = Topology(
     most_half=12,
 )
 
-TOPOLOGIES = {FOLDED_PAIR.name: FOLDED_PAIR}
+
+def _native_units():
+    units = {name: dict(draft) for name, draft in FOLDED_PAIR.units.items()}
+    units["mem_n"] = {"device": "nvt", "role": "memory", "w": 2.0, "l": 0.9, "fingers": 1, "stack": 4}
+    units["cmr_n"] = {"device": "nvt", "role": "bias", "w": 2.0, "l": 0.9, "fingers": 1}
+    units["dio_cmn"] = {"device": "nvt", "role": "bias", "w": 0.5, "l": 0.9, "fingers": 1, "stack": 4}
+    return units
+
+
+NATIVE_PAIR = dataclasses.replace(
+    FOLDED_PAIR,
+    name="native_pair",
+    template="int1_native_pair.spice.j2",
+    units=_native_units(),
+    counts=dict(FOLDED_PAIR.counts, cm_stack=1),
+    notes=dict(FOLDED_PAIR.notes, cm_stack="dio_cmn diodes in each of the two levels of the common-mode reference"),
+    levers={"memory": "native"},
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (FOLDED_PAIR, NATIVE_PAIR)}
 DEFAULT = FOLDED_PAIR.name

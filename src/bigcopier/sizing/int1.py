@@ -61,7 +61,7 @@ ROLES = {
     "conveyor": Role("pfet", N / 2, "dv_c", 1.0e-6, 1.0, 0.5, "conv_p"),
 }
 
-TABLE_DEVICES = {"sky130": {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5"}}
+TABLE_DEVICES = {"sky130": {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5", "native": "nfet_03v3_nvt_stack"}}
 
 # Supply branches in units of I: the chapter's 15 I core (section 9.4), the reference branch and five bias
 # branches at I / 8
@@ -82,8 +82,24 @@ class Size:
 
 
 @dataclasses.dataclass(frozen=True)
+class Variant:
+    """The levers of a topology that the model carries.
+
+    memory "native" reads the pairs from the stacked native unit's table, whose length is the stack's total.
+    tails "split" gives each pair two tails of N I / 2 with the resistor between the sources, at twice the leg
+    resistance so that G is the same. z_current is the Z branch's bias per side in I (0: the conveyor drives
+    the storage bus itself); z_source "extra" adds the Z branch to the supply, "conveyor" takes it out of the
+    conveyor's own N I / 2 per side."""
+    memory: str = "nfet"
+    tails: str = "single"
+    z_current: float = 0.0
+    z_source: str = "extra"
+
+
+@dataclasses.dataclass(frozen=True)
 class Design:
-    """Sizes of every role, the MIM storage per copier input, and the figures the sizes were chosen for."""
+    """Sizes of every role, the MIM storage per copier input, and the figures the sizes were chosen for.
+    degeneration is the resistance in each source leg, or its equivalent for split tails."""
     sizes: dict
     c_mim: float
     c_mim_ota2: float
@@ -91,6 +107,7 @@ class Design:
     step: float
     gap: float = WINDOW_GAP
     degeneration: float = 0.0
+    variant: Variant = Variant()
 
 
 def resistance(nominal, info):
@@ -113,18 +130,25 @@ def corner_of(name):
 class Corner:
     """Device models of every role at one corner or crossing, shared by every design evaluated there."""
 
-    def __init__(self, name, kit="sky130", tables="build/tables", swap=False):
+    def __init__(self, name, kit="sky130", tables="build/tables", swap=False, memory="nfet"):
         self.corner = corner_of(name)
         self.name = name
         self.kit, self.tables, self._other = kit, tables, {}
+        self.swap, self.memory = swap, memory
         if kit not in TABLE_DEVICES:
             raise KitError(f"kit {kit!r} has no sizing model yet (known: {', '.join(TABLE_DEVICES)})")
         devices = TABLE_DEVICES[kit]
+        if memory not in ("nfet", "native") or memory not in devices:
+            raise KitError(f"kit {kit!r} has no {memory!r} memory device")
+        if swap and memory == "native":
+            raise KitError("the native memory device is an NMOS and cannot take PMOS pairs")
 
         # swap turns every role to the other polarity, which puts PMOS pairs in the copiers
         polarity = {"nfet": "pfet", "pfet": "nfet"} if swap else {"nfet": "nfet", "pfet": "pfet"}
-        self.models = {role: DeviceModel(kit, devices[polarity[spec.device]], self.corner.table, spec.vds, spec.vsb,
-                                         tables)
+        names = {role: devices[polarity[spec.device]] for role, spec in ROLES.items()}
+        if memory == "native":
+            names["memory"] = devices["native"]
+        self.models = {role: DeviceModel(kit, names[role], self.corner.table, spec.vds, spec.vsb, tables)
                        for role, spec in ROLES.items()}
 
     def point(self, role, size, current_units):
@@ -144,17 +168,24 @@ def evaluate(design, corner):
     """Every figure of a design at one corner: overdrives, noise, settling of each half phase, stacks, supply."""
     info = corner.corner
     sizes = design.sizes
+    variant = design.variant
+    if getattr(corner, "memory", "nfet") != variant.memory:
+        raise ValueError(f"a design with {variant.memory} memory pairs evaluated on {corner.memory} tables")
+    if variant.tails not in ("single", "split") or variant.z_source not in ("extra", "conveyor") \
+            or not 0 <= variant.z_current < N / 2:
+        raise ValueError(f"unknown lever in {variant}")
     ops = {role: corner.point(role, sizes[role], ROLES[role].current) for role in ROLES}
     dv = {ROLES[role].overdrive: float(ops[role]["vov"]) for role in ROLES}
     degeneration = resistance(design.degeneration, info)
 
-    # a source resistor R per side turns each device's gm into gm / (1 + gm R)
-    def degenerated(gm):
-        return gm / (1 + gm * degeneration)
+    # a source resistor R per side turns each device's gm into gm / (1 + (gm + gmb) R), because the bulks sit
+    # at vss while the sources move
+    def degenerated(point):
+        return float(point["gm"]) / (1 + (float(point["gm"]) + float(point["gmb"])) * degeneration)
 
-    gm_device = float(ops["memory"]["gm"])
-    gm_pair = degenerated(gm_device)
-    loop_gain = gm_device * degeneration
+    gm_device, gmb_device = float(ops["memory"]["gm"]), float(ops["memory"]["gmb"])
+    gm_pair = degenerated(ops["memory"])
+    loop_gain = (gm_device + gmb_device) * degeneration
     dv_eff = dv["dv_s"] * (1 + loop_gain)
     g_ms = I / dv_eff
 
@@ -175,24 +206,42 @@ def evaluate(design, corner):
 
     # eq 9.14 with C per unit g_ms; the smaller storage sets the noise. The pairs' term carries the memory
     # device's gamma, DAC1's switch pair (the +1 of 4N + 1) and the sources the PMOS source's, and the conveyor
-    # its own. Degeneration scales the pairs' own noise by (1 + gm R / gamma) / (1 + gm R), the resistors'
-    # thermal noise included.
+    # its own. Degeneration scales the pairs' own noise by pair_noise, the resistors' thermal noise included.
     c_unit = min(storage.values()) * g_ms / gm_pair
-    pair_factor = (1 + loop_gain / gamma["memory"]) / (1 + loop_gain)
+    pair_factor = pair_noise(gm_device, gmb_device, degeneration, gamma["memory"])
+    if variant.tails == "split":
+        pair_factor += split_tail_noise(gamma["tail"], float(ops["tail"]["gm"]) / 2, gamma["memory"], gm_device,
+                                        1 + loop_gain)
     kt = chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
+
+    # a device of current units x I and overdrive dv adds 2 x units x dv_eff / dv times its gamma against 2/3
+    # to the bracket, which gives the chapter's N for a source at N I / 2. The Z branch's NMOS mirror and the
+    # conveyor drain's sink are sized at the PMOS sources' overdrive and read with the tail's gamma.
+    def term(units, overdrive, role):
+        return 2 * units * scale[role] * dv_eff / overdrive
+
+    conveyor_units = N / 2 - (variant.z_current if variant.z_source == "conveyor" else 0.0)
+    z_branch = {}
+    if variant.z_current:
+        fixed = conveyor_units - variant.z_current
+        z_branch = {"Z source": 2 * term(variant.z_current, dv["dv_b"], "psource"),
+                    "Z mirror": 2 * 2 * term(variant.z_current, dv["dv_b"], "tail"),
+                    "conveyor drain sink": 2 * term(fixed, dv["dv_b"], "tail") if fixed > 0 else 0.0}
     bracket = (4 * N * scale["memory"] * pair_factor + scale["psource"] * dv_eff / dv["dv_s"]
-               + (6 * N + 1) * scale["psource"] * dv_eff / dv["dv_b"] + 2 * N * scale["conveyor"] * dv_eff / dv["dv_c"])
+               + (4 * N + 1) * scale["psource"] * dv_eff / dv["dv_b"] + 2 * term(conveyor_units, dv["dv_b"], "psource")
+               + 2 * term(conveyor_units, dv["dv_c"], "conveyor") + sum(z_branch.values()))
     snr = 10 * math.log10(M**2 * chapter.OSR * c_unit * dv_eff**2 / (kt * 8 / 3 * bracket))
 
     # each copier settles in its own half phase along the pair's large-signal current over the step into the
-    # end state; the slope at the end state is kept for the reports
+    # end state; the slope at the end state is kept for the reports. The body effect of a degenerated pair
+    # is carried by lengthening R by gmb / gm of the balanced device.
     low, high = (N - design.state) / 2, (N + design.state) / 2
-    gm_low = degenerated(float(corner.point("memory", sizes["memory"], low)["gm"]))
-    gm_high = degenerated(float(corner.point("memory", sizes["memory"], high)["gm"]))
+    gm_low = degenerated(corner.point("memory", sizes["memory"], low))
+    gm_high = degenerated(corner.point("memory", sizes["memory"], high))
     slope = pair_slope(gm_low, gm_high)
     window = chapter.HALF_PHASE - design.gap
     shape = settle.profile(corner.models["memory"], sizes["memory"], N * I, (design.state - design.step) * I,
-                           design.state * I, degeneration)
+                           design.state * I, degeneration * (1 + gmb_device / gm_device))
     settling = {name: 100 * settle.step_error(shape, value, window) for name, value in storage.items()}
     settling_storage = settle.largest_storage(shape, SETTLING_LIMIT_PCT / 100, window)
 
@@ -206,11 +255,21 @@ def evaluate(design, corner):
     def saturated(role, units):
         return float(corner.point(role, sizes[role], units)["vov"]) + SATURATION_MARGIN
 
-    bottom = [("tail", saturated("tail", N)), ("tail rise at N I", rise), ("resistor", N * I * degeneration)]
+    # the off gate must stay above the saturation of the storage bus sinks: at the tail's density in the
+    # folded pair, the Z mirror's output at dv_b with a Z branch. This lifts the tail node only where the off
+    # device's gate sits low, as in a native pair.
+    tail_saturation = saturated("tail", N)
+    sink_saturation = dv["dv_b"] + SATURATION_MARGIN if variant.z_current else tail_saturation
+    lift = max(0.0, sink_saturation - tail_saturation - rise - float(off["vgs"]))
+    bottom = [("tail", tail_saturation), ("tail lift for the bus sinks", lift), ("tail rise at N I", rise),
+              ("resistor", N * I * degeneration)]
     top = [("PMOS cascode", saturated("pcascode", N / 2)), ("PMOS source", saturated("psource", N / 2))]
+    if variant.z_current:
+        storage_top = [("Z cascode", saturated("pcascode", N / 2)), ("Z source", saturated("psource", N / 2))]
+    else:
+        storage_top = [("conveyor", saturated("conveyor", N / 2))] + top
     terms = {
-        "storage node": bottom + [("memory gate at N I", float(on["vgs"])),
-                                  ("conveyor", saturated("conveyor", N / 2))] + top,
+        "storage node": bottom + [("memory gate at N I", float(on["vgs"]))] + storage_top,
         "OTA output": bottom + [("memory at N I", saturated("memory", N)),
                                 ("NMOS cascode at N I", saturated("ncascode", N))] + top,
     }
@@ -225,20 +284,100 @@ def evaluate(design, corner):
     drift = float(source["gds"] / source["id"]) * (info.vdd - NOMINAL_VDD)
     branches = {name: units * I * (1 + drift) for name, units in BRANCHES.items()}
     branches["reference (ibias)"] = I
+    if variant.z_current and variant.z_source == "extra":
+        branches["Z branches"] = 2 * variant.z_current * I * (1 + drift)
     idd = sum(branches.values())
 
     # the conveyor's branch bias against one side's share of the largest step into the peak, with DAC1's
-    # common mode of I / 2 on top (class A)
-    conveyor_bias = ROLES["conveyor"].current
+    # common mode of I / 2 on top (class A). A Z branch mirrors the conveyor's current, DAC1's common mode
+    # included, so it needs the same.
+    conveyor_bias = conveyor_units
     side_current = design.step / 2 + 0.5
+    z_margin = variant.z_current / side_current - 1 if variant.z_current else math.inf
     return {
         "corner": info.name, "dv": dv, "dv_eff": dv_eff, "g_ms": g_ms, "gm_pair": gm_pair, "slope": slope,
         "bracket": bracket, "gamma": gamma, "degeneration": degeneration,
         "slope_ratio": slope / gm_pair, "c_unit": c_unit, "storage": storage, "snr_db": snr,
         "settling_pct": settling, "settling_storage": settling_storage, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
         "conveyor_margin": conveyor_bias / side_current - 1, "temp": info.temp, "vdd": info.vdd,
-        "state_margin": (N - design.state) / N,
+        "state_margin": (N - design.state) / N, "z_margin": z_margin, "z_noise": z_branch,
     }
+
+
+def split_tail_noise(gamma_tail, gm_tail, gamma_memory, gm_memory, gain):
+    """Noise of the two tails of N I / 2 in a split-tail pair, per pair device and against that device's own
+    gamma 4 k T gm / D: the tails' difference reaches the output at (D - 1) / D."""
+    return gamma_tail * gm_tail * (gain - 1) ** 2 / (gamma_memory * gm_memory * gain)
+
+
+def pair_noise(gm, gmb, resistance, gamma):
+    """Drain noise of a pair device with a source resistor, its own channel and the resistor's, against
+    4 k T gamma G with G = gm / (1 + (gm + gmb) R)."""
+    gain = 1 + (gm + gmb) * resistance
+    return (1 + (gm + gmb) ** 2 * resistance / (gamma * gm)) / gain
+
+
+def pair_split(gate_voltage, fingers, tail, difference, resistance):
+    """Drain currents of a pair with an ideal tail and leg resistors whose sides have fingers[0] and fingers[1]
+    fingers, with the gates difference apart; gate_voltage(fingers, current) is the device's VGS."""
+    def excess(current):
+        return (gate_voltage(fingers[0], current) + resistance * current
+                - gate_voltage(fingers[1], tail - current) - resistance * (tail - current) - difference)
+
+    low, high = tail * 0.02, tail * 0.98
+    if excess(low) > 0 or excess(high) < 0:
+        raise ValueError(f"a gate difference of {difference:.4g} V drives the pair out of its tail of {tail:.4g} A")
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    current = (low + high) / 2
+    return current, tail - current
+
+
+def missing_unit_shift(gate_voltage, units, per_unit, state, resistance):
+    """Relative change of OTA3's output at a held state of OTA2 when one of OTA3's pair units is missing, the
+    smaller of the two sides. OTA2 has 2 units per side of OTA3's, a tail of N I and leg resistors R; OTA3 a
+    tail of N I / 2 and legs of 2 R, so that it delivers half of OTA2's current."""
+    full, half = 2 * units * per_unit, units * per_unit
+    tail = N * I
+    difference = (gate_voltage(full, (tail + state * I) / 2) - gate_voltage(full, (tail - state * I) / 2)
+                  + resistance * state * I)
+    shifts = []
+    for fingers in ((half - per_unit, half), (half, half - per_unit)):
+        if min(fingers) < 1:
+            return -1.0
+        positive, negative = pair_split(gate_voltage, fingers, tail / 2, difference, 2 * resistance)
+        shifts.append((positive - negative) / (state * I / 2) - 1)
+    return min(shifts, key=abs)
+
+
+def ota3_shift(corner, memory, units, degeneration, state=1.0):
+    """The missing-unit shift of OTA3 with units pair units per side of memory's unit size, at a state in I,
+    at one corner, read from the memory device's table."""
+    per_unit = memory.fingers // (2 * units)
+    if per_unit < 1 or per_unit * 2 * units != memory.fingers:
+        raise ValueError(f"{memory.fingers} memory fingers do not make 2 x {units} units")
+    model = corner.models["memory"]
+
+    def gate_voltage(fingers, current):
+        return float(model.gate_voltage(memory.length, fingers, current))
+
+    return missing_unit_shift(gate_voltage, units, per_unit, state, resistance(degeneration, corner.corner))
+
+
+# One missing OTA3 unit must move the output scale by at least this much, so that row output_scale sees it
+MISSING_UNIT_SHIFT = 0.02
+
+
+def ota3_units(corners, memory, degeneration, most=12):
+    """The largest count of OTA3 pair units per side, at most most, whose missing-unit shift at a state of I
+    stays at least MISSING_UNIT_SHIFT at every corner; None where no count does."""
+    for units in range(most, 0, -1):
+        if memory.fingers % (2 * units):
+            continue
+        if all(abs(ota3_shift(corner, memory, units, degeneration)) >= MISSING_UNIT_SHIFT for corner in corners):
+            return units
+    return None
 
 
 def verdicts(figures):
@@ -257,6 +396,8 @@ def verdicts(figures):
                    "pass": figures["idd_ua"] <= supply_limit},
         "conveyor": {"margin": figures["conveyor_margin"], "unit": "of the side current",
                      "pass": figures["conveyor_margin"] >= 0},
+        "z_branch": {"margin": min(figures.get("z_margin", math.inf), 1.0), "unit": "of the step's share",
+                     "pass": figures.get("z_margin", math.inf) >= 0},
         "class_a": {"margin": figures["state_margin"], "unit": "of N I", "pass": figures["state_margin"] >= 0},
     }
 

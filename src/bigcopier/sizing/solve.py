@@ -9,7 +9,7 @@ import numpy as np
 from bigcopier.corners import CORNERS
 from bigcopier.sizing import chapter
 from bigcopier.sizing.int1 import (I, N, PASSIVES, ROLES, SETTLING_LIMIT_PCT, SNR_LIMIT_DB, SNR_MARGIN_DB,
-                                   STATE_MARGIN, WINDOW_GAP, Corner, Design, Size, binding, evaluate,
+                                   STATE_MARGIN, WINDOW_GAP, Corner, Design, Size, Variant, binding, evaluate,
                                    settling_db, verdicts)
 
 # Overdrives of the roles that the search leaves at the chapter's Table 9.1
@@ -56,9 +56,9 @@ def size_role(corner, role, target):
     return Size(float(lengths[index[0]]), int(index[1] + 1))
 
 
-def storage_bounds(sizes, corner, reference, state, gap, degeneration=0.0, step=1.0):
+def storage_bounds(sizes, corner, reference, state, gap, degeneration=0.0, step=1.0, variant=Variant()):
     """Least and largest MIM storage per copier input that meets noise and settling at one corner."""
-    figures = evaluate(Design(sizes, 0.0, 0.0, state, step, gap, degeneration), corner)
+    figures = evaluate(Design(sizes, 0.0, 0.0, state, step, gap, degeneration, variant), corner)
     passives = PASSIVES[corner.corner.passives]
 
     # the SNR is proportional to the smaller storage; OTA2's MIM is cut by OTA3's gate capacitance at tt
@@ -72,13 +72,13 @@ def storage_bounds(sizes, corner, reference, state, gap, degeneration=0.0, step=
 
 
 def solve(study, kit="sky130", tables="build/tables", gap=WINDOW_GAP, search=SEARCH, corners=tuple(CORNERS),
-          loop_gain=0.0, swap=False, headroom=True, progress=print):
+          loop_gain=0.0, swap=False, headroom=True, variant=Variant(), progress=print):
     """Sizes and MIM storage of the smallest storage that closes noise, settling, headroom and supply at every
     corner; where none closes, the point whose worst margin is best."""
     state = min(study["int1_peak"] + STATE_MARGIN, N)
     step = study["int1_step_into_peak"]
-    models = {name: CachedCorner(name, kit, tables, swap) for name in corners}
-    typical = models["tt"] if "tt" in models else CachedCorner("tt", kit, tables, swap)
+    models = {name: CachedCorner(name, kit, tables, swap, variant.memory) for name in corners}
+    typical = models["tt"] if "tt" in models else CachedCorner("tt", kit, tables, swap, variant.memory)
 
     fixed = {role: size_role(typical, role, value) for role, value in FIXED.items()}
     sized = {key: {value: size_role(typical, role, value) for value in search[key]}
@@ -97,13 +97,14 @@ def solve(study, kit="sky130", tables="build/tables", gap=WINDOW_GAP, search=SEA
             ota3[memory] = float(typical.point("memory", half, ROLES["memory"].current / 2)["cgg"])
         # the source resistors are set for gm R = loop_gain at tt
         resistor = loop_gain / float(typical.point("memory", memory, ROLES["memory"].current)["gm"])
-        bounds = [storage_bounds(sizes, model, ota3[memory], state, gap, resistor, step) for model in models.values()]
+        bounds = [storage_bounds(sizes, model, ota3[memory], state, gap, resistor, step, variant)
+                  for model in models.values()]
         least = max(0.0, max(bound[0] for bound in bounds))
         largest = min(bound[1] for bound in bounds)
 
         # inside the window take the least storage; outside it balance noise against settling in dB
         c_mim = least if least <= largest else math.sqrt(max(least, 1e-18) * max(largest, 1e-18))
-        design = Design(sizes, c_mim, max(0.0, c_mim - ota3[memory]), state, step, gap, resistor)
+        design = Design(sizes, c_mim, max(0.0, c_mim - ota3[memory]), state, step, gap, resistor, variant)
         figures = {name: evaluate(design, model) for name, model in models.items()}
         checks = {name: verdicts(values) for name, values in figures.items()}
         closed = all(check[name]["pass"] for check in checks.values() for name in check
