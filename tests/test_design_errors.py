@@ -31,6 +31,20 @@ BAD = [
     ("ota3_tail_not_half.toml", "count.ota3_tail", "3", "must be half of count.tail = 4"),
     ("no_sizing.toml", "sizing", None, "missing key"),
     ("small_mim.toml", "sizing.c_mim_pf", "0.00263", "below the kit's least side of 1 um"),
+    ("stack_above_most.toml", "unit.mem_n.stack", "9", "must be a whole number from 1 to 8"),
+]
+
+# Unit files, which the units command compiles without a block
+BAD_UNITS = [
+    ("native_stack_nine.toml", "unit.mem_nat.stack", "9", "must be a whole number from 1 to 8"),
+    ("native_long.toml", "unit.mem_nat.l", "1.0", "outside the 0.5 to 0.9 um that sky130_fd_pr__nfet_03v3_nvt is "
+     "modelled for"),
+    ("native_short.toml", "unit.mem_nat.l", "0.45", "below the kit minimum of 0.5 um"),
+    ("stack_fraction.toml", "unit.mem_nat.stack", "2.5", "must be a whole number from 1 to 8"),
+    ("stack_text.toml", "unit.mem_nat.stack", "'4'", "must be a whole number from 1 to 8"),
+    ("stack_misspelt.toml", "unit.mem_nat.stak", "4", "unknown key"),
+    ("stack_without_length.toml", "unit.mem_nat.l", None, "missing key"),
+    ("stack_garbled.toml", None, None, "not valid TOML"),
 ]
 
 
@@ -58,10 +72,28 @@ def test_bad_design_stops_and_keeps_the_build(built, case, key, value, reason):
     assert snapshot(built) == before
 
 
-@pytest.mark.parametrize("case", [case[0] for case in BAD])
-def test_bad_design_writes_nothing_into_an_empty_build(tmp_path, case):
-    print(f"checking that {case} leaves no netlist or GDS behind")
-    result = run_bigcopier("compile", CASES / case, "--build", tmp_path / "build")
+@pytest.mark.parametrize("case,key,value,reason", BAD_UNITS, ids=[case[0] for case in BAD_UNITS])
+def test_bad_unit_file_stops_and_keeps_the_build(built, case, key, value, reason):
+    print(f"checking that unit file {case} stops with {reason!r} and leaves the earlier build alone")
+    before = snapshot(built)
+    result = run_bigcopier("units", CASES / case, "--build", built)
+    print(f"  exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert str(CASES / case) in result.stderr
+    assert reason in result.stderr
+    if value is not None:
+        assert f"{key} = {value}:" in result.stderr
+    elif key is not None:
+        assert f"{key}: {reason}" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert snapshot(built) == before
+
+
+@pytest.mark.parametrize("command,case", [("compile", case[0]) for case in BAD] +
+                         [("units", case[0]) for case in BAD_UNITS])
+def test_bad_design_writes_nothing_into_an_empty_build(tmp_path, command, case):
+    print(f"checking that {command} {case} leaves no netlist or GDS behind")
+    result = run_bigcopier(command, CASES / case, "--build", tmp_path / "build")
     assert result.returncode != 0
     written = [path for path in (tmp_path / "build").rglob("*") if path.is_file()] if (tmp_path / "build").exists() else []
     assert written == []

@@ -45,15 +45,17 @@ def test_drawing_refuses_an_off_grid_shape():
         drawing.add("diff", kdb.Box(0, 0, 1002, 500))
 
 
+@pytest.mark.parametrize("stack", [1, 3])
 @pytest.mark.parametrize("fingers", [1, 2, 5])
 @pytest.mark.parametrize("width,length", [(420, 500), (735, 855), (6000, 10000)])
-def test_mosfet_gates(width, length, fingers):
-    print(f"checking a {fingers}-finger {width} x {length} nm NMOS: gate count, area and terminal pads")
+def test_mosfet_gates(width, length, fingers, stack):
+    print(f"checking a {fingers}-finger {width} x {length} nm NMOS, {stack} in series: gate count, area and "
+          "terminal pads")
     drawing = Drawing(KIT)
-    terminals = mosfet(drawing, KIT.DEVICES["nfet"], width, length, fingers)
+    terminals = mosfet(drawing, KIT.DEVICES["nfet"], width, length, fingers, stack)
     gates = (drawing.region("poly") & drawing.region("diff")).merged()
-    assert gates.count() == fingers
-    assert gates.area() == fingers * width * length
+    assert gates.count() == fingers * stack
+    assert gates.area() == fingers * stack * width * length
     metal = drawing.region("met1").merged()
     for name in ("d", "g", "s"):
         assert (kdb.Region(terminals[name]) - metal).is_empty()

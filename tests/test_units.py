@@ -5,10 +5,12 @@ import re
 import klayout.db as kdb
 import pytest
 
-from bigcopier.design import load_design
-from helpers import DESIGN, run_bigcopier
+from bigcopier.design import load_design, load_units
+from helpers import CASES, DESIGN, run_bigcopier
 
 DESIGN_UNITS = load_design(DESIGN).units
+NATIVE = CASES / "native_units.toml"
+NATIVE_UNITS = load_units(NATIVE).units
 
 
 @pytest.fixture(scope="module")
@@ -49,11 +51,10 @@ def test_gate_area_matches_netlist(build, unit):
     print(f"checking drawn gate area of {unit.cell} against its netlist")
     from_netlist, devices = netlist_gate_area(build / "spice" / f"{unit.cell}.spice")
     drawn, gates = drawn_gate_area(build / "gds" / f"{unit.cell}.gds")
-    expected = unit.w * unit.l * unit.fingers
+    expected = unit.w * unit.l * unit.fingers * unit.stack
     print(f"  netlist {from_netlist:.4f} um2 in {devices} devices, drawn {drawn:.4f} um2 in {gates} gates, "
           f"design {expected:.4f} um2")
-    assert devices == unit.fingers
-    assert gates == unit.fingers
+    assert devices == gates == unit.fingers * unit.stack
     assert from_netlist == pytest.approx(expected, rel=1e-9)
     assert drawn == pytest.approx(from_netlist, rel=0.01)
 
@@ -71,3 +72,69 @@ def test_gate_area_measure_sees_a_missing_finger(tmp_path):
     assert gates == 2
     assert area == pytest.approx(2 * 1.0 * 0.5, rel=1e-9)
     assert area != pytest.approx(3 * 1.0 * 0.5, rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def native(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("native")
+    result = run_bigcopier("units", NATIVE, "--build", folder)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    return folder / "sky130"
+
+
+def device_lines(path):
+    """(name, drain, gate, source, bulk, model) of every device line of a unit netlist."""
+    return [tuple(line.split()[:6]) for line in path.read_text().splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("unit", NATIVE_UNITS, ids=[unit.cell for unit in NATIVE_UNITS])
+def test_stack_runs_in_series_through_named_inner_nodes(native, unit):
+    print(f"checking the series chains of {unit.cell}: {unit.fingers} x {unit.stack} in series")
+    rows = device_lines(native / "spice" / f"{unit.cell}.spice")
+    assert len(rows) == unit.fingers * unit.stack
+    assert {row[2] for row in rows} == {"g"}
+    assert {row[4] for row in rows} == {"b"}
+    assert {row[5] for row in rows} == {"sky130_fd_pr__nfet_03v3_nvt"}
+
+    # walk each chain from s to d
+    for finger in range(unit.fingers):
+        chain = rows[finger * unit.stack:(finger + 1) * unit.stack]
+        node = "s"
+        for name, drain, _, source, _, _ in chain:
+            assert source == node, f"{name} starts at {source}, not at {node}"
+            node = drain
+        assert node == "d"
+        inner = [row[1] for row in chain[:-1]]
+        print(f"  finger {finger + 1}: s, {', '.join(inner) or 'no inner node'}, d")
+        assert inner == [f"n{finger + 1}_{position}" for position in range(1, unit.stack)]
+    inner_nodes = [row[1] for row in rows if row[1] != "d"]
+    assert len(set(inner_nodes)) == len(inner_nodes)
+
+
+@pytest.mark.parametrize("unit", NATIVE_UNITS, ids=[unit.cell for unit in NATIVE_UNITS])
+def test_native_markers_cover_every_gate(native, unit):
+    print(f"checking gates, LVTN and LVID of {unit.cell}")
+    layout = kdb.Layout()
+    layout.read(str(native / "gds" / f"{unit.cell}.gds"))
+    top = layout.top_cell()
+
+    def region(number, datatype):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+    gates = (region(66, 20) & region(65, 20)).merged()
+    lvtn, lvid = region(125, 44), region(81, 60)
+    print(f"  {gates.count()} gates, cell {top.bbox().width() / 1000:g} x {top.bbox().height() / 1000:g} um")
+    assert gates.count() == unit.fingers * unit.stack
+    assert gates.area() == pytest.approx(unit.fingers * unit.stack * unit.w * unit.l * 1e6)
+
+    # check LVTN against rule lvtn.4b (180 nm) and LVID against Magic's own growth of 100 nm
+    assert (gates.sized(180) - lvtn).is_empty()
+    assert (gates.sized(100) - lvid).is_empty()
+    assert (region(65, 44) & (lvtn + lvid)).is_empty()
+
+    # check that the diffusion between stacked gates carries no contact
+    contacts = region(66, 44) & region(65, 20)
+    bare = [piece for piece in (region(65, 20) - region(66, 20)).each()
+            if contacts.interacting(kdb.Region(piece)).is_empty()]
+    assert len(bare) == unit.fingers * (unit.stack - 1)

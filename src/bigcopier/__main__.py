@@ -33,6 +33,15 @@ def compile_command(args):
     print(f"compile: {len(written)} files written for {design.block} and its {len(design.units)} units")
 
 
+def units_command(args):
+    from bigcopier.compiler import compile_units
+    from bigcopier.design import load_units
+
+    design = load_units(args.units)
+    written = compile_units(design, args.build)
+    print(f"units: {len(written)} files written for the {len(design.units)} units of {args.units}")
+
+
 def tables_command(args):
     from bigcopier.tables.build import build_tables
 
@@ -158,6 +167,11 @@ def main(argv=None):
     compile_parser.add_argument("design", help="design file, such as designs/int1_sky130.toml")
     compile_parser.add_argument("--build", default="build", help="build folder (default: build)")
     compile_parser.set_defaults(run=compile_command)
+
+    units_parser = commands.add_parser("units", help="write the netlist and GDS of every unit of a unit file")
+    units_parser.add_argument("units", help="unit file with kit, block and units, such as tests/cases/native_units.toml")
+    units_parser.add_argument("--build", default="build", help="build folder (default: build)")
+    units_parser.set_defaults(run=units_command)
 
     tables_parser = commands.add_parser("tables", help="sweep the thick-oxide devices of a kit into gm/ID tables")
     tables_parser.add_argument("--kit", required=True, help="sky130 or ihp-sg13g2")

@@ -9,6 +9,8 @@ from bigcopier.compiler.topology import TOPOLOGIES
 from bigcopier.kits import KitError, load_kit
 
 UNIT_KEYS = {"device", "role", "w", "l", "fingers"}
+OPTIONAL_UNIT_KEYS = {"stack"}
+MOST_STACK = 8
 SIZING_KEYS = {"c_pf", "c_s_pf", "c_mim_pf", "c_mim_ota2_pf", "state", "step", "gap_ns", "degeneration_ohm"}
 ROLES = {"memory", "cascode", "switch", "bias"}
 TOP_KEYS = ("kit", "block", "topology", "unit", "count")
@@ -27,6 +29,7 @@ class Unit:
     w: float
     l: float
     fingers: int
+    stack: int = 1
 
 
 @dataclasses.dataclass(frozen=True)
@@ -61,23 +64,16 @@ def _on_grid(path, key, value, grid_nm):
         _fail(path, key, value, f"not on the {grid_nm} nm grid")
 
 
-def load_design(path):
-    path = Path(path)
+def _read(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise DesignError(f"{path}: no such design file") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
-    for key in TOP_KEYS:
-        if key not in data:
-            _fail(path, key, MISSING, "missing key")
-    unknown = set(data) - {*TOP_KEYS, "sizing"}
-    if unknown:
-        key = sorted(unknown)[0]
-        _fail(path, key, data[key], "unknown key")
 
+def _kit(path, data):
     try:
         kit = load_kit(data["kit"])
     except (KitError, TypeError) as error:
@@ -87,12 +83,12 @@ def load_design(path):
     block = data["block"]
     if not isinstance(block, str) or not block.isidentifier():
         _fail(path, "block", block, "not a plain cell name")
-    if not isinstance(data["topology"], str) or data["topology"] not in TOPOLOGIES:
-        _fail(path, "topology", data["topology"], f"unknown topology (known: {', '.join(sorted(TOPOLOGIES))})")
-    topology = TOPOLOGIES[data["topology"]]
+    return kit
+
+
+def _units(path, data, kit):
     if not isinstance(data["unit"], dict) or not data["unit"]:
         _fail(path, "unit", data["unit"], "no units listed")
-
     units = []
     for name, entry in data["unit"].items():
         prefix = f"unit.{name}"
@@ -102,10 +98,11 @@ def load_design(path):
             _fail(path, prefix, entry, "not a table")
         for key in sorted(UNIT_KEYS - set(entry)):
             _fail(path, f"{prefix}.{key}", MISSING, "missing key")
-        for key in sorted(set(entry) - UNIT_KEYS):
+        for key in sorted(set(entry) - UNIT_KEYS - OPTIONAL_UNIT_KEYS):
             _fail(path, f"{prefix}.{key}", entry[key], "unknown key")
         if entry["device"] not in kit.DEVICES:
             _fail(path, f"{prefix}.device", entry["device"], f"not a device of kit {data['kit']}")
+        device = kit.DEVICES[entry["device"]]
         if entry["role"] not in ROLES:
             _fail(path, f"{prefix}.role", entry["role"], f"not one of {', '.join(sorted(ROLES))}")
         width = _number(path, f"{prefix}.w", entry["w"])
@@ -116,10 +113,58 @@ def load_design(path):
             if value < least:
                 _fail(path, f"{prefix}.{key}", entry[key], f"below the kit minimum of {least} um")
             _on_grid(path, f"{prefix}.{key}", value, kit.GRID)
+
+        # devices modelled over a few lengths only, such as the native one
+        if "lengths" in device:
+            shortest, longest = device["lengths"]
+            if not shortest - 1e-9 <= length <= longest + 1e-9:
+                _fail(path, f"{prefix}.l", entry["l"], f"outside the {shortest:g} to {longest:g} um that "
+                      f"{device['model']} is modelled for")
         fingers = entry["fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             _fail(path, f"{prefix}.fingers", fingers, "must be a whole number of at least 1")
-        units.append(Unit(name, f"{block}_{name}", entry["device"], entry["role"], width, length, fingers))
+        stack = entry.get("stack", 1)
+        if isinstance(stack, bool) or not isinstance(stack, int) or not 1 <= stack <= MOST_STACK:
+            _fail(path, f"{prefix}.stack", stack, f"must be a whole number from 1 to {MOST_STACK}")
+        units.append(Unit(name, f"{data['block']}_{name}", entry["device"], entry["role"], width, length, fingers,
+                          stack))
+    return units
+
+
+def load_units(path):
+    """The unit cells of a unit file, which holds kit, block and units but no topology, so that cells the
+    block does not use yet can be compiled and signed off on their own."""
+    path = Path(path)
+    data = _read(path)
+    for key in ("kit", "block", "unit"):
+        if key not in data:
+            _fail(path, key, MISSING, "missing key")
+    unknown = set(data) - {"kit", "block", "unit"}
+    if unknown:
+        key = sorted(unknown)[0]
+        _fail(path, key, data[key], "unknown key in a unit file, which holds kit, block and unit only")
+    kit = _kit(path, data)
+    return Design(path, data["kit"], kit, data["block"], tuple(_units(path, data, kit)))
+
+
+def load_design(path):
+    path = Path(path)
+    data = _read(path)
+
+    for key in TOP_KEYS:
+        if key not in data:
+            _fail(path, key, MISSING, "missing key")
+    unknown = set(data) - {*TOP_KEYS, "sizing"}
+    if unknown:
+        key = sorted(unknown)[0]
+        _fail(path, key, data[key], "unknown key")
+
+    kit = _kit(path, data)
+    block = data["block"]
+    if not isinstance(data["topology"], str) or data["topology"] not in TOPOLOGIES:
+        _fail(path, "topology", data["topology"], f"unknown topology (known: {', '.join(sorted(TOPOLOGIES))})")
+    topology = TOPOLOGIES[data["topology"]]
+    units = _units(path, data, kit)
 
     # units against the topology
     for name in data["unit"]:

@@ -103,12 +103,13 @@ def contact_stack(drawing, centre, poly=False):
     return drawing.add("met1", kdb.Box(x - pad, y - pad, x + pad, y + pad))
 
 
-def mosfet(drawing, device, width, length, fingers):
+def mosfet(drawing, device, width, length, fingers, stack=1):
     """A multi-finger thick-oxide MOSFET with its diffusion at the origin.
 
     Sources are the even contact columns, strapped on metal 1 below the device; drains are the odd ones,
-    strapped above it. The gates join in a poly bar above the diffusion that ends in a contact pad on the
-    left. Returns the metal 1 shapes of the terminals.
+    strapped above it. Between two contact columns stand stack gates in series, with bare diffusion between
+    them as the inner nodes. The gates join in a poly bar above the diffusion that ends in a contact pad on
+    the left. Returns the metal 1 shapes of the terminals.
     """
     kit = drawing.kit
     rules = kit.RULES
@@ -119,11 +120,14 @@ def mosfet(drawing, device, width, length, fingers):
     to_gate = 2 * rules["licon.11"]
     end = rules["licon.5c"]
     column = cut + 2 * to_gate
-    pitch = length + column
+    series_gap = max(rules["poly.2"], rules["poly.7"])
+    span = stack * length + (stack - 1) * series_gap
+    pitch = span + column
 
     # diffusion and its columns
-    gate_left = [end + cut + to_gate + index * pitch for index in range(fingers)]
-    centres = [end + cut // 2] + [left + length + column // 2 for left in gate_left]
+    column_left = [end + cut + to_gate + index * pitch for index in range(fingers)]
+    gate_left = [left + position * (length + series_gap) for left in column_left for position in range(stack)]
+    centres = [end + cut // 2] + [left + span + column // 2 for left in column_left]
     diff = drawing.add("diff", kdb.Box(0, 0, centres[-1] + cut // 2 + end, width))
     strips = [contact_column(drawing, x, end, width - end) for x in centres]
 
@@ -157,6 +161,11 @@ def mosfet(drawing, device, width, length, fingers):
     drawing.add(implant, grown(diff, rules["nsd.5a"]))
     if device["well"] == "p":
         drawing.add("hvntm", grown(diff, rules["hvntm.3"]))
+
+    # threshold markers of a native device
+    for layer, rule in (("lvtn", "lvtn.4b"), ("lvid", "lvid.enclosure")):
+        if layer in device.get("markers", ()):
+            drawing.add(layer, grown(diff, rules[rule]))
     return {"d": drain, "g": gate, "s": source, "diff": diff}
 
 

@@ -15,16 +15,27 @@ def nm(value_um):
 
 
 def fingers(unit):
-    """One row a finger: (instance, width um, length um); the netlist and the layout share this list."""
-    return [(f"M{index + 1}", unit.w, unit.l) for index in range(unit.fingers)]
+    """One row a device: (instance, drain node, source node, width um, length um); the netlist and the layout
+    share this list. The devices of a stacked finger run in series from s through its inner nodes to d."""
+    rows = []
+    for finger in range(1, unit.fingers + 1):
+        if unit.stack == 1:
+            rows.append((f"M{finger}", "d", "s", unit.w, unit.l))
+            continue
+        nodes = ["s", *(f"n{finger}_{position}" for position in range(1, unit.stack)), "d"]
+        for position in range(1, unit.stack + 1):
+            rows.append((f"M{finger}_{position}", nodes[position], nodes[position - 1], unit.w, unit.l))
+    return rows
 
 
 def unit_netlist(unit, kit):
     model = kit.DEVICES[unit.device]["model"]
-    lines = [f"* {unit.cell}: {unit.role} unit, {unit.device}, {unit.fingers} x {unit.w} / {unit.l} um",
-             f".subckt {unit.cell} {' '.join(PORTS)}"]
-    for name, width, length in fingers(unit):
-        lines.append(f"X{name} d g s b {model} w={width:g} l={length:g}")
+    shape = f"{unit.fingers} x {unit.w} / {unit.l} um"
+    if unit.stack > 1:
+        shape += f", {unit.stack} in series"
+    lines = [f"* {unit.cell}: {unit.role} unit, {unit.device}, {shape}", f".subckt {unit.cell} {' '.join(PORTS)}"]
+    for name, drain, source, width, length in fingers(unit):
+        lines.append(f"X{name} {drain} g {source} b {model} w={width:g} l={length:g}")
     lines.append(f".ends {unit.cell}")
     return "\n".join(lines) + "\n"
 
@@ -33,7 +44,11 @@ def unit_drawing(unit, kit):
     drawing = Drawing(kit)
     device = kit.DEVICES[unit.device]
     rows = fingers(unit)
-    terminals = mosfet(drawing, device, nm(rows[0][1]), nm(rows[0][2]), len(rows))
+
+    # count the columns, one for each device that starts at the source
+    columns = sum(1 for row in rows if row[2] == "s")
+    _, _, _, width, length = rows[0]
+    terminals = mosfet(drawing, device, nm(width), nm(length), columns, len(rows) // columns)
 
     # ring, then the well and the thick-oxide marker around everything
     inner = grown(drawing.bbox(), RING_CLEARANCE)

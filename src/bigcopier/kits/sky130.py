@@ -18,6 +18,8 @@ LAYERS = {
     "npc": (95, 20),
     "hvi": (75, 20),
     "hvntm": (125, 20),
+    "lvtn": (125, 44),
+    "lvid": (81, 60),
 }
 
 # Rule values in nm, named as in the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and the
@@ -59,11 +61,21 @@ RULES = {
     "hvi.enclosure": 185,   # thick-oxide marker around MV diffusion (Magic's HVI output grows 185)
     "hvntm.1": 700,         # HVNTM width
     "hvntm.3": 185,         # HVNTM around MV N diffusion
+    "lvtn.1a": 380,         # LVTN width
+    "lvtn.3a": 180,         # LVTN to a gate outside it
+    "lvtn.4b": 180,         # LVTN around a gate
+    "lvid.enclosure": 100,  # native marker around a gate (Magic's LVID output grows 100)
 }
 
+# Magic reads diffusion under poly with NSDM, HVI and LVTN as a native gate, nnfet with LVID over it and
+# mvnnfet (nfet_05v0_nvt) without. A regular MV NMOS gate within 350 nm of it cancels the native reading, so
+# a native unit keeps its ring between itself and other units. The native lengths are those of the model
+# bins of sky130_fd_pr__nfet_03v3_nvt (0.5 to 0.908 um), taken as 0.5 to 0.9 um.
 DEVICES = {
     "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "well": "p"},
     "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "well": "n"},
+    "nvt": {"model": "sky130_fd_pr__nfet_03v3_nvt", "well": "p", "markers": ("lvtn", "lvid"),
+            "lengths": (0.5, 0.9)},
 }
 
 # Smallest drawn sizes in um: the models' smallest bin width and rule poly.13

@@ -122,7 +122,7 @@ def frozen_units(design, current):
     topology = current.topology if current else TOPOLOGIES[DEFAULT]
     if current:
         units = {unit.name: {"device": unit.device, "role": unit.role, "w": unit.w, "l": unit.l,
-                             "fingers": unit.fingers} for unit in current.units}
+                             "fingers": unit.fingers, "stack": unit.stack} for unit in current.units}
         counts = dict(current.counts)
     else:
         units = {name: dict(draft) for name, draft in topology.units.items()}
@@ -131,7 +131,7 @@ def frozen_units(design, current):
     for role, size in design.sizes.items():
         name, key = topology.roles[role]
         per_unit = max(1, int(size.fingers / counts[key] + 0.5))
-        units[name].update(w=FINGER_WIDTH, l=round(size.length * 1e6, 4), fingers=per_unit)
+        units[name].update(w=FINGER_WIDTH, l=round(size.length * 1e6, 4), fingers=per_unit, stack=1)
         if per_unit * counts[key] != size.fingers:
             moved.append((role, size.fingers, per_unit * counts[key]))
     return topology, units, counts, moved
@@ -151,7 +151,10 @@ def design_file(result, figures, kit, command, current=None):
     lines += [f'kit = "{kit}"', f'block = "{block}"', f'topology = "{topology.name}"', "", *UNIT_NOTE, ""]
     for name, unit in units.items():
         lines += [f"[unit.{name}]", f'device = "{unit["device"]}"', f'role = "{unit["role"]}"', f"w = {unit['w']}",
-                  f"l = {unit['l']}", f"fingers = {unit['fingers']}", ""]
+                  f"l = {unit['l']}", f"fingers = {unit['fingers']}"]
+        if unit.get("stack", 1) != 1:
+            lines.append(f"stack = {unit['stack']}")
+        lines.append("")
     lines += ["# Unit instances at each device position of the topology", "[count]"]
     width = max(len(f"{key} = {value}") for key, value in counts.items())
     for key, value in counts.items():
@@ -177,6 +180,9 @@ def design_from_file(design):
         if abs(unit.w - FINGER_WIDTH) > 1e-9:
             raise DesignError(f"{design.path}: unit.{name}.w = {unit.w}: the tables answer "
                               f"{FINGER_WIDTH:g} um fingers only")
+        if unit.stack != 1:
+            raise DesignError(f"{design.path}: unit.{name}.stack = {unit.stack}: the {role} is sized as one "
+                              "device, so its unit cannot be stacked")
         sizes[role] = Size(unit.l * 1e-6, unit.fingers * design.counts[key])
     sizing = design.sizing
     return Design(sizes, sizing["c_mim_pf"] * 1e-12, sizing["c_mim_ota2_pf"] * 1e-12, sizing["state"], sizing["step"],

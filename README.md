@@ -13,6 +13,14 @@ the project's own klayout.db primitives (diffusion, poly, contacts, local interc
 the thick-oxide marker, n-well, taps and guard rings), with layer numbers and rule values taken from the
 kit's technology files.
 
+A unit may also carry `stack`, the number of devices in series in each finger (1 to 8, default 1). The
+devices of a stack share one gate and are drawn as one diffusion strip crossed by that many gates, with no
+contacts between them, and the subcircuit writes them as that many instances joined by inner nodes
+(`n1_1`, `n1_2` and so on). Besides `nfet` and `pfet`, the kit offers the native device `nvt`
+(sky130_fd_pr__nfet_03v3_nvt), whose unit is drawn with the LVTN and LVID markers and takes lengths of 0.5 to
+0.9 um only, the range of its model. The units of the sized roles cannot be stacked, because the sizing
+tool sizes each role as one device.
+
 The `topology` key of the design file names the circuit of the block, and with it the template
 `src/bigcopier/templates/int1_<topology>.spice.j2` that the block netlist is written from. The only topology
 is `folded_pair`. The `[count]` table gives the number of unit instances at each device position of the
@@ -31,6 +39,7 @@ You need these commands, run from the top of the repository.
 |---|---|
 | `make` | Creates the Python environment on first use and runs the whole chain for the design file: tables, loop study, `size --check` at tt and the compile |
 | `make compile` | Compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
+| `PYTHONPATH=src python3 -m bigcopier units tests/cases/native_units.toml --build build/native` | Compiles the unit cells of a unit file, which holds `kit`, `block` and units but no topology, into `build/native/sky130/` |
 | `make tables` | Sweeps the thick-oxide devices of both kits at five process and temperature pairs into `build/tables/` |
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
@@ -65,6 +74,10 @@ To compile another design file, give it to make (`make DESIGN=designs/other.toml
 from the working tree as `PYTHONPATH=src python3 -m bigcopier`, which is what the Makefile calls. Do not
 install it with pip, because signoff plants faults in a copy of the project and an installed package would
 run the original code there.
+
+Unit cells that the block does not use yet are compiled from a unit file with the `units` command. To sign
+them off, list them in the `[library]` of a configuration of your own that includes
+`signoff/int1_sky130.limits.toml`, and run `signoff run` on it with `--only drc,lvs,pex`.
 
 A design file that cannot be built stops the compiler with a message that names the file, the key and the
 value. In that case nothing under `build/` is changed, because every view is written to a staging folder
