@@ -11,7 +11,8 @@ BIGCOPIER = PYTHONPATH=src $(PYTHON) -m bigcopier
 TABLES = build/tables
 TABLE_KITS = sky130 ihp-sg13g2
 TABLE_SOURCES = $(wildcard src/bigcopier/tables/*.py src/bigcopier/kits/*.py) src/bigcopier/spice.py \
-	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2 src/bigcopier/templates/noise.spice.j2
+	src/bigcopier/corners.py src/bigcopier/templates/sweep.spice.j2 src/bigcopier/templates/stack_sweep.spice.j2 \
+	src/bigcopier/templates/noise.spice.j2
 
 .PHONY: all compile check tables loop size test unit-test signoff clean
 

@@ -28,6 +28,16 @@ Devices and corners
      - sky130_fd_pr__pfet_g5v0d10v5, as above
      - as above
      - 2 um
+   * - sky130
+     - nfet_03v3_nvt
+     - sky130_fd_pr__nfet_03v3_nvt, BSIM4, as above
+     - 0.5, 0.6, 0.7, 0.8, 0.9
+     - 2 um
+   * - sky130
+     - nfet_03v3_nvt_stack
+     - stacks of 1 to 8 sky130_fd_pr__nfet_03v3_nvt fingers of L = 0.9 um in series
+     - 0.9, 1.8, 2.7, 3.6, 5.4, 7.2 (total length of the stack)
+     - 2 um
    * - ihp-sg13g2
      - sg13_hv_nmos
      - PSP 103 through OSDI, sections mos_tt, mos_ss and mos_ff of ``cornerMOShv.lib``
@@ -40,7 +50,8 @@ Devices and corners
      - 2 um
 
 Every length bin edge of the SKY130 models (0.5, 0.6, 0.8, 1, 2, 4 and 8 um) is a grid point. The
-smallest IHP lengths are the kit's own limits for its high-voltage devices.
+smallest IHP lengths are the kit's own limits for its high-voltage devices. The native tables are described
+in their own section below.
 
 Each table is named after the corner that owns its process and temperature pair. The crossings share the
 table of their pair, since supply and passives do not enter a device sweep.
@@ -77,8 +88,9 @@ Grid and stored quantities
 --------------------------
 
 VGS runs from 0 to 3.6 V in 25 mV steps and VDS from 0 to 3.6 V in 100 mV steps. VSB takes the values 0 to
-1.5 V in 0.25 V steps. Each table also records the kit, the model file and its section, the temperature,
-the ngspice version, the deck that made it and the grid itself.
+1.5 V in 0.25 V steps. The native tables start VGS at -0.5 V and stop VSB at 0.75 V. Each table also records
+the kit, the model file and its section, the temperature, the ngspice version, the deck that made it and
+the grid itself.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +391,227 @@ than at ss_hot, which is why the gate side of the headroom stack binds at ss_col
 
 .. include:: device_thresholds.inc
 
+Native devices
+--------------
+
+The native device sky130_fd_pr__nfet_03v3_nvt is a 3.3 V thick-oxide n-channel device without a threshold
+implant, so its threshold is near zero and the off device of a native pair sits near or below 0 V. Its
+model covers lengths from 0.5 to 0.908 um in two bins. A 2 um finger falls in the width bin from 1 to 4 um.
+Longer native units are therefore drawn as stacks of 0.9 um fingers, and two tables are built at the five
+process and temperature pairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Unit
+     - Length axis (um)
+   * - nfet_03v3_nvt
+     - one finger, W = 2 um
+     - 0.5, 0.6, 0.7, 0.8, 0.9
+   * - nfet_03v3_nvt_stack
+     - S fingers of W/L = 2/0.9 um in series for S = 1, 2, 3, 4, 6 and 8, with one common gate, the bottom
+       finger's source as the source and every bulk on the bulk node
+     - S x 0.9 = 0.9, 1.8, 2.7, 3.6, 5.4, 7.2
+
+Both tables sweep VGS from -0.5 to 3.6 V in 25 mV steps and VDS as the other tables do. VSB takes only the
+values 0, 0.25, 0.5 and 0.75 V, which are the bulk voltages of a memory pair. The noise grid also starts at
+VGS = -0.5 V and takes the same four bulk voltages, with VDS at 0.5, 1, 2 and 3 V as before. The other
+devices keep their grids unchanged. The figures and the threshold table above leave the native tables out.
+
+The lookup and the sizing tool read a stack as one device whose length is the stack's total length, so a
+unit of four fingers is read at L = 3.6 um. The width still counts 2 um fingers, which for this table means
+stacks in parallel:
+
+.. code-block:: sh
+
+   PYTHONPATH=src python3 -m bigcopier lookup --kit sky130 --device nfet_03v3_nvt_stack --corner tt \
+       --length 3.6u --width 4u --vgs 0.4 --vds 1 --vsb 0.25
+
+The single-finger table answers at any length from 0.5 to 0.9 um and interpolates between its grid lengths
+like the other tables. The stack table answers only at its six total lengths, because a stack of another
+length is not the table interpolated. Each table records these limits in its metadata, and any other length
+stops with an error that names the table, the length and the modelled range:
+
+.. code-block:: text
+
+   build/tables/sky130/nfet_03v3_nvt-tt.npz: length = 1e-06 m is outside the modelled range of
+   sky130_fd_pr__nfet_03v3_nvt (5e-07 to 9e-07 m per finger)
+   build/tables/sky130/nfet_03v3_nvt_stack-tt.npz: length = 2e-06 m is not a modelled stack length
+   (S x 9e-07 m for S = 1, 2, 3, 4, 6, 8, 9e-07 to 7.2e-06 m)
+
+Stack quantities
+~~~~~~~~~~~~~~~~
+
+The single-finger table stores the model's own values, as the other tables do. For a stack these would be
+one finger's, so the stack sweep (``src/bigcopier/templates/stack_sweep.spice.j2``) derives every quantity at
+the stack's terminals instead. Its deck places every stack seven times. The base copy sits on the swept
+voltages, and each of the six other copies has its gate, drain or bulk moved 1 mV up or down by a series
+source, so one DC sweep solves all of them together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - How it is made for a stack
+   * - id
+     - drain terminal current of the base copy
+   * - gm, gds, gmb
+     - central differences of the drain terminal current between the up and down copies of the gate, the
+       drain and the bulk
+   * - cgg
+     - slope of the stack's gate charge along the gate: the central difference of the fingers' summed
+       intrinsic gate charge, plus each finger's cgso, cgdo and cgbo times the step that its own source,
+       drain and bulk take
+   * - cgd
+     - minus the slope of the same charge along the drain
+   * - cgs
+     - cgg - cgd - cgb, with cgb as minus the slope along the bulk, because the gate charge does not change
+       when all four terminals move together
+   * - vth
+     - the model's threshold of the bottom finger, whose source and bulk are the stack's
+   * - vdsat
+     - the drain voltage at which the top finger leaves saturation, taken as its source voltage plus its
+       own vdsat
+   * - sid, gamma
+     - ngspice ``.noise`` of the stack's drain current in the noise deck of the other tables, summed over
+       every generator of every finger except flicker; gamma from the stack's gm
+
+The intrinsic gate charge is BSIM4's ``[qg]``, which in a DC sweep leaves out the overlap charge. A run of
+one finger showed that its slope along the gate is the model's cgg without cgso and cgdo, which is why the
+overlaps are added separately.
+
+vth and vdsat are defined quantities, not the model's own for the stack. In deep off, below 10 pA, the
+model's vdsat of the top finger turns negative in stacks of two or more fingers, and the stack's vdsat with
+it. The stack of one reads the same current as the single finger at 0.9 um within 0.1 %, which
+is ngspice's relative tolerance of the two sweeps. Its gm is lower by the drop across the finger's source
+and drain resistance, which the model's own gm leaves out. At tt and VDS = 1.5 V the single finger's gm is
+0.4 % above the terminal value at 7 uA and 2.6 % above it at 800 uA, and the largest gap at a point above
+1 nA is 5.8 %.
+
+The overlap part takes the step of each finger's outer nodes, whereas the model places the overlaps behind
+the source and drain resistance. A separate run compared the four-finger stack of the tt table at nine grid
+points, from VGS = -0.4 to 3 V, with an ``.op`` and AC runs at 1 Hz of a deck of its own. id, gm, gds, gmb,
+cgg, cgs and cgd agreed within 0.06 % down to 0.5 nA. At 3 pA (VGS = -0.4 V, VDS = 0.3 V, VSB = 0.75 V) the
+table's gm was 0.7 % low and its cgs 0.3 % low. At such currents the capacitances of the inner nodes already
+shift an AC reading at 1 kHz by several percent, so the reference must be taken at a lower frequency.
+
+The unit tests compare one point of the tt stack table with simulations of their own: two 4-finger stacks
+in parallel (L = 3.6 um, W = 4 um) at VGS = 0.413 V, VDS = 1.234 V and VSB = 0.37 V. id, vth and vdsat come
+from an ``.op`` and the conductances and capacitances from AC runs at 1 kHz with each terminal driven in
+turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Table
+     - Direct simulation
+     - Difference
+   * - id
+     - 14.434 uA
+     - 14.434 uA
+     - below 0.01 %
+   * - gm
+     - 78.42 uS
+     - 78.42 uS
+     - below 0.01 %
+   * - gds
+     - 1.1861 uS
+     - 1.1861 uS
+     - below 0.01 %
+   * - gmb
+     - 13.107 uS
+     - 13.107 uS
+     - -0.01 %
+   * - cgg
+     - 30.65 fF
+     - 30.65 fF
+     - below 0.01 %
+   * - cgs
+     - 26.96 fF
+     - 26.96 fF
+     - below 0.01 %
+   * - cgd
+     - 1.566 fF
+     - 1.566 fF
+     - below 0.01 %
+   * - vth
+     - 100.5 mV
+     - 99.6 mV
+     - +0.88 %
+   * - vdsat
+     - 330.3 mV
+     - 330.3 mV
+     - below 0.01 %
+
+The vth difference comes from the interpolation along VSB. At one 4-finger stack, VGS = 0.4 V, VDS = 1 V
+and VSB = 0.25 V (a point of the noise grid) the table's sid of 5.315e-25 A²/Hz agrees with a separate
+``.noise`` run of the stack within 0.01 %, reading its whole output noise less the flicker generators of all
+four fingers. Flicker is 65 % of the drain noise there at 100 kHz, so leaving it out matters.
+
+The lower fingers of a stack are in deep triode, where the kit's BSIM4 noise is not a number. In the stack
+tables this happens at every VDS from VGS = 2.1 V up at tt and from 1.3 V up at ff_cold, and in the
+single-finger tables at VDS = 0.5 and 1 V from VGS = 1.7 V up. As for the other tables, those points stay
+nan and a lookup next to one stops.
+
+Gate voltage at 10 uA
+~~~~~~~~~~~~~~~~~~~~~
+
+The gate voltage of a native device of W/L = 4/0.9 um (two 2 um fingers) at 10 uA and VSB = 0, read from the
+single-finger tables by the sizing tool's inverse of the current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - VDS = 0.5 V
+     - VDS = 1.5 V
+   * - tt
+     - 0.112 V
+     - 0.068 V
+   * - ss_hot
+     - 0.106 V
+     - 0.060 V
+   * - ff_cold
+     - 0.127 V
+     - 0.085 V
+   * - ss_cold
+     - 0.195 V
+     - 0.154 V
+   * - ff_hot
+     - 0.035 V
+     - -0.012 V
+
+Separate DC sweeps of the two fingers gave the same values within 1 mV at tt, ss_hot and ff_cold. The drain
+lowers the gate voltage by about 45 mV per volt. ss_hot lies below tt, so at this current the higher
+temperature outweighs the slow process.
+
+Native build time
+~~~~~~~~~~~~~~~~~
+
+The native tables add 20 ngspice runs to the sky130 build. The stack's DC run is the longest of all, 26 to
+34 s per pair, and it is queued first. With ``python3 -m bigcopier tables --kit sky130 --jobs 3`` on this
+project's machine (eight cores, other work running):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - ngspice runs
+     - Time
+   * - sky130 before the native tables
+     - 20
+     - 56.0 s, 52.4 s
+   * - sky130 with the native tables
+     - 40
+     - 141.0 s, 129.3 s
+
+The IHP build is unchanged (46.6 s with three jobs). On two cores (``taskset``, two jobs) the sky130 build
+with the native tables took 174.6 s and both kits together 235 s, just inside the CI target below. The
+reduced bulk points of the native tables keep this down. With the seven bulk points of the other tables,
+their DC runs would take about 7/4 as long, an estimate from the run times that was not built.
+
 Build time
 ----------
 
@@ -402,6 +635,7 @@ eight, with the noise sweeps in. Other work was running on the machine at the sa
      - 153 s
      - 56 s
 
-Without the noise sweeps ``make tables`` took 41 s on eight cores.
+Without the noise sweeps ``make tables`` took 41 s on eight cores. These figures were measured before the
+native tables were added, and the section on native devices gives the time they add.
 
 The target for the CI set is at most 4 minutes on two cores.

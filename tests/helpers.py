@@ -44,7 +44,7 @@ def built_table(kit, device, corner):
 
 def gate_voltage(table, length, width, current, vds, vsb):
     """VGS for a drain current by bisection on the table lookup, apart from the sizing tool's own inverse."""
-    low, high = 0.0, 3.6
+    low, high = float(table.axes["vgs"][0]), float(table.axes["vgs"][-1])
     for _ in range(32):
         middle = (low + high) / 2
         if table.at(length, width, middle, vds, vsb)["id"] < current:

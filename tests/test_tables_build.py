@@ -9,8 +9,8 @@ import pytest
 from bigcopier import corners
 from bigcopier.kits import load_kit
 from bigcopier.spice import SimulationError, read_raw
-from bigcopier.tables import TableError, build
-from helpers import ROOT, run_bigcopier
+from bigcopier.tables import TableError, build, lookup
+from helpers import ROOT, built_table, run_bigcopier
 
 RESISTOR_DECK = """* resistor sweep
 v1 in 0 0
@@ -109,6 +109,51 @@ def test_short_build_writes_a_whole_table(tmp_path, short_sweep):
         assert np.all(table["sid"] > 0)
     assert (tmp_path / "ihp-sg13g2" / "runs" / "sg13_hv_nmos-ff_hot-noise" / "noise.spice").is_file()
     assert not list(table_file.parent.glob("runs/*/*.raw"))
+
+
+@pytest.fixture
+def short_stack(monkeypatch):
+    """The native stack with S = 1 to 4 only, which keeps its two ngspice runs to about 15 s."""
+    kit = load_kit("sky130")
+    counts = [1, 2, 3, 4]
+    spec = dict(kit.TABLE_DEVICES["nfet_03v3_nvt_stack"], stack=counts,
+                lengths=[round(count * 0.9, 6) for count in counts])
+    monkeypatch.setitem(kit.TABLE_DEVICES, "nfet_03v3_nvt_stack", spec)
+    return spec
+
+
+def test_short_stack_build(tmp_path, short_stack):
+    build.build_tables("sky130", ["tt"], 2, tmp_path, ["nfet_03v3_nvt_stack"])
+    table = lookup.Table(tmp_path / "sky130" / "nfet_03v3_nvt_stack-tt.npz")
+    deck = (tmp_path / "sky130" / "runs" / "nfet_03v3_nvt_stack-tt" / "sweep.spice").read_text()
+    top_fingers = [line for line in deck.splitlines() if line.startswith("x3_3_")]
+    print(f"lengths {table.axes['length'].tolist()}, id shape {table.data['id'].shape}, "
+          f"sid shape {table.noise['sid'].shape}, {len(top_fingers)} copies of the 4-finger stack")
+    assert table.data["id"].shape == (4, 4, 165, 37)
+    assert table.noise["sid"].shape == (4, 4, 42, len(build.NOISE_DRAIN_POINTS))
+    assert table.meta["stack"]["fingers"] == [1, 2, 3, 4]
+    assert table.meta["stack"]["finger_length"] == pytest.approx(0.9e-6)
+    assert len(top_fingers) == len(build.STACK_COPIES)
+    assert not list(tmp_path.rglob("*.raw"))
+
+    # a stack of one is the native finger of the full build at 0.9 um. The two sweeps converge apart within
+    # ngspice's relative tolerance of 1e-3, and the stack's gm is taken at the terminals, so it sits below the
+    # model's own by the drop across the finger's source and drain resistance.
+    single = built_table("sky130", "nfet_03v3_nvt", "tt")
+    length = int(np.flatnonzero(np.isclose(single.axes["length"], 0.9e-6))[0])
+    current, stacked = single.data["id"][length], table.data["id"][0]
+    conducting = current > 1e-9
+    worst = float(np.max(np.abs(stacked[conducting] / current[conducting] - 1)))
+    ratio = table.data["gm"][0][conducting] / single.data["gm"][length][conducting]
+    print(f"stack of one against the finger: id within {100 * worst:.1e} %, gm ratio {ratio.min():.4f} to "
+          f"{ratio.max():.4f} above 1 nA")
+    assert worst < 2e-3
+    assert np.all((ratio > 0.93) & (ratio < 1.01))
+    assert np.allclose(table.data["vth"][0], single.data["vth"][length], rtol=0, atol=1e-3)
+
+    # the current falls as fingers are added
+    point = (slice(None), 1, int(np.flatnonzero(np.isclose(table.axes["vgs"], 0.5))[0]), 15)
+    assert np.all(np.diff(table.data["id"][point]) < 0)
 
 
 def test_failed_noise_run_leaves_no_table(tmp_path, monkeypatch, short_sweep):

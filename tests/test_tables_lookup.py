@@ -1,5 +1,6 @@
 # Device table lookups against second simulations and closed-form checks
 
+import json
 import os
 import re
 import shutil
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 from bigcopier.kits import load_kit
+from bigcopier.spice import read_raw
 from bigcopier.tables import TableError, lookup
 from helpers import TABLE_DEVICES, TABLES, built_table, gate_voltage, run_bigcopier
 
@@ -428,3 +430,267 @@ def test_table_without_the_noise_part_stops(tmp_path):
             lookup.Table(path)
         result = run_bigcopier(*LOOKUP, "--tables", tmp_path / name)
         assert result.returncode != 0 and message in result.stderr
+
+
+# Native tables: the single finger down to a negative gate voltage, and stacks of 0.9 um fingers read at
+# their total length
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
+
+
+def native_deck(process, temperature, fingers, count, length, vgs, vds, vsb, control, extra=(), drain="d"):
+    """fingers parallel stacks of count native fingers, 2 um wide, written out apart from the sweep decks; the
+    bottom finger of each stack sits on the source s and the top one on drain."""
+    kit = load_kit("sky130")
+    lines = [f"* second simulation of {count}-finger native stacks",
+             f".lib {PDK_ROOT}/{kit.MODEL_LIBRARY} {kit.MODEL_SECTIONS[process]}",
+             f".temp {temperature}",
+             f"vg g 0 dc {vgs} ac 0",
+             f"vd d 0 dc {vds} ac 0",
+             "vs s 0 dc 0 ac 0",
+             f"vb b 0 dc {-vsb} ac 0",
+             *extra]
+    for stack in range(fingers):
+        nodes = ["s", *(f"n{stack}_{finger}" for finger in range(1, count)), drain]
+        lines += [f"x{stack}_{finger} {nodes[finger + 1]} g {nodes[finger]} b {NATIVE} w=2 l={length}"
+                  for finger in range(count)]
+    return "\n".join(lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def native_inner(stack, finger, quantity):
+    return f"@m.x{stack}_{finger}.m{NATIVE}[{quantity}]"
+
+
+@pytest.mark.parametrize("device", ["nfet_03v3_nvt", "nfet_03v3_nvt_stack"])
+def test_native_tables_at_every_corner(device):
+    from bigcopier.corners import CORNERS
+
+    for corner in CORNERS.values():
+        table = built_table("sky130", device, corner.name)
+        print(f"{device} at {corner.name}: {table.meta['process']}, {table.meta['temperature']} C, "
+              f"lengths {np.round(table.axes['length'] * 1e6, 3).tolist()} um")
+        assert (table.meta["process"], table.meta["temperature"]) == (corner.process, corner.temp)
+        assert table.axes["vgs"][0] == pytest.approx(-0.5) and table.axes["vgs"][-1] == pytest.approx(3.6)
+        assert np.allclose(table.axes["vsb"], [0, 0.25, 0.5, 0.75])
+        assert table.noise_axes["vgs"][0] == pytest.approx(-0.5)
+        assert np.allclose(table.noise_axes["vsb"], [0, 0.25, 0.5, 0.75])
+        assert np.isfinite(table.at(table.axes["length"][-1], table.width, -0.5, 1.5, 0.75)["id"])
+    lengths = {"nfet_03v3_nvt": [0.5, 0.6, 0.7, 0.8, 0.9], "nfet_03v3_nvt_stack": [0.9, 1.8, 2.7, 3.6, 5.4, 7.2]}
+    assert np.allclose(table.axes["length"] * 1e6, lengths[device])
+
+
+def test_native_lookup_below_zero_gate_voltage(tmp_path):
+    # eight 2 um fingers at L = 0.5 um need VGS below 0 for 20 uA
+    table = built_table("sky130", "nfet_03v3_nvt", "tt")
+    fingers, length, current, vds = 8, 0.5, 20e-6, 1.5
+    vgs = gate_voltage(table, length * 1e-6, fingers * table.width, current, vds, 0.0)
+    looked_up = table.at(length * 1e-6, fingers * table.width, vgs, vds, 0.0)
+    control = ["op", "print i(vd) " + " ".join(native_inner(stack, 0, "gm") for stack in range(fingers))]
+    simulated = run_deck(tmp_path, "sky130", native_deck("tt", 27, fingers, 1, length, vgs, vds, 0.0, control))
+    simulated_current = -simulated["i(vd)"]
+    gm = sum(value for name, value in simulated.items() if name.endswith("[gm]"))
+    print(f"nfet_03v3_nvt, 8 x 2/0.5 um: {current * 1e6:g} uA at VGS = {vgs:.4f} V from the table; .op gives "
+          f"{simulated_current * 1e6:.3f} uA, gm {looked_up['gm']:.4e} against {gm:.4e} S")
+    assert table.axes["vgs"][0] == pytest.approx(-0.5)
+    assert vgs < 0
+    assert looked_up["id"] == pytest.approx(simulated_current, rel=0.01)
+    assert looked_up["gm"] == pytest.approx(gm, rel=0.02)
+
+
+NATIVE_RANGE = "outside the modelled range of sky130_fd_pr__nfet_03v3_nvt (5e-07 to 9e-07 m per finger)"
+NATIVE_LENGTHS = [
+    ("nfet_03v3_nvt", 1.0e-6, NATIVE_RANGE),
+    ("nfet_03v3_nvt", 0.45e-6, NATIVE_RANGE),
+    ("nfet_03v3_nvt_stack", 2.0e-6, "is not a modelled stack length (S x 9e-07 m for S = 1, 2, 3, 4, 6, 8, "
+                                    "9e-07 to 7.2e-06 m)"),
+    ("nfet_03v3_nvt_stack", 4.5e-6, "is not a modelled stack length"),
+    ("nfet_03v3_nvt_stack", 0.5e-6, "is not a modelled stack length"),
+]
+
+
+@pytest.mark.parametrize("device,length,message", NATIVE_LENGTHS,
+                         ids=[f"{device}-{length * 1e6:g}um" for device, length, _ in NATIVE_LENGTHS])
+def test_native_length_outside_the_model_stops(device, length, message):
+    from bigcopier.sizing.devices import DeviceModel
+
+    table = built_table("sky130", device, "tt")
+    expected = rf"{device}-tt\.npz: length = {length:g} m .*" + re.escape(message)
+    print(f"{device} at L = {length * 1e6:g} um stops with {message!r}")
+    with pytest.raises(TableError, match=expected):
+        table.at(length, table.width, 0.3, 1.0, 0.25)
+    with pytest.raises(TableError, match=expected):
+        table.noise_at(length, table.width, 0.3, 1.0, 0.25)
+    with pytest.raises(TableError, match=expected):
+        table.vgs_for_gm_id(10, length, 1.0, 0.25)
+    with pytest.raises(TableError, match=expected):
+        DeviceModel("sky130", device, "tt", 1.0, 0.25, TABLES).point(length, 1, 5e-6)
+
+
+def test_native_lengths_inside_the_model_answer():
+    single = built_table("sky130", "nfet_03v3_nvt", "tt")
+    stack = built_table("sky130", "nfet_03v3_nvt_stack", "tt")
+    lengths = {"nfet_03v3_nvt": [0.5e-6, 0.65e-6, 0.9e-6],
+               "nfet_03v3_nvt_stack": [count * 0.9e-6 for count in (1, 2, 3, 4, 6, 8)]}
+    for table, device in ((single, "nfet_03v3_nvt"), (stack, "nfet_03v3_nvt_stack")):
+        currents = [table.at(length, table.width, 0.3, 1.0, 0.25)["id"] for length in lengths[device]]
+        print(f"{device}: " + ", ".join(f"L = {length * 1e6:g} um {value * 1e6:.2f} uA"
+                                        for length, value in zip(lengths[device], currents)))
+        assert np.all(np.isfinite(currents)) and np.all(np.diff(currents) < 0)
+
+    # a stack of one is the single finger at 0.9 um, within the sweeps' convergence tolerance
+    assert stack.at(0.9e-6, 2e-6, 0.3, 1.0, 0.25)["id"] == pytest.approx(
+        single.at(0.9e-6, 2e-6, 0.3, 1.0, 0.25)["id"], rel=2e-3)
+
+
+# Off-grid bias of the four-finger stack; sid is read at a point of the noise grid
+STACK_POINT = {"count": 4, "fingers": 2, "vgs": 0.413, "vds": 1.234, "vsb": 0.37}
+STACK_NOISE_POINT = {"count": 4, "fingers": 1, "vgs": 0.4, "vds": 1.0, "vsb": 0.25}
+
+
+def test_stack_agrees_with_a_direct_simulation(tmp_path):
+    table = built_table("sky130", "nfet_03v3_nvt_stack", "tt")
+    point = STACK_POINT
+    count, fingers = point["count"], point["fingers"]
+    looked_up = table.at(count * 0.9e-6, fingers * table.width, point["vgs"], point["vds"], point["vsb"])
+
+    # the .op gives the current and the fingers' own values, an AC run at 1 kHz from each terminal the rest
+    omega = 2 * np.pi * 1e3
+    control = ["op", f"print i(vd) v(n0_{count - 1}) {native_inner(0, 0, 'vth')} "
+                     f"{native_inner(0, count - 1, 'vdsat')}"]
+    for source in ("vg", "vd", "vb", "vs"):
+        control += [f"alter {source} acmag = 1", "ac lin 1 1e3 1e3",
+                    f"let {source}_current = real(i(vd))", f"let {source}_gate = imag(i(vg))",
+                    f"print {source}_current {source}_gate", f"alter {source} acmag = 0"]
+    deck = native_deck("tt", 27, fingers, count, 0.9, point["vgs"], point["vds"], point["vsb"], control)
+    simulated = run_deck(tmp_path, "sky130", deck)
+    direct = {
+        "id": -simulated["i(vd)"],
+        "gm": -simulated["vg_current"],
+        "gds": -simulated["vd_current"],
+        "gmb": -simulated["vb_current"],
+        "cgg": -simulated["vg_gate"] / omega,
+        "cgd": simulated["vd_gate"] / omega,
+        "cgs": simulated["vs_gate"] / omega,
+        "vth": simulated[native_inner(0, 0, "vth").lower()],
+        "vdsat": simulated[f"v(n0_{count - 1})"] + simulated[native_inner(0, count - 1, "vdsat").lower()],
+    }
+    limits = {"id": 0.02, "gm": 0.02, "gds": 0.05, "gmb": 0.05, "cgg": 0.05, "cgd": 0.05, "cgs": 0.05,
+              "vth": 0.05, "vdsat": 0.05}
+    for name in limits:
+        print(f"stack of {count}, {fingers} in parallel: {name} {looked_up[name]:.4e} from the table, "
+              f"{direct[name]:.4e} simulated ({100 * (looked_up[name] / direct[name] - 1):+.2f} %)")
+    for name, limit in limits.items():
+        assert looked_up[name] == pytest.approx(direct[name], rel=limit), name
+
+
+def test_stack_sid_agrees_with_a_lone_noise_run(tmp_path):
+    table = built_table("sky130", "nfet_03v3_nvt_stack", "tt")
+    point = STACK_NOISE_POINT
+    count = point["count"]
+    looked_up = table.noise_at(count * 0.9e-6, table.width, point["vgs"], point["vds"], point["vsb"])
+
+    # whole output noise less the flicker generators of every finger, read at the table's 100 kHz
+    control = ["alter vg acmag = 1", "ac lin 1 1e3 1e3", "let gate_driven = real(i(vd))", "print gate_driven",
+               "noise v(out) vg lin 1 1e5 1e5 1", "setplot noise1", "set filetype=binary", "write noise.raw"]
+    deck = native_deck("tt", 27, 1, count, 0.9, point["vgs"], point["vds"], point["vsb"], control,
+                       extra=["vam d sensed 0", "hout out 0 vam 1"], drain="sensed")
+    gm = -run_deck(tmp_path, "sky130", deck)["gate_driven"]
+    vectors = read_raw(tmp_path / "noise.raw")
+    flicker = [name for name in vectors if name.endswith(".1overf")]
+    fingers_seen = {name.split(".")[2] for name in flicker}
+    whole = float(vectors["onoise_spectrum"][0] ** 2)
+    sid = whole - float(sum(vectors[name][0] ** 2 for name in flicker))
+    gamma = sid / (4 * 1.380649e-23 * (27 + 273.15) * gm)
+    print(f"stack of {count}: sid {looked_up['sid']:.4e} A^2/Hz from the table, {sid:.4e} A^2/Hz from a lone run "
+          f"without the flicker of {len(fingers_seen)} fingers ({100 * (1 - sid / whole):.1f} % of the whole); "
+          f"gamma {looked_up['gamma']:.3f} against {gamma:.3f}")
+    assert len(fingers_seen) == count
+    assert looked_up["sid"] == pytest.approx(sid, rel=0.05)
+    assert looked_up["gamma"] == pytest.approx(gamma, rel=0.05)
+
+
+def test_stack_reads_as_one_device_in_the_sizing_model():
+    from bigcopier.sizing.devices import DeviceModel
+
+    table = built_table("sky130", "nfet_03v3_nvt_stack", "tt")
+    model = DeviceModel("sky130", "nfet_03v3_nvt_stack", "tt", 1.0, 0.25, TABLES)
+    point = model.point(3.6e-6, 2, 10e-6)
+    looked_up = table.at(3.6e-6, 2 * table.width, float(point["vgs"]), 1.0, 0.25)
+    print(f"two 4-finger stacks at 10 uA: VGS {float(point['vgs']):.4f} V, gm {float(point['gm']):.4e} S, "
+          f"lookup at that VGS {looked_up['id'] * 1e6:.3f} uA, gm {looked_up['gm']:.4e} S")
+    assert looked_up["id"] == pytest.approx(10e-6, rel=0.01)
+    assert float(point["gm"]) == pytest.approx(looked_up["gm"], rel=0.01)
+
+
+NATIVE_LOOKUP = ["lookup", "--kit", "sky130", "--device", "nfet_03v3_nvt", "--corner", "tt", "--length", "0.5u",
+                 "--width", "16u", "--vgs", "-0.2", "--vds", "1.5"]
+STACK_LOOKUP = ["lookup", "--kit", "sky130", "--device", "nfet_03v3_nvt_stack", "--corner", "ss_hot", "--length",
+                "3.6u", "--width", "2u", "--vgs", "0.4", "--vds", "1", "--vsb", "0.25"]
+
+
+def test_lookup_command_reads_the_native_tables():
+    for arguments in (NATIVE_LOOKUP, STACK_LOOKUP):
+        built_table("sky130", arguments[4], arguments[6])
+        result = run_bigcopier(*arguments, "--tables", TABLES)
+        print(" ".join(arguments[1:]) + "\n" + result.stdout)
+        assert result.returncode == 0, result.stderr
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+        for name in ("id", "gm", "gds", "cgg", "sid"):
+            assert float(printed[name]) > 0
+
+
+def test_native_lookup_command_errors(tmp_path):
+    built_table("sky130", "nfet_03v3_nvt", "tt")
+    built_table("sky130", "nfet_03v3_nvt_stack", "ss_hot")
+    truncated = tmp_path / "truncated"
+    (truncated / "sky130").mkdir(parents=True)
+    whole = (TABLES / "sky130" / "nfet_03v3_nvt-tt.npz").read_bytes()
+    (truncated / "sky130" / "nfet_03v3_nvt-tt.npz").write_bytes(whole[: len(whole) // 3])
+    garbled = tmp_path / "garbled"
+    (garbled / "sky130").mkdir(parents=True)
+    stack = (TABLES / "sky130" / "nfet_03v3_nvt_stack-ss_hot.npz").read_bytes()
+    middle = len(stack) // 2
+    (garbled / "sky130" / "nfet_03v3_nvt_stack-ss_hot.npz").write_bytes(
+        stack[:middle] + bytes(255 - byte for byte in stack[middle:middle + 4096]) + stack[middle + 4096:])
+    missing = tmp_path / "missing"
+    (missing / "sky130").mkdir(parents=True)
+
+    def without_finger_length(arrays):
+        meta = json.loads(str(arrays["meta"]))
+        del meta["stack"]["finger_length"]
+        arrays["meta"] = np.array(json.dumps(meta))
+
+    def other_counts(arrays):
+        meta = json.loads(str(arrays["meta"]))
+        meta["stack"]["fingers"] = [1, 2, 3, 4, 5, 6]
+        arrays["meta"] = np.array(json.dumps(meta))
+
+    source = TABLES / "sky130" / "nfet_03v3_nvt_stack-ss_hot.npz"
+    rewritten(tmp_path / "no_finger_length", source, without_finger_length)
+    rewritten(tmp_path / "other_counts", source, other_counts)
+
+    cases = [
+        (replace(NATIVE_LOOKUP, "--length", "1u") + ["--tables", TABLES],
+         "nfet_03v3_nvt-tt.npz: length = 1e-06 m is outside the modelled range of sky130_fd_pr__nfet_03v3_nvt "
+         "(5e-07 to 9e-07 m per finger)"),
+        (replace(NATIVE_LOOKUP, "--length", "0.45u") + ["--tables", TABLES],
+         "nfet_03v3_nvt-tt.npz: length = 4.5e-07 m is outside the modelled range"),
+        (replace(STACK_LOOKUP, "--length", "2u") + ["--tables", TABLES],
+         "nfet_03v3_nvt_stack-ss_hot.npz: length = 2e-06 m is not a modelled stack length"),
+        (replace(NATIVE_LOOKUP, "--vgs", "-0.6") + ["--tables", TABLES],
+         "nfet_03v3_nvt-tt.npz: vgs = -0.6 V is outside the swept grid (-0.5 to 3.6 V)"),
+        (replace(NATIVE_LOOKUP, "--vds", "1") + ["--vsb", "1", "--tables", TABLES],
+         "nfet_03v3_nvt-tt.npz: vsb = 1 V is outside the swept grid (0 to 0.75 V)"),
+        (NATIVE_LOOKUP + ["--tables", truncated], "nfet_03v3_nvt-tt.npz: unreadable table"),
+        (STACK_LOOKUP + ["--tables", garbled], "nfet_03v3_nvt_stack-ss_hot.npz: unreadable table"),
+        (NATIVE_LOOKUP + ["--tables", missing], "nfet_03v3_nvt-tt.npz: no table for corner tt"),
+        (STACK_LOOKUP + ["--tables", tmp_path / "no_finger_length"],
+         "nfet_03v3_nvt_stack-ss_hot.npz: unreadable table (length limits in the metadata)"),
+        (STACK_LOOKUP + ["--tables", tmp_path / "other_counts"],
+         "nfet_03v3_nvt_stack-ss_hot.npz: unreadable table (the stack lengths are not its length axis)"),
+    ]
+    for arguments, message in cases:
+        result = run_bigcopier(*arguments)
+        print(f"{message}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+        assert result.returncode != 0
+        assert message in result.stderr
+        assert "Traceback" not in result.stderr

@@ -94,6 +94,15 @@ OPERATING_POINT = {
 # Every length bin edge of the models (0.5, 0.6, 0.8, 1, 2, 4 and 8 um) is a grid point
 TABLE_LENGTHS = [0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0]
 
+# Native devices. The models' length bins end at 0.908 um, so longer native units are stacks of 0.9 um
+# fingers on one gate, tabled by their total length. The gate axis starts below zero because the off device
+# of a native pair sits near or below 0 V, and the bulk points are those of a memory pair.
+NATIVE_LENGTHS = [0.5, 0.6, 0.7, 0.8, 0.9]
+NATIVE_STACK = [1, 2, 3, 4, 6, 8]
+NATIVE_FINGER_LENGTH = 0.9
+NATIVE_GATE_START = -0.5
+NATIVE_BULK_POINTS = (0.0, 0.25, 0.5, 0.75)
+
 TABLE_DEVICES = {
     "nfet_g5v0d10v5": {
         "subckt": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -109,12 +118,40 @@ TABLE_DEVICES = {
         "width": 2.0,
         "lengths": TABLE_LENGTHS,
     },
+    "nfet_03v3_nvt": {
+        "subckt": "sky130_fd_pr__nfet_03v3_nvt",
+        "inner": "m.{instance}.msky130_fd_pr__nfet_03v3_nvt",
+        "polarity": "n",
+        "width": 2.0,
+        "lengths": NATIVE_LENGTHS,
+        "model_lengths": (NATIVE_LENGTHS[0], NATIVE_LENGTHS[-1]),
+        "gate_start": NATIVE_GATE_START,
+        "bulk_points": NATIVE_BULK_POINTS,
+        "figures": False,
+    },
+    "nfet_03v3_nvt_stack": {
+        "subckt": "sky130_fd_pr__nfet_03v3_nvt",
+        "inner": "m.{instance}.msky130_fd_pr__nfet_03v3_nvt",
+        "polarity": "n",
+        "width": 2.0,
+        "stack": NATIVE_STACK,
+        "finger_length": NATIVE_FINGER_LENGTH,
+        "lengths": [round(count * NATIVE_FINGER_LENGTH, 6) for count in NATIVE_STACK],
+        "gate_start": NATIVE_GATE_START,
+        "bulk_points": NATIVE_BULK_POINTS,
+        "figures": False,
+    },
 }
 
 # BSIM4 noise generators of one instance in ngspice's noise summary, and the flicker generator that the
 # tables leave out of sid
 NOISE_PREFIX = "onoise.{inner}."
 FLICKER = ("1overf",)
+
+# Gate charge of a stack. BSIM4's [qg] in a DC sweep holds the intrinsic gate charge alone (its slope along
+# the gate is cgg without cgso and cgdo), so the stack sweep adds the overlaps from their capacitances.
+GATE_CHARGE = "qg"
+OVERLAPS = {"source": "cgso", "drain": "cgdo", "bulk": "cgbo"}
 
 # MIM storage capacitor at nominal, C = area_capacitance (w + growth)(l + growth) in F with w and l in um.
 # The values are sw_cap_mim_ca and sw_cap_mim_dw of libs.tech/combined/continuous/parameters_cap_nom.spice, and

@@ -40,6 +40,7 @@ class DeviceModel:
         self._noise = {}
 
     def length_index(self, length):
+        self.table.check_length(length)
         matches = np.flatnonzero(np.isclose(self.lengths, length, rtol=1e-6))
         if not len(matches):
             raise TableError(f"{self.table.path}: length = {length:g} m is not a grid length")

@@ -17,6 +17,11 @@ def _lengths(spec):
     return [spec["lengths"][0], 1.0, 4.0]
 
 
+def _figure_devices(kit):
+    # the native tables stop at 0.9 um per finger or hold stacks, so they have no curves at 1 um and 4 um
+    return [(device, spec) for device, spec in kit.TABLE_DEVICES.items() if spec.get("figures", True)]
+
+
 def _curves(table, length_um):
     """Current density, gm / ID and gm / gds along the gate sweep, above leakage-dominated currents."""
     gates, values = table.column(length_um * 1e-6, FIGURE_VDS, 0.0)
@@ -31,7 +36,7 @@ def write_figures(out="doc", tables="build/tables"):
     written = []
     for kit_name in KITS:
         kit = load_kit(kit_name)
-        for device, spec in kit.TABLE_DEVICES.items():
+        for device, spec in _figure_devices(kit):
             table = load_table(kit_name, device, "tt", tables)
             curves = [(f"L = {length:g} um", *_curves(table, length)) for length in _lengths(spec)]
             width = f"W = {spec['width']:g} um, VDS = {FIGURE_VDS:g} V, VSB = 0, tt"
@@ -54,7 +59,7 @@ def write_figures(out="doc", tables="build/tables"):
     rows = []
     for kit_name in KITS:
         kit = load_kit(kit_name)
-        for device, spec in kit.TABLE_DEVICES.items():
+        for device, spec in _figure_devices(kit):
             for length in (spec["lengths"][0], 1.0):
                 cells = []
                 for pair in pairs:

@@ -118,7 +118,25 @@ class Table:
             values = self.axes[axis]
             if len(values) < 4 or np.any(np.diff(values) <= 0):
                 raise TableError(f"{self.path}: unreadable table ({axis} axis is not rising with 4 or more points)")
+        self._load_limits()
         self._load_noise(contents)
+
+    def _load_limits(self):
+        """Length limits that a native table records; a stack table's lengths must be its length axis."""
+        self.model_lengths, self.stack = None, None
+        try:
+            if "model_lengths" in self.meta:
+                low, high = (float(value) for value in self.meta["model_lengths"])
+                self.model_lengths = (low, high)
+            if "stack" in self.meta:
+                fingers = [int(count) for count in self.meta["stack"]["fingers"]]
+                self.stack = (fingers, float(self.meta["stack"]["finger_length"]))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{self.path}: unreadable table (length limits in the metadata)") from None
+        if self.stack:
+            totals = np.array(self.stack[0]) * self.stack[1]
+            if totals.shape != self.axes["length"].shape or not np.allclose(totals, self.axes["length"], rtol=1e-6):
+                raise TableError(f"{self.path}: unreadable table (the stack lengths are not its length axis)")
 
     def _load_noise(self, contents):
         missing = [name for name in (*NOISE_QUANTITIES, *NOISE_AXES, "noise_frequency") if name not in contents]
@@ -145,7 +163,27 @@ class Table:
             if len(values) < 4 or not np.all(np.diff(values) > 0):
                 raise TableError(f"{self.path}: unreadable table ({axis} axis is not rising with 4 or more points)")
 
+    def check_length(self, length):
+        """Stop at a length that the table's model does not cover, where the table records its limits.
+
+        A native table holds the model's own range of lengths per finger. A stack table holds only the total
+        lengths of its listed finger counts, since a stack of another length is not the table interpolated."""
+        if self.stack:
+            fingers, finger_length = self.stack
+            totals = np.array(fingers) * finger_length
+            if not np.isfinite(length) or not np.any(np.isclose(totals, length, rtol=1e-6, atol=0)):
+                counts = ", ".join(str(count) for count in fingers)
+                raise TableError(f"{self.path}: length = {length:g} m is not a modelled stack length (S x "
+                                 f"{finger_length:g} m for S = {counts}, {totals[0]:g} to {totals[-1]:g} m)")
+        if self.model_lengths:
+            low, high = self.model_lengths
+            slack = 1e-9 * high
+            if not np.isfinite(length) or length < low - slack or length > high + slack:
+                raise TableError(f"{self.path}: length = {length:g} m is outside the modelled range of "
+                                 f"{self.meta.get('model', 'the model')} ({low:g} to {high:g} m per finger)")
+
     def _check(self, length, width, vgs, vds, vsb):
+        self.check_length(length)
         # the models move with width (narrow-width effects and width bins), so only whole fingers of the
         # swept width scale linearly
         fingers = width / self.width if np.isfinite(width) else np.nan
@@ -192,6 +230,7 @@ class Table:
         """Drain thermal noise current PSD sid (A^2/Hz) at one bias point, scaled to width, and gamma =
         sid / (4 k T gm), which is nan where gm is below LEAST_GM_DENSITY."""
         grid = self.noise_axes
+        self.check_length(length)
         length, vsb, vgs, vds = (_within(self.path, name, value, grid[name], unit, "noise grid")
                                  for name, value, unit in (("length", length, "m"), ("vsb", vsb, "V"),
                                                            ("vgs", vgs, "V"), ("vds", vds, "V")))

@@ -12,7 +12,9 @@ vds drain 0 0
 vsb bulk 0 0
 {% for instance in instances %}
 {{ instance.ammeter }} drain {{ instance.drain }} 0
-{{ instance.line }}
+{% for line in instance.lines %}
+{{ line }}
+{% endfor %}
 {{ instance.sense }} {{ instance.upper }} {{ instance.lower }} {{ instance.ammeter }} 1
 {% endfor %}
 

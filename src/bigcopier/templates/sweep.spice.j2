@@ -8,7 +8,9 @@ vds drain 0 0
 vsb bulk 0 0
 {% for instance in instances %}
 {{ instance.ammeter }} drain {{ instance.drain }} 0
-{{ instance.line }}
+{% for line in instance.lines %}
+{{ line }}
+{% endfor %}
 {% endfor %}
 
 .control
@@ -22,7 +24,7 @@ save i({{ instance.ammeter }}) {{ instance.saves | join(' ') }}
 
 * VSB = {{ point.vsb }} V
 alter vsb dc = {{ point.bulk }}
-dc vgs 0 {{ gate_stop }} {{ gate_step }} vds 0 {{ drain_stop }} {{ drain_step }}
+dc vgs {{ gate_start }} {{ gate_stop }} {{ gate_step }} vds 0 {{ drain_stop }} {{ drain_step }}
 write {{ point.raw }}
 {% endfor %}
 .endc

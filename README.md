@@ -31,7 +31,7 @@ You need these commands, run from the top of the repository.
 |---|---|
 | `make` | Creates the Python environment on first use and runs the whole chain for the design file: tables, loop study, `size --check` at tt and the compile |
 | `make compile` | Compiles the design file into `build/sky130/spice/` and `build/sky130/gds/` |
-| `make tables` | Sweeps the thick-oxide devices of both kits at five process and temperature pairs into `build/tables/` |
+| `make tables` | Sweeps the thick-oxide devices of both kits, and the SKY130 native device with its stacks, at five process and temperature pairs into `build/tables/` |
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
