@@ -11,7 +11,11 @@ from test_units import drawn_gate_area, netlist_gate_area
 
 PATCH = CASES / "extra_memory_finger.patch"
 CELL = "int1_mem_n"
-FINGERS = {unit.cell: unit.fingers for unit in load_design(DESIGN).units}[CELL]
+UNIT = {unit.cell: unit for unit in load_design(DESIGN).units}[CELL]
+
+# a stacked unit draws stack devices in series for each finger
+FINGERS = UNIT.fingers * UNIT.stack
+MORE = (UNIT.fingers + 1) * UNIT.stack
 
 
 def make_compile(project, build):
@@ -48,7 +52,7 @@ def test_patch_in_a_copy_changes_only_the_copy(tmp_path):
 
     patched = make_compile(copy, copy / "build")
     print(f"  original {CELL}: {fingers_of(original)} devices and gates, copy: {fingers_of(patched)}")
-    assert fingers_of(patched) == (FINGERS + 1, FINGERS + 1)
+    assert fingers_of(patched) == (MORE, MORE)
     assert (patched / "spice" / f"{CELL}.spice").read_text() != netlists_before[f"{CELL}.spice"]
     assert (patched / "spice" / "int1.spice").read_text() != netlists_before["int1.spice"]
 

@@ -8,11 +8,15 @@ import pytest
 from bigcopier.design import load_design
 from bigcopier.sizing import int1
 from bigcopier.sizing.report import design_from_file
-from helpers import DESIGN, TABLES, built_table
+from helpers import CASES, DESIGN, TABLES, built_table
 
 # design review T1's point: gm of 100 uS at 10 uA, gm R = 4 with leg resistors, gamma 2/3 for every device
 T1_GM = 100e-6
 T1_GAIN = 5.0
+
+
+# the model's enhancement-pair tests run on the folded pair's last frozen design
+FOLDED = CASES / "folded_pair.toml"
 
 
 @pytest.fixture(scope="module")
@@ -20,7 +24,7 @@ def frozen():
     for corner in ("tt", "ss_hot", "ff_cold"):
         built_table("sky130", "nfet_g5v0d10v5", corner)
         built_table("sky130", "pfet_g5v0d10v5", corner)
-    return design_from_file(load_design(DESIGN))
+    return design_from_file(load_design(FOLDED))
 
 
 @pytest.fixture(scope="module")

@@ -12,7 +12,7 @@ from bigcopier.compiler.netlist import NetlistError, check_block, mim_side, um_t
 from bigcopier.design import load_design
 from bigcopier.kits import load_kit
 from bigcopier.spice import SimulationError, run_ngspice
-from helpers import DESIGN, TABLES, run_bigcopier
+from helpers import CASES, DESIGN, TABLES, run_bigcopier
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "dp", "dn", "phi1", "phi2", "ibias")
 IDEAL = set("RCLVIEFGHB")
@@ -25,8 +25,15 @@ OTHER_COUNTS = {"reference": 2, "load": 3, "conv_load": 2, "conveyor": 2, "sink_
                 "ref_diode_p": 3, "cm_stack": 2}
 
 
-def instances_per_cell(count):
-    """Instances of each unit in the template, written out from its positions."""
+def instances_per_cell(count, topology="folded_pair"):
+    """Instances of each unit in the template, written out from its positions. The native pair's templates
+    take the common-mode reference from a ref_p stack into two native diode levels, and the cascode gate from
+    two dio_cp diodes."""
+    if topology != "folded_pair":
+        cells = instances_per_cell(count)
+        del cells["dio_cm"]
+        cells.update(ref_p=cells["ref_p"] + count["ref_stack_p"], dio_cp=2, dio_cmn=2 * count["cm_stack"])
+        return cells
     return {
         "sw_p": 17 + 4 * count["switch"],
         "sw_n": 4 + 4 * count["switch"],
@@ -143,19 +150,21 @@ def printed(log):
     return values
 
 
+@pytest.mark.parametrize("source", [DESIGN, CASES / "folded_pair.toml"], ids=["native_pair", "folded_pair"])
 @pytest.mark.parametrize("counts", [None, OTHER_COUNTS], ids=["design", "other_counts"])
-def test_instances_follow_the_counts(tmp_path, counts):
-    design = DESIGN
+def test_instances_follow_the_counts(tmp_path, counts, source):
+    design = source
     if counts:
         design = tmp_path / "other.toml"
-        design.write_text(with_counts(DESIGN.read_text(), counts))
+        design.write_text(with_counts(source.read_text(), counts))
     print(f"checking the instance count of every unit in the netlist of {design.name}")
     count = load_design(design).counts
     rows = block_instances(compile_block(design, tmp_path / "build"))
     found = {}
     for _, _, cell in rows:
         found[cell] = found.get(cell, 0) + 1
-    expected = {f"int1_{name}": value for name, value in instances_per_cell(count).items()}
+    expected = {f"int1_{name}": value
+                for name, value in instances_per_cell(count, load_design(design).topology.name).items()}
     for cell, value in expected.items():
         print(f"  {cell}: {found.get(cell, 0)} instances, {value} expected")
     assert {cell: value for cell, value in found.items() if cell in expected} == expected

@@ -9,7 +9,7 @@ from bigcopier.design import load_design
 from bigcopier.sizing import chapter, devices, int1
 from bigcopier.sizing.report import design_from_file
 from bigcopier.tables import TableError
-from helpers import DESIGN, TABLES, built_table, gate_voltage, run_bigcopier
+from helpers import CASES, DESIGN, TABLES, built_table, gate_voltage, run_bigcopier
 
 KELVIN = 273.15
 BOLTZMANN = 1.380649e-23
@@ -59,12 +59,16 @@ def test_chapter_storage_misses_70_db_at_85_c():
     assert float(printed["snr_db"]) == pytest.approx(69.96, abs=0.02)
 
 
+# the model's enhancement-pair tests run on the folded pair's last frozen design
+FOLDED = CASES / "folded_pair.toml"
+
+
 @pytest.fixture(scope="module")
 def frozen():
     for corner in ("tt", "ss_hot", "ff_cold", "ss_cold"):
         built_table("sky130", "nfet_g5v0d10v5", corner)
         built_table("sky130", "pfet_g5v0d10v5", corner)
-    return design_from_file(load_design(DESIGN))
+    return design_from_file(load_design(FOLDED))
 
 
 @pytest.fixture(scope="module")

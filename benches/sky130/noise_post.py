@@ -17,7 +17,8 @@ UNIT_CURRENT = 5e-6
 AMPLITUDE = 0.85
 OSR = 128
 PIN_TOLERANCE = 10e-3
-DESIGN = "designs/int1_sky130.toml"
+# the design file whose prediction the bench is held to; the project's runner names an attempt's own
+DESIGN = os.environ.get("BIGCOPIER_DESIGN", "designs/int1_sky130.toml")
 
 SWITCH_DEVICES = ("onoise.m.xdut.xsw1", "onoise.m.xdut.xsw2")
 SWITCH_RESISTORS = ("onoise_rsw",)

@@ -68,16 +68,16 @@ foreach sign 1 -1
     reset
     save v(phi1) v(phi2) i(vop) i(von) i(vdd)
     * pair probes, written by bigcopier bench for the netlist it runs
-    save @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair1_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_p1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xdut.xpair2_n1.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair3_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-    save @m.xdut.xpair3_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+    save @m.xdut.xpair1_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair1_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair1_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair1_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair1_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair1_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair1_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair1_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair2_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair2_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair2_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair2_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair2_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpair2_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gds] @m.xdut.xpair2_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpair2_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair3_p0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
+    save @m.xdut.xpair3_n0.xm1_1.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_2.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_3.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_4.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_5.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_6.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_7.msky130_fd_pr__nfet_03v3_nvt[cgg] @m.xdut.xpair3_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[cgg]
     save @m.xdut.xtail1_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xtail2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]

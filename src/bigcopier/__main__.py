@@ -102,7 +102,8 @@ def size_command(args):
         if args.state is not None or args.step is not None:
             sized = dataclasses.replace(sized, state=sized.state if args.state is None else args.state,
                                         step=sized.step if args.step is None else args.step)
-        for line in report.check_lines(evaluate(sized, Corner(args.corner, design.kit_name, args.tables))):
+        corner = Corner(args.corner, design.kit_name, args.tables, memory=sized.variant.memory)
+        for line in report.check_lines(evaluate(sized, corner)):
             print(line)
         return
 
@@ -113,18 +114,29 @@ def size_command(args):
     elif args.freeze:
         print(f"size: no design file at {args.design}, so the units and counts start from the topology's drafts")
 
+    # the topology's levers set the model's variant and the degeneration the search sets
+    from bigcopier.compiler.topology import DEFAULT, TOPOLOGIES
+    from bigcopier.sizing.int1 import topology_variant
+    name = args.topology or (current.topology.name if current else DEFAULT)
+    if name not in TOPOLOGIES:
+        raise SystemExit(f"size: unknown topology {name!r} (known: {', '.join(sorted(TOPOLOGIES))})")
+    topology = TOPOLOGIES[name]
+    loop_gain = topology.levers.get("loop_gain", args.loop_gain)
+
     study = load_study(args.loop)
-    result = solve(study, args.kit, args.tables, gap=args.gap * 1e-9, loop_gain=args.loop_gain)
+    result = solve(study, args.kit, args.tables, gap=args.gap * 1e-9, loop_gain=loop_gain,
+                   variant=topology_variant(topology))
     figures = result["figures"]
     command = "python3 -m bigcopier size" + (f" --gap {args.gap:g}" if args.gap != 10 else "") + \
-        (f" --loop-gain {args.loop_gain:g}" if args.loop_gain else "")
+        (f" --loop-gain {args.loop_gain:g}" if args.loop_gain else "") + \
+        (f" --topology {args.topology}" if args.topology else "")
     folder = f"{args.build}/{args.kit}/int1"
     print(f"size: {report.write(f'{folder}/sizing.toml', report.sizing_toml(result, figures, command))}")
     print(f"size: {report.write(f'{folder}/sizing_report.txt', report.report_text(result, figures, command))}")
     for line in report.summary_lines(result, figures):
         print(line)
     if args.freeze:
-        text = report.design_file(result, figures, args.kit, command + " --freeze", current)
+        text = report.design_file(result, figures, args.kit, command + " --freeze", current, topology)
         path = report.write(args.design, text)
         print(f"size: froze {path}")
 
@@ -140,9 +152,15 @@ def bench_command(args):
     from bigcopier.benches import run_bench
 
     for corner in args.corner:
-        for name, value in run_bench(args.name, corner, args.build, args.netlist).items():
+        for name, value in run_bench(args.name, corner, args.build, args.netlist, args.design).items():
             print(f"{args.name}.{name} = {value:.6g}" if len(args.corner) == 1 else
                   f"{corner}: {args.name}.{name} = {value:.6g}")
+
+
+def bench_figure_command(args):
+    from bigcopier.benches import settling_figure
+
+    print(f"bench-figure: {settling_figure(args.corner, args.build, args.netlist, args.out)}")
 
 
 def lookup_command(args):
@@ -214,6 +232,7 @@ def main(argv=None):
     size_parser.add_argument("--step", type=float, help="size of the settling step for --check, in I "
                              "(default: the design file's)")
     size_parser.add_argument("--freeze", action="store_true", help="write the sizes into --design")
+    size_parser.add_argument("--topology", help="topology to size and freeze (default: the design file's)")
     size_parser.add_argument("--design", default="designs/int1_sky130.toml", help="design file that --freeze writes")
     size_parser.add_argument("--gap", type=float, default=10.0, help="non-overlap gap of the clocks in ns (default: 10)")
     size_parser.add_argument("--loop-gain", type=float, default=0.0,
@@ -222,6 +241,13 @@ def main(argv=None):
     size_parser.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
     size_parser.add_argument("--build", default="build", help="build folder (default: build)")
     size_parser.set_defaults(run=size_command)
+
+    figure_parser = commands.add_parser("bench-figure", help="plot the settling bench's states at a corner")
+    figure_parser.add_argument("--corner", default="ss_hot")
+    figure_parser.add_argument("--build", default="build", help="build folder (default: build)")
+    figure_parser.add_argument("--netlist", default="build/sky130/spice/int1.spice", help="block netlist to simulate")
+    figure_parser.add_argument("--out", default="doc/figures", help="figure folder (default: doc/figures)")
+    figure_parser.set_defaults(run=bench_figure_command)
 
     size_figures_parser = commands.add_parser("size-figures", help="write the figures of doc/sizing_study.rst")
     size_figures_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
@@ -235,6 +261,8 @@ def main(argv=None):
     bench_parser.add_argument("--corner", action="append", required=True, help="corner or crossing, repeatable")
     bench_parser.add_argument("--build", default="build", help="build folder (default: build)")
     bench_parser.add_argument("--netlist", default="build/sky130/spice/int1.spice", help="block netlist to simulate")
+    bench_parser.add_argument("--design", help="design file whose prediction the noise bench is held to "
+                                               "(default: designs/int1_sky130.toml)")
     bench_parser.set_defaults(run=bench_command)
 
     lookup_parser = commands.add_parser("lookup", help="device quantities at one bias point, in SI units")

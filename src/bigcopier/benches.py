@@ -120,7 +120,7 @@ def figures_of(text):
     return found
 
 
-def run_bench(name, corner_name, build="build", netlist=NETLIST):
+def run_bench(name, corner_name, build="build", netlist=NETLIST, design=None):
     """Run one bench at one corner or crossing in its own folder and return its printed figures."""
     if name not in BENCHES:
         raise SimulationError(f"unknown bench {name!r} (known: {', '.join(BENCHES)})")
@@ -148,6 +148,8 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST):
     # post script with the variables signoff sets
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner_name,
                        SIGNOFF_PROCESS=corner.process, SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_TEMP=f"{corner.temp:g}")
+    if design:
+        environment["BIGCOPIER_DESIGN"] = str(Path(design).resolve())
     try:
         result = subprocess.run([sys.executable, str(post_path)], cwd=ROOT, env=environment, capture_output=True,
                                 text=True, timeout=RUN_SECONDS)
@@ -158,3 +160,36 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST):
         raise SimulationError(f"{post_path.name} failed in {folder}: {result.stderr.strip()}")
     figures.update(figures_of(result.stdout))
     return figures
+
+
+SETTLING_FIGURE = "python3 -m bigcopier bench-figure"
+OUTPUT_SCALE = 0.5
+UNIT_CURRENT = 5e-6
+
+
+def settling_figure(corner_name="ss_hot", build="build", netlist=NETLIST, out="doc/figures"):
+    """Run the settling bench at a corner and plot the state read from OTA3 against time over the step
+    period, both polarities, with each half phase alone at 2.048 MHz against the slow reference."""
+    from bigcopier.spice import read_raw
+    from bigcopier.svgplot import plot
+
+    run_bench("settling", corner_name, build, netlist)
+    folder = (ROOT / build / "bench" / "settling" / corner_name).resolve()
+    series = []
+    for polarity, sign in (("pos", 1), ("neg", -1)):
+        for index, label in ((0, "reference"), (1, "phi1 fast"), (2, "phi2 fast")):
+            vectors = read_raw(folder / f"settling_{polarity}_{index}.raw")
+            time = vectors["time"]
+            state = (vectors["i(vop)"] - vectors["i(von)"]) / OUTPUT_SCALE / UNIT_CURRENT
+
+            # show from the preloaded state to the read period, thinned to about 600 points
+            keep = (time > 4.5e-6) & (time < 16.8e-6)
+            step = max(1, int(keep.sum() // 600))
+            series.append((f"{label}, {'+' if sign > 0 else '-'}", time[keep][::step] * 1e6,
+                           state[keep][::step]))
+    svg = plot(series, f"Settling bench at {corner_name}: state read from OTA3", "time (us)", "state (I)",
+               SETTLING_FIGURE, legend="lower right")
+    path = ROOT / out / f"settling-{corner_name}.svg"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(svg)
+    return path

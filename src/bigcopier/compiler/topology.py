@@ -92,7 +92,8 @@ def _native_units():
     units = {name: dict(draft) for name, draft in FOLDED_PAIR.units.items()}
     units["mem_n"] = {"device": "nvt", "role": "memory", "w": 2.0, "l": 0.9, "fingers": 1, "stack": 4}
     units["cmr_n"] = {"device": "nvt", "role": "bias", "w": 2.0, "l": 0.9, "fingers": 1}
-    units["dio_cmn"] = {"device": "nvt", "role": "bias", "w": 0.5, "l": 0.9, "fingers": 1, "stack": 4}
+    units["dio_cmn"] = {"device": "nvt", "role": "bias", "w": 0.7, "l": 0.9, "fingers": 1, "stack": 4}
+    del units["dio_cm"]
     return units
 
 
@@ -106,5 +107,21 @@ NATIVE_PAIR = dataclasses.replace(
     levers={"memory": "native"},
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (FOLDED_PAIR, NATIVE_PAIR)}
+# the native pair with a poly resistor in each source leg, gm R = 1 at tt
+NATIVE_LEGS = dataclasses.replace(
+    NATIVE_PAIR,
+    name="native_legs",
+    template="int1_native_legs.spice.j2",
+    levers={"memory": "native", "loop_gain": 1.0},
+)
+
+# the native pair with split tails and a poly resistor between the sources, the same G as NATIVE_LEGS
+NATIVE_SPLIT = dataclasses.replace(
+    NATIVE_PAIR,
+    name="native_split",
+    template="int1_native_split.spice.j2",
+    levers={"memory": "native", "tails": "split", "loop_gain": 1.0},
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (FOLDED_PAIR, NATIVE_PAIR, NATIVE_LEGS, NATIVE_SPLIT)}
 DEFAULT = FOLDED_PAIR.name

@@ -96,6 +96,15 @@ class Variant:
     z_source: str = "extra"
 
 
+def topology_variant(topology):
+    """The model's levers of a block topology; loop_gain is the search's and not a lever of the model."""
+    return Variant(**{key: value for key, value in topology.levers.items() if key != "loop_gain"})
+
+
+# Every native memory unit is a stack of fingers of this length, the longest the native model covers
+NATIVE_FINGER = 0.9e-6
+
+
 @dataclasses.dataclass(frozen=True)
 class Design:
     """Sizes of every role, the MIM storage per copier input, and the figures the sizes were chosen for.

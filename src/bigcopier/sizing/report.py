@@ -4,7 +4,8 @@ from pathlib import Path
 
 from bigcopier.compiler.topology import DEFAULT, TOPOLOGIES
 from bigcopier.design import DesignError
-from bigcopier.sizing.int1 import BRANCHES, ROLES, SNR_LIMIT_DB, SNR_MARGIN_DB, Design, Size, verdicts
+from bigcopier.sizing.int1 import (BRANCHES, NATIVE_FINGER, ROLES, SNR_LIMIT_DB, SNR_MARGIN_DB, Design, Size,
+                                   topology_variant, verdicts)
 
 # Every sized device is made of fingers of the device tables' width
 FINGER_WIDTH = 2.0
@@ -114,34 +115,54 @@ def sizing_toml(result, figures, command):
     return "\n".join(lines)
 
 
-def frozen_units(design, current):
+def frozen_units(design, current, topology=None):
     """Units and counts of a frozen design: the sized roles' units from the solved sizes, the rest and every
-    count from the current design file, or from the topology's drafts where there is none. Each role's
-    fingers are shared out over its count, so a role whose fingers do not divide by it moves to the nearest
-    whole number of fingers a unit; the moves are returned as (role, chosen, frozen) fingers."""
-    topology = current.topology if current else TOPOLOGIES[DEFAULT]
-    if current:
+    count from the current design file, or from the topology's drafts where there is none or where the file
+    is of another topology. Each role's fingers are shared out over its count, so a role whose fingers do not
+    divide by it moves to the nearest whole number of fingers a unit; the moves are returned as (role, chosen,
+    frozen) fingers. A native memory device is a stack of 0.9 um fingers."""
+    topology = topology or (current.topology if current else TOPOLOGIES[DEFAULT])
+    if current and current.topology.name == topology.name:
         units = {unit.name: {"device": unit.device, "role": unit.role, "w": unit.w, "l": unit.l,
                              "fingers": unit.fingers, "stack": unit.stack} for unit in current.units}
         counts = dict(current.counts)
     else:
         units = {name: dict(draft) for name, draft in topology.units.items()}
         counts = dict(topology.counts)
+    native = design.variant.memory == "native"
     moved = []
     for role, size in design.sizes.items():
         name, key = topology.roles[role]
         per_unit = max(1, int(size.fingers / counts[key] + 0.5))
-        units[name].update(w=FINGER_WIDTH, l=round(size.length * 1e6, 4), fingers=per_unit, stack=1)
+        if native and role == "memory":
+            stack = int(round(size.length / NATIVE_FINGER))
+            units[name].update(w=FINGER_WIDTH, l=round(NATIVE_FINGER * 1e6, 4), fingers=per_unit, stack=stack)
+        else:
+            units[name].update(w=FINGER_WIDTH, l=round(size.length * 1e6, 4), fingers=per_unit, stack=1)
         if per_unit * counts[key] != size.fingers:
             moved.append((role, size.fingers, per_unit * counts[key]))
+    follow_sources(units, counts)
     return topology, units, counts, moved
 
 
-def design_file(result, figures, kit, command, current=None):
+def follow_sources(units, counts):
+    """Keep the PMOS mirrors on bias_p's length and density: a ref_p finger carries what a bias_p finger
+    carries, so the vbp diode and each side of DAC1's twin take half of bias_p's fingers for I / 2. A native
+    common-mode reference is a narrow replica of the memory stack."""
+    source = units["bias_p"]
+    units["ref_p"].update(l=source["l"])
+    for key in ("ref_diode_p", "twin"):
+        if key in counts:
+            counts[key] = max(1, source["fingers"] // 2)
+    if units.get("dio_cmn", {}).get("device") == "nvt" and units["mem_n"].get("device") == "nvt":
+        units["dio_cmn"].update(stack=units["mem_n"]["stack"])
+
+
+def design_file(result, figures, kit, command, current=None, topology=None):
     """A design file whose units carry the solved sizes and whose [sizing] table records C and C_s."""
     design = result["design"]
     typical = figures["tt"]
-    topology, units, counts, moved = frozen_units(design, current)
+    topology, units, counts, moved = frozen_units(design, current, topology)
     lines = [f"# INT1 and DAC1 on SKY130, thick-oxide devices at 3.3 V, sized by {command}"]
     for role, chosen, frozen in moved:
         name, key = topology.roles[role]
@@ -170,6 +191,7 @@ def design_from_file(design):
     if design.sizing is None:
         raise DesignError(f"{design.path}: no [sizing] table, so the design was not frozen by bigcopier size")
     topology = design.topology
+    variant = topology_variant(topology)
     units = {unit.name: unit for unit in design.units}
     sizes = {}
     for role in ROLES:
@@ -180,13 +202,20 @@ def design_from_file(design):
         if abs(unit.w - FINGER_WIDTH) > 1e-9:
             raise DesignError(f"{design.path}: unit.{name}.w = {unit.w}: the tables answer "
                               f"{FINGER_WIDTH:g} um fingers only")
+        # a native memory unit is read from the stacks' table, whose length is the stack's total
+        if role == "memory" and variant.memory == "native":
+            if abs(unit.l * 1e-6 - NATIVE_FINGER) > 1e-12:
+                raise DesignError(f"{design.path}: unit.{name}.l = {unit.l}: the native memory unit is a stack "
+                                  f"of {NATIVE_FINGER * 1e6:g} um fingers")
+            sizes[role] = Size(unit.stack * NATIVE_FINGER, unit.fingers * design.counts[key])
+            continue
         if unit.stack != 1:
             raise DesignError(f"{design.path}: unit.{name}.stack = {unit.stack}: the {role} is sized as one "
                               "device, so its unit cannot be stacked")
         sizes[role] = Size(unit.l * 1e-6, unit.fingers * design.counts[key])
     sizing = design.sizing
     return Design(sizes, sizing["c_mim_pf"] * 1e-12, sizing["c_mim_ota2_pf"] * 1e-12, sizing["state"], sizing["step"],
-                  sizing["gap_ns"] * 1e-9, sizing["degeneration_ohm"])
+                  sizing["gap_ns"] * 1e-9, sizing["degeneration_ohm"], variant)
 
 
 def write(path, text):

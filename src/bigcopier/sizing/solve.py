@@ -35,6 +35,11 @@ class CachedCorner(Corner):
         return Corner.point_at(self, role, size, current_units, vds)
 
 
+# OTA3 takes half of OTA2's memory units, so the memory device has an even number of fingers, and each of
+# the two bias_p units of a PMOS source has an even number, so that a ref_p finger is half of I or less
+FINGER_MULTIPLE = {"memory": 2, "psource": 4}
+
+
 def size_role(corner, role, target):
     """Length and finger count at which the role's device has the target overdrive at its current at tt."""
     spec = ROLES[role]
@@ -43,6 +48,7 @@ def size_role(corner, role, target):
     lengths = model.lengths
     error = np.abs(grid - target)
     error[lengths < spec.least_length - 1e-12] = np.nan
+    error[:, np.arange(1, MOST_FINGERS + 1) % FINGER_MULTIPLE.get(role, 1) != 0] = np.nan
     if np.all(np.isnan(error)):
         return None
     area = lengths[:, None] * np.arange(1, MOST_FINGERS + 1)[None, :]
