@@ -45,6 +45,13 @@ BAD_UNITS = [
     ("stack_misspelt.toml", "unit.mem_nat.stak", "4", "unknown key"),
     ("stack_without_length.toml", "unit.mem_nat.l", None, "missing key"),
     ("stack_garbled.toml", None, None, "not valid TOML"),
+    ("resistor_role_memory.toml", "unit.res_r.role", "'memory'", "must be resistor for device rhigh"),
+    ("mos_role_resistor.toml", "unit.res_r.role", "'resistor'", "device nfet is not a resistor"),
+    ("resistor_width_text.toml", "unit.res_r.w", "'0.35u'", "not a number"),
+    ("resistor_width_unlisted.toml", "unit.res_r.w", "0.5", "not one of the fixed widths of "
+     "sky130_fd_pr__res_high_po (0.35, 0.69, 1.41, 2.85, 5.73 um)"),
+    ("resistor_stack.toml", "unit.res_r.stack", "2", "a resistor unit takes no stack"),
+    ("resistor_short.toml", "unit.res_r.l", "0.505", "below the rhigh minimum of 0.51 um"),
 ]
 
 

@@ -192,9 +192,27 @@ def test_no_multiplier_and_no_ideal_element(netlist):
 def test_netlist_rules_stop_a_bad_line(line, reason):
     print(f"checking that {line!r} stops the compiler with {reason!r}")
     text = "\n".join([".subckt int1 " + " ".join(PORTS), "Xgood d g s b int1_mem_n", line, ".ends int1", ""])
-    check_block(text.replace(line + "\n", ""), "int1", PORTS, {"int1_mem_n"}, "sky130_fd_pr__cap_mim_m3_1")
+    cells = {"int1_mem_n": ("d", "g", "s", "b")}
+    check_block(text.replace(line + "\n", ""), "int1", PORTS, cells, "sky130_fd_pr__cap_mim_m3_1")
     with pytest.raises(NetlistError, match=reason):
-        check_block(text, "int1", PORTS, {"int1_mem_n"}, "sky130_fd_pr__cap_mim_m3_1")
+        check_block(text, "int1", PORTS, cells, "sky130_fd_pr__cap_mim_m3_1")
+
+
+@pytest.mark.parametrize("line,reason", [
+    ("Xr ra rb vss res_triple", None),
+    ("Xr ra rb res_triple", "takes 3 nodes, 2 given"),
+    ("Xr ra rb vss vdd res_triple", "takes 3 nodes, 4 given"),
+    ("Xa d g s res_triple b int1_mem_n", "takes 4 nodes, 5 given"),
+])
+def test_resistor_instance_takes_its_own_ports(line, reason):
+    print(f"checking {line!r} against a block of a memory unit and a resistor unit")
+    cells = {"int1_mem_n": ("d", "g", "s", "b"), "res_triple": ("p", "n", "b")}
+    text = "\n".join([".subckt int1 " + " ".join(PORTS), "Xgood d g s b int1_mem_n", line, ".ends int1", ""])
+    if reason is None:
+        check_block(text, "int1", PORTS, cells, "sky130_fd_pr__cap_mim_m3_1")
+        return
+    with pytest.raises(NetlistError, match=reason):
+        check_block(text, "int1", PORTS, cells, "sky130_fd_pr__cap_mim_m3_1")
 
 
 def test_mim_side_against_a_hand_calculation(netlist):

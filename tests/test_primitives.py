@@ -3,7 +3,7 @@
 import klayout.db as kdb
 import pytest
 
-from bigcopier.compiler.primitives import Drawing, guard_ring, mosfet
+from bigcopier.compiler.primitives import Drawing, guard_ring, mosfet, poly_resistor
 from bigcopier.kits import load_kit
 
 KIT = load_kit("sky130")
@@ -66,3 +66,25 @@ def test_mosfet_gates(width, length, fingers, stack):
         assert len(touching) == 1
         owners.add(touching[0])
     assert len(owners) == 3
+
+
+@pytest.mark.parametrize("segments", [1, 2, 5])
+@pytest.mark.parametrize("width", sorted(KIT.DEVICES["rhigh"]["widths"]))
+def test_poly_resistor_segments(width, segments):
+    print(f"checking {segments} P+ poly resistor segments of {width} um: bodies, slots and end pads")
+    drawing = Drawing(KIT)
+    width_nm = round(width * 1000)
+    terminals = poly_resistor(drawing, width_nm, 2000, segments, 500)
+    poly, body = drawing.region("poly").merged(), drawing.region("polyres").merged()
+    assert poly.count() == body.count() == len(terminals["bodies"]) == segments
+    assert body.area() == segments * width_nm * 2000
+    slots = drawing.region("licon").merged()
+    assert (slots - poly).is_empty() and (slots & body).is_empty()
+    assert (slots - drawing.region("li")).is_empty()
+
+    # the metal 1 joints leave the ends apart and every segment on the chain
+    metal = drawing.region("met1").merged()
+    ends = [metal.interacting(kdb.Region(terminals[name])) for name in ("p", "n")]
+    assert all(piece.count() == 1 for piece in ends)
+    assert ends[0].interacting(ends[1]).is_empty()
+    assert metal.count() == segments + 1

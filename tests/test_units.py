@@ -138,3 +138,72 @@ def test_native_markers_cover_every_gate(native, unit):
     bare = [piece for piece in (region(65, 20) - region(66, 20)).each()
             if contacts.interacting(kdb.Region(piece)).is_empty()]
     assert len(bare) == unit.fingers * (unit.stack - 1)
+
+
+RESISTORS = CASES / "resistor_units.toml"
+RESISTOR_UNITS = load_units(RESISTORS).units
+
+
+@pytest.fixture(scope="module")
+def resistors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("resistors")
+    result = run_bigcopier("units", RESISTORS, "--build", folder)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    return folder / "sky130"
+
+
+@pytest.mark.parametrize("unit", RESISTOR_UNITS, ids=[unit.cell for unit in RESISTOR_UNITS])
+def test_resistor_segments_run_in_series(resistors, unit):
+    print(f"checking the series chain of {unit.cell}: {unit.fingers} segments of {unit.w} x {unit.l} um")
+    text = (resistors / "spice" / f"{unit.cell}.spice").read_text()
+    assert f".subckt {unit.cell} p n b\n" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(rows) == unit.fingers
+    assert {tuple(row[3:]) for row in rows} == {("b", "sky130_fd_pr__res_high_po_0p35", f"l={unit.l:g}")}
+    assert not re.search(r"\b[wm]=", text)
+
+    # walk the chain from p to n
+    node = "p"
+    for name, upper, lower, *_ in rows:
+        assert upper == node, f"{name} starts at {upper}, not at {node}"
+        node = lower
+    assert node == "n"
+    inner = [row[2] for row in rows[:-1]]
+    print(f"  p, {', '.join(inner) or 'no inner node'}, n")
+    assert inner == [f"mid{index}" for index in range(1, unit.fingers)]
+
+
+@pytest.mark.parametrize("unit", RESISTOR_UNITS, ids=[unit.cell for unit in RESISTOR_UNITS])
+def test_resistor_markers_cover_every_body(resistors, unit):
+    print(f"checking poly, poly.res, RPM, PSDM and NPC of {unit.cell}")
+    layout = kdb.Layout()
+    layout.read(str(resistors / "gds" / f"{unit.cell}.gds"))
+    top = layout.top_cell()
+
+    def region(number, datatype):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+    poly, body = region(66, 20), region(66, 13)
+    print(f"  {poly.count()} segments, {body.count()} bodies, cell {top.bbox().width() / 1000:g} x "
+          f"{top.bbox().height() / 1000:g} um")
+    assert poly.count() == body.count() == unit.fingers
+    assert body.area() == pytest.approx(unit.fingers * unit.w * unit.l * 1e6)
+    assert all(piece.bbox().width() == round(unit.w * 1000) for piece in body.each())
+    assert (body - poly).is_empty()
+
+    # check the implants against Magic's own growth: RPM 200, PSDM 110 and NPC 95 nm
+    for (number, datatype), growth in (((86, 20), 200), ((94, 20), 110), ((95, 20), 95)):
+        assert (poly.sized(growth) - region(number, datatype)).is_empty(), f"{number}/{datatype}"
+
+    # check that two contact slots of 0.19 x 2 um sit on each segment, clear of the body
+    slots = region(66, 44) & poly
+    assert slots.count() == 2 * unit.fingers
+    assert {(piece.bbox().width(), piece.bbox().height()) for piece in slots.each()} == {(190, 2000)}
+    assert (slots & body).is_empty()
+    assert region(65, 20).is_empty()
+
+    # check the pins, with b on the ring
+    labels = {shape.text_string for shape in top.shapes(layout.layer(68, 5)).each() if shape.is_text()}
+    assert labels == {"p", "n", "b"}
+    assert not region(65, 44).is_empty()

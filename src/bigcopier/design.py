@@ -12,7 +12,7 @@ UNIT_KEYS = {"device", "role", "w", "l", "fingers"}
 OPTIONAL_UNIT_KEYS = {"stack"}
 MOST_STACK = 8
 SIZING_KEYS = {"c_pf", "c_s_pf", "c_mim_pf", "c_mim_ota2_pf", "state", "step", "gap_ns", "degeneration_ohm"}
-ROLES = {"memory", "cascode", "switch", "bias"}
+ROLES = {"memory", "cascode", "switch", "bias", "resistor"}
 TOP_KEYS = ("kit", "block", "topology", "unit", "count")
 
 
@@ -105,14 +105,33 @@ def _units(path, data, kit):
         device = kit.DEVICES[entry["device"]]
         if entry["role"] not in ROLES:
             _fail(path, f"{prefix}.role", entry["role"], f"not one of {', '.join(sorted(ROLES))}")
+        resistor = device.get("kind") == "resistor"
+        if resistor and entry["role"] != "resistor":
+            _fail(path, f"{prefix}.role", entry["role"], f"must be resistor for device {entry['device']}")
+        if not resistor and entry["role"] == "resistor":
+            _fail(path, f"{prefix}.role", entry["role"], f"device {entry['device']} is not a resistor")
+        if resistor and "stack" in entry:
+            _fail(path, f"{prefix}.stack", entry["stack"], "a resistor unit takes no stack, its segments are "
+                  "its fingers")
         width = _number(path, f"{prefix}.w", entry["w"])
         length = _number(path, f"{prefix}.l", entry["l"])
-        for key, value, least in (("w", width, kit.MIN_W), ("l", length, kit.MIN_L)):
+        limits = (("w", width, kit.MIN_W, "the kit minimum"), ("l", length, kit.MIN_L, "the kit minimum"))
+        if resistor:
+            limits = (("w", width, 0.0, ""), ("l", length, device["least_length"], f"the {entry['device']} minimum"))
+        for key, value, least, minimum in limits:
             if value <= 0:
                 _fail(path, f"{prefix}.{key}", entry[key], "must be positive")
             if value < least:
-                _fail(path, f"{prefix}.{key}", entry[key], f"below the kit minimum of {least} um")
+                _fail(path, f"{prefix}.{key}", entry[key], f"below {minimum} of {least:g} um")
             _on_grid(path, f"{prefix}.{key}", value, kit.GRID)
+
+        # resistors that Magic extracts by width only
+        if "widths" in device:
+            fixed = [value for value in device["widths"] if abs(value - width) < 1e-9]
+            if not fixed:
+                _fail(path, f"{prefix}.w", entry["w"], f"not one of the fixed widths of {device['model']} "
+                      f"({', '.join(map(str, device['widths']))} um)")
+            width = fixed[0]
 
         # devices modelled over a few lengths only, such as the native one
         if "lengths" in device:

@@ -5,7 +5,7 @@ import re
 
 import jinja2
 
-from bigcopier.compiler.units import PORTS, unit_netlist
+from bigcopier.compiler.units import unit_netlist, unit_ports
 from bigcopier.design import DesignError
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("bigcopier", "templates"),
@@ -89,13 +89,15 @@ def block_netlist(design, generator):
     except jinja2.TemplateError as error:
         raise NetlistError(f"{template}: {error}") from None
     text = text.rstrip("\n") + "\n"
-    check_block(text, design.block, topology.ports, {unit.cell for unit in design.units}, context["mim"]["model"])
+    cells = {unit.cell: unit_ports(unit, design.kit) for unit in design.units}
+    check_block(text, design.block, topology.ports, cells, context["mim"]["model"])
     return text
 
 
 def check_block(text, block, ports, cells, mim_model):
     """Stop unless every element of the block is an X instance of a unit cell or of the kit's MIM with the
-    right number of nodes, and no line anywhere holds an ideal element or a multiplier."""
+    right number of nodes, and no line anywhere holds an ideal element or a multiplier. cells maps each unit
+    cell to its ports."""
     inside = None
     found = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -129,7 +131,7 @@ def check_block(text, block, ports, cells, mim_model):
         if words[0][0].upper() != "X" or not nodes:
             raise NetlistError(f"{block}: line {number}: not an instance: {line.strip()!r}")
         cell = nodes[-1]
-        expected = len(PORTS) if cell in cells else 2 if cell == mim_model else None
+        expected = len(cells[cell]) if cell in cells else 2 if cell == mim_model else None
         if expected is None:
             raise NetlistError(f"{block}: line {number}: {cell} is neither a unit cell nor the kit's MIM")
         if len(nodes) - 1 != expected:

@@ -201,3 +201,66 @@ def guard_ring(drawing, inner, well):
     drawing.add_frame(implant, grown(outer, rules["nsd.5a"]), grown(inner, -rules["nsd.5a"]))
     metal = kdb.Box(mid.left - m1_half, mid.bottom - m1_half, mid.right + m1_half, mid.bottom + m1_half)
     return outer, metal
+
+
+def at_least(box, size, grid):
+    """Box grown evenly on the grid until each side is at least size."""
+    wider = max(0, size - box.width())
+    taller = max(0, size - box.height())
+    across = -(-wider // (2 * grid)) * grid
+    along = -(-taller // (2 * grid)) * grid
+    return kdb.Box(box.left - across, box.bottom - along, box.right + across, box.top + along)
+
+
+def poly_resistor(drawing, width, length, segments, space):
+    """P+ poly resistor segments standing side by side from the origin, joined in series at alternate ends.
+
+    Every segment is a poly strip with a contact head at each end. Its poly.res marker runs between the inner
+    edges of the two contact slots, which is the length Magic reports, so length is that marker's. The first
+    segment's lower head is the p end. Returns the metal 1 pads of both ends and the marker of each body.
+    """
+    kit = drawing.kit
+    rules = kit.RULES
+    grid = kit.GRID
+    slot_width, slot_length = rules["licon.1b"], rules["licon.1c"]
+    end = rules["li.5"]
+    head = slot_length + 2 * end
+    top = length + 2 * (slot_length + end)
+    mcon = rules["ct.1"]
+    m1_half = mcon // 2 + rules["m1.5"]
+
+    # draw the segments with their slots and markers
+    pads, bodies = [], []
+    for index in range(segments):
+        left = index * (width + space)
+        centre = left + width // 2
+        drawing.add("poly", kdb.Box(left, 0, left + width, top))
+        bodies.append(drawing.add("polyres", kdb.Box(left, end + slot_length, left + width, top - end - slot_length)))
+        ends = []
+        for bottom in (0, top - head):
+            for x in cut_row(left + end, left + width - end, slot_width, rules["licon.slots"], grid):
+                drawing.add("licon", kdb.Box(x - slot_width // 2, bottom + end, x + slot_width // 2,
+                                             bottom + end + slot_length))
+
+            # strap each head on local interconnect and metal 1
+            li_box = drawing.add("li", kdb.Box(left, bottom, left + width, bottom + head))
+            ys = cut_row(li_box.bottom, li_box.top, mcon, rules["ct.2"], grid)
+            for y in ys:
+                drawing.add("mcon", kdb.Box(centre - mcon // 2, y - mcon // 2, centre + mcon // 2, y + mcon // 2))
+            ends.append(drawing.add("met1", kdb.Box(centre - m1_half, ys[0] - m1_half, centre + m1_half,
+                                                    ys[-1] + m1_half)))
+        pads.append(ends)
+
+    # join the segments on metal 1, top ends first
+    for index in range(segments - 1):
+        side = 1 if index % 2 == 0 else 0
+        first, second = pads[index][side], pads[index + 1][side]
+        drawing.add("met1", kdb.Box(first.left, first.bottom, second.right, first.top))
+
+    # cover every segment with the implants and RPM
+    poly = drawing.region("poly").bbox()
+    drawing.add("psdm", grown(poly, rules["psdm.enclosure"]))
+    drawing.add("npc", grown(poly, rules["npc.enclosure"]))
+    drawing.add("rpm", at_least(grown(poly, rules["rpm.3"]), rules["rpm.1a"], grid))
+    last = pads[-1][1 if segments % 2 else 0]
+    return {"p": pads[0][0], "n": last, "bodies": bodies}

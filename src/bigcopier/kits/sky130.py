@@ -16,6 +16,8 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
     "hvi": (75, 20),
     "hvntm": (125, 20),
     "lvtn": (125, 44),
@@ -65,6 +67,15 @@ RULES = {
     "lvtn.3a": 180,         # LVTN to a gate outside it
     "lvtn.4b": 180,         # LVTN around a gate
     "lvid.enclosure": 100,  # native marker around a gate (Magic's LVID output grows 100)
+    "licon.1b": 190,        # poly resistor contact width
+    "licon.1c": 2000,       # poly resistor contact length
+    "licon.slots": 520,     # poly resistor contacts side by side (Magic's CONT output spaces them 520)
+    "poly.9": 480,          # poly resistor to diffusion or tap
+    "rpm.1a": 1270,         # RPM width
+    "rpm.3": 200,           # RPM around the resistor poly
+    "npc.enclosure": 95,    # NPC around the resistor poly (Magic's NPC output grows 95)
+    "psdm.enclosure": 110,  # PSDM around the resistor poly (Magic's PSDM output grows 110)
+    "p+poly.1a": 350,       # P+ poly resistor body width, which Magic also applies to its length
 }
 
 # Magic reads diffusion under poly with NSDM, HVI and LVTN as a native gate, nnfet with LVID over it and
@@ -76,6 +87,14 @@ DEVICES = {
     "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "well": "n"},
     "nvt": {"model": "sky130_fd_pr__nfet_03v3_nvt", "well": "p", "markers": ("lvtn", "lvid"),
             "lengths": (0.5, 0.9)},
+    # Magic extracts a P+ poly resistor of a listed width as that width's subcircuit, which takes l alone, and
+    # any other width as sky130_fd_pr__res_high_po with w, which its tech file does not allow. Magic's body
+    # is the poly.res marker less li.5 at each end, and must be p+poly.1a long.
+    "rhigh": {"model": "sky130_fd_pr__res_high_po", "kind": "resistor", "well": "p",
+              "widths": {0.35: "sky130_fd_pr__res_high_po_0p35", 0.69: "sky130_fd_pr__res_high_po_0p69",
+                         1.41: "sky130_fd_pr__res_high_po_1p41", 2.85: "sky130_fd_pr__res_high_po_2p85",
+                         5.73: "sky130_fd_pr__res_high_po_5p73"},
+              "least_length": (RULES["p+poly.1a"] + 2 * RULES["li.5"]) / 1000},
 }
 
 # Smallest drawn sizes in um: the models' smallest bin width and rule poly.13

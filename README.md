@@ -21,6 +21,14 @@ contacts between them, and the subcircuit writes them as that many instances joi
 0.9 um only, the range of its model. The units of the sized roles cannot be stacked, because the sizing
 tool sizes each role as one device.
 
+The kit also offers the P+ poly resistor `rhigh` (sky130_fd_pr__res_high_po). A resistor unit has the role
+`resistor`, and its `fingers` are segments in series, joined on metal 1 at alternate ends. It takes no `stack`.
+Magic extracts a drawn high-po resistor as the fixed-width subcircuit of its width, so `w` must be 0.35, 0.69,
+1.41, 2.85 or 5.73 um, and the subcircuit names that model (sky130_fd_pr__res_high_po_0p35 for 0.35 um). `l` is
+the length of the poly.res marker between the inner edges of the contact slots, which is the length Magic
+reports, and must be at least 0.51 um. The subcircuit has the ports `p`, `n` and `b`, where `b` is the substrate
+that the tap ring contacts, and names the nodes between segments `mid1`, `mid2` and so on.
+
 The `topology` key of the design file names the circuit of the block, and with it the template
 `src/bigcopier/templates/int1_<topology>.spice.j2` that the block netlist is written from. The only topology
 is `folded_pair`. The `[count]` table gives the number of unit instances at each device position of the
