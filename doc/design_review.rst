@@ -393,8 +393,8 @@ Review of the closure plan
 --------------------------
 
 After the sizing study, the design description gained the levers of its section "Closing INT1 at I = 5 uA",
-and one fresh reviewer read them with written-out calculations. Findings T1 to T3 and T5 belong to the closure attempts and are
-added with them. T4 decides where the benches run, so it is listed here.
+and one fresh reviewer read them with written-out calculations. T4 decides where the benches run. T1 to T3 and
+T5 belong to the closure attempts of the sizing study, and their covering tests came with them.
 
 .. list-table:: Faults found in the closure plan
    :header-rows: 1
@@ -406,6 +406,43 @@ added with them. T4 decides where the benches run, so it is listed here.
      - Fix
      - Covering test or run
      - Status
+   * - T1
+     - At gm R = 4 (gm = 100 uS at 10 uA) a split-tail resistor of 80 kohm carries 9.75 uA at N I, so the on
+       gate sits 0.78 V above the off tail, against 0.80 V with leg resistors. The split tails pass 0.92 of
+       the undegenerated noise current at D = 5, the leg form 0.28.
+     - serious
+     - The model carries the N I R drop in the stack, the tails' noise at gain (D - 1) / D and the
+       resistor's own noise.
+     - A sizing test of the split-tail drop and tail noise against a hand calculation at one point, and the
+       attempt's noise on the noise bench.
+     - Built. ``test_split_tail_noise_at_t1`` gives 0.28 and 0.92 and holds the tails' transfer to a nodal
+       solve, and ``test_split_tail_drop_in_the_stack`` the drop. Attempt A9 (split tails) reads 1.1 dB under
+       A8 (legs) at ff_cold on the noise bench (``python3 -m bigcopier attempts``).
+   * - T2
+     - OTA2's pair is at least two units of 2 um fingers at L of at most 0.9 um, so a native pair sits at
+       Δv_s of about 0.15 V at 10 uA, and the off device at N I sits near or below 0 V, outside a sweep
+       from 0 V.
+     - serious
+     - A native unit is a stack of 0.9 um fingers with its own table swept from -0.5 V, the unit cell
+       passes sign-off before the lever is measured, and the sg13_hv counterpart is recorded.
+     - The native tables' lookup at a negative V_GS and outside 0.5 to 0.9 um, the stacked unit in
+       ``signoff run``, and the attempt's row in the sizing study.
+     - Built. ``test_native_lookup_below_zero_gate_voltage``, ``test_native_length_outside_the_model_stops``
+       and ``test_stack_agrees_with_a_direct_simulation``. The frozen design's native units (a stack of 6
+       for ``mem_n``, the common-mode replicas and ``cmr_n``) pass drc, lvs and pex in ``signoff run``.
+   * - T3
+     - A class A Z branch must carry one side's share of the step for lever 2, and two of them pass row
+       supply_current at ff_cold. Taken from the conveyor's 2 I a side, the Z branch slews.
+     - serious
+     - The tool states the Z branch's current and source, checks supply and the slew of X and Z on the
+       step, and adds the Z source, its mirror and the conveyor drain's sink to the noise.
+     - A sizing test of the Z branch's supply and slew figures at ff_cold and ss_hot, and the settling
+       bench on the attempt.
+     - Model built. ``test_z_branch_supply_and_slew`` holds supply, slew, stack and noise to a hand
+       calculation at ff_cold and ss_hot. With DAC1's common mode counted (U1) the branch needs 1.425 I a
+       side, and the best native point with a Z branch of 1.5 I is predicted at 99.0 uA at ff_cold, 68.51 dB
+       and 2.07 % at ss_hot, worse than A7 on every row. It has no netlist template and no bench run, for
+       that reason.
    * - T4
      - A single copier on a bench carries about half of INT1's summing-node capacitance, no DAC1, no held
        second OTA and no OTA3 gates, so its conveyor pole sits about twice as high and its common-mode
@@ -417,6 +454,18 @@ added with them. T4 decides where the benches run, so it is listed here.
        ``signoff run``. The noise bench prints the share of each device group. At tt the
        storage bus sinks carry 28.4 % of the thermal variance in phase 1 (``sink_noise1_pct`` of
        ``bigcopier bench noise --corner tt``).
+   * - T5
+     - With degeneration G follows the resistor, so one missing OTA3 unit of k = 12 moves the scale by
+       4 % / D, 1.4 % at D = 3, and row output_scale no longer sees fault ota3_unit_scale.
+     - serious
+     - OTA3's legs are units of OTA2's array, and the tool computes the missing-unit shift from the
+       degenerated pair at every corner and chooses k to keep it above 2 %.
+     - A sizing test of the missing-unit shift at D = 1 and D = 3 against a hand calculation, and fault
+       ota3_unit_scale in ``signoff run`` once the tiler exists.
+     - Model built, with U6's correction: the unit is missing on one side only and the shift is read at a
+       held state of I, offset included. ``test_missing_unit_shift_by_hand`` holds it to a square-law
+       solve on the tail voltage at D = 1 and D = 3, and ``test_missing_unit_shift_from_the_tables`` to
+       the tables. The fault is not planted yet (``fault:ota3_unit_scale``).
 
 Review of the netlist and benches
 ---------------------------------
@@ -529,3 +578,93 @@ schematic. The reviewer saw the sizing tool before its settling model was change
      - The tracked values are read 2 ns before the clock edges that the deck measures.
      - The noise bench at tt, which gives the same figures as before.
      - Built.
+
+Review of the closure attempts
+------------------------------
+
+Before the levers were built, one fresh reviewer read the closure plan with the specification's limits and
+the design description only, and ran small ngspice simulations of the native device, stacks of it, the poly
+resistors and degenerated pairs. The model was changed for U1, U5 and U6 and the native tables were built as
+U7 asks. The figures of the attempts come from ``python3 -m bigcopier attempts``.
+
+.. list-table:: Faults found in the closure plan before the attempts
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - U1
+     - DAC1 adds I / 2 of common mode a side, so one side's current in a Z branch runs from -0.425 I to
+       1.425 I, not ±0.925 I. The two Z branches then need 14.3 uA, and 85 + 14.3 uA passes 90 uA.
+     - serious
+     - The Z branch's class A margin counts DAC1's common mode as the conveyor's does.
+     - ``test_z_branch_supply_and_slew`` at ff_cold and ss_hot.
+     - Built. A Z branch of I now fails the slew check by 30 %, and 1.5 I passes it.
+   * - U2
+     - The kit's poly resistor spreads by a ratio of 1.415 between ss_hot (res high) and ff_cold (res low),
+       so a degenerated G keeps most of the devices' spread over corners (1.44 against 1.56 undegenerated at
+       (gm + gmb) R = 4).
+     - serious
+     - The tool takes R at each corner's passives and temperature (res_high_po's sheet resistance corners
+       and temperature coefficients), and the study makes no claim that degeneration removes the spread.
+     - A sizing test of the degenerated G at ss_hot and ff_cold against an ngspice .ac of the pair with the
+       kit's resistor.
+     - Model built. The .ac test is not written. On the noise bench the degenerated attempt A8 spreads by
+       2.1 dB between ff_cold and ss_hot against 2.45 dB for A7.
+   * - U3
+     - With degeneration the worst noise corner moves to ff_hot_low and ss_hot_fastpassive, which the
+       attempts were not to be measured at.
+     - moderate
+     - Size at every corner and crossing, and measure the attempts at ff_hot_low as well.
+     - The attempts table.
+     - Built for ff_hot_low, which every attempt runs. ss_hot_fastpassive runs in the model only.
+   * - U4
+     - ngspice does not apply res_xhigh_po's temperature coefficient to its behavioural body.
+     - moderate
+     - Degeneration uses res_high_po, whose coefficient ngspice applies.
+     - The resistor unit of attempts A8 and A9.
+     - Built. ``res_leg`` is res_high_po 0.35 um wide.
+   * - U5
+     - The degenerated sources move against a bulk at vss, so D = 1 + (gm + gmb) R, 24 % above the G of
+       1 + gm R at one point.
+     - serious
+     - The tool degenerates with gm + gmb and lengthens R by gmb / gm in the large-signal settling.
+     - A test of the degenerated G and tail noise against an ngspice .ac or .noise of the pair.
+     - Model built. The ngspice comparison is not written, so the hand tests of T1 hold the formula at
+       gmb = 0 only.
+   * - U6
+     - A missing OTA3 unit sits on one side with a fixed tail, so the main effect is an offset, not a
+       change of slope, and k chosen from 4 % / D fails.
+     - serious
+     - The shift is solved with the unit missing on either side at a held state of I, offset included,
+       and the smaller of the two is taken.
+     - ``test_missing_unit_shift_by_hand`` and ``test_missing_unit_shift_from_the_tables``.
+     - Built. With one memory unit a side in OTA3 the shift is far above 2 % at every corner.
+   * - U7
+     - A series stack has a lower γ (0.80 to 0.87 for four fingers) and other bias than a finger, so a
+       finger table gives the wrong noise by up to 2.2 dB.
+     - serious
+     - The stacked unit has its own table with .noise, built from the stack's terminal currents.
+     - ``test_stack_agrees_with_a_direct_simulation`` and ``test_stack_sid_agrees_with_a_lone_noise_run``.
+     - Built. The tables agree with a direct .op and .noise of a stack of four within 0.01 %.
+   * - U8
+     - The polarity lever rests on a 3.8 dB ratio of the thick-oxide devices, shrinks to about 1.8 dB
+       against the native stack, and PMOS pairs with lever 1 are undefined because the kit has no native
+       PMOS.
+     - moderate
+     - The study records the PMOS pairs with the tables' γ (attempt A5 in the model) and does not combine
+       them with lever 1.
+     - A test of the tables' γ per device against .noise.
+     - Model only. A5 loses 0.75 dB against A1 with the tables' γ. No PMOS-pair netlist was built.
+   * - U9
+     - Read directly, the kit's native mismatch parameter underestimates the stack, whose fingers carry
+       1.37 (0.026 x 10 / w + 0.974) on it and weigh unequally.
+     - minor
+     - ``threshold_sigma`` takes the subcircuit's own expression and treats the stack's fingers alike,
+       which is a lower bound (the reviewer's 4-finger run found 7 % more).
+     - ``test_stacked_unit_mismatch_by_hand``, and a 40-sample Monte Carlo of the unit.
+     - Estimate built. The Monte Carlo is part of ``release2:monte_carlo_40``.

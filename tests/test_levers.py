@@ -204,3 +204,24 @@ def test_missing_unit_shift_from_the_tables(corners):
 
     # a missing unit never helps: fewer units of the same finger size leave a larger shift
     assert shifts[2] > shifts[4] > shifts[12]
+
+
+def test_stacked_unit_mismatch_by_hand():
+    print("checking the native stack's V_T mismatch and OTA3's scale sigma against the kit's expressions")
+    # nfet_03v3_nvt: 1.37 x 6 mV um x (0.26 / 2 + 0.974) / sqrt(0.9 x 2) a finger, six fingers in series
+    finger = 1.37 * 6e-3 * (0.26 / 2 + 0.974) / math.sqrt(1.8)
+    assert finger == pytest.approx(6.764e-3, rel=1e-3)
+    sigma = int1.threshold_sigma("nvt", 2.0, 0.9, stack=6)
+    print(f"  a finger {finger * 1e3:.3f} mV, a stack of six {sigma * 1e3:.3f} mV")
+    assert sigma == pytest.approx(finger / math.sqrt(6), rel=1e-9)
+    assert int1.threshold_sigma("nfet", 2.0, 2.0) == pytest.approx(8.2e-3 / 2, rel=1e-9)
+
+    # one unit a side in OTA3 and two in OTA2: offsets of sqrt(2) sigma and sigma, through a slope of 25 uS
+    # into an output of 2.5 uA
+    hand = 25e-6 * math.sqrt(2 * sigma**2 + sigma**2) / 2.5e-6
+    tool = int1.scale_mismatch(sigma, 1, 25e-6, 2.5e-6)
+    print(f"  scale sigma: tool {100 * tool:.3f} %, hand {100 * hand:.3f} %")
+    assert tool == pytest.approx(hand, rel=1e-9)
+    assert int1.scale_mismatch(sigma, 4, 25e-6, 2.5e-6) == pytest.approx(hand / 2, rel=1e-9)
+    with pytest.raises(ValueError, match="no mismatch model"):
+        int1.threshold_sigma("nokit", 2.0, 0.9)

@@ -157,6 +157,19 @@ def bench_command(args):
                   f"{corner}: {args.name}.{name} = {value:.6g}")
 
 
+def attempts_command(args):
+    from bigcopier.sizing.attempts import run
+
+    path, results = run(args.out, args.jobs)
+    for result in results:
+        for corner, values in result["measured"].items():
+            settling = values["settling"]
+            figure = settling.get("error_pct", settling.get("raw_error_pct"))
+            print(f"{result['label']}.{corner}: snr_db = {values['noise']['snr_db']:.2f}, settling_error_pct = "
+                  f"{figure:.4g}{' (refused by the bench)' if 'refused' in settling else ''}")
+    print(f"attempts: {path}")
+
+
 def bench_figure_command(args):
     from bigcopier.benches import settling_figure
 
@@ -241,6 +254,11 @@ def main(argv=None):
     size_parser.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
     size_parser.add_argument("--build", default="build", help="build folder (default: build)")
     size_parser.set_defaults(run=size_command)
+
+    attempts_parser = commands.add_parser("attempts", help="measure every attempt of designs/attempts on the benches")
+    attempts_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
+    attempts_parser.add_argument("--jobs", type=int, help="bench runs at once (default: the cores)")
+    attempts_parser.set_defaults(run=attempts_command)
 
     figure_parser = commands.add_parser("bench-figure", help="plot the settling bench's states at a corner")
     figure_parser.add_argument("--corner", default="ss_hot")

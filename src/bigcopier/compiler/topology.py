@@ -107,10 +107,17 @@ NATIVE_PAIR = dataclasses.replace(
     levers={"memory": "native"},
 )
 
-# the native pair with a poly resistor in each source leg, gm R = 1 at tt
+def _resistor_units():
+    units = _native_units()
+    units["res_leg"] = {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 8.5, "fingers": 4}
+    return units
+
+
+# the native pair with a poly resistor in each source leg, gm R = 1 at tt; each memory unit has one res_leg
 NATIVE_LEGS = dataclasses.replace(
     NATIVE_PAIR,
     name="native_legs",
+    units=_resistor_units(),
     template="int1_native_legs.spice.j2",
     levers={"memory": "native", "loop_gain": 1.0},
 )
@@ -119,6 +126,7 @@ NATIVE_LEGS = dataclasses.replace(
 NATIVE_SPLIT = dataclasses.replace(
     NATIVE_PAIR,
     name="native_split",
+    units=_resistor_units(),
     template="int1_native_split.spice.j2",
     levers={"memory": "native", "tails": "split", "loop_gain": 1.0},
 )

@@ -389,6 +389,32 @@ def ota3_units(corners, memory, degeneration, most=12):
     return None
 
 
+# Threshold mismatch of the kit's native device: sw_mm_vth0 of nfet_01v8_nat (6 mV um) scaled inside the
+# nfet_03v3_nvt subcircuit by 1.37 (0.026 x 10 / w + 0.974), over sqrt(l w); and of nfet_g5v0d10v5 (8.2 mV um)
+NATIVE_MISMATCH = 6.0e-3
+NFET_MISMATCH = 8.2e-3
+
+
+def threshold_sigma(device, w_um, l_um, stack=1, fingers=1):
+    """sigma of V_T of one unit in V. The fingers of a stack are taken to weigh alike, so the stack averages
+    its fingers' errors; the drain-end fingers weigh more in fact, which makes this a lower bound."""
+    if device == "nvt":
+        per_finger = 1.37 * NATIVE_MISMATCH * (0.026 * 10 / w_um + 0.974) / math.sqrt(l_um * w_um)
+    elif device == "nfet":
+        per_finger = NFET_MISMATCH / math.sqrt(l_um * w_um)
+    else:
+        raise ValueError(f"no mismatch model for device {device!r}")
+    return per_finger / math.sqrt(stack * fingers)
+
+
+def scale_mismatch(sigma_unit, units, slope, output):
+    """sigma of OTA3's output against half of OTA2's, relative to output: OTA3 reads OTA2's storage with its
+    own pair offset against OTA2's, each pair offset sqrt(2) sigma over the root of its units a side."""
+    offset3 = math.sqrt(2) * sigma_unit / math.sqrt(units)
+    offset2 = math.sqrt(2) * sigma_unit / math.sqrt(2 * units)
+    return slope * math.hypot(offset3, offset2) / output
+
+
 def verdicts(figures):
     """Pass or fail of every constraint at one corner, with its margin in the constraint's own unit."""
     worst_half = max(figures["settling_pct"], key=figures["settling_pct"].get)

@@ -1,0 +1,128 @@
+# Measured closure attempts: each attempt's design file on the settling and noise benches
+
+import concurrent.futures
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+from bigcopier.benches import ROOT, run_bench
+from bigcopier.compiler import compile_design
+from bigcopier.design import load_design
+from bigcopier.sizing.int1 import Corner, evaluate, verdicts
+from bigcopier.sizing.report import design_from_file
+from bigcopier.spice import SimulationError
+
+COMMAND = "python3 -m bigcopier attempts"
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_cold_slowpassive", "ff_hot_low")
+BENCH_STATE, BENCH_STEP = 3.2, 1.85
+
+# what each attempt's lever becomes on IHP SG13G2, whose kit has no native device
+ATTEMPTS = [
+    ("A1", "folded_pair", "the chapter's topology, frozen in the first step of release 2",
+     "the same topology on sg13_hv devices"),
+    ("A7", "native_pair", "native memory pair of 0.9 um fingers in series (lever 1)",
+     "no native device: the nearest is a longer sg13_hv NMOS at a larger overdrive, which frees no headroom"),
+    ("A8", "native_legs", "A7 with a res_high_po leg resistor under each memory unit, gm R = 1 (levers 1 and 3)",
+     "leg resistors of the kit's rhigh poly on sg13_hv pairs, without the native headroom"),
+    ("A9", "native_split", "A8's sizes with split tails and the resistor between the sources (levers 1 and 3)",
+     "as A8, with split tails"),
+]
+
+
+def _settling(name, corner, build, netlist):
+    """The settling bench's figures, or the reason its post script refused the run and the raw errors."""
+    try:
+        return run_bench("settling", corner, build, netlist)
+    except SimulationError as error:
+        folder = ROOT / build / "bench" / "settling" / corner
+        sys.path.insert(0, str(ROOT / "benches" / "sky130"))
+        import settling_post
+
+        states = {(polarity, case): settling_post.run_states(folder / f"settling_{polarity}_{index}.raw")
+                  for polarity in settling_post.POLARITIES for index, case in settling_post.CASES.items()}
+        raw = settling_post.errors(states)
+        reference = states[("pos", "ref")]
+        margins = settling_post.least_saturation(reference, reference["ends"][1] - settling_post.OP_LEAD)
+        return {"refused": str(error).split("error: ")[-1], "raw_error_pct": max(abs(value) for value in raw.values()),
+                "state_start_pos": reference["before"], "least_saturation_v": min(margins.values()),
+                "supply_ua": 1e6 * settling_post.supply_current(reference)}
+
+
+def measure(name, label, jobs, build_root="build/attempts"):
+    """Compile an attempt's design file and run both benches at every corner of CORNERS."""
+    design_path = ROOT / "designs" / "attempts" / f"{name}.toml"
+    build = f"{build_root}/{name}"
+    compile_design(load_design(design_path), ROOT / build, f"{COMMAND}")
+    netlist = ROOT / build / "sky130" / "spice" / "int1.spice"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        settling = {corner: pool.submit(_settling, name, corner, build, netlist) for corner in CORNERS}
+        noise = {corner: pool.submit(run_bench, "noise", corner, build, netlist, design_path) for corner in CORNERS}
+        measured = {corner: {"settling": settling[corner].result(), "noise": noise[corner].result()}
+                    for corner in CORNERS}
+    design = load_design(design_path)
+    sized = design_from_file(design)
+    bench = dataclasses.replace(sized, state=BENCH_STATE, step=BENCH_STEP)
+    predicted = {}
+    for corner in CORNERS:
+        model = Corner(corner, "sky130", str(ROOT / "build" / "tables"), memory=sized.variant.memory)
+        figures = evaluate(bench, model)
+        predicted[corner] = {"snr_db": figures["snr_db"], "settling_pct": max(figures["settling_pct"].values()),
+                             "headroom_v": verdicts(evaluate(sized, model))["headroom"]["margin"],
+                             "idd_ua": figures["idd_ua"]}
+    return {"name": name, "label": label, "measured": measured, "predicted": predicted}
+
+
+def _settling_text(figures):
+    if "refused" in figures:
+        return f"refused ({figures['state_start_pos']:.3f} I preloaded); raw {figures['raw_error_pct']:.3f} %"
+    return f"{figures['error_pct']:.3f} %"
+
+
+def table_lines(results):
+    """The measured attempts table, bench figure first and the tool's beside it."""
+    header = ["Attempt", "Change", "SNR at ff_cold, bench / tool (dB)", "Least SNR, bench (dB)",
+              "Settling at ss_hot, bench / tool", "Largest settling, bench",
+              "Least saturation, bench (V), ss_hot / ss_cold", "Headroom, tool (V), ss_hot / ss_cold",
+              "Supply at ff_cold, bench / tool (uA)", "On sg13_hv"]
+    rows = []
+    for result in results:
+        measured, predicted = result["measured"], result["predicted"]
+        snr = {corner: measured[corner]["noise"]["snr_db"] for corner in CORNERS}
+        least = min(snr, key=snr.get)
+        settled = {corner: values["settling"] for corner, values in measured.items()}
+        numbers = {corner: (figures.get("error_pct", figures.get("raw_error_pct"))) for corner, figures in settled.items()}
+        largest = max(numbers, key=numbers.get)
+
+        def saturation(corner):
+            figures = settled[corner]
+            return f"{figures['least_saturation_v']:+.3f}" if "least_saturation_v" in figures else "not read"
+
+        def supply(corner):
+            figures = settled[corner]
+            return f"{figures['supply_ua']:.1f}" if "supply_ua" in figures else "not read"
+
+        rows.append([result["label"], result["change"],
+                     f"{snr['ff_cold']:.2f} / {predicted['ff_cold']['snr_db']:.2f}", f"{snr[least]:.2f} at {least}",
+                     f"{_settling_text(settled['ss_hot'])} / {predicted['ss_hot']['settling_pct']:.3f} %",
+                     f"{numbers[largest]:.3f} % at {largest}", f"{saturation('ss_hot')} / {saturation('ss_cold')}",
+                     f"{predicted['ss_hot']['headroom_v']:+.3f} / {predicted['ss_cold']['headroom_v']:+.3f}",
+                     f"{supply('ff_cold')} / {predicted['ff_cold']['idd_ua']:.1f}", result["sg13"]])
+    lines = [f".. Generated by {COMMAND}; do not edit", "", ".. list-table:: Measured attempts", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def run(out="doc", jobs=None, build_root="build/attempts", progress=print):
+    jobs = jobs or max(1, len(os.sched_getaffinity(0)))
+    results = []
+    for label, name, change, sg13 in ATTEMPTS:
+        progress(f"attempts: {label} ({name}) on the settling and noise benches at {', '.join(CORNERS)}")
+        result = measure(name, label, jobs, build_root)
+        result.update(change=change, sg13=sg13)
+        results.append(result)
+    path = Path(out) / "sizing_measured.inc"
+    path.write_text("\n".join(table_lines(results)) + "\n")
+    return path, results
