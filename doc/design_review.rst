@@ -659,7 +659,7 @@ U7 asks. The figures of the attempts come from ``python3 -m bigcopier attempts``
      - The study records the PMOS pairs with the tables' γ (attempt A5 in the model) and does not combine
        them with lever 1.
      - A test of the tables' γ per device against .noise.
-     - Model only. A5 loses 0.75 dB against A1 with the tables' γ. No PMOS-pair netlist was built.
+     - Model only. A5 loses 0.74 dB against A1 with the tables' γ. No PMOS-pair netlist was built.
    * - U9
      - Read directly, the kit's native mismatch parameter underestimates the stack, whose fingers carry
        1.37 (0.026 x 10 / w + 0.974) on it and weigh unequally.

@@ -2,7 +2,10 @@ INT1 and DAC1 on SKY130
 =======================
 
 ``bigcopier compile`` writes the block ``int1`` into ``build/sky130/spice/int1.spice`` from the design file
-and the template of its topology, ``src/bigcopier/templates/int1_folded_pair.spice.j2``. The file holds the
+and the template of its topology. The frozen design is of topology ``native_pair``, whose template
+``int1_native_pair.spice.j2`` extends that of ``folded_pair`` in its memory unit, its common-mode reference
+and its cascode gate. The topologies ``native_legs`` and ``native_split`` of the closure attempts extend it
+in turn with resistors in the copier pairs (see the sizing study). The file holds the
 block together with the subcircuit of every unit it uses, so you can include it on its own. Every element of
 the block is an instance of a unit cell or of the kit's ``cap_mim_m3_1``, and matched devices are repeated
 instances of one unit.
@@ -11,7 +14,8 @@ The circuit
 -----------
 
 INT1 is built from two copiers, OTA1 and OTA2, on one folded-cascode current conveyor. Each copier is an NMOS
-pair (``mem_n``) with an NMOS tail of N I (``bias_n``) and NMOS cascodes (``casc_n``) into the two summing
+pair (``mem_n``, in ``native_pair`` a stack of six 2 / 0.9 um native ``nfet_03v3_nvt`` fingers in series)
+with an NMOS tail of N I (``bias_n``) and NMOS cascodes (``casc_n``) into the two summing
 nodes ``xp`` and ``xn``. The summing nodes are the sources of the conveyor's PMOS common-gate devices
 (``conv_p``), which carry the summing-node current to the storage bus ``zp`` and ``zn``. Cascoded PMOS sources
 (``bias_p`` under ``casc_p``) feed each summing node with N I / 2 for each copier's load and 1 I for the
@@ -64,10 +68,15 @@ and tail units, sits on OTA2's storage and delivers the 0.5-scaled state to ``ou
      - I / 2
 
 The common-mode loop senses the storage bus with two difference pairs (``cmr_n``), one for each side, against
-the reference ``vcm``, and mirrors their current into the gates of the ``cmr_sink`` devices. ``vcm`` sits
-between a PMOS diode from vdd and an NMOS diode stack to ground, so it moves by about half of any change of
-vdd. This keeps the storage bus centred between the conveyor's limit above it, which follows vdd, and the
-tails' limit below it, which does not.
+the reference ``vcm``, and mirrors their current into the gates of the ``cmr_sink`` devices. In
+``folded_pair`` ``vcm`` sits between a PMOS diode from vdd and an NMOS diode stack to ground, so it moves by
+about half of any change of vdd, which keeps the storage bus centred between the conveyor's limit above it and
+the tails' limit below it. In ``native_pair`` the storage bus sits about 0.8 V lower. There ``vcm`` is two
+diodes in series, each a narrow replica of the memory stack (``dio_cmn``, 0.7 um wide at I / 4) at the pair's
+own current density, fed from a ``ref_p`` stack, so the tails sit one native gate voltage above vss at
+balance in every corner. The difference pairs are native too, because a thick-oxide pair would need more
+than the 0.8 to 1.1 V of ``vcm``, and the cascode gate ``vcp`` comes from two ``dio_cp`` diodes below vdd,
+because the PMOS sources run at an overdrive of about 0.7 V.
 
 All bias currents come from the reference diode on ``ibias``, one ``bias_n`` unit that sinks I. The PMOS
 sources take their gate from one reference finger (``ref_n``) mirrored into ``ref_p`` fingers of the same
@@ -135,8 +144,14 @@ outputs 100 ns into the following phi1. The figure is the worst of the four erro
 polarities, each half phase) against the reference run, in percent of the increment. The post script stops
 when the reference run does not reach 3.2 I within 2 %. It also prints each copier's pair slope and storage
 C_s at the end state from the devices' own operating point, with the single-pole error
-exp(-234.1 ns x slope / C_s) that they imply. Those lines read device operating points, so they need the
-schematic.
+exp(-234.1 ns x slope / C_s) that they imply. A stacked memory unit's slope is solved from each series
+device's gm, gds and gmbs. At the same point it prints the margin |vds| - |vdsat| of the tails, the
+conveyor devices, OTA2's PMOS source and cascode and NMOS cascode and the storage bus sinks
+(``saturation_v_<instance>`` and the least of them, ``least_saturation_v``), and the mean supply current over
+the step period, reference branch included (``supply_ua``). These lines read device operating points, so they
+need the schematic. The deck's device saves sit between two marker lines, and ``bigcopier bench`` writes them
+afresh for the netlist it runs, because their names follow the memory unit's device and stack. The committed
+deck holds those of the frozen design.
 
 The noise bench (``noise.spice``, figures ``noise.snr_db`` and ``noise.prediction_error_db``) first runs three
 slow periods in which both copiers end up holding I / 2 of either sign, and reads the tracked storage voltages.

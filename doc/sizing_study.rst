@@ -7,11 +7,11 @@ at every corner and crossing. It reads every overdrive, transconductance and gat
 device tables and the largest INT1 state from the loop study. Nothing is typed in from a datasheet.
 
 The question the block hangs on is whether thermal noise, settling and headroom close together with the
-unit current fixed at 5 uA. In the topology described below they do not. The best point that keeps its
-headroom reaches 67.57 dB at ff_cold, 3.93 dB under the noise target, and settles only to 3.85 % at ss_hot,
-and the recorded attempts move that by about 1 dB without breaking the headroom. The benches of the block
-agree with the tool within 0.14 dB of noise and 12 % of the settling exponent at tt, ss_hot and ff_cold, and
-the rows snr_thermal and settling_error stay in ``signoff/pending`` with the benches' figures.
+unit current fixed at 5 uA. They do not, in any topology tried here. The chapter's topology with
+thick-oxide pairs (attempt A1) measures 66.92 dB at ff_cold and 1.708 % settling at ss_hot on the block's own
+benches. Native memory pairs free about 0.8 V of the storage node stack, and the frozen design (attempt A7)
+measures 68.03 dB at ff_cold and 0.637 % at ss_hot, 1.97 dB and a factor of 6.4 short of rows snr_thermal
+and settling_error. Rows snr_thermal and settling_error stay in ``signoff/pending`` with those figures.
 
 The chapter's figures
 ---------------------
@@ -56,7 +56,7 @@ netlist must follow the same roles.
      - Overdrive
    * - copier pair (memory)
      - mem_n
-     - nfet_g5v0d10v5
+     - nfet_g5v0d10v5, or a stack of nfet_03v3_nvt fingers in the native topologies
      - N I / 2 at balance
      - Δv_s
    * - tail
@@ -86,7 +86,8 @@ netlist must follow the same roles.
      - Δv_c
 
 Every device is a whole number of 2 um fingers at one of the tables' lengths, so each operating point is
-read from the tables without interpolation in length. The memory pair is read at VDS = 1 V and VSB = 0.25 V.
+read from the tables without interpolation in length. A native memory unit is a stack of 0.9 um fingers in
+series, read from the stacked unit's own table at the stack's total length. The memory pair is read at VDS = 1 V and VSB = 0.25 V.
 
 The figures at each corner are found as follows.
 
@@ -149,91 +150,181 @@ Every attempt keeps I, N, m, the corners and the limits. Its best point is given
 
 .. include:: sizing_attempts.inc
 
-The attempts were made again with the tables' γ and the large-signal settling of the section below, which
-changed the chosen overdrives and moved the figures first recorded (A1 from 67.65 dB and 5.71 % to 67.57 dB
-and 3.85 %). They show where the shortfall comes from. A larger Δv_s lowers G, which helps settling and, through eq 9.14,
-the noise as well, and larger Δv_b and Δv_c shrink the bracket of eq 9.14. The storage node stack then needs
-the on device's V_GS at N I above the risen tail, with three PMOS overdrives above the storage node, and with
-Δv_s = 0.35 V it already comes within 76 mV of 3.0 V at ss_hot. The stack binds at ss_hot rather than at
-ss_cold, because an overdrive of a few hundred mV at N I lies above the point where V_GS stops falling with
-temperature. Table 9.1's own overdrives miss that stack by 0.73 V at ss_cold. With the headroom left out (A6)
-the search reaches Δv_s = 0.95 V and Δv_b = Δv_c = 1.2 V and comes within about 1.1 dB of the noise target,
-but that point needs 3.3 V more than the supply gives. A shorter non-overlap gap (A2) gains 0.07 dB.
-Degenerating the pairs with poly resistors (A3, A4) makes G follow the resistor rather than the mobility and
-narrows the spread, and at gm R = 1 (A3) it gains 0.55 dB while keeping its headroom. At gm R = 4 (A4) the
-resistor drop at N I takes 0.64 V more headroom than the stack has. PMOS pairs (A5) lose 0.75 dB against A1 with
-the tables' γ, where with 2/3 they were level with it.
+The attempts were made again with the tables' γ, the large-signal settling of the section below, the
+degeneration with gm + gmb (design review U5) and even finger counts for the memory pair and for each PMOS
+source unit, so that OTA3 takes exactly half and a ``ref_p`` finger carries half of I or less. A larger Δv_s
+lowers G, which helps settling and, through eq 9.14, the noise as well, and larger Δv_b and Δv_c shrink the
+bracket of eq 9.14. With thick-oxide pairs the storage node stack then needs the on device's V_GS at N I
+above the risen tail, with three PMOS overdrives above the storage node, and with Δv_s = 0.35 V it already
+comes within 77 mV of 3.0 V at ss_hot (A1). The stack binds at ss_hot rather than at ss_cold, because an
+overdrive of a few hundred mV at N I lies above the point where V_GS stops falling with temperature. Table
+9.1's own overdrives miss that stack by 0.73 V at ss_cold. With the headroom left out (A6) the search comes
+within 1.7 dB of the noise target at a point that needs 2.3 V more than the supply gives. A shorter
+non-overlap gap (A2) gains 0.07 dB. Degenerating thick-oxide pairs (A3, A4) gains 0.72 dB at gm R = 1, and
+at gm R = 4 the resistor drop takes 0.65 V more than the stack has. PMOS pairs (A5) lose 0.74 dB against A1
+with the tables' γ.
+
+The native pair (A7) frees about 0.8 V and gains 1.9 dB and a factor of 4 in settling against A1 in the
+model. Leg resistors on it (A8) gain a further 0.5 dB, split tails (A9) lose 0.5 dB to the tails' noise, and a
+Z branch (A10, A11) costs noise and supply for the conveyor's 0.2 to 0.3 V. Even with the headroom left out the
+native pair stops at 69.93 dB and 0.64 % (A12), so the gap is no longer the stack alone. The last table
+estimates two-step copiers on the frozen design: the fine copier must settle the coarse one's residue of
+9.8 % to 0.1 % in half the window, and with the whole noise budget on it that takes about 10.6 uA a side at
+an overdrive of 1 V. The two fine copiers alone would then take the supply past row supply_current.
+
+Closure attempts on the benches
+-------------------------------
+
+Each lever of the design description's section "Closing INT1 at I = 5 uA" was first put into the model and
+then built as a topology of its own with a netlist template, and its design file in ``designs/attempts/``
+was measured on the settling and noise benches of the block. ``python3 -m bigcopier attempts`` compiles
+each file, runs both benches at tt, ss_hot, ff_cold, ss_cold, ff_cold_slowpassive and ff_hot_low, and
+writes the table below beside ``size --check`` of the same file (settling at the bench's step of 1.85 I into
+3.2 I). It takes about 4 minutes on 8 cores and does not run in CI.
+
+.. include:: sizing_measured.inc
+
+The levers were measured as follows.
+
+- A7, native memory pair (topology ``native_pair``). The memory unit is a stack of six 2 / 0.9 um
+  ``nfet_03v3_nvt`` fingers, read from the stacked unit's own table. The freed headroom went into Δv_b = 0.7 V
+  and Δv_c = 0.4 V, which shrink the bracket of eq 9.14, and into a storage of 1.07 pF per copier input in
+  place of 1.81 pF. The common-mode reference is two narrow replicas of the memory stack in series, so the
+  tails sit one native gate voltage above vss, and the common-mode loop's input pair is native as well. The
+  bias units were set on the settling bench so that every stack device stays saturated at 3.2 I at tt,
+  ss_hot and ff_cold. At ss_cold the PMOS cascode of the summing node sits 0.15 V out of saturation, and at
+  ff_hot_low the state reaches 3.130 I, 2.2 % short, so the bench refuses the figure there.
+- A8, leg resistors (topology ``native_legs``). Each memory unit has its own ``res_leg`` of 37.7 kohm, so
+  that (gm + gmb) R is 1 at tt and OTA3's leg is twice OTA2's. The noise is the best of the attempts, 0.58 dB
+  above A7 at ff_cold. The settling bench refuses every corner, because the degenerated copier loses about
+  5 % of the integrator's state (1.29 I of the 1.35 I preload), and the bench checks the state to 2 % before
+  it computes a figure. The raw errors of the runs are given for comparison.
+- A9, split tails (topology ``native_split``). The sizes and resistor of A8 with the tails split over the
+  two sides. The tails' noise costs 1.1 dB against A8 at ff_cold, as T1 predicts. Its settling is refused
+  for the same reason as A8's.
+- Lever 2, the conveyor's Z output in a branch of its own, was modelled and not built. With DAC1's common
+  mode counted (design review U1) the branch needs 1.425 I a side, and the model's best native point with a
+  Z branch of 1.5 I (A10 in the attempts of the model) needs 99.0 uA at ff_cold, past row supply_current, and
+  is predicted at 68.51 dB and 2.07 % at ss_hot, worse than A7 on both rows.
+- Lever 4, polarity by the kit's noise, was redone in the model (A5 with the tables' γ loses 0.74 dB against
+  A1). The kit has no native PMOS, so it does not combine with lever 1, and no PMOS-pair netlist was built.
+
+IHP SG13G2 has no native device, so lever 1 does not carry over to sg13_hv devices. The column "On
+sg13_hv" gives what each attempt becomes there.
 
 The frozen design
 -----------------
 
-``python3 -m bigcopier size --freeze`` wrote the sizes of the first attempt into ``designs/int1_sky130.toml``
-before the tool took the tables' γ and the large-signal settling. The netlist then set the tail to 8 fingers
-and each PMOS source to 8, so that OTA3's tail is half of OTA2's and one ``bias_p`` unit carries I. The file
-keeps those sizes, and the figures below are the tool's for them. The storage node stack misses by 11 mV at
-ss_hot. Its units pass DRC, LVS and extraction in ``signoff run``.
+``python3 -m bigcopier size --topology native_pair --freeze`` wrote attempt A7 into
+``designs/int1_sky130.toml``, and its bias units were set afterwards by bench runs as described above. The
+figures below are the tool's for the file. Its units, the native stacks among them, pass DRC, LVS and
+extraction in ``signoff run``.
 
 .. include:: sizing_design.inc
+
+.. figure:: figures/settling-ss_hot.svg
+
+   The state read from OTA3 in the settling bench at ss_hot, both polarities: the slow reference and each
+   half phase alone at 2.048 MHz (``python3 -m bigcopier bench-figure``)
 
 .. figure:: figures/snr-storage.svg
 
    SNR of the frozen design at ff_cold against its storage per copier input, with the target and the largest
    storage that settles at ss_hot (``python3 -m bigcopier size-figures``)
 
+Two-step copiers were estimated on the frozen design (last table of the attempts of the model). A fine
+copier that takes the residue of the coarse one must carry the whole noise budget, because the coarse
+copier's noise is part of the residue. Each copier then has half the window, and the fine one must settle
+the coarse copier's residue to 0.1 % in it. S²I also changes the phases of the integrator, and with them the
+data timing of design review R13, so it was not built.
+
 Model against the benches
 -------------------------
 
 The settling and noise benches of the block (``doc/int1_block.rst``) measure the figures that the tool
 predicts, and ``tests/test_benches.py`` holds the two side by side at tt, ss_hot and ff_cold. For settling
-the tool is asked about the bench's own step with ``size --check --state 3.2 --step 1.85``. The figures
-below come from that test's runs of ``bigcopier bench`` and ``size --check`` on the frozen design.
+the tool is asked about the bench's own step with ``size --check --state 3.2 --step 1.85``. The figures of
+the frozen native pair below come from ``python3 -m bigcopier attempts`` (attempt A7), and those of the
+folded pair from the same test's runs on the design that was frozen before it (attempt A1).
 
-.. list-table:: Bench and tool on the frozen design
+.. list-table:: Bench and tool
    :header-rows: 1
 
-   * - Corner
+   * - Design and corner
      - Settling, bench (%)
      - Settling, tool (%)
      - Exponent ratio
      - SNR, bench (dB)
      - SNR, tool (dB)
-   * - tt
+   * - A1, tt
      - 0.459
      - 0.451
      - 1.003
      - 68.23
      - 68.16
-   * - ss_hot
+   * - A1, ss_hot
      - 1.708
      - 1.458
      - 1.039
      - 69.37
      - 69.23
-   * - ff_cold
+   * - A1, ff_cold
      - 0.0228
      - 0.0619
      - 0.881
      - 66.92
      - 66.93
+   * - A7, tt
+     - 0.0367
+     - 0.126
+     - 0.844
+     - 69.33
+     - 70.65
+   * - A7, ss_hot
+     - 0.637
+     - 0.528
+     - 1.037
+     - 70.48
+     - 71.63
+   * - A7, ff_cold
+     - 0.0533
+     - 0.0119
+     - 1.199
+     - 68.03
+     - 69.48
 
 The tool first modelled settling as a single pole at the slope of the pair holding the end state. Against the
 bench that gave an exponent ln(100 / error) 30 to 36 % short at the three corners, because the pair's slope
 only falls to its end value near the end of the step. The tool now integrates the step along the pair's
-large-signal current from the tables, and the exponents agree within 12 %. What remains is largest at
-ff_cold, where the bench settles faster than the tool: the conveyor, the common-mode loop and the bus short
-in the gaps are not in the model, and the reviewer of the benches found the bench's response crossing zero
-near the end of the window there (design review V4), so a single sample carries about 0.02 points.
+large-signal current from the tables, and on the folded pair the exponents agree within 12 %. On the native
+pair they agree at ss_hot, where the row binds, and differ by 16 and 20 % at tt and ff_cold, where the
+errors are small and the conveyor, the common-mode loop and the stack's inner nodes, none of which are in
+the model, set the end of the step. The reviewer of the benches also found the bench's response crossing
+zero near the end of the window at ff_cold (design review V4), so a single sample carries about 0.02
+points there.
 
-The noise agrees within 0.14 dB at the three corners once every device's γ comes from the tables. The terms
-do not map one to one. The bench's noise bench prints the share of each device group, and at tt the pairs
-carry 46 % of the storage voltage's thermal variance in phase 1 and the storage bus sinks 28 %
-(``pair_noise1_pct`` and ``sink_noise1_pct`` of ``bigcopier bench noise --corner tt``). The sinks have no
-term of their own in eq 9.14, and the bracket's conveyor and source terms stand in for them at about the same
-weight in this design. A design that moves current between the sinks and the sources would need the sinks
-modelled as they are. Design review Q6 (C = C_s g_ms / G with the tables' G) costs no measurable error here.
-The bench removes every generator's flicker part, because correlated double sampling removes it for the
-copiers. DAC1 reaches the summing nodes in phi1 only, so its flicker noise is not removed that way, and the
-bench does not count it (design review V7).
+On the folded pair the noise agrees within 0.14 dB once every device's γ comes from the tables. On the
+native pair the tool is 1.15 to 1.45 dB above the bench, inside row snr_prediction's 1.5 dB but close to
+it. The noise bench prints the share of each device group. On the folded pair the pairs carry 46 % of the
+storage voltage's thermal variance in phase 1 at tt and the storage bus sinks 28 %, and eq 9.14 has no term
+for the sinks, so the bracket's conveyor and source terms stood in for them at about the same weight. On the
+native pair, whose memory devices are quieter, the pairs carry 30 % and the sinks 45 % (``pair_noise1_pct``
+and ``sink_noise1_pct`` of the noise bench at tt), and the stand-in no longer holds. A term of the sinks' own
+is the model's next correction, and ``test_noise_model_against_the_bench`` lists the native pair's
+disagreement as a miss until then. Design review Q6 (C = C_s g_ms / G with the tables' G) costs no measurable
+error. The bench removes every generator's flicker part, because correlated double sampling removes it for
+the copiers. DAC1 reaches the summing nodes in phi1 only, so its flicker noise is not removed that way, and
+the bench does not count it (design review V7).
+
+The model gained these parts in the attempts, each with a test of its own in ``tests/test_levers.py``: the
+native memory device read from the stacked unit's table, the body effect in a degenerated pair (design
+review U5), the split tails' noise at (D - 1) / D (T1), the Z branch's current, slew, stack and noise with
+DAC1's common mode (T3 and U1), the lift of the tails that keeps a native off gate above the storage bus
+sinks, the missing OTA3 unit at a held state with its offset (T5 and U6), and the V_T mismatch of a stacked
+unit (U9). The frozen design's OTA3 output spreads by 5.1 % (one sigma) against half of OTA2's at a held
+state of I from the pairs' V_T mismatch alone (``threshold_sigma`` and ``scale_mismatch``, 2.76 mV a stack
+of six), against 8.5 % for the folded pair. That is past row output_scale_mismatch if the mirror bench reads
+the offset as well as the slope, which its design decides.
 
 Commands
 --------
@@ -244,7 +335,13 @@ Commands
    PYTHONPATH=src python3 -m bigcopier size [--gap NS] [--loop-gain K] [--freeze]
    PYTHONPATH=src python3 -m bigcopier size --check designs/int1_sky130.toml --corner ss_cold
    PYTHONPATH=src python3 -m bigcopier size-figures
+   PYTHONPATH=src python3 -m bigcopier size --topology native_pair --freeze --design designs/attempts/native_pair.toml
+   PYTHONPATH=src python3 -m bigcopier attempts
+   PYTHONPATH=src python3 -m bigcopier bench-figure --corner ss_hot
 
+``size --topology`` sizes another topology than the design file's and freezes it with its levers (the native
+memory device, the leg resistors' gm R or split tails). ``attempts`` measures every design file of
+``designs/attempts/`` and writes ``doc/sizing_measured.inc``, and ``bench-figure`` writes the settling figure.
 ``size --check`` also takes ``--state`` and ``--step`` in units of I, to evaluate the settling of another step
 than the design file's. ``size --chapter`` prints ``snr_db``, ``c_pf`` and ``i_settle_ua``. ``size`` writes
 ``build/sky130/int1/sizing.toml`` and ``sizing_report.txt`` and prints the binding constraint and the

@@ -40,15 +40,17 @@ class CachedCorner(Corner):
 FINGER_MULTIPLE = {"memory": 2, "psource": 4}
 
 
-def size_role(corner, role, target):
-    """Length and finger count at which the role's device has the target overdrive at its current at tt."""
+def size_role(corner, role, target, multiple=None):
+    """Length and finger count at which the role's device has the target overdrive at its current at tt, with
+    fingers in multiples of multiple (the role's FINGER_MULTIPLE unless given)."""
+    multiple = multiple or FINGER_MULTIPLE.get(role, 1)
     spec = ROLES[role]
     model = corner.models[role]
     grid = model.overdrive_grid(spec.current * I, MOST_FINGERS)
     lengths = model.lengths
     error = np.abs(grid - target)
     error[lengths < spec.least_length - 1e-12] = np.nan
-    error[:, np.arange(1, MOST_FINGERS + 1) % FINGER_MULTIPLE.get(role, 1) != 0] = np.nan
+    error[:, np.arange(1, MOST_FINGERS + 1) % multiple != 0] = np.nan
     if np.all(np.isnan(error)):
         return None
     area = lengths[:, None] * np.arange(1, MOST_FINGERS + 1)[None, :]

@@ -1,5 +1,6 @@
 # Figures of the sizing study
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -83,8 +84,7 @@ def write_figures(out="doc", design_path="designs/int1_sky130.toml", loop="build
     mims = np.geomspace(0.1e-12, 5e-12, 60)
     snr, storage = [], []
     for c_mim in mims:
-        trial = Design(design.sizes, c_mim, max(0.0, c_mim - (design.c_mim - design.c_mim_ota2)), design.state,
-                       design.step, design.gap, design.degeneration)
+        trial = dataclasses.replace(design, c_mim=c_mim, c_mim_ota2=max(0.0, c_mim - (design.c_mim - design.c_mim_ota2)))
         values = evaluate(trial, models[noise_corner])
         snr.append(values["snr_db"])
         storage.append(values["storage"]["OTA1"] * 1e12)
@@ -118,8 +118,8 @@ def write_figures(out="doc", design_path="designs/int1_sky130.toml", loop="build
 
     # the chapter's own overdrives in this topology
     chapter_sizes = dict({role: size_role(plain["tt"], role, value) for role, value in FIXED.items()},
-                         memory=size_role(plain["tt"], "memory", chapter.TABLE_9_1["dv_s"]),
-                         psource=size_role(plain["tt"], "psource", chapter.TABLE_9_1["dv_b"]),
+                         memory=size_role(plain["tt"], "memory", chapter.TABLE_9_1["dv_s"], 1),
+                         psource=size_role(plain["tt"], "psource", chapter.TABLE_9_1["dv_b"], 1),
                          conveyor=size_role(plain["tt"], "conveyor", chapter.TABLE_9_1["dv_c"]))
     rows = []
     for name in ("tt", "ss_cold"):
@@ -148,7 +148,7 @@ def write_figures(out="doc", design_path="designs/int1_sky130.toml", loop="build
     rows.append(["total", f"{cold['idd_ua']:.2f}"])
     lines += _table("Supply branches at ff_cold (uA)", ["Branch", "Current"], rows)
     sizes = [[role, f"{size.length * 1e6:g}", f"{size.fingers}"] for role, size in design.sizes.items()]
-    lines += _table("Sizes of the frozen design (2 um fingers)", ["Role", "L (um)", "Fingers"], sizes)
+    lines += _table("Sizes of the frozen design (2 um fingers, a native memory's L is its stack's total)", ["Role", "L (um)", "Fingers"], sizes)
     lines.append(f"MIM storage per copier input: {design.c_mim * 1e12:.3f} pF (OTA1), {design.c_mim_ota2 * 1e12:.3f} pF "
                  f"(OTA2). Settling is held at a state of {design.state:.2f} I.")
     written.append(_write(out / "sizing_design.inc", lines))
