@@ -12,7 +12,7 @@ from bigcopier.compiler.netlist import NetlistError, check_block, mim_side, um_t
 from bigcopier.design import load_design
 from bigcopier.kits import load_kit
 from bigcopier.spice import SimulationError, run_ngspice
-from helpers import CASES, DESIGN, TABLES, run_bigcopier
+from helpers import CASES, DESIGN, ROOT, TABLES, run_bigcopier
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "dp", "dn", "phi1", "phi2", "ibias")
 IDEAL = set("RCLVIEFGHB")
@@ -286,3 +286,40 @@ def test_frozen_file_keeps_counts_and_drafts_and_compiles(tmp_path):
     header = design.read_text().split("kit =")[0]
     assert ("The psource has" in header) == (chosen % 3 != 0)
     compile_block(design, tmp_path / "build")
+
+
+def test_settling_deck_holds_the_probes_of_the_frozen_design(netlist):
+    from bigcopier.benches import PROBES, probe_lines
+
+    print("checking that the settling deck's device saves are those bigcopier bench writes for the design")
+    deck = (ROOT / "benches" / "sky130" / "settling.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(deck) if line.strip() == PROBES[0])
+    end = next(index for index, line in enumerate(deck) if line.strip() == PROBES[1])
+    committed = [line.strip() for line in deck[start:end + 1]]
+    written = probe_lines(netlist.read_text())
+    print(f"  {len(committed)} lines in the deck, {len(written)} written for {netlist.name}")
+    assert committed == written
+    assert any("nfet_03v3_nvt[gmbs]" in line for line in written)
+
+
+@pytest.mark.parametrize("drop, message", [("Xpair", "no pair instances"), ("Xconv_p0", "no instance xconv_p0"),
+                                           (".subckt int1_mem_n", "does not define")])
+def test_probe_lines_refuse_a_netlist_without_the_devices(netlist, drop, message):
+    from bigcopier.benches import probe_lines
+
+    print(f"checking that probe lines stop on a netlist without {drop}")
+    text = "\n".join(line for line in netlist.read_text().splitlines() if not line.startswith(drop))
+    with pytest.raises(SimulationError, match=message):
+        probe_lines(text)
+
+
+@pytest.mark.parametrize("name", ["folded_pair", "native_pair", "native_legs", "native_split"])
+def test_attempt_design_files_compile(tmp_path, name):
+    print(f"checking that the design file of attempt {name} compiles into its topology's netlist")
+    design = ROOT / "designs" / "attempts" / f"{name}.toml"
+    text = compile_block(design, tmp_path / "build").read_text()
+    assert load_design(design).topology.name == name
+    if name in ("native_legs", "native_split"):
+        assert "int1_res_leg" in text and "sky130_fd_pr__res_high_po_0p35" in text
+    if name.startswith("native"):
+        assert "sky130_fd_pr__nfet_03v3_nvt" in text

@@ -30,8 +30,10 @@ reports, and must be at least 0.51 um. The subcircuit has the ports `p`, `n` and
 that the tap ring contacts, and names the nodes between segments `mid1`, `mid2` and so on.
 
 The `topology` key of the design file names the circuit of the block, and with it the template
-`src/bigcopier/templates/int1_<topology>.spice.j2` that the block netlist is written from. The only topology
-is `folded_pair`. The `[count]` table gives the number of unit instances at each device position of the
+`src/bigcopier/templates/int1_<topology>.spice.j2` that the block netlist is written from. The frozen design
+is of topology `native_pair`, whose memory pairs are stacks of native `nfet_03v3_nvt` fingers. `folded_pair`
+is the same circuit with thick-oxide pairs, and `native_legs` and `native_split` degenerate the native pairs
+with poly resistors. The design files of the closure attempts are in `designs/attempts/`. The `[count]` table gives the number of unit instances at each device position of the
 topology, such as `pair` (memory units per side of the OTA1 and OTA2 pairs) or `load` (PMOS sources and
 cascodes of each summing-node branch). A device that the sizing tool sizes is its unit's fingers times its
 count, so the tail of 4 `bias_n` units of 2 fingers is a device of 8 fingers. OTA3 must take exactly half of
@@ -52,6 +54,7 @@ You need these commands, run from the top of the repository.
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
+| `PYTHONPATH=src python3 -m bigcopier attempts` | Measures every design file of `designs/attempts/` on the settling and noise benches at six corners and crossings and writes `doc/sizing_measured.inc` (about 4 minutes on 8 cores) |
 | `PYTHONPATH=src python3 -m bigcopier bench settling --corner ss_cold` | Runs one bench of `benches/sky130/` at a corner or crossing in `build/bench/` and prints its figures |
 
 After `make`, the device tables are in `build/tables/` and the loop study in `build/loop/`. The block
