@@ -77,8 +77,8 @@ INT1 and k is the unit count of OTA3.
      - Settling is sized at the smallest gm of the window, and the settling bench also steps from a held
        state of 3.2 I. The row takes the worse of the two cases.
      - The settling bench at ss_hot with INT1 preloaded to 3.2 I and a full-scale step.
-     - Built on the schematic. The settling bench steps into 3.2 I as row S2 asks and reads 1.708 % at ss_hot. It has
-       not run on the extracted netlist (V1).
+     - Built on the schematic. The settling bench steps into 3.2 I as row S2 asks and reads 0.634 % at ss_hot on the
+       frozen native pair (1.708 % on the folded pair before it). It has not run on the extracted netlist (V1).
    * - R6
      - The gate side of the stack binds at ss, -40 C and 3.0 V, where a PMOS needs 0.22 V to 0.25 V more
        V_GS than at 85 C, and no device table covered that pair. The sweep also stopped at 3.3 V, while

@@ -174,7 +174,7 @@ current output. The two
 clock inverters' NMOS devices read nan, and the post script counts such devices in ``unread_devices``. They
 drive only switch gates, so the total spectrum stays finite.
 
-.. list-table:: Bench figures on the schematic (``signoff run signoff/int1_sky130.toml --only spec``)
+.. list-table:: Bench figures of the frozen native pair on the schematic (``signoff run signoff/int1_sky130.toml``)
    :header-rows: 1
 
    * - Corner
@@ -182,21 +182,25 @@ drive only switch gates, so the total spectrum stays finite.
      - SNR (dB)
      - Prediction error (dB)
    * - tt
-     - 0.459
-     - 68.23
-     - 0.07
+     - 0.042
+     - 69.33
+     - 1.32
    * - ss_hot
-     - 1.708
-     - 69.37
-     - 0.14
+     - 0.634
+     - 70.48
+     - 1.15
    * - ff_cold
-     - 0.0227
-     - 66.92
-     - 0.01
+     - 0.057
+     - 68.03
+     - 1.45
 
-The spec group of ``signoff run`` (both benches at the three corners) took 16 s on 8 cores and 42 s on 2
-cores (``taskset -c 0,1``) on this machine. A settling run alone takes about 25 s and a noise run about 15 s
-on one core.
+The project's own runner (``bigcopier bench`` and ``bigcopier attempts``) reads the same SNR and a settling
+error within 0.006 points of these, 0.037 %, 0.637 % and 0.053 %. Where the difference comes from was not
+traced.
 
-Rows settling_error and snr_thermal miss, as the sizing study predicted for this topology. The sizing study
-holds the figures against the tool's predictions.
+The spec group of ``signoff run`` (both benches at the three corners) took 24 s on 8 cores on this machine,
+and 42 s on 2 cores (``taskset -c 0,1``) for the folded pair. A settling run alone takes about 25 s and a
+noise run about 15 s on one core.
+
+Rows settling_error and snr_thermal miss, as the sizing study predicted for every topology it tried. The
+sizing study holds the figures against the tool's predictions and gives the measured attempts.
