@@ -428,7 +428,7 @@ T5 belong to the closure attempts of the sizing study, and their covering tests 
      - The native tables' lookup at a negative V_GS and outside 0.5 to 0.9 um, the stacked unit in
        ``signoff run``, and the attempt's row in the sizing study.
      - Built. ``test_native_lookup_below_zero_gate_voltage``, ``test_native_length_outside_the_model_stops``
-       and ``test_stack_agrees_with_a_direct_simulation``. The frozen design's native units (a stack of 6
+       and ``test_stack_agrees_with_a_direct_simulation``. The frozen design's native units (a stack of 8
        for ``mem_n``, the common-mode replicas and ``cmr_n``) pass drc, lvs and pex in ``signoff run``.
    * - T3
      - A class A Z branch must carry one side's share of the step for lever 2, and two of them pass row

@@ -14,7 +14,7 @@ The circuit
 -----------
 
 INT1 is built from two copiers, OTA1 and OTA2, on one folded-cascode current conveyor. Each copier is an NMOS
-pair (``mem_n``, in ``native_pair`` a stack of six 2 / 0.9 um native ``nfet_03v3_nvt`` fingers in series)
+pair (``mem_n``, in ``native_pair`` a stack of eight 2 / 0.9 um native ``nfet_03v3_nvt`` fingers in series)
 with an NMOS tail of N I (``bias_n``) and NMOS cascodes (``casc_n``) into the two summing
 nodes ``xp`` and ``xn``. The summing nodes are the sources of the conveyor's PMOS common-gate devices
 (``conv_p``), which carry the summing-node current to the storage bus ``zp`` and ``zn``. Cascoded PMOS sources

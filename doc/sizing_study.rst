@@ -186,7 +186,7 @@ writes the table below beside ``size --check`` of the same file (settling at the
 
 The levers were measured as follows.
 
-- A7, native memory pair (topology ``native_pair``). The memory unit is a stack of six 2 / 0.9 um
+- A7, native memory pair (topology ``native_pair``). The memory unit is a stack of eight 2 / 0.9 um
   ``nfet_03v3_nvt`` fingers, read from the stacked unit's own table. The freed headroom went into Δv_b = 0.7 V
   and Δv_c = 0.4 V, which shrink the bracket of eq 9.14, and into a storage of 1.07 pF per copier input in
   place of 1.81 pF. The common-mode reference is two narrow replicas of the memory stack in series, so the
@@ -321,9 +321,9 @@ native memory device read from the stacked unit's table, the body effect in a de
 review U5), the split tails' noise at (D - 1) / D (T1), the Z branch's current, slew, stack and noise with
 DAC1's common mode (T3 and U1), the lift of the tails that keeps a native off gate above the storage bus
 sinks, the missing OTA3 unit at a held state with its offset (T5 and U6), and the V_T mismatch of a stacked
-unit (U9). The frozen design's OTA3 output spreads by 5.1 % (one sigma) against half of OTA2's at a held
-state of I from the pairs' V_T mismatch alone (``threshold_sigma`` and ``scale_mismatch``, 2.76 mV a stack
-of six), against 8.5 % for the folded pair. That is past row output_scale_mismatch if the mirror bench reads
+unit (U9). The frozen design's OTA3 output spreads by 3.7 % (one sigma) against half of OTA2's at a held
+state of I from the pairs' V_T mismatch alone (``threshold_sigma`` and ``scale_mismatch``, 2.39 mV a stack
+of eight), against 8.5 % for the folded pair. That is past row output_scale_mismatch if the mirror bench reads
 the offset as well as the slope, which its design decides.
 
 Commands

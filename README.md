@@ -33,7 +33,8 @@ The `topology` key of the design file names the circuit of the block, and with i
 `src/bigcopier/templates/int1_<topology>.spice.j2` that the block netlist is written from. The frozen design
 is of topology `native_pair`, whose memory pairs are stacks of native `nfet_03v3_nvt` fingers. `folded_pair`
 is the same circuit with thick-oxide pairs, and `native_legs` and `native_split` degenerate the native pairs
-with poly resistors. The design files of the closure attempts are in `designs/attempts/`. The `[count]` table gives the number of unit instances at each device position of the
+with poly resistors. The design files of the closure attempts are in `designs/attempts/`. The `[count]` table
+gives the number of unit instances at each device position of the
 topology, such as `pair` (memory units per side of the OTA1 and OTA2 pairs) or `load` (PMOS sources and
 cascodes of each summing-node branch). A device that the sizing tool sizes is its unit's fingers times its
 count, so the tail of 4 `bias_n` units of 2 fingers is a device of 8 fingers. OTA3 must take exactly half of
