@@ -195,8 +195,8 @@ The levers were measured as follows.
   ss_hot and ff_cold. At ss_cold the PMOS cascode of the summing node sits 0.15 V out of saturation, and at
   ff_hot_low the state reaches 3.130 I, 2.2 % short, so the bench refuses the figure there.
 - A8, leg resistors (topology ``native_legs``). Each memory unit has its own ``res_leg`` of 37.7 kohm, so
-  that (gm + gmb) R is 1 at tt and OTA3's leg is twice OTA2's. The noise is the best of the attempts, 0.58 dB
-  above A7 at ff_cold. The settling bench refuses every corner, because the degenerated copier loses about
+  that gm R is 1 at tt ((gm + gmb) R somewhat more) and OTA3's leg is twice OTA2's. The noise is the best of
+  the attempts, 0.58 dB above A7 at ff_cold. The settling bench refuses every corner, because the degenerated copier loses about
   5 % of the integrator's state (1.29 I of the 1.35 I preload), and the bench checks the state to 2 % before
   it computes a figure. The raw errors of the runs are given for comparison.
 - A9, split tails (topology ``native_split``). The sizes and resistor of A8 with the tails split over the

@@ -107,6 +107,7 @@ NATIVE_PAIR = dataclasses.replace(
     levers={"memory": "native"},
 )
 
+
 def _resistor_units():
     units = _native_units()
     units["res_leg"] = {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 8.5, "fingers": 4}

@@ -30,7 +30,7 @@ ATTEMPTS = [
 ]
 
 
-def _settling(name, corner, build, netlist):
+def _settling(corner, build, netlist):
     """The settling bench's figures, or the reason its post script refused the run and the raw errors."""
     try:
         return run_bench("settling", corner, build, netlist)
@@ -52,15 +52,15 @@ def _settling(name, corner, build, netlist):
 def measure(name, label, jobs, build_root="build/attempts"):
     """Compile an attempt's design file and run both benches at every corner of CORNERS."""
     design_path = ROOT / "designs" / "attempts" / f"{name}.toml"
+    design = load_design(design_path)
     build = f"{build_root}/{name}"
-    compile_design(load_design(design_path), ROOT / build, f"{COMMAND}")
+    compile_design(design, ROOT / build, COMMAND)
     netlist = ROOT / build / "sky130" / "spice" / "int1.spice"
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        settling = {corner: pool.submit(_settling, name, corner, build, netlist) for corner in CORNERS}
+        settling = {corner: pool.submit(_settling, corner, build, netlist) for corner in CORNERS}
         noise = {corner: pool.submit(run_bench, "noise", corner, build, netlist, design_path) for corner in CORNERS}
         measured = {corner: {"settling": settling[corner].result(), "noise": noise[corner].result()}
                     for corner in CORNERS}
-    design = load_design(design_path)
     sized = design_from_file(design)
     bench = dataclasses.replace(sized, state=BENCH_STATE, step=BENCH_STEP)
     predicted = {}
