@@ -68,7 +68,10 @@ INT1 and k is the unit count of OTA3.
        bit stream, with the storage started at 0 V and at VDD. The mirror step lasts one period.
      - The start-up bench at ss_hot on the extracted netlist prints the differential state at 20 us for
        both initial conditions.
-     - Not built yet. The check will be part of the start-up bench.
+     - Built on the schematic. The supply, mirror and start-up benches and the settling bench's growth
+       runs close INT1 in the bench loop, and the start-up bench prints each run's peak state
+       (``peak_state_low``, ``peak_state_high``). It runs at tt, ss_hot and ff_cold in ``signoff run``. The
+       extracted netlist waits for the layout.
    * - R5
      - A pair holding the loop's peak state of 3.2 I of a 4 I tail keeps 0.67 of its balanced gm, so a
        copier sized for 6.91 time constants settles only to 0.97 %. A settling row stepped from rest sees
@@ -188,8 +191,10 @@ the covering test or run passes.
        that the state grows by 0.1 I per period. It runs on the INT1 netlist from the array compiler and
        is part of the supply and settling benches.
      - Netlist timing built: ``test_summing_nodes_get_the_current_in_phi1_only`` reads the input's and DAC1's gate
-       and dump currents in phi1, phi2 and the gap. The growth check is not built yet and stays under
-       ``release2:bench_settling``.
+       and dump currents in phi1, phi2 and the gap. The settling bench's growth check runs the bench loop at
+       0.1 I DC and refuses its figure when a period's growth misses 1.1 I or -0.9 I by more than 2 %. With
+       the input in both phases it reads no positive scale, and its step runs start at 0.98 I in place of
+       1.35 I, so the bench refuses the case (``input_both_phases`` in ``tests/test_timing_cases.py``).
    * - S2
      - The settling bench steps away from the state of 3.2 I. Stepping outward from a held 3.2 I asks
        4.2 I of a 4 I tail, so both the run at 2.048 MHz and the fs/16 reference clip and the error reads
@@ -250,8 +255,12 @@ limit of the specification was changed.
      - Netlist timing built: the input and DAC1 go to the dump whenever phi1 is low
        (``test_summing_nodes_get_the_current_in_phi1_only``), and
        ``test_outputs_hold_from_the_end_of_phi2_through_phi1`` holds the output's drift in that window under
-       0.1 % of a period's step. The bench comparator and the start-up bench are not built yet
-       (``release2:bench_startup``).
+       0.1 % of a period's step. The bench comparator latches in the 2 ns after phi2 falls. A comparator that
+       latches halfway through phi1 fails the growth check at 221 % (``data_in_phi1``), and one that latches
+       just after phi2 rises drives the supply bench's peak state at 0.85 I DC to 3.2 I against 1.81 I
+       (``latch_in_phi2_supply``), both in ``tests/test_timing_cases.py``. The start-up bench does not see
+       the delay, because the delayed loop cycles +, +, -, - at zero input, whose 16-period mean is zero
+       (``latch_in_phi2``, a listed miss).
    * - R14
      - At a fixed I the SNR scales as C_s Δv_s² / T. The combined models have a ute of -1.2 to -1.5 for
        the nfet and -1.2 to -2.1 for the pfet, and Δv_s² therefore falls faster than T as the temperature
@@ -292,7 +301,11 @@ limit of the specification was changed.
      - The growth of each period is divided by the scale from the mirror bench and must be 1.1 I or
        -0.9 I within 2 %.
      - The growth check of the settling bench.
-     - Not built yet. The growth check stays under ``release2:bench_settling``.
+     - Built. The settling bench runs the bench loop at 0.1 I DC after its step runs, divides each
+       period's growth by the scale of one period of +I and of -I, and refuses its figure beyond 2 %.
+       On the schematic it reads 1.59 %, 1.48 % and 1.83 % at tt, ss_hot and ff_cold. DAC1 in both
+       phases (112 %), DAC1 in phi2 only, and dp and dn swapped (both runs run away, so no scale or no
+       common loop is read) are refused (``tests/test_timing_cases.py``).
 
 Review of the sizing model
 --------------------------
@@ -668,3 +681,68 @@ U7 asks. The figures of the attempts come from ``python3 -m bigcopier attempts``
        which is a lower bound (the reviewer's 4-finger run found 7 % more).
      - ``test_stacked_unit_mismatch_by_hand``, and a 40-sample Monte Carlo of the unit.
      - Estimate built. The Monte Carlo is part of ``release2:monte_carlo_40``.
+
+Findings of the loop benches
+----------------------------
+
+The supply, mirror and start-up benches and the settling bench's growth runs were the first to run the block
+at 2.048 MHz in a closed loop and from a supply ramp. They found four faults of the frozen design, and the
+first three were mended in the block template. The figures come from ``signoff run`` and ``bigcopier bench``
+at the corners named.
+
+.. list-table:: Faults found by the loop benches
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - W1
+     - The cascode of the vbp branch took its gate from vcn, and vcn comes from a branch that vbp itself
+       biases. From a supply ramp the block stayed in a state with vbp near vdd and 6.7 uA of supply, at
+       both storage starts, and never settled.
+     - serious
+     - The reference diode sits under casc_n diodes at the same current density, every NMOS mirror takes
+       its gate from the diode (vbn), and the vbp branch's cascode takes ibias at the top. The vbp branch
+       then conducts without vbp.
+     - The start-up bench at tt, ss_hot and ff_cold, and ``vbp_cascode_on_vcn`` in
+       ``tests/test_timing_cases.py``, which puts the old gate back and must not settle.
+     - Built. Start-up reads 1.48 us to 1.96 us. The ibias port sits at 2.06 V at tt and 2.28 V at ss_cold,
+       one casc_n gate voltage higher than before, which the reference source must allow for.
+   * - W2
+     - The vbp branch's NMOS mirror had its drain at 1.58 V and the reference diode at 1.01 V, so DAC1 and
+       every PMOS source carried 1.7 % more than I at tt. Each period grew by 2.2 % more DAC1 current than
+       input current (growth check 3.6 % at tt once W3 was mended, 4.6 % before).
+     - serious
+     - The mirror's drain is now held near vbn by the fix of W1 (14 mV below it at tt). DAC1 is within
+       0.02 % of I at tt and 0.25 % at ss_cold.
+     - The settling bench's growth check at tt, ss_hot and ff_cold.
+     - Built. The PMOS sources also lost their 1.7 %, which lowered the conveyor's current by about 6 %. The
+       settling error at ff_cold rose from 0.057 % to 0.166 % and at tt from 0.042 % to 0.089 %, and an
+       ideal 0.085 I into each summing node gives 0.064 % back at ff_cold. The conveyor's bias is left to the
+       settling step of closure round two.
+   * - W3
+     - The gap switch of the storage bus was one chain gated by phi1 on the zp side and by phi2 on the zn
+       side, so the two sides took unequal clock charge. The state gained an offset of about -0.9 % of I a
+       period, and the two polarities of the settling bench differed by up to 0.06 points.
+     - moderate
+     - A second chain, the mirror image of the first, makes the bus symmetric.
+     - The settling bench, whose two polarities now read the same error within 0.001 points.
+     - Built. Both sides of the bus now take their clock charge at phi1's rise together, and the held
+       output settles within about 100 ns of that edge in place of 40 ns. In period 2 of
+       ``test_outputs_hold_from_the_end_of_phi2_through_phi1`` it spreads by 6.27 nA, 0.20 % of the step,
+       against 0.1 %, which stays in as a listed miss. The output is flat to 0.8 nA from 100 ns on.
+   * - W4
+     - Each period keeps about 98.55 % of the state and of the step (tt, ss_hot and ff_cold), so the
+       integrator leaks 1.45 % a period. The growth check reads 1.5 % to 1.8 % and the settling bench's
+       reference reaches 3.14 I, 1.9 % short of 3.2 I, with the 2 % of that check nearly used up.
+     - moderate
+     - None here. The likely cause is the copier loop's finite gain into the storage bus sinks, which the
+       sizing model does not carry. It is left to the noise step of closure round two, which degenerates the
+       sinks.
+     - The settling bench's growth check and its reference check.
+     - Open. The leak passes both checks at tt, ss_hot and ff_cold.
+

@@ -78,12 +78,16 @@ balance in every corner. The difference pairs are native too, because a thick-ox
 than the 0.8 to 1.1 V of ``vcm``, and the cascode gate ``vcp`` comes from two ``dio_cp`` diodes below vdd,
 because the PMOS sources run at an overdrive of about 0.7 V.
 
-All bias currents come from the reference diode on ``ibias``, one ``bias_n`` unit that sinks I. The PMOS
-sources take their gate from one reference finger (``ref_n``) mirrored into ``ref_p`` fingers of the same
-size as the ``bias_p`` fingers, with both sides of that mirror cascoded so that their drains sit where the
-sources' drains do. The cascode gates
-and the conveyor gate come from weak diodes on series stacks of reference fingers, whose currents need not be
-exact.
+All bias currents come from the reference on ``ibias``: one ``bias_n`` diode that sinks I, with two
+``casc_n`` diodes above it. Every NMOS mirror takes its gate from the diode (``vbn``). The PMOS sources take
+their gate from one reference finger (``ref_n``) mirrored into ``ref_p`` fingers of the same size as the
+``bias_p`` fingers. Both sides of that mirror are cascoded, the PMOS side so that its drain sits where the
+sources' drains do, and the NMOS side from ``ibias`` so that its drain sits at ``vbn`` like the diode's. DAC1
+then carries I within 0.25 % at every corner, and the vbp branch conducts without help from vbp, so the
+block starts from a supply ramp (design review W1 and W2). The cascode gates and the conveyor gate come from
+weak diodes on series stacks of reference fingers, whose currents need not be exact. Note that the ``ibias``
+port sits one ``casc_n`` gate voltage above ``vbn``, 2.06 V at tt and 2.28 V at ss_cold, so the reference
+source must leave it that much room.
 
 Timing
 ------
@@ -94,8 +98,10 @@ it into ``xp``). Because DAC1 adds I / 2 of common-mode current to each summing 
 source of I / 2 per side does the opposite: it feeds the summing nodes whenever phi1 is low and is dumped in
 phi1. The summing nodes then carry the same common-mode current in every phase, and the common-mode loop
 only has to follow mismatch. In the gaps neither copier tracks, so the storage bus is shorted between its two
-sides to keep the conveyor from driving it to a rail. The outputs are held from the end of phi2 through
-phi1, apart from a kick at each clock edge that dies out within about 20 ns.
+sides to keep the conveyor from driving it to a rail. The short is two series chains of transmission gates,
+gated by phi1 and phi2, that are mirror images of each other, so both sides of the bus take the same clock
+charge (design review W3). The outputs are held from the end of phi2 through
+phi1, apart from a kick at each clock edge, which at phi1's rise takes about 100 ns to die out (design review W3).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -153,6 +159,45 @@ need the schematic. The deck's device saves sit between two marker lines, and ``
 afresh for the netlist it runs, because their names follow the memory unit's device and stack. The committed
 deck holds those of the frozen design.
 
+After its six step runs the settling bench closes INT1 in the bench loop (below) for three more runs. Two
+of them differ only in one period of +I or -I of input, and the gain between the two states that period
+leaves is the output scale, as in the mirror bench. The third runs 12 periods at 0.1 I DC. Each period's
+growth, divided by that scale over 0.5, must be 0.1 I minus the period's DAC1 data: 1.1 I where DAC1 adds I
+(``dp`` high) and -0.9 I where it takes I away (``dn`` high), within 2 %. The data are read as phi1 rises.
+A growth read over two periods would cancel DAC1's +I and -I and pass a DAC1 in both phases, in phi2 only or
+with ``dp`` and ``dn`` swapped (design review R17). The post script prints ``growth_error_pct``, the worst
+period, and refuses the settling figure when it is over 2 %, as it does for a reference that misses 3.2 I.
+
+The bench loop
+~~~~~~~~~~~~~~
+
+INT1 alone is a lossless integrator, so every transient bench here closes it in a first-order loop. A bench
+comparator reads ``outp - outn`` in the 2 ns after phi2 falls and sets ``dn`` for a positive state and ``dp``
+for a negative one, so DAC1's data change in the gap before phi1 rises. The benches start with both phases
+high and DAC1 off for 1 us, which sets both copiers to one state, and then run the 2.048 MHz clock. The state
+is read just before phi1 falls, and the data are counted as the loop study counts them, +1 where DAC1 takes I
+from the state.
+
+The supply bench (``supply.spice``, figure ``supply.idd_ua``) runs the loop at 0.85 I DC, the loop's largest
+input, and averages the supply current, reference branch included, over 16 periods after the first 8. It also
+prints the loop's peak state, about 1.8 I without delay and 3.2 I when the comparator latches a period late
+(design review R13).
+
+The mirror bench (``mirror.spice``, figure ``mirror.scale_error_pct``) runs the loop at zero input and puts
+one period of +I into one run and of -I into the other. Up to that period the two runs are the same loop, and
+the post script stops when they enter it more than 0.001 I apart. The scale is the gain between the two states
+that the period leaves, read in the next hold phase, so OTA3's offset and the loop's own state cancel. The
+figure is its error against 0.5 in percent.
+
+The start-up bench (``startup.spice``, figure ``startup.settle_us``) ramps the supply and the reference current
+from zero in 1 us with the clock running at the supply's level, and runs the loop at zero input for 32 us,
+once with the storage nodes started at 0 V and once at VDD. For each period it takes the mean supply current,
+the mean of each bias gate (``vbp``, ``vcp``, ``vcn``, ``vcc``, ``vcm``, ``vcmr``) and of the summing nodes'
+common mode. Start-up is reached at the first period from which each of these stays within 1 % of its mean over
+the last 16 periods and every 16-period mean of the bit stream is within 0.01 of the DC input. The figure is
+the later of the two runs. A run that never settles reports its whole record, which is a lower bound. The
+nodes it reads inside the block must be labelled in the layout.
+
 The noise bench (``noise.spice``, figures ``noise.snr_db`` and ``noise.prediction_error_db``) first runs three
 slow periods in which both copiers end up holding I / 2 of either sign, and reads the tracked storage voltages.
 Each phase's track configuration is then set up with static clocks, and the held copier's storage is pinned to
@@ -178,29 +223,51 @@ drive only switch gates, so the total spectrum stays finite.
    :header-rows: 1
 
    * - Corner
+     - Supply (uA)
      - Settling error (%)
+     - Growth check (%)
      - SNR (dB)
      - Prediction error (dB)
+     - Output scale error (%)
+     - Start-up (us)
    * - tt
-     - 0.042
-     - 69.33
-     - 1.32
-   * - ss_hot
-     - 0.634
-     - 70.48
+     - 82.19
+     - 0.089
+     - 1.61
+     - 69.40
+     - 1.25
      - 1.15
+     - 1.48
+   * - ss_hot
+     - 81.71
+     - 0.623
+     - 1.51
+     - 70.52
+     - 1.11
+     - 1.24
+     - 1.96
    * - ff_cold
-     - 0.057
-     - 68.03
-     - 1.45
+     - 82.37
+     - 0.166
+     - 1.80
+     - 68.11
+     - 1.37
+     - 1.39
+     - 1.48
 
-The project's own runner (``bigcopier bench`` and ``bigcopier attempts``) reads the same SNR and a settling
-error within 0.006 points of these, 0.037 %, 0.637 % and 0.053 %. Where the difference comes from was not
-traced.
+Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at tt. They read up to 3.07 %, six of
+them past 2 %, with a mean of 1.19 % and a standard deviation of 0.75 %. The nominal scale error is mostly the
+integrator's loss of 1.45 % a period (design review W4), which takes the step of the pulse period with it.
+The settling bench's reference reaches 3.136 I to 3.142 I, 1.8 % to 2.0 % short of 3.2 I for the same reason,
+so its 2 % check has almost no room left at ff_cold.
 
-The spec group of ``signoff run`` (both benches at the three corners) took 24 s on 8 cores on this machine,
-and 42 s on 2 cores (``taskset -c 0,1``) for the folded pair. A settling run alone takes about 25 s and a
-noise run about 15 s on one core.
+``bigcopier bench`` starts ngspice with the kit's HSPICE compatibility (``set ngbehavior=hsa``), as signoff
+does. Without it the settling bench read the state 0.03 % lower at ff_cold.
+
+The spec group of ``signoff run`` (the five benches at the three corners and the mirror bench's 40 mismatch
+samples, 55 runs) took 84 s on 8 cores and 237 s on 2 cores (``taskset -c 0,1``) on this machine. One run on
+one core takes about 6 s for the supply bench, 7 s for the mirror bench, 28 s for the start-up bench, 35 s
+for the settling bench with its growth runs and 15 s for the noise bench.
 
 Rows settling_error and snr_thermal miss, as the sizing study predicted for every topology it tried. The
 sizing study holds the figures against the tool's predictions and gives the measured attempts.

@@ -161,8 +161,11 @@ def settling_states(errors=(0.1, -0.2, 0.3, -0.4), references=(3.2, 3.2)):
 
 
 def write_settling(folder, states):
+    from test_loop_bench_post import write_growth
+
     for (polarity, index), (start, end) in states.items():
         write_raw(folder / f"settling_{polarity}_{index}.raw", settling_run(index, start, end))
+    write_growth(folder)
 
 
 def noise_spectrum(density, flicker_corner=0.0):

@@ -4,9 +4,12 @@ import concurrent.futures
 import math
 import os
 
+import numpy as np
 import pytest
 
-from bigcopier.benches import run_bench
+from bigcopier import loop
+from bigcopier.benches import run_bench, subcircuits
+from bigcopier.spice import SimulationError
 from helpers import CASES, DESIGN, ROOT, run_bigcopier
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -25,13 +28,29 @@ def runs(tmp_path_factory):
     assert result.returncode == 0, result.stderr
     netlist = build / "sky130" / "spice" / "int1.spice"
     jobs = [(bench, corner) for bench in ("settling", "noise") for corner in CORNERS]
+    jobs += [(bench, "tt") for bench in ("supply", "mirror", "startup")]
     print(f"running {len(jobs)} bench runs in {build}")
     workers = min(len(jobs), len(os.sched_getaffinity(0)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job: pool.submit(run_bench, *job, build, netlist) for job in jobs}
-        results = {job: future.result() for job, future in futures.items()}
+        results = {job: outcome(future) for job, future in futures.items()}
     results["netlist"] = netlist
     return results
+
+
+def outcome(future):
+    """A run's figures, or the error of a run that its bench refused, which only the tests that read it fail on."""
+    try:
+        return future.result()
+    except SimulationError as error:
+        return error
+
+
+def bench_result(runs, bench, corner):
+    result = runs[(bench, corner)]
+    if isinstance(result, SimulationError):
+        pytest.fail(f"{bench} at {corner}: {result}")
+    return result
 
 
 # the folded pair's last frozen design, on which the noise hand calculation and the model held before the native
@@ -39,10 +58,10 @@ def runs(tmp_path_factory):
 FOLDED = CASES / "folded_pair.toml"
 
 # the frozen native pair misses these agreements; the sizing study gives the figures and the reasons
-SETTLING_MISS = pytest.mark.xfail(reason="seen: exponent ratio 0.844 at tt and 1.199 at ff_cold on the native pair; "
-                                         "the large-signal model leaves out the conveyor, the common-mode loop and "
-                                         "the stack's inner nodes")
-NOISE_MISS = pytest.mark.xfail(reason="seen: the tool is 1.32, 1.15 and 1.45 dB above the bench at tt, ss_hot and "
+SETTLING_MISS = pytest.mark.xfail(reason="seen: exponent ratio 1.412 at ff_cold on the native pair; the large-signal "
+                                         "model leaves out the conveyor, the common-mode loop and the stack's inner "
+                                         "nodes, and the conveyor's current sets ff_cold (design review W2)")
+NOISE_MISS = pytest.mark.xfail(reason="seen: the tool is 1.25, 1.11 and 1.37 dB above the bench at tt, ss_hot and "
                                       "ff_cold on the native pair; eq 9.14 has no term for the storage bus sinks, "
                                       "which carry 45 to 48 % of the variance there")
 
@@ -68,7 +87,7 @@ def exponent(error_pct):
 
 
 def test_settling_against_the_single_pole_of_its_end_state(runs):
-    figures = runs[("settling", "tt")]
+    figures = bench_result(runs, "settling", "tt")
     print("checking the bench's settling at tt against exp(-234.1 ns x slope / C_s) of its own end state")
     for copier in (1, 2):
         slope = figures[f"slope{copier}_us"] * 1e-6
@@ -83,10 +102,9 @@ def test_settling_against_the_single_pole_of_its_end_state(runs):
         assert hand <= measured <= 1.5 * hand
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=SETTLING_MISS), "ss_hot",
-                                    pytest.param("ff_cold", marks=SETTLING_MISS)])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=SETTLING_MISS)])
 def test_settling_model_against_the_bench(runs, corner):
-    bench = runs[("settling", corner)]["error_pct"]
+    bench = bench_result(runs, "settling", corner)["error_pct"]
     model = float(check(corner, "--state", str(BENCH_STATE), "--step", str(BENCH_STEP))["settling_error_pct"])
     ratio = exponent(model) / exponent(bench)
     print(f"{corner}: settling error {bench:.4f} % on the bench, {model:.4f} % from size --check, "
@@ -96,7 +114,7 @@ def test_settling_model_against_the_bench(runs, corner):
 
 @pytest.mark.parametrize("corner", [pytest.param(corner, marks=NOISE_MISS) for corner in CORNERS])
 def test_noise_model_against_the_bench(runs, corner):
-    bench = runs[("noise", corner)]
+    bench = bench_result(runs, "noise", corner)
     model = float(check(corner)["snr_db"])
     print(f"{corner}: SNR {bench['snr_db']:.2f} dB on the bench, {model:.2f} dB from size --check")
     assert abs(bench["snr_db"] - model) <= NOISE_AGREEMENT_DB
@@ -112,7 +130,7 @@ def test_noise_model_against_the_bench_on_the_folded_pair(folded):
 
 
 def test_noise_bench_pins_the_held_storage(runs):
-    figures = runs[("noise", "tt")]
+    figures = bench_result(runs, "noise", "tt")
     print("checking that each phase's tracking storage sits within 10 mV of its tracked value at tt")
     for phase in (1, 2):
         print(f"  phase {phase}: {figures[f'pin_offset{phase}_mv']:.3f} mV")
@@ -212,3 +230,50 @@ def test_noise_against_eq_9_9_at_tt(folded, tmp_path):
     print(f"  G {slope * 1e6:.2f} uS, C_s {storage * 1e12:.3f} pF, S {noise['p'] + noise['n']:.3e} A^2/Hz: "
           f"{math.sqrt(hand) * 1e9:.3f} nA written out, {math.sqrt(measured) * 1e9:.3f} nA on the bench")
     assert 0.75 <= hand / measured <= 1.25
+
+
+def test_mirror_against_the_unit_count_ratio(runs):
+    instances = [name for name, _, _ in subcircuits(runs["netlist"].read_text())["int1"]]
+    counts = {copier: sum(name.startswith(f"xpair{copier}_") for name in instances) for copier in (2, 3)}
+    tails = {copier: sum(name.startswith(f"xtail{copier}_") for name in instances) for copier in (2, 3)}
+    ratio = counts[3] / counts[2]
+    scale = bench_result(runs, "mirror", "tt")["scale"]
+    print(f"checking the mirror bench's scale {scale:.5f} at tt against OTA3's {counts[3]} of OTA2's {counts[2]} "
+          f"pair units ({tails[3]} of {tails[2]} tail units) in the netlist, {ratio:.3f}")
+    assert tails[3] / tails[2] == ratio
+    assert abs(scale - ratio) / ratio < 0.03
+
+
+def test_supply_against_the_sizing_branches(runs):
+    bench = bench_result(runs, "supply", "tt")["idd_ua"]
+    tool = float(check("tt")["idd_ua"])
+    print(f"checking the supply bench's {bench:.2f} uA at tt against the {tool:.2f} uA that size --check adds up")
+    assert abs(bench - tool) / tool < 0.05
+
+
+def test_loop_peak_at_the_largest_dc_input(runs):
+    peak = bench_result(runs, "supply", "tt")["peak_state"]
+    print(f"checking the bench loop's peak state {peak:.3f} I at 0.85 I DC, about 1.8 I without a period's delay "
+          f"and 3.5 I with it")
+    assert peak < 2.2
+
+
+def test_growth_sign_against_the_loop_study(runs):
+    figures = bench_result(runs, "settling", "tt")
+    bits, first, _ = loop.simulate(np.full(12, 0.1), "scaled")
+    study = {int(bit): float(growth) for bit, growth in zip(bits[0][:-1], np.diff(first[0]))}
+    print(f"checking the settling bench's growth at 0.1 I DC against the loop study's: data +1 grows "
+          f"{study[1]:+.2f} I, data -1 grows {study[-1]:+.2f} I")
+    for period in range(1, 11):
+        data, growth = int(figures[f"growth_data_{period}"]), figures[f"growth_{period}"]
+        print(f"  period {period}: data {data:+d}, growth {growth:+.4f} I")
+        assert growth == pytest.approx(study[data], abs=0.05)
+
+
+def test_startup_at_tt(runs):
+    figures = bench_result(runs, "startup", "tt")
+    print(f"checking start-up at tt: {figures['settle_us_low']:.3f} us from 0 V and {figures['settle_us_high']:.3f} "
+          f"us from VDD on the storage, {figures['settle_us']:.3f} us reported")
+    assert figures["settled_low"] == 1 and figures["settled_high"] == 1
+    assert figures["settle_us"] == max(figures["settle_us_low"], figures["settle_us_high"])
+    assert figures["settle_us"] < 20

@@ -35,11 +35,11 @@ def instances_per_cell(count, topology="folded_pair"):
         cells.update(ref_p=cells["ref_p"] + count["ref_stack_p"], dio_cp=2, dio_cmn=2 * count["cm_stack"])
         return cells
     return {
-        "sw_p": 17 + 4 * count["switch"],
-        "sw_n": 4 + 4 * count["switch"],
+        "sw_p": 19 + 4 * count["switch"],
+        "sw_n": 6 + 4 * count["switch"],
         "bias_n": count["reference"] + 2 * count["cmr_sink"] + 2 * count["tail"] + count["ota3_tail"],
         "mem_n": 4 * count["pair"] + 2 * count["ota3_pair"],
-        "casc_n": 4 * count["ota_cascode"] + 2 * count["ota3_cascode"] + 1,
+        "casc_n": 4 * count["ota_cascode"] + 2 * count["ota3_cascode"] + 1 + 2 * count["reference"],
         "bias_p": 4 * count["load"] + 2 * count["conv_load"] + 2 * count["ota3_load"] + count["dac_source"],
         "casc_p": 4 * count["load"] + 2 * count["conv_load"] + 2 * count["ota3_load"] + count["dac_source"] + 2,
         "conv_p": 2 * count["conveyor"] + count["dump"],

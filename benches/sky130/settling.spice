@@ -1,6 +1,8 @@
 INT1 settling: step of 1.85 I from 1.35 I into 3.2 I, each half phase alone against the fs/16 clock
 * The post script (settling_post.py) reads the six raw files and prints error_pct, the worst case.
 * The slope and C_s lines read device operating points, so they need the schematic netlist.
+* Three more runs close INT1 in the bench loop at 2.048 MHz: one period of +I and of -I for the output
+* scale, then 0.1 I DC, whose growth in each period the post script checks against its DAC1 data.
 
 .param iu=5u
 .param th=244.140625n
@@ -20,6 +22,11 @@ INT1 settling: step of 1.85 I from 1.35 I into 3.2 I, each half phase alone agai
 .param t2={t1 + 2 * slow}
 .param t3={t2 + ta + tb}
 
+* bench loop: loop selects it, input is its DC input and pulse the full-scale input of period 6
+.param loop=0 input=0 pulse=0
+.param period={2 * th}
+.param tpulse={treset + gap + 6 * period}
+
 xdut vdd vss inp inn outp outn dp dn phi1 phi2 ibias int1
 
 vdd vdd 0 {vdd}
@@ -31,22 +38,44 @@ vop outp 0 {vdd - 1.1}
 von outn 0 {vdd - 1.1}
 
 * both phases high with DAC1 off settle both copiers to the same zero state
-vphi1 phi1 0 pwl(0 {vdd} {treset} {vdd} {treset + edge} 0
+vphi1 s1 0 pwl(0 {vdd} {treset} {vdd} {treset + edge} 0
 + {t1} 0 {t1 + edge} {vdd} {t1 + slow - gap} {vdd} {t1 + slow - gap + edge} 0
 + {t2} 0 {t2 + edge} {vdd} {t2 + ta - gap} {vdd} {t2 + ta - gap + edge} 0
 + {t3} 0 {t3 + edge} {vdd})
-vphi2 phi2 0 pwl(0 {vdd} {treset} {vdd} {treset + edge} 0
+vphi2 s2 0 pwl(0 {vdd} {treset} {vdd} {treset + edge} 0
 + {t1 + slow} 0 {t1 + slow + edge} {vdd} {t1 + 2 * slow - gap} {vdd} {t1 + 2 * slow - gap + edge} 0
 + {t2 + ta} 0 {t2 + ta + edge} {vdd} {t2 + ta + tb - gap} {vdd} {t2 + ta + tb - gap + edge} 0)
 
 * DAC1 adds pol * I in every period; its data change in the gap before phi1
-vdp dp 0 pwl(0 {vdd} {t1 - gap + 2n} {vdd} {t1 - gap + 3n} {vdd * (1 + pol) / 2})
-vdn dn 0 pwl(0 {vdd} {t1 - gap + 2n} {vdd} {t1 - gap + 3n} {vdd * (1 - pol) / 2})
+vdp sdp 0 pwl(0 {vdd} {t1 - gap + 2n} {vdd} {t1 - gap + 3n} {vdd * (1 + pol) / 2})
+vdn sdn 0 pwl(0 {vdd} {t1 - gap + 2n} {vdd} {t1 - gap + 3n} {vdd * (1 - pol) / 2})
 
 * differential input: 0.35 I in the preload period and 0.85 I in the step period
 iin inn inp pwl(0 0 {t1 - 5n} 0 {t1 - 4n} {pol * 0.35 * iu / 2}
 + {t2 - 5n} {pol * 0.35 * iu / 2} {t2 - 4n} {pol * 0.85 * iu / 2}
 + {t3 - 5n} {pol * 0.85 * iu / 2} {t3 - 4n} 0)
+
+* bench loop clock: both phases high until treset, then 2.048 MHz
+vrst rst 0 pwl(0 1 {treset} 1 {treset + edge} 0)
+vc1 c1 0 pulse(0 1 {treset + gap} {edge} {edge} {th - gap - edge} {period})
+vc2 c2 0 pulse(0 1 {treset + gap + th} {edge} {edge} {th - gap - edge} {period})
+
+* bench comparator on outp - outn, latched in the 2 ns after phi2 falls
+bcmp cmp 0 v = 0.5 * (1 + tanh((i(vop) - i(von)) / 10n))
+vstb stb 0 pulse(0 1 {treset + 2 * th + edge} 0.1n 0.1n 2n {period})
+bq 0 q i = 5m * v(stb) * (v(cmp) - v(q))
+cq q 0 1p
+rq q 0 1T
+
+* clocks and data from the step sources or from the loop; a positive state sets dn, DAC1 off in the reset
+bphi1 phi1 0 v = v(s1) * ({1 - loop}) + ({loop * vdd}) * max(v(rst), v(c1))
+bphi2 phi2 0 v = v(s2) * ({1 - loop}) + ({loop * vdd}) * max(v(rst), v(c2))
+bdn dn 0 v = v(sdn) * ({1 - loop}) + ({loop * vdd}) * (v(rst) + (1 - v(rst)) * v(q))
+bdp dp 0 v = v(sdp) * ({1 - loop}) + ({loop * vdd}) * (v(rst) + (1 - v(rst)) * (1 - v(q)))
+
+* loop input: DC and the pulse, differential
+iloop inn inp pwl(0 {input * iu / 2} {tpulse - 5n} {input * iu / 2} {tpulse - 4n} {(input + pulse) * iu / 2}
++ {tpulse + period - 5n} {(input + pulse) * iu / 2} {tpulse + period - 4n} {input * iu / 2})
 
 .control
 set num_threads=1
@@ -102,5 +131,29 @@ foreach sign 1 -1
     end
   end
 end
+
+* the loop: the scale from one period of +I and of -I, then 12 periods at 0.1 I DC
+alterparam pol = 0
+alterparam fast1 = 0
+alterparam fast2 = 0
+alterparam loop = 1
+foreach sign 1 -1
+  alterparam input = 0
+  alterparam pulse = $sign
+  reset
+  save v(phi1) v(phi2) v(dp) v(dn) i(vop) i(von)
+  tran 1n 4.9u 0 10n
+  if $sign > 0
+    write growth_pos.raw
+  else
+    write growth_neg.raw
+  end
+end
+alterparam input = 0.1
+alterparam pulse = 0
+reset
+save v(phi1) v(phi2) v(dp) v(dn) i(vop) i(von)
+tran 1n 7u 0 10n
+write growth_dc.raw
 .endc
 .end

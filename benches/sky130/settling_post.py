@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from bigcopier import loopbench  # noqa: E402
 from bigcopier.spice import SimulationError, read_raw  # noqa: E402
 
 UNIT_CURRENT = 5e-6
@@ -239,14 +240,20 @@ def figures(folder):
         predicted = 100 * math.exp(-WINDOW * point["slope"] / point["storage"])
         lines += [f"slope{copier}_us = {point['slope'] * 1e6:.5f}", f"storage{copier}_pf = {point['storage'] * 1e12:.5f}",
                   f"single_pole_error{copier}_pct = {predicted:.5f}"]
-    return lines
+
+    # refuse the figure when the loop's growth check fails, as for a reference out of range
+    growth, error = loopbench.growth_figures(folder)
+    if error > loopbench.GROWTH_LIMIT_PCT:
+        raise BenchError(f"the growth check reads {error:.4f} %, more than {loopbench.GROWTH_LIMIT_PCT:g} % "
+                         f"(design review S1 and R17)")
+    return lines + growth
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         lines = figures(folder)
-    except (BenchError, SimulationError) as error:
+    except (BenchError, loopbench.BenchError, SimulationError) as error:
         print(f"settling_post: error: {error}", file=sys.stderr)
         return 1
     for line in lines:

@@ -14,12 +14,19 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = {
     "settling": ("benches/sky130/settling.spice", "benches/sky130/settling_post.py"),
     "noise": ("benches/sky130/noise.spice", "benches/sky130/noise_post.py"),
+    "supply": ("benches/sky130/supply.spice", "benches/sky130/supply_post.py"),
+    "mirror": ("benches/sky130/mirror.spice", "benches/sky130/mirror_post.py"),
+    "startup": ("benches/sky130/startup.spice", "benches/sky130/startup_post.py"),
 }
 NETLIST = "build/sky130/spice/int1.spice"
 MODELS = "sky130A/libs.tech/combined"
 PASSIVE_FILES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 RUN_SECONDS = 1800
+
+# start-up lines that signoff gives every sky130 run; without the kit's HSPICE compatibility the benches read
+# the state 0.03 % apart from signoff's
+SKY130_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
 # The settling deck's device saves sit between these lines. bigcopier bench writes them afresh for the netlist
 # it runs, because their names follow the memory unit's device and stack.
@@ -142,7 +149,7 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST, design=None):
     deck.write_text("\n".join([title, *header(corner), f".include {netlist}", body]))
 
     print(f"bench: {name} at {corner_name} in {folder}", flush=True)
-    log = run_ngspice(deck, timeout=RUN_SECONDS)
+    log = run_ngspice(deck, timeout=RUN_SECONDS, init=SKY130_INIT)
     figures = figures_of(log.read_text(errors="replace"))
 
     # post script with the variables signoff sets

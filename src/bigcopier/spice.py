@@ -23,11 +23,15 @@ def ngspice_version():
     return f"ngspice-{match.group(1)}"
 
 
-def run_ngspice(deck, timeout=600):
-    """Run one deck in batch mode in its own folder; the log sits beside it."""
+def run_ngspice(deck, timeout=600, init=()):
+    """Run one deck in batch mode in its own folder; the log sits beside it. init lines go into a start-up
+    file of that folder, which ngspice reads after its own."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if init:
+        (deck.parent / ".spiceinit").write_text("\n".join(init) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(deck.parent)
     try:
         with open(log, "w") as output:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,

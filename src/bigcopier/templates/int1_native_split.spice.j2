@@ -5,7 +5,7 @@
 * OTA{{ ota }}: pair on the storage of copier {{ ota }} with its tail split over the two sides and one res_leg
 * (twice the leg resistance) between the sides' sources, cascoded into the summing nodes
 {% for index in range(count.tail) %}
-Xtail{{ ota }}_{{ index }} s{{ ota }}{{ "p" if index % 2 == 0 else "n" }} ibias vss vss {{ cell.bias_n }}
+Xtail{{ ota }}_{{ index }} s{{ ota }}{{ "p" if index % 2 == 0 else "n" }} vbn vss vss {{ cell.bias_n }}
 {% endfor %}
 {% for side in ("p", "n") %}
 {% for index in range(count.pair) %}
@@ -20,7 +20,7 @@ Xsplit{{ ota }} s{{ ota }}p s{{ ota }}n vss {{ cell.res_leg }}
 
 * OTA3: half of OTA2's units on OTA2's storage, split tails and two res_leg in series, into the outputs
 {% for index in range(count.ota3_tail) %}
-Xtail3_{{ index }} s3{{ "p" if index % 2 == 0 else "n" }} ibias vss vss {{ cell.bias_n }}
+Xtail3_{{ index }} s3{{ "p" if index % 2 == 0 else "n" }} vbn vss vss {{ cell.bias_n }}
 {% endfor %}
 {% for side in ("p", "n") %}
 {% for index in range(count.ota3_pair) %}

@@ -1,0 +1,63 @@
+INT1 output scale: one period of +I and of -I input in the bench loop, read in the next hold phase
+* The post script (mirror_post.py) reads mirror_pos.raw and mirror_neg.raw and prints scale_error_pct.
+* The scale is the gain between the two held states, so OTA3's offset and the loop's state cancel.
+
+.param iu=5u
+.param th=244.140625n
+.param period={2 * th}
+.param gap=10n
+.param edge=1n
+.param treset=1u
+
+* the pulse fills period 6 of the loop, changing in the gap before phi1
+.param pulse=1
+.param tpulse={treset + gap + 6 * period}
+
+xdut vdd vss inp inn outp outn dp dn phi1 phi2 ibias int1
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias {iu}
+
+* outputs held near the summing nodes' voltage, as INT2's input would hold them
+vop outp 0 {vdd - 1.1}
+von outn 0 {vdd - 1.1}
+
+* both phases high until treset settle both copiers to one state, then the 2.048 MHz clock
+vrst rst 0 pwl(0 1 {treset} 1 {treset + edge} 0)
+vc1 c1 0 pulse(0 1 {treset + gap} {edge} {edge} {th - gap - edge} {period})
+vc2 c2 0 pulse(0 1 {treset + gap + th} {edge} {edge} {th - gap - edge} {period})
+bphi1 phi1 0 v = {vdd} * max(v(rst), v(c1))
+bphi2 phi2 0 v = {vdd} * max(v(rst), v(c2))
+
+* bench comparator on outp - outn, latched in the 2 ns after phi2 falls
+bcmp cmp 0 v = 0.5 * (1 + tanh((i(vop) - i(von)) / 10n))
+vstb stb 0 pulse(0 1 {treset + 2 * th + edge} 0.1n 0.1n 2n {period})
+bq 0 q i = 5m * v(stb) * (v(cmp) - v(q))
+cq q 0 1p
+rq q 0 1T
+
+* a positive state sets dn, which steers DAC1's I into the n summing node; DAC1 is off in the reset
+bdn dn 0 v = {vdd} * (v(rst) + (1 - v(rst)) * v(q))
+bdp dp 0 v = {vdd} * (v(rst) + (1 - v(rst)) * (1 - v(q)))
+
+* zero DC input, and full scale in the pulse period
+iin inn inp pwl(0 0 {tpulse - 5n} 0 {tpulse - 4n} {pulse * iu / 2} {tpulse + period - 5n} {pulse * iu / 2}
++ {tpulse + period - 4n} 0)
+
+.control
+set num_threads=1
+set filetype=binary
+foreach sign 1 -1
+  alterparam pulse = $sign
+  reset
+  save v(phi1) v(phi2) v(dp) v(dn) i(vop) i(von)
+  tran 1n 4.9u 0 10n
+  if $sign > 0
+    write mirror_pos.raw
+  else
+    write mirror_neg.raw
+  end
+end
+.endc
+.end
