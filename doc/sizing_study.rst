@@ -10,7 +10,7 @@ The question the block hangs on is whether thermal noise, settling and headroom 
 unit current fixed at 5 uA. They do not, in any topology tried here. The chapter's topology with
 thick-oxide pairs (attempt A1) measures 66.92 dB at ff_cold and 1.708 % settling at ss_hot on the block's own
 benches. Native memory pairs free about 0.8 V of the storage node stack, and the frozen design (attempt A7)
-measures 68.03 dB at ff_cold and 0.637 % at ss_hot, 1.97 dB and a factor of 6.4 short of rows snr_thermal
+measures 68.11 dB at ff_cold and 0.623 % at ss_hot, 1.89 dB and a factor of 6.2 short of rows snr_thermal
 and settling_error. Rows snr_thermal and settling_error stay in ``signoff/pending`` with those figures.
 
 The chapter's figures
@@ -184,6 +184,13 @@ writes the table below beside ``size --check`` of the same file (settling at the
 
 .. include:: sizing_measured.inc
 
+The table was measured before the reference diode was put under its cascode diodes and the storage bus short
+was made symmetric (design review W1 to W3). Those changes hold DAC1 and the PMOS sources at I, where they had
+carried 1.7 % more, and on the changed block A7 reads 0.089 %, 0.623 % and 0.166 % settling and 69.40 dB,
+70.52 dB and 68.11 dB at tt, ss_hot and ff_cold (``signoff run``). A new run of the table stops at A8, whose
+noise bench at ff_cold reads a total spectrum that is not finite. The kit's fully-on NMOS devices read nan, and
+the new half of the bus short adds one more of them, so the attempts were not measured again.
+
 The levers were measured as follows.
 
 - A7, native memory pair (topology ``native_pair``). The memory unit is a stack of eight 2 / 0.9 um
@@ -244,8 +251,9 @@ Model against the benches
 The settling and noise benches of the block (``doc/int1_block.rst``) measure the figures that the tool
 predicts, and ``tests/test_benches.py`` holds the two side by side at tt, ss_hot and ff_cold. For settling
 the tool is asked about the bench's own step with ``size --check --state 3.2 --step 1.85``. The figures of
-the frozen native pair below come from ``python3 -m bigcopier attempts`` (attempt A7), and those of the
-folded pair from the same test's runs on the design that was frozen before it (attempt A1).
+the frozen native pair below come from the test's runs on the block with the reference and bus short of
+design review W1 to W3 (attempt A7), and those of the folded pair from the same test's runs on the design that
+was frozen before it and on the block before that change (attempt A1).
 
 .. list-table:: Bench and tool
    :header-rows: 1
@@ -275,31 +283,32 @@ folded pair from the same test's runs on the design that was frozen before it (a
      - 66.92
      - 66.93
    * - A7, tt
-     - 0.0367
+     - 0.0894
      - 0.126
-     - 0.844
-     - 69.33
+     - 0.951
+     - 69.40
      - 70.65
    * - A7, ss_hot
-     - 0.637
+     - 0.623
      - 0.528
-     - 1.037
-     - 70.48
+     - 1.033
+     - 70.52
      - 71.63
    * - A7, ff_cold
-     - 0.0533
+     - 0.166
      - 0.0119
-     - 1.199
-     - 68.03
+     - 1.412
+     - 68.11
      - 69.48
 
 The tool first modelled settling as a single pole at the slope of the pair holding the end state. Against the
 bench that gave an exponent ln(100 / error) 30 to 36 % short at the three corners, because the pair's slope
 only falls to its end value near the end of the step. The tool now integrates the step along the pair's
 large-signal current from the tables, and on the folded pair the exponents agree within 12 %. On the native
-pair they agree at ss_hot, where the row binds, and differ by 16 and 20 % at tt and ff_cold, where the
-errors are small and the conveyor, the common-mode loop and the stack's inner nodes, none of which are in
-the model, set the end of the step. The reviewer of the benches also found the bench's response crossing
+pair they agree within 5 % at tt and ss_hot, where the row binds, and differ by 41 % at ff_cold, where the
+conveyor, the common-mode loop and the stack's inner nodes, none of which are in the model, set the end of
+the step. An ideal 0.085 I more into each summing node, which gives the conveyor back the current it lost
+with W2, brings ff_cold back to 0.064 %. The reviewer of the benches also found the bench's response crossing
 zero near the end of the window at ff_cold (design review V4), so a single sample carries about 0.02
 points there.
 
@@ -323,8 +332,9 @@ DAC1's common mode (T3 and U1), the lift of the tails that keeps a native off ga
 sinks, the missing OTA3 unit at a held state with its offset (T5 and U6), and the V_T mismatch of a stacked
 unit (U9). The frozen design's OTA3 output spreads by 3.7 % (one sigma) against half of OTA2's at a held
 state of I from the pairs' V_T mismatch alone (``threshold_sigma`` and ``scale_mismatch``, 2.39 mV a stack
-of eight), against 8.5 % for the folded pair. That is past row output_scale_mismatch if the mirror bench reads
-the offset as well as the slope, which its design decides.
+of eight), against 8.5 % for the folded pair. That would be past row output_scale_mismatch if the mirror bench read the
+offset as well as the slope. It reads the gain between two held states instead, and its 40 mismatch samples
+at tt spread by 0.75 % (one sigma) about a mean error of 1.19 %, with the worst at 3.07 % (block document).
 
 Commands
 --------
