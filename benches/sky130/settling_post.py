@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 from bigcopier import loopbench  # noqa: E402
+from bigcopier.loopbench import BenchError, crossings, sample, vector  # noqa: E402
 from bigcopier.spice import SimulationError, read_raw  # noqa: E402
 
 UNIT_CURRENT = 5e-6
@@ -25,33 +26,6 @@ POLARITIES = ("pos", "neg")
 CASES = {0: "ref", 1: "phi1", 2: "phi2"}
 PAIR_DEVICE = re.compile(r"^@m\.xdut\.xpair(\d)_([pn])(\d+)\.xm(\d+)(?:_(\d+))?\.m[\w]+\[(\w+)\]$")
 SATURATED_DEVICE = re.compile(r"^@m\.xdut\.(x\w+)\.xm[\d_]+\.m[\w]+\[vdsat\]$")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def crossings(time, signal, level, rising):
-    """Times at which signal crosses level in one direction, linearly interpolated."""
-    above = signal > level
-    index = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def sample(time, values, at, path):
-    if not time[0] <= at <= time[-1]:
-        raise BenchError(f"{path}: no data at {at:.4g} s (record {time[0]:.4g} to {time[-1]:.4g} s)")
-    return float(np.interp(at, time, values))
-
-
-def vector(vectors, name, path):
-    if name not in vectors:
-        raise BenchError(f"{path}: no vector {name}")
-    values = vectors[name]
-    if not np.all(np.isfinite(values)):
-        raise BenchError(f"{path}: {name} holds values that are not finite")
-    return values
 
 
 def run_states(path):
@@ -253,7 +227,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         lines = figures(folder)
-    except (BenchError, loopbench.BenchError, SimulationError) as error:
+    except (BenchError, SimulationError) as error:
         print(f"settling_post: error: {error}", file=sys.stderr)
         return 1
     for line in lines:
