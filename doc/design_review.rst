@@ -736,8 +736,9 @@ at the corners named.
        ``test_outputs_hold_from_the_end_of_phi2_through_phi1`` it spreads by 6.27 nA, 0.20 % of the step,
        against 0.1 %, which stays in as a listed miss. The output is flat to 0.8 nA from 100 ns on.
    * - W4
-     - Each period keeps about 98.55 % of the state and of the step (tt, ss_hot and ff_cold), so the
-       integrator leaks 1.45 % a period. The growth check reads 1.5 % to 1.8 % and the settling bench's
+     - Each period keeps about 98.55 % of the state, read from the supply bench's loop at tt, so the
+       integrator leaks 1.45 % a period. The mirror's scale of 0.4943, 0.4940 and 0.4929 at tt, ss_hot and
+       ff_cold shows the same loss on the step. The growth check reads 1.5 % to 1.8 % and the settling bench's
        reference reaches 3.14 I, 1.9 % short of 3.2 I, with the 2 % of that check nearly used up.
      - moderate
      - None here. The likely cause is the copier loop's finite gain into the storage bus sinks, which the
