@@ -173,8 +173,9 @@ The bench loop
 
 INT1 alone is a lossless integrator, so every transient bench here closes it in a first-order loop. A bench
 comparator reads ``outp - outn`` in the 2 ns after phi2 falls and sets ``dn`` for a positive state and ``dp``
-for a negative one, so DAC1's data change in the gap before phi1 rises. The benches start with both phases
-high and DAC1 off for 1 us, which sets both copiers to one state, and then run the 2.048 MHz clock. The state
+for a negative one, so DAC1's data change in the gap before phi1 rises. The supply and mirror benches and
+the settling bench's loop runs start with both phases high and DAC1 off for 1 us, which sets both copiers to
+one state, and then run the 2.048 MHz clock. The start-up bench starts from its supply ramp instead. The state
 is read just before phi1 falls, and the data are counted as the loop study counts them, +1 where DAC1 takes I
 from the state.
 
