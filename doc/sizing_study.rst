@@ -189,7 +189,8 @@ was made symmetric (design review W1 to W3). Those changes hold DAC1 and the PMO
 carried 1.7 % more, and on the changed block A7 reads 0.089 %, 0.623 % and 0.166 % settling and 69.40 dB,
 70.52 dB and 68.11 dB at tt, ss_hot and ff_cold (``signoff run``). A new run of the table stops at A8, whose
 noise bench at ff_cold reads a total spectrum that is not finite. The kit's fully-on NMOS devices read nan, and
-the new half of the bus short adds one more of them, so the attempts were not measured again.
+the new half of the bus short adds one more of them. With that half taken out of A8's netlist the total is
+finite again. The attempts were therefore not measured again.
 
 The levers were measured as follows.
 
