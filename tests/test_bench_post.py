@@ -8,6 +8,7 @@ import math
 import numpy as np
 import pytest
 
+from bigcopier.spice import SimulationError
 from helpers import ROOT
 
 BENCHES = ROOT / "benches" / "sky130"
@@ -56,7 +57,7 @@ def load_script(name):
 
 settling = load_script("settling_post")
 noise = load_script("noise_post")
-FAILURES = (settling.BenchError, noise.BenchError, settling.SimulationError)
+FAILURES = (settling.BenchError, noise.BenchError, SimulationError)
 
 
 def write_raw(path, vectors):

@@ -128,7 +128,7 @@ def test_mirror_runs_must_share_the_loop(tmp_path, difference, passes):
     if passes:
         mirror.figures(tmp_path)
     else:
-        with pytest.raises(mirror.BenchError, match="not the same loop"):
+        with pytest.raises(loopbench.BenchError, match="not the same loop"):
             mirror.figures(tmp_path)
 
 
@@ -149,7 +149,7 @@ def test_mirror_short_record(tmp_path):
     left, data = loop_states(7, 0.0, start=-0.04)
     runs["pos"] = loop_run(left, data, start=-0.04)
     write_pulses(tmp_path, "mirror", runs)
-    with pytest.raises(mirror.BenchError, match="whole periods"):
+    with pytest.raises(loopbench.BenchError, match="whole periods"):
         mirror.figures(tmp_path)
 
 

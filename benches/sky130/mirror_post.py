@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 # Mirror bench figures from mirror_pos.raw and mirror_neg.raw
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
-from bigcopier.loopbench import OUTPUT_SCALE, PULSE_PERIOD, BenchError, Record, scale  # noqa: E402
+from bigcopier import loopbench  # noqa: E402
+from bigcopier.loopbench import OUTPUT_SCALE, PULSE_PERIOD, Record, scale  # noqa: E402
 
 
-def figures(folder, prefix="mirror"):
+def figures(folder):
     folder = Path(folder)
-    positive = Record(folder / f"{prefix}_pos.raw")
-    negative = Record(folder / f"{prefix}_neg.raw")
+    positive = Record(folder / "mirror_pos.raw")
+    negative = Record(folder / "mirror_neg.raw")
     gain, after = scale(positive, negative, PULSE_PERIOD)
     error = 100 * abs(gain - OUTPUT_SCALE) / OUTPUT_SCALE
     return [f"state_before = {positive.state(PULSE_PERIOD):.5f}", f"state_pos = {after[0]:.5f}",
@@ -20,15 +20,7 @@ def figures(folder, prefix="mirror"):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = figures(folder)
-    except BenchError as error:
-        print(f"mirror_post: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return loopbench.post_main("mirror_post", figures)
 
 
 if __name__ == "__main__":

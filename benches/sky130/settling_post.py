@@ -2,7 +2,6 @@
 # Settling bench figures from the six raw files of settling.spice
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 from bigcopier import loopbench  # noqa: E402
 from bigcopier.loopbench import BenchError, crossings, sample, vector  # noqa: E402
-from bigcopier.spice import SimulationError, read_raw  # noqa: E402
+from bigcopier.spice import read_raw  # noqa: E402
 
 UNIT_CURRENT = 5e-6
 OUTPUT_SCALE = 0.5
@@ -224,15 +223,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = figures(folder)
-    except (BenchError, SimulationError) as error:
-        print(f"settling_post: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return loopbench.post_main("settling_post", figures)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # Start-up bench figures from startup_low.raw and startup_high.raw
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from bigcopier import loopbench  # noqa: E402
 from bigcopier.loopbench import BenchError, Record  # noqa: E402
 
 RUNS = ("low", "high")
@@ -17,14 +17,8 @@ BIAS_GATES = ("vbp", "vcp", "vcn", "vcc", "vcm", "vcmr")
 
 def period_series(record):
     """Mean supply current, bias gates and summing-node common mode of each period, and the data."""
-    time = record.time
     names = {"idd": "i(vdd)", **{gate: f"v(xdut.{gate})" for gate in BIAS_GATES}}
-    for name in ("v(xdut.xp)", "v(xdut.xn)"):
-        if name not in record.vectors:
-            raise BenchError(f"{record.path}: no vector {name}")
-    record.vectors["common_mode"] = (record.vectors["v(xdut.xp)"] + record.vectors["v(xdut.xn)"]) / 2
-    names["common_mode"] = "common_mode"
-    series = {name: [] for name in names}
+    series = {name: [] for name in (*names, "common_mode")}
     starts, data = [], []
     for index in range(len(record.periods) - 1):
         start, end = record.periods[index][0], record.periods[index + 1][0]
@@ -32,9 +26,9 @@ def period_series(record):
         data.append(record.data(index))
         for name, vector_name in names.items():
             series[name].append(record.mean(vector_name, start, end))
+        sides = [record.mean(f"v(xdut.{node})", start, end) for node in ("xp", "xn")]
+        series["common_mode"].append(sum(sides) / 2)
     series["idd"] = [-value for value in series["idd"]]
-    if time[-1] < starts[-1]:
-        raise BenchError(f"{record.path}: the record ends before its last period")
     return starts, series, data
 
 
@@ -105,15 +99,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = figures(folder)
-    except BenchError as error:
-        print(f"startup_post: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return loopbench.post_main("startup_post", figures)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # Supply bench figures from supply.raw
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from bigcopier import loopbench  # noqa: E402
 from bigcopier.loopbench import BenchError, Record  # noqa: E402
 
 SKIPPED = 8
@@ -26,15 +26,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = figures(folder)
-    except BenchError as error:
-        print(f"supply_post: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return loopbench.post_main("supply_post", figures)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,15 @@
 
 from pathlib import Path
 
+import os
+import sys
+
 import numpy as np
 
 from bigcopier.spice import SimulationError, read_raw
 
 UNIT_CURRENT = 5e-6
 OUTPUT_SCALE = 0.5
-PERIOD = 488.28125e-9
 
 # The state is read just before phi1 falls, where OTA3 on OTA2's held storage has been valid since phi2 fell.
 # The data are read just after phi1 rises and just before it falls, and must agree.
@@ -41,6 +43,19 @@ def vector(vectors, name, path):
     if not np.all(np.isfinite(values)):
         raise BenchError(f"{path}: {name} holds values that are not finite")
     return values
+
+
+def post_main(script, figures):
+    """A post script's run: its figures from the folder signoff gives it, or the error and exit code 1."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        lines = figures(folder)
+    except (BenchError, SimulationError) as error:
+        print(f"{script}: error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
 
 
 class Record:
@@ -80,7 +95,7 @@ class Record:
         fall = self.periods[index][1]
         return sample(self.time, self.output, fall - READ_LEAD, f"{self.path}: state") / OUTPUT_SCALE / UNIT_CURRENT
 
-    def bit(self, index, at):
+    def bit(self, at):
         dp = vector(self.vectors, "v(dp)", self.path)
         dn = vector(self.vectors, "v(dn)", self.path)
         positive = sample(self.time, dp, at, f"{self.path}: v(dp)") > self.high / 2
@@ -90,12 +105,12 @@ class Record:
     def data(self, index):
         """DAC1's data as phi1 of period index rises, as the loop study counts it: +1 where DAC1 takes I from
         the state (dn high), -1 where it adds I (dp high), 0 where both or neither are high."""
-        return self.bit(index, self.periods[index][0] + DATA_DELAY)
+        return self.bit(self.periods[index][0] + DATA_DELAY)
 
     def held(self, index):
         """Whether the data of period index are the same as phi1 falls as they were when it rose."""
         rise, fall = self.periods[index]
-        return self.bit(index, rise + DATA_DELAY) == self.bit(index, fall - DATA_DELAY)
+        return self.bit(rise + DATA_DELAY) == self.bit(fall - DATA_DELAY)
 
     def growths(self, first, last):
         """Growth of the state in each period from first to last, with the data of that period and whether they
