@@ -97,6 +97,10 @@ DEVICES = {
               "least_length": (RULES["p+poly.1a"] + 2 * RULES["li.5"]) / 1000},
 }
 
+# Nominal resistance of one res_high_po segment of a listed width, ohm per um of drawn length and ohm for its
+# two heads, read from ngspice .op of 8.5 and 20 um segments at tt and 27 C
+RESISTOR_SEGMENT = {0.35: (994.96, 963.0)}
+
 # Smallest drawn sizes in um: the models' smallest bin width and rule poly.13
 MIN_W = 0.42
 MIN_L = 0.5

@@ -5,7 +5,7 @@ import math
 
 from bigcopier.corners import CORNERS, CornerError
 from bigcopier.kits import KitError
-from bigcopier.sizing import chapter, settle
+from bigcopier.sizing import chapter, noise, settle
 from bigcopier.sizing.devices import DeviceModel
 from bigcopier.tables import TableError
 
@@ -33,11 +33,6 @@ STATE_MARGIN = 0.3
 PASSIVES = {"typical": 1.0, "low": 1.78 / 2.0, "high": 2.23 / 2.0}
 RESISTORS = {"typical": 1.0, "low": 277.0 / 325.0, "high": 370.0 / 325.0}
 RESISTOR_TC = (0.514e-3, 0.122e-5)
-
-# Channel noise factor of eq 9.1, the 2/3 inside the 8 / 3 of eq 9.14. Each term of the bracket is scaled by
-# the tables' gamma of its own device against it.
-GAMMA = 2 / 3
-
 
 @dataclasses.dataclass(frozen=True)
 class Role:
@@ -106,6 +101,36 @@ NATIVE_FINGER = 0.9e-6
 
 
 @dataclasses.dataclass(frozen=True)
+class Bus:
+    """Devices of the noise sum that the search does not size, from the design file or the native pair's drafts.
+
+    sink is the bias_n unit of each common-mode bus sink and trim the ref_n unit of each trim sink, with their
+    counts per side and the nominal resistance under each; reference_n and reference_p are the ref_n and ref_p
+    units (each at I / 2 a finger), reference the bias_n unit of the diode that sinks ibias. loads,
+    conveyor_loads, dac and twin are the topology's counts. vbp_fingers and vbn_fingers count the gates on the
+    two bias lines in units of the PMOS source's and the tail's finger, vbp_capacitance is a capacitor added on
+    vbp."""
+    sink: Size = Size(2.0e-6, 2)
+    sinks: int = 1
+    trim: Size = Size(2.0e-6, 1)
+    trims: int = 1
+    sink_ohm: float = 0.0
+    trim_ohm: float = 0.0
+    reference_n: Size = Size(2.0e-6, 1)
+    reference_p: Size = Size(6.0e-6, 1)
+    reference: Size = Size(2.0e-6, 2)
+    references: int = 1
+    diode_p: int = 1
+    loads: int = 2
+    conveyor_loads: int = 1
+    dac: int = 1
+    twin: int = 1
+    vbp_fingers: int = 34
+    vbn_fingers: int = 45
+    vbp_capacitance: float = 0.0
+
+
+@dataclasses.dataclass(frozen=True)
 class Design:
     """Sizes of every role, the MIM storage per copier input, and the figures the sizes were chosen for.
     degeneration is the resistance in each source leg, or its equivalent for split tails."""
@@ -117,6 +142,7 @@ class Design:
     gap: float = WINDOW_GAP
     degeneration: float = 0.0
     variant: Variant = Variant()
+    bus: Bus = Bus()
 
 
 def resistance(nominal, info):
@@ -211,35 +237,13 @@ def evaluate(design, corner):
     undefined = [role for role, value in gamma.items() if not math.isfinite(value)]
     if undefined:
         raise TableError(f"no gamma for {', '.join(undefined)} at {info.name}: gm is below the tables' floor")
-    scale = {role: value / GAMMA for role, value in gamma.items()}
-
-    # eq 9.14 with C per unit g_ms; the smaller storage sets the noise. The pairs' term carries the memory
-    # device's gamma, DAC1's switch pair (the +1 of 4N + 1) and the sources the PMOS source's, and the conveyor
-    # its own. Degeneration scales the pairs' own noise by pair_noise, the resistors' thermal noise included.
     c_unit = min(storage.values()) * g_ms / gm_pair
-    pair_factor = pair_noise(gm_device, gmb_device, degeneration, gamma["memory"])
-    if variant.tails == "split":
-        pair_factor += split_tail_noise(gamma["tail"], float(ops["tail"]["gm"]) / 2, gamma["memory"], gm_device,
-                                        1 + loop_gain)
     kt = chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
 
-    # a device of current units x I and overdrive dv adds 2 x units x dv_eff / dv times its gamma against 2/3
-    # to the bracket, which gives the chapter's N for a source at N I / 2. The Z branch's NMOS mirror and the
-    # conveyor drain's sink are sized at the PMOS sources' overdrive and read with the tail's gamma.
-    def term(units, overdrive, role):
-        return 2 * units * scale[role] * dv_eff / overdrive
-
-    conveyor_units = N / 2 - (variant.z_current if variant.z_source == "conveyor" else 0.0)
-    z_branch = {}
-    if variant.z_current:
-        fixed = conveyor_units - variant.z_current
-        z_branch = {"Z source": 2 * term(variant.z_current, dv["dv_b"], "psource"),
-                    "Z mirror": 2 * 2 * term(variant.z_current, dv["dv_b"], "tail"),
-                    "conveyor drain sink": 2 * term(fixed, dv["dv_b"], "tail") if fixed > 0 else 0.0}
-    bracket = (4 * N * scale["memory"] * pair_factor + scale["psource"] * dv_eff / dv["dv_s"]
-               + (4 * N + 1) * scale["psource"] * dv_eff / dv["dv_b"] + 2 * term(conveyor_units, dv["dv_b"], "psource")
-               + 2 * term(conveyor_units, dv["dv_c"], "conveyor") + sum(z_branch.values()))
-    snr = 10 * math.log10(M**2 * chapter.OSR * c_unit * dv_eff**2 / (kt * 8 / 3 * bracket))
+    # each phase's tracking copier samples every density at the summing nodes and on the storage bus
+    phases = noise_parts(design, corner, ops, degeneration)
+    variances = {name: noise.sampled(parts, gm_pair, storage[name], kt) for name, parts in phases.items()}
+    snr = noise.snr_db([sum(values.values()) for values in variances.values()], M)
 
     # each copier settles in its own half phase along the pair's large-signal current over the step into the
     # end state; the slope at the end state is kept for the reports. The body effect of a degenerated pair
@@ -300,17 +304,103 @@ def evaluate(design, corner):
     # the conveyor's branch bias against one side's share of the largest step into the peak, with DAC1's
     # common mode of I / 2 on top (class A). A Z branch mirrors the conveyor's current, DAC1's common mode
     # included, so it needs the same.
-    conveyor_bias = conveyor_units
+    conveyor_bias = N / 2 - (variant.z_current if variant.z_source == "conveyor" else 0.0)
     side_current = design.step / 2 + 0.5
     z_margin = variant.z_current / side_current - 1 if variant.z_current else math.inf
     return {
         "corner": info.name, "dv": dv, "dv_eff": dv_eff, "g_ms": g_ms, "gm_pair": gm_pair, "slope": slope,
-        "bracket": bracket, "gamma": gamma, "degeneration": degeneration,
+        "noise": variances, "gamma": gamma, "degeneration": degeneration,
         "slope_ratio": slope / gm_pair, "c_unit": c_unit, "storage": storage, "snr_db": snr,
         "settling_pct": settling, "settling_storage": settling_storage, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
         "conveyor_margin": conveyor_bias / side_current - 1, "temp": info.temp, "vdd": info.vdd,
-        "state_margin": (N - design.state) / N, "z_margin": z_margin, "z_noise": z_branch,
+        "state_margin": (N - design.state) / N, "z_margin": z_margin,
     }
+
+
+def noise_parts(design, corner, ops, degeneration):
+    """The parts of the noise sum in each phase: OTA1 tracks with DAC1 on in phi1, OTA2 tracks with DAC1's
+    twin on in phi2. Sizes of the roles come from the design, the rest from its bus."""
+    sizes, bus, variant = design.sizes, design.bus, design.variant
+    info = corner.corner
+
+    def part(group, role, size, units, count=1.0, resistance=0.0, gain=1.0, poles=()):
+        point = corner.point(role, size, units)
+        return noise.Part(group, count, float(point["sid"]), float(point["gm"]), float(point["gmb"]),
+                          resistance, gain, poles)
+
+    def scaled(size, numerator, denominator):
+        return Size(size.length, max(1, round(size.fingers * numerator / denominator)))
+
+    # pairs of both copiers, each side's device with its leg resistors; a split tail adds its tails' share
+    memory = ops["memory"]
+    pair = noise.Part("pair", 4, float(memory["sid"]), float(memory["gm"]), float(memory["gmb"]), degeneration)
+    if variant.tails == "split":
+        gain = 1 + (float(memory["gm"]) + float(memory["gmb"])) * degeneration
+        extra = split_tail_noise(float(ops["tail"]["gamma"]), float(ops["tail"]["gm"]) / 2,
+                                 float(memory["gamma"]), float(memory["gm"]), gain)
+        pair = dataclasses.replace(pair, gain=math.sqrt(1 + extra))
+
+    # PMOS sources of OTA1, OTA2 and the conveyor at each summing node, with their cascodes
+    conveyor_source = scaled(sizes["psource"], bus.conveyor_loads, bus.loads)
+    conveyor_units = N / 2 * bus.conveyor_loads / bus.loads
+    sources = [part("source", "psource", sizes["psource"], N / 2, 4), part("source", "psource", conveyor_source,
+                                                                       conveyor_units, 2)]
+    for size, units, count in ((sizes["psource"], N / 2, 4), (conveyor_source, conveyor_units, 2)):
+        below = float(corner.point("psource", size, units)["gds"])
+        cascode = corner.point("pcascode", scaled(sizes["pcascode"], size.fingers, sizes["psource"].fingers), units)
+        sources.append(noise.Part("source", count, float(cascode["sid"]), float(cascode["gm"]),
+                                  gain=noise.cascode_gain(below, float(cascode["gm"]), float(cascode["gmb"]))))
+
+    # storage bus sinks: the trims at I / 2 a unit, the common-mode sinks the rest of the conveyor's current,
+    # which carries DAC1's common mode of I / 2 on top of its source
+    trim_units = 0.5 * bus.trims
+    sink_units = conveyor_units + 0.5 - trim_units
+    sinks = [part("sink", "tail", bus.trim, 0.5, 2 * bus.trims, resistance(bus.trim_ohm, info)),
+             part("sink", "tail", bus.sink, sink_units / bus.sinks, 2 * bus.sinks, resistance(bus.sink_ohm, info))]
+
+    # the conveyor's own channel noise returns mostly through its source, which sees only cascoded branches
+    conveyor = ops["conveyor"]
+    at_summing = (4 * float(ops["psource"]["gds"]) * float(ops["pcascode"]["gds"]) / float(ops["pcascode"]["gm"])
+                  + 2 * float(ops["memory"]["gds"]) * float(ops["ncascode"]["gds"]) / float(ops["ncascode"]["gm"]))
+    conveyors = [noise.Part("conveyor", 2, float(conveyor["sid"]), float(conveyor["gm"]),
+                            gain=noise.cascode_gain(at_summing, float(conveyor["gm"]), float(conveyor["gmb"])))]
+
+    # DAC1 steers its source and cascode to one summing node, and with them the noise of vbp, which it turns
+    # into a differential current. vbp is the ref_p diode's node, loaded by every PMOS source's gate; its ref_n
+    # mirror brings the noise of vbn, the reference diode's node, loaded by every NMOS mirror's gate.
+    dac_source = scaled(sizes["psource"], bus.dac, bus.loads)
+    dac = part("dac", "psource", dac_source, 1.0)
+    dac_cascode = corner.point("pcascode", scaled(sizes["pcascode"], bus.dac, bus.loads), 1.0)
+    diode_p = Size(bus.reference_p.length, bus.reference_p.fingers * bus.diode_p)
+    vbp = corner.point("psource", diode_p, 0.5)
+    mirror = corner.point("tail", bus.reference_n, 0.5)
+    reference = corner.point("tail", Size(bus.reference.length, bus.reference.fingers * bus.references), 1.0)
+    finger_p = float(corner.point("psource", Size(sizes["psource"].length, 1), 0.5)["cgg"])
+    finger_n = float(corner.point("tail", Size(sizes["tail"].length, 1), 0.5)["cgg"])
+    vbp_pole = noise.line_pole(float(vbp["gm"]), bus.vbp_fingers * finger_p + bus.vbp_capacitance)
+    vbn_pole = noise.line_pole(float(reference["gm"]), bus.vbn_fingers * finger_n)
+    to_dac = float(dac.gm) / float(vbp["gm"])
+    phase1 = [dac,
+              noise.Part("dac", 1, float(dac_cascode["sid"]), float(dac_cascode["gm"]),
+                         gain=noise.cascode_gain(float(corner.point("psource", dac_source, 1.0)["gds"]),
+                                                 float(dac_cascode["gm"]), float(dac_cascode["gmb"]))),
+              noise.Part("bias", 1, float(vbp["sid"]), float(vbp["gm"]), gain=to_dac, poles=(vbp_pole,)),
+              noise.Part("bias", 1, float(mirror["sid"]), float(mirror["gm"]), gain=to_dac, poles=(vbp_pole,)),
+              noise.Part("bias", 1, float(reference["sid"]), float(reference["gm"]),
+                         gain=to_dac * float(mirror["gm"]) / float(reference["gm"]), poles=(vbn_pole, vbp_pole))]
+    twin = Size(bus.reference_p.length, bus.reference_p.fingers * bus.twin)
+    phase2 = [part("dac", "psource", twin, 0.5, 2)]
+    # a Z branch adds its PMOS source and its NMOS mirror at each storage bus, and the conveyor's drain sink
+    if variant.z_current:
+        fixed = conveyor_units - variant.z_current
+        z_source = scaled(sizes["psource"], variant.z_current, N / 2)
+        z_mirror = scaled(sizes["tail"], variant.z_current, N)
+        sinks = [part("sink", "psource", z_source, variant.z_current, 2),
+                 part("sink", "tail", z_mirror, variant.z_current, 4)]
+        if fixed > 0:
+            sinks.append(part("sink", "tail", scaled(sizes["tail"], fixed, N), fixed, 2))
+    common = [pair, *sources, *sinks, *conveyors]
+    return {"OTA1": common + phase1, "OTA2": common + phase2}
 
 
 def split_tail_noise(gamma_tail, gm_tail, gamma_memory, gm_memory, gain):

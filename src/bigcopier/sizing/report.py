@@ -4,7 +4,7 @@ from pathlib import Path
 
 from bigcopier.compiler.topology import DEFAULT, TOPOLOGIES
 from bigcopier.design import DesignError
-from bigcopier.sizing.int1 import (BRANCHES, NATIVE_FINGER, ROLES, SNR_LIMIT_DB, SNR_MARGIN_DB, Design, Size,
+from bigcopier.sizing.int1 import (BRANCHES, NATIVE_FINGER, ROLES, SNR_LIMIT_DB, SNR_MARGIN_DB, Bus, Design, Size,
                                    topology_variant, verdicts)
 
 # Every sized device is made of fingers of the device tables' width
@@ -215,7 +215,48 @@ def design_from_file(design):
         sizes[role] = Size(unit.l * 1e-6, unit.fingers * design.counts[key])
     sizing = design.sizing
     return Design(sizes, sizing["c_mim_pf"] * 1e-12, sizing["c_mim_ota2_pf"] * 1e-12, sizing["state"], sizing["step"],
-                  sizing["gap_ns"] * 1e-9, sizing["degeneration_ohm"], variant)
+                  sizing["gap_ns"] * 1e-9, sizing["degeneration_ohm"], variant, bus_from_file(design, units))
+
+
+def unit_resistance(unit, kit):
+    """Nominal resistance of a resistor unit, its segments in series."""
+    segments = getattr(kit, "RESISTOR_SEGMENT", {})
+    if unit.w not in segments:
+        raise DesignError(f"unit.{unit.name}.w = {unit.w}: no segment resistance for this width in kit {kit.__name__.rsplit(".", 1)[-1]}")
+    per_um, heads = segments[unit.w]
+    return unit.fingers * (per_um * unit.l + heads)
+
+
+def bus_from_file(design, units):
+    """The devices of the noise sum that the search does not size, read from a design file."""
+    counts = design.counts
+
+    def size(name):
+        unit = units[name]
+        return Size(unit.l * 1e-6, unit.fingers * unit.stack) if unit.stack == 1 else Size(unit.l * unit.stack * 1e-6,
+                                                                                         unit.fingers)
+
+    sink_ohm = trim_ohm = 0.0
+    if "res_sink" in units:
+        each = unit_resistance(units["res_sink"], design.kit)
+        sink_ohm, trim_ohm = counts["sink_res"] * each, counts["trim_res"] * each
+
+    # gates on vbp: the PMOS sources at both summing nodes, DAC1, OTA3's loads, and the ref_p fingers of the vbp
+    # diode, the twin, the common-mode and NMOS cascode branches and the trim replica
+    bias_p, ref_p = units["bias_p"].fingers, units["ref_p"].fingers
+    vbp = bias_p * (2 * (2 * counts["load"] + counts["conv_load"]) + counts["dac_source"] + 2 * counts["ota3_load"])
+    vbp += ref_p * (counts["ref_diode_p"] + 2 * counts["twin"] + 2 * counts["ref_stack_p"]
+                    + (1 if "trim_res" in counts else 0))
+
+    # gates on vbn: the tails, the reference diode, the vbp branch's mirror, the weak bias stacks and the trims
+    bias_n, ref_n = units["bias_n"].fingers, units["ref_n"].fingers
+    vbn = bias_n * (2 * counts["tail"] + counts["ota3_tail"] + counts["reference"])
+    vbn += ref_n * (1 + 4 * counts["ref_stack_n"] + (0 if "trim_res" in counts else 2 * counts["sink_trim"]))
+    return Bus(sink=size("bias_n"), sinks=counts["cmr_sink"], trim=size("ref_n"), trims=counts["sink_trim"],
+               sink_ohm=sink_ohm, trim_ohm=trim_ohm, reference_n=size("ref_n"), reference_p=size("ref_p"),
+               reference=size("bias_n"), references=counts["reference"], diode_p=counts["ref_diode_p"],
+               loads=counts["load"], conveyor_loads=counts["conv_load"], dac=counts["dac_source"],
+               twin=counts["twin"], vbp_fingers=vbp, vbn_fingers=vbn)
 
 
 def write(path, text):
