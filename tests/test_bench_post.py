@@ -4,16 +4,19 @@ import contextlib
 import importlib.util
 import io
 import math
+import re
 
 import numpy as np
 import pytest
 
+from bigcopier.benches import FIGURE, figures_of
 from bigcopier.spice import SimulationError
 from helpers import ROOT
 
 BENCHES = ROOT / "benches" / "sky130"
 NFET = "msky130_fd_pr__nfet_g5v0d10v5"
 PFET = "msky130_fd_pr__pfet_g5v0d10v5"
+NVT = "msky130_fd_pr__nfet_03v3_nvt"
 
 # settling.spice clock, in seconds and volts
 PERIOD = 244.140625e-9
@@ -46,6 +49,28 @@ DENSITIES = (1.0e-14, 1.5e-14)
 TRANSFERS = (1.0e5, 1.2e5)
 CUTOFF = 1e8
 FLICKER_CORNER = 1e7
+
+# thermal generators of the synthetic .noise plot, named as ngspice 45 names them, with their group and share
+GENERATORS = {
+    f"onoise.m.xdut.xpair1_p0.xm1_1.{NVT}.id": ("pair", 0.21),
+    f"onoise.m.xdut.xpair3_n0.xm1_2.{NVT}.id": ("pair", 0.10),
+    f"onoise.m.xdut.xcmsink_p0.xm1.{NFET}.id": ("sink", 0.20),
+    f"onoise.m.xdut.xsink_trim_n0.xm1.{NFET}.rd": ("sink", 0.05),
+    f"onoise.m.xdut.xsrc_ota1_p0.xm1.{PFET}.id": ("source", 0.10),
+    f"onoise.m.xdut.xcsp_conv_n0.xm1.{PFET}.id": ("source", 0.05),
+    f"onoise.m.xdut.xdac_src0.xm1.{PFET}.id": ("dac", 0.06),
+    f"onoise.m.xdut.xbias_vcm_n0.xm1_1.{NVT}.rs": ("dac", 0.04),
+    f"onoise.m.xdut.xgap_p1.xm1.{PFET}.id": ("switch", 0.01),
+    "onoise_rsw1p_thermal": ("switch", 0.04),
+    "onoise_r.xdut.xleg1_p0.xr1.x0.rbody_thermal": ("resistor", 0.07),
+    "onoise_r.xdut.xleg1_p0.xr1.x0.rhead_thermal": ("resistor", 0.03),
+    f"onoise.m.xdut.xconv_p0.xm1.{PFET}.id": ("rest", 0.025),
+    f"onoise.m.xdut.xtail1_0.xm1.{NFET}.id": ("rest", 0.015),
+}
+GROUPS = ("pair", "sink", "source", "dac", "switch", "resistor", "rest")
+PAIR = f"onoise.m.xdut.xpair1_p0.xm1_1.{NVT}.id"
+CONVEYOR = f"onoise.m.xdut.xconv_p0.xm1.{PFET}.id"
+TAIL = f"onoise.m.xdut.xtail1_0.xm1.{NFET}.id"
 
 
 def load_script(name):
@@ -169,17 +194,26 @@ def write_settling(folder, states):
     write_growth(folder)
 
 
-def noise_spectrum(density, flicker_corner=0.0):
-    """A .noise plot: a flat thermal density to CUTOFF and none above, plus a 1/f part split over two generators."""
+def noise_spectrum(density, flicker_corner=0.0, shares=None, totals=False):
+    """A .noise plot: a flat thermal density to CUTOFF and none above, split over the generators by their
+    shares (GENERATORS unless given), plus a 1/f part split over two generators. With totals each device's
+    total is listed beside its generators, as ngspice lists it."""
     frequency = np.concatenate([np.geomspace(100, CUTOFF, 121), np.geomspace(CUTOFF * (1 + 1e-6), 1e10, 41)])
     thermal = np.concatenate([np.full(121, density), np.zeros(41)])
     flicker = density * flicker_corner / frequency
-    total = np.sqrt(thermal + flicker)
-    return {"frequency": frequency, "onoise_spectrum": total, "inoise_spectrum": total / 1e5,
-            f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.id": np.sqrt(0.7 * thermal),
-            "onoise_r.rsw1p": np.sqrt(0.3 * thermal),
-            f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.1overf": np.sqrt(0.36 * flicker),
-            f"onoise_m.xdut.xsw1p_p0.xm1.{PFET}_1overf": np.sqrt(0.64 * flicker)}
+    shares = shares or {name: share for name, (_, share) in GENERATORS.items()}
+    generators = {name: np.sqrt(share * thermal) for name, share in shares.items()}
+    generators[f"onoise.m.xdut.xpair1_p0.xm1_1.{NVT}.1overf"] = np.sqrt(0.36 * flicker)
+    generators[f"onoise.m.xdut.xsw1_p0.xm1.{PFET}.1overf"] = np.sqrt(0.64 * flicker)
+    generators["onoise_rsw1p_1overf"] = np.zeros(len(frequency))
+    total = np.sqrt(sum(values**2 for values in generators.values()))
+    vectors = {"frequency": frequency, "onoise_spectrum": total, "inoise_spectrum": total / 1e5}
+    if totals:
+        for name, values in generators.items():
+            device = name.rpartition("_" if name.startswith("onoise_r") else ".")[0]
+            vectors[device] = np.sqrt(vectors.get(device, 0.0) ** 2 + values**2)
+    vectors.update(generators)
+    return vectors
 
 
 def phase_check(phase, transfer, offset=(0.0, 0.0)):
@@ -190,12 +224,12 @@ def phase_check(phase, transfer, offset=(0.0, 0.0)):
     return np.array([*gates1, *gates2, *SWITCH, transfer])
 
 
-def write_noise(folder, transfers=TRANSFERS, offsets=None, flicker_corner=0.0):
+def write_noise(folder, transfers=TRANSFERS, offsets=None, flicker_corner=0.0, totals=False):
     write_raw(folder / "noise_tracked.raw", {"pins": np.array(PINS)})
     for phase, density, transfer in zip((1, 2), DENSITIES, transfers):
         offset = (offsets or {}).get(phase, (0.0, 0.0))
         write_raw(folder / f"noise_phase{phase}_op.raw", {"check": phase_check(phase, transfer, offset)})
-        write_raw(folder / f"noise_phase{phase}.raw", noise_spectrum(density, flicker_corner))
+        write_raw(folder / f"noise_phase{phase}.raw", noise_spectrum(density, flicker_corner, totals=totals))
 
 
 def hand_snr():
@@ -457,7 +491,7 @@ def test_noise_flicker_larger_than_total(tmp_path):
     write_noise(tmp_path)
     path = tmp_path / "noise_phase2.raw"
     vectors = noise_spectrum(DENSITIES[1])
-    vectors[f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.1overf"] = 1.01 * vectors["onoise_spectrum"]
+    vectors[f"onoise.m.xdut.xpair1_p0.xm1_1.{NVT}.1overf"] = 1.01 * vectors["onoise_spectrum"]
     write_raw(path, vectors)
     with pytest.raises(noise.BenchError, match="more than the total") as raised:
         noise.figures(tmp_path, None)
@@ -504,24 +538,29 @@ def test_noise_nan_in_total(tmp_path):
 
 
 def test_noise_nan_in_thermal_device(tmp_path):
-    print("checking that a nan in a device's thermal vector is counted and leaves the SNR alone")
+    print("checking that a fully-on NMOS half that reads nan is counted and leaves the SNR and the shares alone")
     write_noise(tmp_path)
+
+    # list the device as ngspice does, total and generator, neither of them in the total spectrum
     vectors = noise_spectrum(DENSITIES[1])
-    vectors[f"onoise_m.xdut.xpair1_p0.xm1.{NFET}.id"][:] = np.nan
+    device = f"onoise.m.xdut.xsw2n_p0.xm1.{NFET}"
+    vectors[device] = np.full(len(vectors["frequency"]), np.nan)
+    vectors[f"{device}.id"] = np.full(len(vectors["frequency"]), np.nan)
     write_raw(tmp_path / "noise_phase2.raw", vectors)
     values = parse(noise.figures(tmp_path, None))
     print(f"  unread_devices1 {values['unread_devices1']}, unread_devices2 {values['unread_devices2']}, "
-          f"snr_db {values['snr_db']}")
+          f"snr_db {values['snr_db']}, switch_noise2_pct {values['switch_noise2_pct']}")
     assert values["unread_devices1"] == "0"
-    assert values["unread_devices2"] == "1"
+    assert values["unread_devices2"] == "2"
     assert float(values["snr_db"]) == pytest.approx(hand_snr(), abs=0.01)
+    assert float(values["switch_noise2_pct"]) == pytest.approx(5.0, abs=1e-3)
 
 
 def test_noise_nan_in_flicker(tmp_path):
     print("checking that a nan in a 1overf vector fails")
     write_noise(tmp_path, flicker_corner=FLICKER_CORNER)
     vectors = noise_spectrum(DENSITIES[0], FLICKER_CORNER)
-    vectors[f"onoise_m.xdut.xsw1p_p0.xm1.{PFET}_1overf"][50] = np.nan
+    vectors[f"onoise.m.xdut.xsw1_p0.xm1.{PFET}.1overf"][50] = np.nan
     write_raw(tmp_path / "noise_phase1.raw", vectors)
     with pytest.raises(noise.BenchError, match="1overf holds values that are not finite") as raised:
         noise.figures(tmp_path, None)
@@ -613,3 +652,164 @@ def test_noise_prediction_error(tmp_path, monkeypatch, margin):
     assert float(values["predicted_snr_db"]) == pytest.approx(predicted, abs=1e-4)
     assert float(values["prediction_error_db"]) == pytest.approx(abs(float(values["snr_db"]) - predicted), abs=2e-4)
     assert float(values["prediction_error_db"]) == pytest.approx(abs(margin), abs=0.01)
+
+
+def group_figures(tmp_path, phase_vectors):
+    """figures() on the synthetic set with the given phases' .noise plots put in its place."""
+    write_noise(tmp_path)
+    for phase, vectors in phase_vectors.items():
+        write_raw(tmp_path / f"noise_phase{phase}.raw", vectors)
+    return parse(noise.figures(tmp_path, None))
+
+
+def expected_shares(shares):
+    grouped = dict.fromkeys(GROUPS, 0.0)
+    for name, share in shares.items():
+        grouped[GENERATORS[name][0]] += share
+    return {group: 100 * share / sum(shares.values()) for group, share in grouped.items()}
+
+
+def rest_set(conveyor, tail, tail_first=False):
+    """The synthetic shares with the two rest devices set and the first pair device taking up the difference."""
+    shares = {name: share for name, (_, share) in GENERATORS.items() if name not in (CONVEYOR, TAIL)}
+    shares[PAIR] += GENERATORS[CONVEYOR][1] + GENERATORS[TAIL][1] - conveyor - tail
+    rest = [(TAIL, tail), (CONVEYOR, conveyor)] if tail_first else [(CONVEYOR, conveyor), (TAIL, tail)]
+    return {**shares, **dict(rest)}
+
+
+@pytest.mark.parametrize("totals", [False, True], ids=["generators", "with totals"])
+def test_noise_group_shares(tmp_path, totals):
+    print(f"checking the seven group shares of a known set of generators, device totals listed: {totals}")
+    write_noise(tmp_path, totals=totals)
+    lines = noise.figures(tmp_path, None)
+    values = parse(lines)
+    expected = expected_shares({name: share for name, (_, share) in GENERATORS.items()})
+    for phase in (1, 2):
+        shares = {group: float(values[f"{group}_noise{phase}_pct"]) for group in GROUPS}
+        print(f"  phase {phase}: " + ", ".join(f"{group} {share:.2f} %" for group, share in shares.items()))
+        assert shares == pytest.approx(expected, abs=1e-3)
+        assert sum(shares.values()) == pytest.approx(100, abs=1e-3)
+    assert not any(line.startswith("noise_post:") or line.startswith("rest_largest") for line in lines)
+    assert float(values["snr_db"]) == pytest.approx(hand_snr(), abs=0.01)
+
+
+def test_noise_device_total_counted_once(tmp_path):
+    print("checking that a device total listed beside its generators does not count twice")
+    vectors = noise_spectrum(DENSITIES[0])
+
+    # list the pair device's total and a second total whose generators add up to it
+    device = PAIR.rpartition(".")[0]
+    vectors[device] = np.sqrt(vectors[PAIR] ** 2 + vectors[f"{device}.1overf"] ** 2)
+    vectors["onoise_rsw1p"] = vectors["onoise_rsw1p_thermal"].copy()
+    values = group_figures(tmp_path, {1: vectors})
+    print(f"  pair_noise1_pct {values['pair_noise1_pct']}, switch_noise1_pct {values['switch_noise1_pct']}")
+    assert float(values["pair_noise1_pct"]) == pytest.approx(31.0, abs=1e-3)
+    assert float(values["switch_noise1_pct"]) == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+@pytest.mark.parametrize("offset, passes", [(0.01, True), (-0.01, True), (0.019, True), (-0.019, True),
+                                            (0.021, False), (-0.021, False), (0.03, False), (-0.03, False)])
+def test_noise_generator_sum_against_total(tmp_path, phase, offset, passes):
+    print(f"checking that generators {100 * offset:+.1f} % off the total's thermal variance in phase {phase} "
+          f"{'pass' if passes else 'fail'}")
+    vectors = noise_spectrum(DENSITIES[phase - 1])
+    for name in GENERATORS:
+        vectors[name] = vectors[name] * math.sqrt(1 + offset)
+    if passes:
+        values = group_figures(tmp_path, {phase: vectors})
+        shares = [float(values[f"{group}_noise{phase}_pct"]) for group in GROUPS]
+        print(f"  shares add up to {sum(shares):.4f} %")
+        assert sum(shares) == pytest.approx(100, abs=1e-3)
+        assert float(values[f"pair_noise{phase}_pct"]) == pytest.approx(31.0, abs=1e-3)
+        return
+    with pytest.raises(noise.BenchError, match=f"noise_phase{phase}.raw: the thermal generators add up to") as raised:
+        group_figures(tmp_path, {phase: vectors})
+    print(f"  {raised.value}")
+    figures = [float(value) for value in re.findall(r"(\d\.\d+e[-+]\d+) V\^2", str(raised.value))]
+    assert len(figures) == 2
+    assert figures[0] / figures[1] == pytest.approx(1 + offset, rel=1e-3)
+
+
+@pytest.mark.parametrize("conveyor, tail, tail_first, leader, share", [
+    (0.04, 0.025, False, "xconv_p0", 4.0),
+    (0.04, 0.025, True, "xconv_p0", 4.0),
+    (0.025, 0.04, False, "xtail1_0", 4.0),
+    (0.025, 0.04, True, "xtail1_0", 4.0),
+])
+def test_noise_rest_names_its_largest_device(tmp_path, monkeypatch, conveyor, tail, tail_first, leader, share):
+    print(f"checking that a rest of {100 * (conveyor + tail):.1f} % in phase 1 names {leader}, "
+          f"{'tail' if tail_first else 'conveyor'} listed first")
+    vectors = noise_spectrum(DENSITIES[0], shares=rest_set(conveyor, tail, tail_first))
+    write_noise(tmp_path)
+    write_raw(tmp_path / "noise_phase1.raw", vectors)
+
+    # run main, whose every figure line the runner must read
+    monkeypatch.setattr(noise, "predicted_snr", lambda corner: 70.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, output, errors = run_main(noise)
+    assert code == 0, errors
+    texts = [line for line in output.splitlines() if not FIGURE.match(line)]
+    figures = figures_of(output)
+    print(f"  {texts}, rest_largest1_pct {figures.get('rest_largest1_pct')}")
+    assert texts == [f"noise_post: rest in phase 1 is led by {leader} at {share:.1f} %"]
+    assert figures["rest_largest1_pct"] == pytest.approx(share, abs=1e-3)
+    assert figures["rest_noise1_pct"] == pytest.approx(100 * (conveyor + tail), abs=1e-3)
+    assert "rest_largest2_pct" not in figures
+
+
+@pytest.mark.parametrize("rest, named", [(0.049, False), (0.051, True)])
+def test_noise_rest_limit(tmp_path, rest, named):
+    print(f"checking that a rest of {100 * rest:.1f} % in phase 2 is {'named' if named else 'not named'}")
+    vectors = noise_spectrum(DENSITIES[1], shares=rest_set(rest - 0.01, 0.01))
+    write_noise(tmp_path)
+    write_raw(tmp_path / "noise_phase2.raw", vectors)
+    lines = noise.figures(tmp_path, None)
+    values = parse(lines)
+    print(f"  rest_noise2_pct {values['rest_noise2_pct']}, rest_largest2_pct {values.get('rest_largest2_pct')}")
+    assert float(values["rest_noise2_pct"]) == pytest.approx(100 * rest, abs=1e-3)
+    assert ("rest_largest2_pct" in values) == named
+    assert any(line.startswith("noise_post: rest in phase 2 is led by xconv_p0") for line in lines) == named
+
+
+def test_noise_without_resistors(tmp_path):
+    print("checking that a block without resistors reads a resistor share of zero")
+    shares = rest_set(0.025, 0.015)
+    for name in list(shares):
+        if GENERATORS[name][0] == "resistor":
+            del shares[name]
+    values = group_figures(tmp_path, {1: noise_spectrum(DENSITIES[0], shares=shares)})
+    print(f"  resistor_noise1_pct {values['resistor_noise1_pct']}, pair_noise1_pct {values['pair_noise1_pct']}")
+    assert float(values["resistor_noise1_pct"]) == 0
+    assert float(values["pair_noise1_pct"]) == pytest.approx(31 / 0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("group", ["pair", "sink", "source", "dac", "switch"])
+def test_noise_group_without_generators(tmp_path, group):
+    print(f"checking that a plot in which no instance matches group {group} fails")
+    shares = {name: share for name, (owner, share) in GENERATORS.items() if owner != group}
+    with pytest.raises(noise.BenchError, match=f"no thermal generator of group {group}") as raised:
+        group_figures(tmp_path, {2: noise_spectrum(DENSITIES[1], shares=shares)})
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_noise_garbled_generator(tmp_path, bad):
+    print(f"checking that a sink generator reading {bad} at one point, while the total holds it, fails")
+    vectors = noise_spectrum(DENSITIES[0])
+    vectors[f"onoise.m.xdut.xcmsink_p0.xm1.{NFET}.id"][40] = bad
+    with pytest.raises(noise.BenchError, match="thermal generators add up to") as raised:
+        group_figures(tmp_path, {1: vectors})
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_noise_garbled_total(tmp_path, phase, bad):
+    print(f"checking that a total spectrum reading {bad} in phase {phase} fails")
+    vectors = noise_spectrum(DENSITIES[phase - 1])
+    vectors["onoise_spectrum"][-1] = bad
+    with pytest.raises(noise.BenchError, match="total spectrum") as raised:
+        group_figures(tmp_path, {phase: vectors})
+    print(f"  {raised.value}")

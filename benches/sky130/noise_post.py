@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Noise bench figures: sampled thermal noise of INT1 and DAC1 and the SNR of a 0.85 I sine
 
+import fnmatch
 import math
 import os
 import subprocess
@@ -20,13 +21,22 @@ PIN_TOLERANCE = 10e-3
 # the design file whose prediction the bench is held to; the project's runner names an attempt's own
 DESIGN = os.environ.get("BIGCOPIER_DESIGN", "designs/int1_sky130.toml")
 
-SWITCH_DEVICES = ("onoise.m.xdut.xsw1", "onoise.m.xdut.xsw2")
-SWITCH_RESISTORS = ("onoise_rsw",)
-DEVICE_SUFFIXES = ("g5v0d10v5", "03v3_nvt")
-
-# device groups whose share of the thermal variance is printed
-GROUPS = {"pair": ("onoise.m.xdut.xpair1", "onoise.m.xdut.xpair2"),
-          "sink": ("onoise.m.xdut.xcmsink", "onoise.m.xdut.xsink_trim")}
+# Noise groups by block instance, and the first rule that matches wins. The element type is r for a resistor
+# inside xdut, block for any element inside xdut, and bench for the bench's own elements. Every generator that
+# no rule matches counts in rest.
+GROUP_RULES = (
+    ("resistor", "r", ("*",)),
+    ("pair", "block", ("xpair1*", "xpair2*", "xpair3*")),
+    ("sink", "block", ("xcmsink*", "xsink_trim*", "xsink*")),
+    ("source", "block", ("xsrc_*", "xcsp_*")),
+    ("dac", "block", ("xdac_*", "xtwin_*", "xbias_*", "xref*")),
+    ("switch", "block", ("xsw*", "xgap*", "xphi*", "xin_*")),
+    ("switch", "bench", ("rsw1p", "rsw1n", "rsw2p", "rsw2n")),
+)
+GROUPS = ("pair", "sink", "source", "dac", "switch", "resistor", "rest")
+OPTIONAL_GROUPS = ("resistor", "rest")
+SUM_TOLERANCE = 0.02
+REST_REPORT = 0.05
 
 
 class BenchError(RuntimeError):
@@ -45,7 +55,7 @@ def scalars(path, name, count):
 
 def thermal_spectrum(path):
     """Storage voltage power density less every generator's flicker part, which correlated double sampling
-    removes, with the count of device vectors that read nan (the kit's fully-on NMOS devices)."""
+    removes, the count of noise vectors that read nan (the kit's fully-on NMOS devices) and the vectors."""
     vectors = read_raw(path)
     for name in ("frequency", "onoise_spectrum"):
         if name not in vectors:
@@ -67,23 +77,75 @@ def thermal_spectrum(path):
     thermal = total**2 - flicker
     if np.any(thermal < -1e-6 * total**2):
         raise BenchError(f"{path}: the flicker parts add up to more than the total")
+    return frequency, np.clip(thermal, 0, None), unread, vectors
 
-    # thermal generators of the storage switches and of the resistors that stand in for their NMOS halves
-    switches = np.zeros_like(total)
-    for name, values in vectors.items():
-        switch_device = name.startswith(SWITCH_DEVICES) and not name.endswith(("1overf", *DEVICE_SUFFIXES))
-        if (switch_device or (name.startswith(SWITCH_RESISTORS) and name.endswith("_thermal"))) and \
-                np.all(np.isfinite(values)):
-            switches += values**2
-    groups = {}
-    for group, prefixes in GROUPS.items():
-        groups[group] = np.zeros_like(total)
-        for name, values in vectors.items():
-            if name.startswith(prefixes) and not name.endswith(("1overf", *DEVICE_SUFFIXES)) and \
-                    np.all(np.isfinite(values)):
-                groups[group] += values**2
-    groups["switch"] = switches
-    return frequency, np.clip(thermal, 0, None), unread, groups
+
+def generators(vectors):
+    """Thermal generators that read finite values, each with the device total it belongs to. ngspice lists a
+    device total (onoise.m.xdut.xsw1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5, onoise_rsw1p) beside its generators
+    (.id, .rd, _thermal), so a total with generators listed is left out to count each generator once."""
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    listed = set(names)
+    owners = {}
+    for name in names:
+        for separator in ".", "_":
+            head = name.rpartition(separator)[0]
+            if head in listed:
+                owners[name] = head
+    totals = set(owners.values())
+    return {name: owners.get(name, name) for name in names
+            if name not in totals and not name.endswith("1overf") and np.all(np.isfinite(vectors[name]))}
+
+
+def place(device):
+    """Element type and block instance of a device's noise vector, or bench and the element for the bench's own
+    (onoise.m.xdut.xpair1_p0.xm1... is m in xpair1_p0, onoise_rsw1p is the bench's rsw1p)."""
+    path = device[len("onoise") + 1:].split(".")
+    if len(path) > 2 and path[1] == "xdut":
+        return path[0], path[2]
+
+    # a resistor's generator whose total is not listed carries the resistor's name
+    return "bench", ".".join(path).removesuffix("_thermal")
+
+
+def group_of(element, instance):
+    for group, kind, patterns in GROUP_RULES:
+        inside = element != "bench"
+        if (kind == element or (kind == "block" and inside)) and \
+                any(fnmatch.fnmatchcase(instance, pattern) for pattern in patterns):
+            return group
+    return "rest"
+
+
+def group_shares(path, frequency, thermal, vectors):
+    """Each group's share of the generators' thermal variance, and the rest's largest instance with its share.
+    The generators must add up to the total spectrum's thermal variance within SUM_TOLERANCE."""
+    variances = {group: 0.0 for group in GROUPS}
+    rest = {}
+    for name, device in generators(vectors).items():
+        element, instance = place(device)
+        group = group_of(element, instance)
+        variance = sampled_variance(frequency, vectors[name] ** 2)
+        variances[group] += variance
+        if group == "rest":
+            rest[instance] = rest.get(instance, 0.0) + variance
+
+    # compare the generators with the total
+    generated = sum(variances.values())
+    expected = sampled_variance(frequency, thermal)
+    if not generated > 0 or abs(generated - expected) > SUM_TOLERANCE * expected:
+        raise BenchError(f"{path}: the thermal generators add up to {generated:.4e} V^2 and the total spectrum's "
+                         f"thermal variance is {expected:.4e} V^2, more than {100 * SUM_TOLERANCE:g} % apart")
+
+    # name the groups that found nothing
+    for group in GROUPS:
+        if group not in OPTIONAL_GROUPS and variances[group] == 0:
+            raise BenchError(f"{path}: no thermal generator of group {group}, so GROUP_RULES match no instance "
+                             "of this netlist")
+
+    shares = {group: variance / generated for group, variance in variances.items()}
+    largest = max(sorted(rest.items()), key=lambda item: item[1], default=(None, 0.0))
+    return shares, (largest[0], largest[1] / generated)
 
 
 def sampled_variance(frequency, power):
@@ -101,15 +163,16 @@ def phase_figures(folder, phase, tracked):
     transfer = float(check[6])
     if transfer <= 0:
         raise BenchError(f"phase {phase}: no transfer from the summing nodes to the storage")
-    frequency, power, unread, groups = thermal_spectrum(folder / f"noise_phase{phase}.raw")
+    path = folder / f"noise_phase{phase}.raw"
+    frequency, power, unread, vectors = thermal_spectrum(path)
     variance = sampled_variance(frequency, power)
-    shares = {group: sampled_variance(frequency, values) / variance for group, values in groups.items()}
+    shares, largest = group_shares(path, frequency, power, vectors)
 
     # the test source drives the differential input current 2 A per A, so the transconductance is 2 / transfer
     transconductance = 2 / transfer
     return {"gates": gates, "offset": float(offsets.max()), "transconductance": transconductance,
             "voltage": math.sqrt(variance), "current": transconductance * math.sqrt(variance), "unread": unread,
-            "switch": check[4:6], "shares": shares}
+            "switch": check[4:6], "shares": shares, "largest": largest}
 
 
 def snr_db(currents):
@@ -150,6 +213,10 @@ def figures(folder, corner):
                   f"unread_devices{phase} = {values['unread']}",
                   f"switch_resistance{phase}_kohm = {values['switch'][0] / 1e3:.4f}",
                   *(f"{group}_noise{phase}_pct = {100 * share:.4f}" for group, share in values["shares"].items())]
+        if values["shares"]["rest"] > REST_REPORT:
+            instance, share = values["largest"]
+            lines += [f"noise_post: rest in phase {phase} is led by {instance} at {100 * share:.1f} %",
+                      f"rest_largest{phase}_pct = {100 * share:.4f}"]
     snr = snr_db([values["current"] for values in phases.values()])
     lines.append(f"snr_db = {snr:.4f}")
     if corner:
