@@ -213,12 +213,106 @@ corner and prints the difference as ``prediction_error_db``.
 
 The kit gives a fully-on ``nfet_g5v0d10v5`` a thermal noise that reads low or nan. The storage switches are
 transmission gates, whose PMOS halves are pfets. The noise deck places a resistor of the NMOS half's own
-on-resistance across each conducting gate, and that resistor carries the thermal noise of the NMOS half. The post
-script prints the share of the storage voltage's thermal variance that the storage switches and these
-resistors carry (``switch_noise_pct``), which stays small because a switch sits in series with the conveyor's
-current output. The two
+on-resistance across each conducting gate, and that resistor carries the thermal noise of the NMOS half. The two
 clock inverters' NMOS devices read nan, and the post script counts such devices in ``unread_devices``. They
 drive only switch gates, so the total spectrum stays finite.
+
+The post script also splits the storage voltage's thermal variance into device groups and prints each group's
+share of it per phase (``pair_noise1_pct`` to ``rest_noise2_pct``). Each thermal generator of the .noise run
+is placed in a group by the block instance after ``xdut`` in its name, or by the element's own name for the
+bench's elements, and the rules of the table below are tried in order. ngspice lists each device's total
+beside its generators, so only the generators are counted. Flicker generators and generators that read nan
+are left out. The shares are taken against the generators' sum, so they add up to 100 %. The post script
+stops when that sum is more than 2 % from the thermal variance of the total spectrum, and when a group other
+than resistor and rest finds no generator, because the rules then no longer match the netlist's instance names.
+When group rest carries more than 5 %, a text line names its largest instance and ``rest_largest1_pct`` or
+``rest_largest2_pct`` gives that instance's share.
+
+.. list-table:: Noise groups of the noise bench (``GROUP_RULES`` in ``noise_post.py``)
+   :header-rows: 1
+
+   * - Group
+     - Generators
+   * - resistor
+     - Every resistor inside ``xdut``, including the leg resistors that degenerate a pair, a sink or a source
+   * - pair
+     - ``xpair1*``, ``xpair2*``, ``xpair3*``
+   * - sink
+     - ``xcmsink*``, ``xsink*`` (the trim sinks ``xsink_trim*`` included)
+   * - source
+     - ``xsrc_*``, ``xcsp_*``, the PMOS sources at the summing nodes and their cascodes
+   * - dac
+     - ``xdac_*``, ``xtwin_*``, ``xbias_*``, ``xref*``
+   * - switch
+     - ``xsw*``, ``xgap*``, ``xphi*``, ``xin_*``, and the bench's resistors ``rsw1p``, ``rsw1n``, ``rsw2p`` and
+       ``rsw2n``
+   * - rest
+     - Everything else, for example the conveyor, the tails, the common-mode loop, OTA3's sources, the dump
+       device and the bench's pin resistors
+
+The storage switches carry little, because a switch sits in series with the conveyor's current output. The
+frozen native pair reads the following shares in percent (``bigcopier bench noise``), and in every run the
+generators' sum was within 0.15 % of the total spectrum's thermal variance.
+
+.. list-table:: Thermal variance shares of the frozen native pair (%)
+   :header-rows: 1
+
+   * - Corner, phase
+     - pair
+     - sink
+     - source
+     - dac
+     - switch
+     - resistor
+     - rest
+   * - tt, 1
+     - 30.20
+     - 44.48
+     - 16.37
+     - 8.23
+     - 0.08
+     - 0
+     - 0.64
+   * - tt, 2
+     - 32.80
+     - 47.21
+     - 17.46
+     - 1.78
+     - 0.09
+     - 0
+     - 0.66
+   * - ss_hot, 1
+     - 30.18
+     - 43.76
+     - 16.47
+     - 8.87
+     - 0.14
+     - 0
+     - 0.58
+   * - ss_hot, 2
+     - 32.95
+     - 46.79
+     - 17.69
+     - 1.80
+     - 0.15
+     - 0
+     - 0.61
+   * - ff_cold, 1
+     - 30.08
+     - 45.44
+     - 16.16
+     - 7.56
+     - 0.06
+     - 0
+     - 0.70
+   * - ff_cold, 2
+     - 32.51
+     - 47.85
+     - 17.12
+     - 1.75
+     - 0.06
+     - 0
+     - 0.72
 
 .. list-table:: Bench figures of the frozen native pair on the schematic (``signoff run signoff/int1_sky130.toml``)
    :header-rows: 1

@@ -109,8 +109,8 @@ def place(device):
 
 
 def group_of(element, instance):
+    inside = element != "bench"
     for group, kind, patterns in GROUP_RULES:
-        inside = element != "bench"
         if (kind == element or (kind == "block" and inside)) and \
                 any(fnmatch.fnmatchcase(instance, pattern) for pattern in patterns):
             return group
@@ -120,13 +120,15 @@ def group_of(element, instance):
 def group_shares(path, frequency, thermal, vectors):
     """Each group's share of the generators' thermal variance, and the rest's largest instance with its share.
     The generators must add up to the total spectrum's thermal variance within SUM_TOLERANCE."""
-    variances = {group: 0.0 for group in GROUPS}
+    variances = dict.fromkeys(GROUPS, 0.0)
+    counts = dict.fromkeys(GROUPS, 0)
     rest = {}
     for name, device in generators(vectors).items():
         element, instance = place(device)
         group = group_of(element, instance)
         variance = sampled_variance(frequency, vectors[name] ** 2)
         variances[group] += variance
+        counts[group] += 1
         if group == "rest":
             rest[instance] = rest.get(instance, 0.0) + variance
 
@@ -139,7 +141,7 @@ def group_shares(path, frequency, thermal, vectors):
 
     # name the groups that found nothing
     for group in GROUPS:
-        if group not in OPTIONAL_GROUPS and variances[group] == 0:
+        if group not in OPTIONAL_GROUPS and counts[group] == 0:
             raise BenchError(f"{path}: no thermal generator of group {group}, so GROUP_RULES match no instance "
                              "of this netlist")
 
