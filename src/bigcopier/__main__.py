@@ -275,7 +275,7 @@ def main(argv=None):
     size_figures_parser.set_defaults(run=size_figures_command)
 
     bench_parser = commands.add_parser("bench", help="run a bench of benches/sky130 at corners or crossings")
-    bench_parser.add_argument("name", help="settling, noise, supply, mirror or startup")
+    bench_parser.add_argument("name", help="settling, noise, supply, mirror, startup or headroom")
     bench_parser.add_argument("--corner", action="append", required=True, help="corner or crossing, repeatable")
     bench_parser.add_argument("--build", default="build", help="build folder (default: build)")
     bench_parser.add_argument("--netlist", default="build/sky130/spice/int1.spice", help="block netlist to simulate")

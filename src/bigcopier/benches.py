@@ -17,6 +17,7 @@ BENCHES = {
     "supply": ("benches/sky130/supply.spice", "benches/sky130/supply_post.py"),
     "mirror": ("benches/sky130/mirror.spice", "benches/sky130/mirror_post.py"),
     "startup": ("benches/sky130/startup.spice", "benches/sky130/startup_post.py"),
+    "headroom": ("benches/sky130/headroom.spice", "benches/sky130/headroom_post.py"),
 }
 NETLIST = "build/sky130/spice/int1.spice"
 MODELS = "sky130A/libs.tech/combined"
@@ -34,6 +35,27 @@ PROBES = ("* pair probes, written by bigcopier bench for the netlist it runs", "
 PAIR_QUANTITIES = ("gm", "gds", "gmbs", "cgg")
 SATURATED = ("xtail1_0", "xtail2_0", "xconv_p0", "xconv_n0", "xcsp_ota2_p0", "xcsp_ota2_n0", "xsrc_ota2_p0",
              "xsrc_ota2_n0", "xcsn2_p0", "xcsn2_n0", "xsink_trim_p0", "xsink_trim_n0", "xcmsink_p0", "xcmsink_n0")
+
+# The headroom deck's pair current lists and device saves sit between these lines, written for the netlist it runs
+HEADROOM_PROBES = ("* headroom probes, written by bigcopier bench for the netlist it runs", "* end of headroom probes")
+SWITCH_UNITS = ("sw_n", "sw_p")
+MOS_MODEL = re.compile(r"__[np]fet_")
+
+# Stage groups of the headroom bench by instance prefix. The memory pairs of OTA1 and OTA2 are split into their on
+# and off sides by the post script, from the sign of each copier's state.
+STAGE_GROUPS = (
+    ("tail", ("xtail1_", "xtail2_")),
+    ("pair", ("xpair1_", "xpair2_")),
+    ("nmos_cascode", ("xcsn1_", "xcsn2_")),
+    ("pmos_cascode", ("xcsp_",)),
+    ("pmos_source", ("xsrc_",)),
+    ("conveyor", ("xconv_",)),
+    ("bus_sinks", ("xsink_", "xcmsink_")),
+    ("dac1", ("xdac_", "xtwin_", "xdump")),
+    ("bias", ("xbias_", "xref")),
+    ("common_mode", ("xcmr_",)),
+    ("ota3", ("xtail3_", "xpair3_", "xcsn3_", "xcsp3_", "xsrc3_")),
+)
 
 
 def header(corner):
@@ -106,15 +128,107 @@ def probe_lines(text, block="int1"):
     return lines + [PROBES[1]]
 
 
+def stage_group(instance):
+    """Stage group of a unit instance of the block, or None where no prefix places it."""
+    for group, prefixes in STAGE_GROUPS:
+        if instance.startswith(prefixes):
+            return group
+    return None
+
+
+def cell_ports(text):
+    """Ports of every subcircuit of a netlist: {name: [port]}."""
+    ports = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def block_transistors(text, block="int1"):
+    """Every transistor of the block's unit instances with its drain, gate and source on block nodes, and the
+    terminals on each node as (terminal, gate) pairs: d and s of a transistor carry its gate, others None."""
+    cells = subcircuits(text)
+    ports = cell_ports(text)
+    if block not in cells:
+        raise SimulationError(f"no .subckt {block} in the netlist")
+    devices, terminals = [], {}
+    for instance, nodes, cell in cells[block]:
+        if cell.startswith(f"{block}_") and cell not in cells:
+            raise SimulationError(f"instance {instance} of cell {cell}, which the netlist does not define")
+        if cell not in cells:
+            for node in nodes:
+                terminals.setdefault(node, []).append(("other", None))
+            continue
+        if len(ports[cell]) != len(nodes):
+            raise SimulationError(f"instance {instance} has {len(nodes)} nodes, cell {cell} {len(ports[cell])} ports")
+        outer = dict(zip(ports[cell], nodes))
+        for finger, inner, model in cells[cell]:
+            names = [outer.get(node, f"{instance}.{node}") for node in inner]
+            if not MOS_MODEL.search(model):
+                for node in names:
+                    terminals.setdefault(node, []).append(("other", None))
+                continue
+            drain, gate, source, bulk = names[:4]
+            for node, terminal in ((drain, "d"), (gate, "g"), (source, "s"), (bulk, "b")):
+                terminals.setdefault(node, []).append((terminal, gate if terminal in "ds" else None))
+            devices.append((instance, cell, f"@m.xdut.{instance}.{finger}.m{model}", drain, gate, source))
+    return devices, terminals
+
+
+def inner_node(connections, gate):
+    """Whether a node only joins drains and sources of devices on one gate, as inside a series stack."""
+    kinds = {terminal for terminal, _ in connections}
+    return kinds == {"d", "s"} and {other for _, other in connections} == {gate}
+
+
+def headroom_devices(text, block="int1"):
+    """Transistors of the block that must be saturated, as (instance, path): every one but those of the switch
+    units, the diodes and the lower devices of a series stack, whose drain only meets the next device's source."""
+    devices, terminals = block_transistors(text, block)
+    ports = set(cell_ports(text)[block])
+    switches = tuple(f"_{unit}" for unit in SWITCH_UNITS)
+    chosen = [(instance, path) for instance, cell, path, drain, gate, _ in devices
+              if not cell.endswith(switches) and drain != gate
+              and (drain in ports or not inner_node(terminals[drain], gate))]
+    if not chosen:
+        raise SimulationError(f"{block} has no transistor that must be saturated")
+    return chosen
+
+
+def headroom_lines(text, block="int1"):
+    """set lines of the top pair devices of OTA1 and OTA2, whose drain currents give each copier's state, and
+    save lines of vds and vdsat of every device that must be saturated."""
+    devices = headroom_devices(text, block)
+    lines = [HEADROOM_PROBES[0]]
+    for copier in (1, 2):
+        for side in ("p", "n"):
+            paths = [path for instance, path in devices if instance.startswith(f"xpair{copier}_{side}")]
+            if not paths:
+                raise SimulationError(f"{block} has no pair instances xpair{copier}_{side}")
+            lines.append(f"set pair{copier}{side} = ( " + " ".join(f"{path}[id]" for path in paths) + " )")
+    lines.append(f"set devices = {len(devices)}")
+    by_instance = {}
+    for instance, path in devices:
+        by_instance.setdefault(instance, []).append(path)
+    for instance, paths in by_instance.items():
+        quantities = ("vds", "vdsat", "id") if instance.startswith(("xpair1_", "xpair2_")) else ("vds", "vdsat")
+        lines.append("save " + " ".join(f"{path}[{quantity}]" for path in paths for quantity in quantities))
+    return lines + [HEADROOM_PROBES[1]]
+
+
 def with_probes(deck, netlist_text):
     """The deck with its probe lines written for the netlist."""
-    lines = deck.splitlines()
-    marks = [index for index, line in enumerate(lines) if line.strip() in PROBES]
-    if len(marks) != 2 or lines[marks[0]].strip() != PROBES[0]:
-        return deck
-    indent = lines[marks[0]][:len(lines[marks[0]]) - len(lines[marks[0]].lstrip())]
-    probes = [indent + line for line in probe_lines(netlist_text)]
-    return "\n".join(lines[:marks[0]] + probes + lines[marks[1] + 1:]) + "\n"
+    lines, written = deck.splitlines(), False
+    for marks_text, writer in ((PROBES, probe_lines), (HEADROOM_PROBES, headroom_lines)):
+        marks = [index for index, line in enumerate(lines) if line.strip() in marks_text]
+        if len(marks) != 2 or lines[marks[0]].strip() != marks_text[0]:
+            continue
+        indent = lines[marks[0]][:len(lines[marks[0]]) - len(lines[marks[0]].lstrip())]
+        probes = [indent + line for line in writer(netlist_text)]
+        lines, written = lines[:marks[0]] + probes + lines[marks[1] + 1:], True
+    return "\n".join(lines) + "\n" if written else deck
 
 
 def figures_of(text):
@@ -166,6 +280,11 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST, design=None):
     if result.returncode != 0:
         raise SimulationError(f"{post_path.name} failed in {folder}: {result.stderr.strip()}")
     figures.update(figures_of(result.stdout))
+
+    # pass on the post script's text lines, such as the device that a figure belongs to
+    for line in result.stdout.splitlines():
+        if line.strip() and not FIGURE.match(line):
+            print(f"{name}: {line.strip()}", flush=True)
     return figures
 
 
