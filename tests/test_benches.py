@@ -277,3 +277,54 @@ def test_startup_at_tt(runs):
     assert figures["settled_low"] == 1 and figures["settled_high"] == 1
     assert figures["settle_us"] == max(figures["settle_us_low"], figures["settle_us_high"])
     assert figures["settle_us"] < 20
+
+
+HEADROOM_GROUPS = ("tail", "pair_on", "pair_off", "nmos_cascode", "pmos_cascode", "pmos_source", "conveyor",
+                   "bus_sinks", "dac1", "bias", "common_mode", "ota3")
+
+
+@pytest.fixture(scope="module")
+def headroom(tmp_path_factory):
+    """The headroom bench at ss_hot, from a netlist compiled for this test."""
+    build = tmp_path_factory.mktemp("headroom")
+    result = run_bigcopier("compile", DESIGN, "--build", build)
+    assert result.returncode == 0, result.stderr
+    netlist = build / "sky130" / "spice" / "int1.spice"
+    print(f"running the headroom bench at ss_hot in {build}")
+    figures = run_bench("headroom", "ss_hot", build, netlist)
+    return {"figures": figures, "folder": build / "bench" / "headroom" / "ss_hot"}
+
+
+def test_headroom_at_ss_hot(headroom):
+    figures = headroom["figures"]
+    print("checking the headroom bench's states and its least margin at ss_hot")
+    for run, sign in (("pos", 1), ("neg", -1)):
+        for copier in (1, 2):
+            state = figures[f"state{copier}_{run}"]
+            print(f"  {run}: OTA{copier} holds {state:+.4f} I")
+            assert abs(sign * state - 3.5) <= 0.005 * 3.5
+    for group in HEADROOM_GROUPS:
+        print(f"  {group}: {figures[f'{group}_mv']:.2f} mV")
+        assert figures[f"{group}_mv"] == min(figures[f"{group}_mv_pos"], figures[f"{group}_mv_neg"])
+    print(f"  least {figures['least_margin_mv']:.2f} mV, {figures['stages_below_50mv']:g} stages below 50 mV")
+    assert figures["least_margin_mv"] == min(figures[f"{group}_mv"] for group in HEADROOM_GROUPS)
+    assert (figures["stages_below_50mv"] > 0) == (figures["least_margin_mv"] < 50)
+
+
+def test_headroom_margin_against_the_node_voltages(headroom):
+    from bigcopier.spice import read_raw
+
+    vectors = read_raw(headroom["folder"] / "headroom_pos.raw")
+    print("checking vds of an OTA2 PMOS cascode and NMOS cascode at ss_hot against their node voltages")
+
+    # ngspice reports both devices' vds and vdsat as positive magnitudes. The model's drain and source
+    # resistances (rsh times nrd and nrs) take about 1 mV between the nodes and the channel.
+    for device, drain, source in (("xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5", "xp", "src_ota2_p"),
+                                  ("xcsn2_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5", "xp", "d2p")):
+        vds = vectors[f"@m.xdut.{device}[vds]"][0]
+        vdsat = vectors[f"@m.xdut.{device}[vdsat]"][0]
+        nodes = vectors[f"v(xdut.{drain})"][0] - vectors[f"v(xdut.{source})"][0]
+        print(f"  {device.split('.')[0]}: vds {vds:.4f} V, vdsat {vdsat:.4f} V, drain less source {nodes:.4f} V, "
+              f"margin {1e3 * (abs(vds) - abs(vdsat)):.2f} mV")
+        assert vds > 0 and vdsat > 0
+        assert abs(abs(vds) - abs(nodes)) < 5e-3

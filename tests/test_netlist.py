@@ -302,6 +302,19 @@ def test_settling_deck_holds_the_probes_of_the_frozen_design(netlist):
     assert any("nfet_03v3_nvt[gmbs]" in line for line in written)
 
 
+def test_headroom_deck_holds_the_probes_of_the_frozen_design(netlist):
+    from bigcopier.benches import HEADROOM_PROBES, headroom_lines
+
+    print("checking that the headroom deck's lists and saves are those bigcopier bench writes for the design")
+    deck = (ROOT / "benches" / "sky130" / "headroom.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(deck) if line.strip() == HEADROOM_PROBES[0])
+    end = next(index for index, line in enumerate(deck) if line.strip() == HEADROOM_PROBES[1])
+    committed = [line.strip() for line in deck[start:end + 1]]
+    written = headroom_lines(netlist.read_text())
+    print(f"  {len(committed)} lines in the deck, {len(written)} written for {netlist.name}")
+    assert committed == written
+
+
 @pytest.mark.parametrize("drop, message", [("Xpair", "no pair instances"), ("Xconv_p0", "no instance xconv_p0"),
                                            (".subckt int1_mem_n", "does not define")])
 def test_probe_lines_refuse_a_netlist_without_the_devices(netlist, drop, message):
