@@ -220,6 +220,123 @@ current output. The two
 clock inverters' NMOS devices read nan, and the post script counts such devices in ``unread_devices``. They
 drive only switch gates, so the total spectrum stays finite.
 
+The headroom bench
+~~~~~~~~~~~~~~~~~~
+
+The headroom bench (``headroom.spice``) is not a signoff bench yet. You run it with ``PYTHONPATH=src python3 -m
+bigcopier bench headroom --corner ss_hot``, and it takes about 5 s at ss_hot and 12 s at ss_cold on one core. It
+holds INT1 at the largest state of 3.5 I with static clocks. phi1 is high, so OTA1 tracks through the conveyor,
+and OTA2's storage is pinned through 1 GH to two voltage sources about the storage common mode. That common
+mode is read first, from an operating point with OTA1 tracking and OTA2 pinned at zero difference. A bisection
+then sets the pinned difference until OTA2's pair carries 3.5 I of differential drain current, read from the
+top device of every memory stack. A secant sets a DC input current, with DAC1's data at ``dp`` high, until
+OTA1 tracks 3.5 I as well. Both states must be within 0.5 % at one operating point within 40 steps. Otherwise
+the deck prints an error line and records the run as not converged, and the post script stops. A second run
+is the mirror image at -3.5 I with ``dn`` high.
+
+Note that OTA1 tracks the negative of OTA2's state plus the input and DAC1, so the bench needs about 15 uA of
+input a side (3 I) to put both pairs at +3.5 I. The loop never applies such an input. The bench places every
+pair device at its own extreme, but it does not reproduce one operating point of the loop. The pinned common
+mode is also the one read at the start, while OTA1's tracked common mode at 3.5 I sits 157 mV higher at ss_hot
+and 117 mV higher at ss_cold, so OTA2's and OTA3's tails read less margin than a tracked state would give them.
+
+The last operating point of each run saves vds and vdsat of every transistor that must be saturated. These are
+all devices except those of the switch units (``sw_n`` and ``sw_p``), the diodes and the lower devices of a
+series stack, whose drain only meets the next device's source on the same gate. Resistor units hold no
+transistors. ``bigcopier bench`` writes the list for the netlist it runs between the deck's second pair of
+marker lines, and the committed deck holds the list of the frozen design. The post script takes |vds| - |vdsat|
+of each device. ngspice reports vds and vdsat of the PMOS devices as positive magnitudes (source less drain),
+as a hand reading of an OTA2 PMOS cascode's node voltages at ss_hot shows. Its vds is 1.2 mV short of the
+node difference, which is the drop across the model's drain and source resistances (``rsh`` times ``nrd`` and
+``nrs``, about 117 ohm each for a 2 um finger) at its 5 uA.
+
+The post script prints the least margin of each stage group in each run (``headroom.<group>_mv_pos`` and
+``_neg``) and the worse of the two (``headroom.<group>_mv``), the least of all (``headroom.least_margin_mv``)
+with its device on a text line, and ``headroom.stages_below_50mv``. A stage is an instance name without its
+unit index, such as ``xcsp_ota2_p``, and every stage must keep 50 mV. A stage below 50 mV is printed on a text
+line but does not fail the bench. The post script stops on a run that did not converge, a state more than
+0.5 % from 3.5 I, a missing vector and an instance that no group places. The groups are kept by instance
+prefix in ``STAGE_GROUPS`` of ``src/bigcopier/benches.py``.
+
+.. list-table:: Stage groups of the headroom bench
+   :header-rows: 1
+
+   * - Group
+     - Instances
+   * - ``tail``
+     - ``xtail1_*``, ``xtail2_*``
+   * - ``pair_on``, ``pair_off``
+     - ``xpair1_*``, ``xpair2_*``, split by the sign of each copier's state
+   * - ``nmos_cascode``
+     - ``xcsn1_*``, ``xcsn2_*``
+   * - ``pmos_cascode``
+     - ``xcsp_*``
+   * - ``pmos_source``
+     - ``xsrc_*``
+   * - ``conveyor``
+     - ``xconv_*``
+   * - ``bus_sinks``
+     - ``xsink_*``, ``xcmsink_*``
+   * - ``dac1``
+     - ``xdac_*``, ``xtwin_*`` and the dump follower ``xdump*``
+   * - ``bias``
+     - ``xbias_*``, ``xref*``
+   * - ``common_mode``
+     - ``xcmr_*``
+   * - ``ota3``
+     - ``xtail3_*``, ``xpair3_*``, ``xcsn3_*``, ``xcsp3_*``, ``xsrc3_*``
+
+.. list-table:: Least margin of each group of the frozen native pair, worse of both runs, in mV
+   :header-rows: 1
+
+   * - Group
+     - ss_hot
+     - ss_cold
+   * - tail
+     - 286.29
+     - 341.93
+   * - pair_on
+     - 101.41
+     - 352.56
+   * - pair_off
+     - 744.21
+     - 794.01
+   * - nmos_cascode
+     - 82.47
+     - 189.14
+   * - pmos_cascode
+     - -3.42
+     - -148.95
+   * - pmos_source
+     - 182.94
+     - 535.37
+   * - conveyor
+     - -40.15
+     - 208.17
+   * - bus_sinks
+     - 635.91
+     - 739.12
+   * - dac1
+     - -119.20
+     - -244.42
+   * - bias
+     - -406.12
+     - -310.25
+   * - common_mode
+     - 273.58
+     - 403.37
+   * - ota3
+     - -104.29
+     - -233.87
+   * - stages below 50 mV
+     - 13
+     - 13
+
+At both corners the least device is ``xbias_vcn_p0``, the upper PMOS of the NMOS cascode gate's bias branch,
+whose two diodes hold ``vcn`` at 2.74 V (ss_hot) and 2.81 V (ss_cold) and leave the branch's PMOS stack 0.26 V
+and 0.19 V. The conveyor gate's NMOS stack (``xbias_vcc_n0``) is in triode as well, with ``vcc`` at 0.16 V and
+0.04 V. The two runs read the same figures, because the block is symmetric.
+
 .. list-table:: Bench figures of the frozen native pair on the schematic (``signoff run signoff/int1_sky130.toml``)
    :header-rows: 1
 
