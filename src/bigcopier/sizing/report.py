@@ -222,7 +222,8 @@ def unit_resistance(unit, kit):
     """Nominal resistance of a resistor unit, its segments in series."""
     segments = getattr(kit, "RESISTOR_SEGMENT", {})
     if unit.w not in segments:
-        raise DesignError(f"unit.{unit.name}.w = {unit.w}: no segment resistance for this width in kit {kit.__name__.rsplit(".", 1)[-1]}")
+        kit_name = kit.__name__.rsplit(".", 1)[-1]
+        raise DesignError(f"unit.{unit.name}.w = {unit.w}: no segment resistance for this width in kit {kit_name}")
     per_um, heads = segments[unit.w]
     return unit.fingers * (per_um * unit.l + heads)
 
