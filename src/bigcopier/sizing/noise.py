@@ -27,6 +27,21 @@ class Part:
     gain: float = 1.0
     poles: tuple = ()
 
+    def __post_init__(self):
+        # refuse a part that would turn the sum into nan or take noise out of it, which no SNR can show
+        for name in ("count", "sid", "gm", "gmb", "resistance", "gain"):
+            if not finite(getattr(self, name)):
+                raise ValueError(f"noise part {self.group}: {name} = {getattr(self, name)!r} is not a finite number")
+        for name in ("count", "sid", "resistance"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"noise part {self.group}: {name} = {getattr(self, name)!r} is negative")
+        if not all(finite(pole) and pole > 0 for pole in self.poles):
+            raise ValueError(f"noise part {self.group}: poles {self.poles!r} are not all finite and positive")
+
+
+def finite(value):
+    return isinstance(value, (int, float, np.number)) and not isinstance(value, bool) and math.isfinite(value)
+
 
 def degenerated(sid, gm, gmb, resistance, kt):
     """Drain noise density of a source with a resistor R in its source lead, 4 k T (gamma gm + (gm + gmb)^2 R)
@@ -45,6 +60,9 @@ def sampled(parts, transconductance, storage, kt):
     """Variance in A^2 of the differential current that the tracking copier samples: every density seen
     through the copier's own pole G / (2 pi C_s), and a bias-line part through its line's pole as well. A flat
     density S gives S G / (4 C_s)."""
+    for name, value in (("transconductance", transconductance), ("storage", storage), ("kT", kt)):
+        if not finite(value) or value <= 0:
+            raise ValueError(f"copier {name} = {value!r} is not a finite positive number")
     copier = transconductance / (2 * math.pi * storage)
     loop = 1 / (1 + (FREQUENCIES / copier) ** 2)
     total = {}
@@ -63,6 +81,9 @@ def sampled(parts, transconductance, storage, kt):
 
 def snr_db(variances, amplitude, unit_current=chapter.UNIT_CURRENT, osr=chapter.OSR):
     """SNR of a sine of amplitude unit currents against the two phases' sampled variances in the band."""
+    variances = list(variances)
+    if not variances or not all(finite(value) and value >= 0 for value in variances) or sum(variances) <= 0:
+        raise ValueError(f"sampled variances {variances!r} are not finite, positive numbers")
     noise = sum(variances) / osr
     return 10 * math.log10((amplitude * unit_current) ** 2 / 2 / noise)
 
