@@ -147,10 +147,11 @@ NATIVE_SINKS = dataclasses.replace(
     name="native_sinks",
     units=_sink_units(),
     template="int1_native_sinks.spice.j2",
-    counts=dict(NATIVE_PAIR.counts, sink_res=2, trim_res=5),
+    counts=dict(NATIVE_PAIR.counts, sink_res=2, trim_res=5, vcp_res=2, conveyor=2),
     notes=dict(NATIVE_PAIR.notes, sink_res="res_sink units in series under each cmr_sink unit, and res_bias units "
                                            "under the common-mode diode",
-               trim_res="res_sink units in series under each trim sink and under its replica diode"),
+               trim_res="res_sink units in series under each trim sink and under its replica diode",
+               vcp_res="res_bias units in series under the PMOS cascode gate's diode"),
 )
 
 TOPOLOGIES = {topology.name: topology

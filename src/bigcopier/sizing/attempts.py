@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import os
 import sys
 from pathlib import Path
@@ -27,7 +28,14 @@ ATTEMPTS = [
      "leg resistors of the kit's rhigh poly on sg13_hv pairs, without the native headroom"),
     ("A9", "native_split", "A8's sizes with split tails and the resistor between the sources (levers 1 and 3)",
      "as A8, with split tails"),
+    ("A13", "native_sinks_20k", "A7 with its bus sinks on 20 kohm and their bias on the same drop, bias gates set "
+     "again (round two, lever 1)", "degenerated sinks of rhigh poly on sg13_hv devices"),
+    ("A14", "native_sinks_40k", "A13 with 40 kohm under each common-mode sink (lever 1)", "as A13"),
+    ("A15", "native_sinks_60k", "A13 with 60 kohm under each common-mode sink (lever 1)", "as A13"),
 ]
+
+# Settling error that the storage is projected to (row settling_error)
+SETTLED_PCT = 0.1
 
 
 def _settling(corner, build, netlist):
@@ -49,6 +57,14 @@ def _settling(corner, build, netlist):
                 "supply_ua": 1e6 * settling_post.supply_current(reference)}
 
 
+def _noise(corner, build, netlist, design):
+    """The noise bench's figures, or the reason its post script refused the run."""
+    try:
+        return run_bench("noise", corner, build, netlist, design)
+    except SimulationError as error:
+        return {"refused": str(error).split("error: ")[-1]}
+
+
 def measure(name, label, jobs, build_root="build/attempts"):
     """Compile an attempt's design file and run both benches at every corner of CORNERS."""
     design_path = ROOT / "designs" / "attempts" / f"{name}.toml"
@@ -58,7 +74,7 @@ def measure(name, label, jobs, build_root="build/attempts"):
     netlist = ROOT / build / "sky130" / "spice" / "int1.spice"
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         settling = {corner: pool.submit(_settling, corner, build, netlist) for corner in CORNERS}
-        noise = {corner: pool.submit(run_bench, "noise", corner, build, netlist, design_path) for corner in CORNERS}
+        noise = {corner: pool.submit(_noise, corner, build, netlist, design_path) for corner in CORNERS}
         measured = {corner: {"settling": settling[corner].result(), "noise": noise[corner].result()}
                     for corner in CORNERS}
     sized = design_from_file(design)
@@ -68,9 +84,23 @@ def measure(name, label, jobs, build_root="build/attempts"):
         model = Corner(corner, "sky130", str(ROOT / "build" / "tables"), memory=sized.variant.memory)
         figures = evaluate(bench, model)
         predicted[corner] = {"snr_db": figures["snr_db"], "settling_pct": max(figures["settling_pct"].values()),
+                             "storage": max(figures["storage"].values()),
                              "headroom_v": verdicts(evaluate(sized, model))["headroom"]["margin"],
                              "idd_ua": figures["idd_ua"]}
     return {"name": name, "label": label, "measured": measured, "predicted": predicted}
+
+
+def settled_storage(storage, error_pct, target_pct=SETTLED_PCT):
+    """Storage that would settle a single pole of error_pct at storage to target_pct in the same window: the
+    error is exp(-T G / C), so ln(100 / error) goes as 1 / C."""
+    if not 0 < error_pct < 100 or not 0 < target_pct < 100 or storage <= 0:
+        raise ValueError(f"cannot project a storage of {storage} F from a settling error of {error_pct} %")
+    return storage * math.log(100 / error_pct) / math.log(100 / target_pct)
+
+
+def projected_snr(snr_db, storage, settled):
+    """SNR at the settled storage: the sampled noise goes as 1 / C_s."""
+    return snr_db + 10 * math.log10(settled / storage)
 
 
 def _settling_text(figures):
@@ -79,17 +109,37 @@ def _settling_text(figures):
     return f"{figures['error_pct']:.3f} %"
 
 
+def _snr_text(value):
+    return f"{value:.2f}" if math.isfinite(value) else "refused"
+
+
+def _projection(result):
+    """The storage that settles ss_hot to SETTLED_PCT, from the measured error at the tool's storage, and the
+    measured SNR moved to it; a refused settling run projects nothing."""
+    measured, predicted = result["measured"], result["predicted"]
+    figures = measured["ss_hot"]["settling"]
+    if "error_pct" not in figures:
+        return ["not projected (settling refused)", "not projected"]
+    storage = predicted["ss_hot"]["storage"]
+    settled = settled_storage(storage, figures["error_pct"])
+    snr = [projected_snr(measured[corner]["noise"].get("snr_db", math.nan), storage, settled)
+           for corner in ("ff_cold", "ss_hot")]
+    return [f"{settled * 1e12:.3f} (from {storage * 1e12:.3f})", f"{_snr_text(snr[0])} / {_snr_text(snr[1])}"]
+
+
 def table_lines(results):
     """The measured attempts table, bench figure first and the tool's beside it."""
     header = ["Attempt", "Change", "SNR at ff_cold, bench / tool (dB)", "Least SNR, bench (dB)",
               "Settling at ss_hot, bench / tool", "Largest settling, bench",
               "Least saturation, bench (V), ss_hot / ss_cold", "Headroom, tool (V), ss_hot / ss_cold",
-              "Supply at ff_cold, bench / tool (uA)", "On sg13_hv"]
+              "Supply at ff_cold, bench / tool (uA)", "C_s for 0.1 % at ss_hot (pF)",
+              "SNR at that C_s, ff_cold / ss_hot (dB)", "On sg13_hv"]
     rows = []
     for result in results:
         measured, predicted = result["measured"], result["predicted"]
-        snr = {corner: measured[corner]["noise"]["snr_db"] for corner in CORNERS}
-        least = min(snr, key=snr.get)
+        snr = {corner: measured[corner]["noise"].get("snr_db", math.nan) for corner in CORNERS}
+        read = {corner: value for corner, value in snr.items() if math.isfinite(value)}
+        least = min(read, key=read.get)
         settled = {corner: values["settling"] for corner, values in measured.items()}
         numbers = {corner: (figures.get("error_pct", figures.get("raw_error_pct"))) for corner, figures in settled.items()}
         largest = max(numbers, key=numbers.get)
@@ -103,11 +153,12 @@ def table_lines(results):
             return f"{figures['supply_ua']:.1f}" if "supply_ua" in figures else "not read"
 
         rows.append([result["label"], result["change"],
-                     f"{snr['ff_cold']:.2f} / {predicted['ff_cold']['snr_db']:.2f}", f"{snr[least]:.2f} at {least}",
+                     f"{_snr_text(snr['ff_cold'])} / {predicted['ff_cold']['snr_db']:.2f}", f"{snr[least]:.2f} at {least}",
                      f"{_settling_text(settled['ss_hot'])} / {predicted['ss_hot']['settling_pct']:.3f} %",
                      f"{numbers[largest]:.3f} % at {largest}", f"{saturation('ss_hot')} / {saturation('ss_cold')}",
                      f"{predicted['ss_hot']['headroom_v']:+.3f} / {predicted['ss_cold']['headroom_v']:+.3f}",
-                     f"{supply('ff_cold')} / {predicted['ff_cold']['idd_ua']:.1f}", result["sg13"]])
+                     f"{supply('ff_cold')} / {predicted['ff_cold']['idd_ua']:.1f}", *_projection(result),
+                     result["sg13"]])
     lines = [f".. Generated by {COMMAND}; do not edit", "", ".. list-table:: Measured attempts", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")

@@ -1,5 +1,6 @@
 {% extends "int1_folded_pair.spice.j2" %}
 {% block cascode_gate %}
+{{ stack("bias_vcp_n", "vcp", "vbn", "vss", "vss", cell.ref_n, count.ref_stack_n) }}
 * the PMOS sources sit at a large overdrive, so the cascode gate is two diodes below vdd
 Xbias_vcp_p0 vcp vcp vcp_mid vdd {{ cell.dio_cp }}
 Xbias_vcp_p1 vcp_mid vcp_mid vdd vdd {{ cell.dio_cp }}
