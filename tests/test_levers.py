@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bigcopier.design import load_design
-from bigcopier.sizing import int1
+from bigcopier.sizing import int1, noise
 from bigcopier.sizing.report import design_from_file
 from helpers import CASES, DESIGN, TABLES, built_table
 
@@ -44,7 +44,7 @@ def split_tail_transfer(gm, split_resistance):
 
 def test_split_tail_noise_at_t1(frozen):
     print("checking the split tails' noise at design review T1's point against a hand calculation")
-    gamma = int1.GAMMA
+    gamma = 2 / 3
     loop_gain = T1_GAIN - 1
     leg = loop_gain / T1_GM
 
@@ -58,9 +58,10 @@ def test_split_tail_noise_at_t1(frozen):
     own = (gamma + T1_GM * leg) / T1_GAIN**2 / gamma
     tails = gamma * T1_GM * transfer**2 / (gamma * T1_GM)
     legs_hand, split_hand = own, own + tails
-    pair_factor = int1.pair_noise(T1_GM, 0.0, leg, gamma)
-    legs_tool = pair_factor / T1_GAIN
-    split_tool = (pair_factor + int1.split_tail_noise(gamma, T1_GM, gamma, T1_GM, T1_GAIN)) / T1_GAIN
+    kt = 4.14e-21
+    sid = 4 * kt * gamma * T1_GM
+    legs_tool = noise.degenerated(sid, T1_GM, 0.0, leg, kt) / sid
+    split_tool = legs_tool + int1.split_tail_noise(gamma, T1_GM, gamma, T1_GM, T1_GAIN) / T1_GAIN
     print(f"  legs: hand {legs_hand:.4f}, tool {legs_tool:.4f}; split tails: hand {split_hand:.4f}, "
           f"tool {split_tool:.4f}")
     assert legs_tool == pytest.approx(legs_hand, rel=1e-9)
@@ -84,8 +85,9 @@ def test_split_tail_drop_in_the_stack(frozen, corners):
     assert split["stacks"]["storage node"]["total"] > plain["stacks"]["storage node"]["total"]
 
     # the split tails only add noise
-    assert split["bracket"] > int1.evaluate(int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state,
-                                                        frozen.step, frozen.gap, nominal), corners["tt"])["bracket"]
+    legs = int1.evaluate(int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state, frozen.step,
+                                     frozen.gap, nominal), corners["tt"])
+    assert split["noise"]["OTA1"]["pair"] > legs["noise"]["OTA1"]["pair"]
 
 
 @pytest.mark.parametrize("corner", ["ff_cold", "ss_hot"])
@@ -126,13 +128,19 @@ def test_z_branch_supply_and_slew(frozen, corners, corner):
     assert extra["stacks"]["storage node"]["total"] == pytest.approx(
         base["stacks"]["storage node"]["total"] - conveyor, abs=1e-9)
 
-    # noise: the Z source, the mirror diode, mirror output and conveyor drain sink at dv_b, both sides
-    gamma = {role: value / int1.GAMMA for role, value in extra["gamma"].items()}
-    dv, dv_eff = extra["dv"], extra["dv_eff"]
-    hand = 2 * (2 * 1.0 * gamma["psource"] * dv_eff / dv["dv_b"] + 2 * 2 * 1.0 * gamma["tail"] * dv_eff / dv["dv_b"]
-                + 2 * 1.0 * gamma["tail"] * dv_eff / dv["dv_b"])
-    print(f"  bracket {base['bracket']:.3f}, with the Z branch {extra['bracket']:.3f}, hand {base['bracket'] + hand:.3f}")
-    assert extra["bracket"] == pytest.approx(base["bracket"] + hand, rel=1e-9)
+    # noise: the Z sources and their mirrors' diodes and outputs at each storage bus, both sides, in place of the
+    # bus sinks; the conveyor's I leaves no current for a drain sink
+    model = corners[corner]
+    sizes = frozen.sizes
+    z_source = int1.Size(sizes["psource"].length, round(sizes["psource"].fingers / 2))
+    z_mirror = int1.Size(sizes["tail"].length, round(sizes["tail"].fingers / 4))
+    band = extra["gm_pair"] / (4 * extra["storage"]["OTA1"])
+    hand = (2 * float(model.point("psource", z_source, 1.0)["sid"])
+            + 4 * float(model.point("tail", z_mirror, 1.0)["sid"])) * band
+    tool = extra["noise"]["OTA1"]["sink"]
+    print(f"  sampled sink noise without the Z branch {base['noise']['OTA1']['sink']:.4g} A^2, with it {tool:.4g} A^2, "
+          f"hand {hand:.4g} A^2")
+    assert tool == pytest.approx(hand, rel=0.002)
 
 
 def square_law(beta):

@@ -477,13 +477,14 @@ def test_trim_sinks_carry_the_replica_current(block, corner):
 
 
 STACK_MISS = pytest.mark.xfail(strict=True, reason=(
-    "seen: common-mode sink p 6.071 uA against 10 x 0.5727 uA of the diode stack at ff_cold (ratio 1.060), "
-    "5.707 uA against 10 x 0.5416 uA at ss_hot (1.054). A stack of five 2 um ref_n fingers carries 1/6.05 "
-    "(ff_cold) and 1/5.83 (ss_hot) of one finger at the same gate-source voltage, not 1/5 (see "
-    "test_stack_of_five_against_one_finger), and the degeneration narrows that gap without closing it."))
+    "seen: common-mode sink p 6.435 uA against 10 x 0.6098 uA of the diode stack at ff_cold (ratio 1.055); "
+    "ss_hot reads 1.047 and passes. A stack of five 2 um ref_n fingers carries 1/6.05 (ff_cold) and 1/5.83 "
+    "(ss_hot) of one finger at the same gate-source voltage, not 1/5 (see test_stack_of_five_against_one_finger), "
+    "and the degeneration narrows that gap without closing it."))
 
 
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=STACK_MISS) for corner in BLOCK_CORNERS])
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=STACK_MISS if corner == "ff_cold" else ())
+                                    for corner in BLOCK_CORNERS])
 def test_common_mode_sink_is_ten_diode_stacks(block, corner):
     currents = block[corner]
     hand = 10 * currents["stack"]

@@ -105,10 +105,11 @@ def test_storage_node_stack(frozen, corners, corner):
         vgs = gate_voltage(table, size.length, width, units * int1.I, spec.vds, spec.vsb)
         return vgs, vgs - table.at(size.length, width, vgs, spec.vds, spec.vsb)["vth"]
 
-    # the on device at N I, the off device at I / 20 and the balanced pair at N I / 2, the gates' common mode
-    # held; the tail saturated at N I, and the conveyor, PMOS cascode and PMOS source saturated at N I / 2
-    on, _ = bias("memory", nfet, 4)
-    off, _ = bias("memory", nfet, 0.05)
+    # the on device at (N + state) I / 2, the off device at the rest and the balanced pair at N I / 2, the gates'
+    # common mode held; the tail saturated at N I, and the conveyor, PMOS cascode and PMOS source saturated at
+    # N I / 2
+    on, _ = bias("memory", nfet, (4 + frozen.state) / 2)
+    off, _ = bias("memory", nfet, max(0.05, (4 - frozen.state) / 2))
     balanced, _ = bias("memory", nfet, 2)
     rise = balanced - (on + off) / 2
     total = bias("tail", nfet, 4)[1] + int1.SATURATION_MARGIN + rise + on
@@ -133,26 +134,32 @@ def role_points(frozen, corner_name):
     return points
 
 
-def test_bracket_carries_the_tables_gamma(frozen, corners):
+def test_noise_terms_carry_the_tables_points(frozen, corners):
     figures = int1.evaluate(frozen, corners["ff_cold"])
     points = role_points(frozen, "ff_cold")
-    memory, source, conveyor = (points[role] for role in ("memory", "psource", "conveyor"))
+    memory, source = points["memory"], points["psource"]
 
-    # eq 9.14's bracket at N = 4 with every term scaled by its device's gamma against 2/3: the pairs by the
-    # memory device's, DAC1's switch pair and the sources by the PMOS source's, the conveyor by its own
-    written_out = (16 * memory["gamma"] / (2 / 3) + source["gamma"] / (2 / 3)
-                   + 25 * source["gamma"] / (2 / 3) * memory["dv"] / source["dv"]
-                   + 8 * conveyor["gamma"] / (2 / 3) * memory["dv"] / conveyor["dv"])
     # the tool interpolates sid along the noise grid's 0.1 V gate steps apart from the lookup's cubic, and at the
     # pfet's gamma peak in moderate inversion the two part by 2.4 % (the conveyor at ff_cold: 0.567 and 0.581,
     # with 0.574 from a .noise run at its operating point)
     for role, point in points.items():
         print(f"gamma.{role} at ff_cold: tool {figures['gamma'][role]:.4f}, lookup {point['gamma']:.4f}")
         assert figures["gamma"][role] == pytest.approx(point["gamma"], rel=0.03)
-    print(f"bracket at ff_cold: tool {figures['bracket']:.3f}, written out {written_out:.3f}, "
-          f"eq 9.14 as printed {17 + 25 * memory['dv'] / source['dv'] + 8 * memory['dv'] / conveyor['dv']:.3f}")
-    assert figures["bracket"] == pytest.approx(written_out, rel=0.01)
     assert set(figures["gamma"]) == set(int1.ROLES)
+
+    # the pairs of both copiers and the PMOS sources written out: four pair devices, four sources of N I / 2 and
+    # two of the conveyor's I, each sampled with the noise bandwidth G / (4 C_s) of OTA1's storage
+    band = figures["gm_pair"] / (4 * figures["storage"]["OTA1"])
+    kt = 1.380649e-23 * (273.15 - 40)
+    pair = 4 * 4 * kt * memory["gamma"] * memory["gm"] * band
+    conveyor_source = int1.Size(frozen.sizes["psource"].length, frozen.sizes["psource"].fingers // 2)
+    sources = (4 * 4 * kt * source["gamma"] * source["gm"]
+               + 2 * float(corners["ff_cold"].point("psource", conveyor_source, 1.0)["sid"])) * band
+    tool = figures["noise"]["OTA1"]
+    print(f"pairs at ff_cold: tool {tool['pair']:.4g} A^2, written out {pair:.4g} A^2; sources: tool "
+          f"{tool['source']:.4g} A^2, written out without the cascodes {sources:.4g} A^2")
+    assert tool["pair"] == pytest.approx(pair, rel=0.03)
+    assert tool["source"] == pytest.approx(sources, rel=0.03)
 
 
 def test_noise_is_read_at_the_nearest_noise_grid_voltages():

@@ -109,7 +109,7 @@ class Bus:
     units (each at I / 2 a finger), reference the bias_n unit of the diode that sinks ibias. loads,
     conveyor_loads, dac and twin are the topology's counts. vbp_fingers and vbn_fingers count the gates on the
     two bias lines in units of the PMOS source's and the tail's finger, vbp_capacitance is a capacitor added on
-    vbp."""
+    vbp. bias_branches holds (name, current in I) of supply branches that the topology adds or changes."""
     sink: Size = Size(2.0e-6, 2)
     sinks: int = 1
     trim: Size = Size(2.0e-6, 1)
@@ -128,6 +128,7 @@ class Bus:
     vbp_fingers: int = 34
     vbn_fingers: int = 45
     vbp_capacitance: float = 0.0
+    bias_branches: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -238,7 +239,7 @@ def evaluate(design, corner):
     if undefined:
         raise TableError(f"no gamma for {', '.join(undefined)} at {info.name}: gm is below the tables' floor")
     c_unit = min(storage.values()) * g_ms / gm_pair
-    kt = chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
+    kt = kt_of(info)
 
     # each phase's tracking copier samples every density at the summing nodes and on the storage bus
     phases = noise_parts(design, corner, ops, degeneration)
@@ -258,23 +259,29 @@ def evaluate(design, corner):
     settling = {name: 100 * settle.step_error(shape, value, window) for name, value in storage.items()}
     settling_storage = settle.largest_storage(shape, SETTLING_LIMIT_PCT / 100, window)
 
-    # stacks with the stored signal at N I and the gates' common mode held: the on device carries N I, the
-    # off device next to nothing, and the tail node rises by the balanced gate voltage less the mean of the two
+    # stacks with the stored signal at the design's largest state and the gates' common mode held: the on
+    # device carries (N + state) I / 2, the off device the rest, and the tail node rises by the balanced gate
+    # voltage less the mean of the two
+    high = (N + design.state) / 2
+    low = max(OFF_CURRENT, (N - design.state) / 2)
     balanced = ops["memory"]
-    on = corner.point("memory", sizes["memory"], N)
-    off = corner.point("memory", sizes["memory"], OFF_CURRENT)
+    on = corner.point("memory", sizes["memory"], high)
+    off = corner.point("memory", sizes["memory"], low)
     rise = max(0.0, float(balanced["vgs"] - (on["vgs"] + off["vgs"]) / 2))
 
     def saturated(role, units):
         return float(corner.point(role, sizes[role], units)["vov"]) + SATURATION_MARGIN
 
-    # the off gate must stay above the saturation of the storage bus sinks: at the tail's density in the
-    # folded pair, the Z mirror's output at dv_b with a Z branch. This lifts the tail node only where the off
-    # device's gate sits low, as in a native pair.
+    # the off gate must stay above the saturation of the storage bus sinks and the drop of their resistors: at
+    # the tail's density in the folded pair, the Z mirror's output at dv_b with a Z branch. This lifts the tail
+    # node only where the off device's gate sits low, as in a native pair.
     tail_saturation = saturated("tail", N)
-    sink_saturation = dv["dv_b"] + SATURATION_MARGIN if variant.z_current else tail_saturation
+    bus = design.bus
+    sink_units = N / 2 * bus.conveyor_loads / bus.loads + 0.5 - 0.5 * bus.trims
+    sink_drop = max(resistance(bus.sink_ohm, info) * sink_units / bus.sinks, resistance(bus.trim_ohm, info) * 0.5) * I
+    sink_saturation = dv["dv_b"] + SATURATION_MARGIN if variant.z_current else tail_saturation + sink_drop
     lift = max(0.0, sink_saturation - tail_saturation - rise - float(off["vgs"]))
-    bottom = [("tail", tail_saturation), ("tail lift for the bus sinks", lift), ("tail rise at N I", rise),
+    bottom = [("tail", tail_saturation), ("tail lift for the bus sinks", lift), ("tail rise at the state", rise),
               ("resistor", N * I * degeneration)]
     top = [("PMOS cascode", saturated("pcascode", N / 2)), ("PMOS source", saturated("psource", N / 2))]
     if variant.z_current:
@@ -282,9 +289,9 @@ def evaluate(design, corner):
     else:
         storage_top = [("conveyor", saturated("conveyor", N / 2))] + top
     terms = {
-        "storage node": bottom + [("memory gate at N I", float(on["vgs"]))] + storage_top,
-        "OTA output": bottom + [("memory at N I", saturated("memory", N)),
-                                ("NMOS cascode at N I", saturated("ncascode", N))] + top,
+        "storage node": bottom + [("memory gate at the state", float(on["vgs"]))] + storage_top,
+        "OTA output": bottom + [("memory at the state", saturated("memory", high)),
+                                ("NMOS cascode at the state", saturated("ncascode", high))] + top,
     }
     stacks = {name: {"total": sum(value for _, value in parts), "terms": parts} for name, parts in terms.items()}
     for entry in stacks.values():
@@ -297,6 +304,8 @@ def evaluate(design, corner):
     drift = float(source["gds"] / source["id"]) * (info.vdd - NOMINAL_VDD)
     branches = {name: units * I * (1 + drift) for name, units in BRANCHES.items()}
     branches["reference (ibias)"] = I
+    for name, units in design.bus.bias_branches:
+        branches[name] = branches.get(name, 0.0) + units * I * (1 + drift)
     if variant.z_current and variant.z_source == "extra":
         branches["Z branches"] = 2 * variant.z_current * I * (1 + drift)
     idd = sum(branches.values())
@@ -317,6 +326,10 @@ def evaluate(design, corner):
     }
 
 
+def kt_of(info):
+    return chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
+
+
 def noise_parts(design, corner, ops, degeneration):
     """The parts of the noise sum in each phase: OTA1 tracks with DAC1 on in phi1, OTA2 tracks with DAC1's
     twin on in phi2. Sizes of the roles come from the design, the rest from its bus."""
@@ -335,10 +348,11 @@ def noise_parts(design, corner, ops, degeneration):
     memory = ops["memory"]
     pair = noise.Part("pair", 4, float(memory["sid"]), float(memory["gm"]), float(memory["gmb"]), degeneration)
     if variant.tails == "split":
-        gain = 1 + (float(memory["gm"]) + float(memory["gmb"])) * degeneration
-        extra = split_tail_noise(float(ops["tail"]["gamma"]), float(ops["tail"]["gm"]) / 2,
-                                 float(memory["gamma"]), float(memory["gm"]), gain)
-        pair = dataclasses.replace(pair, gain=math.sqrt(1 + extra))
+        loop = 1 + (float(memory["gm"]) + float(memory["gmb"])) * degeneration
+        tails = split_tail_noise(float(ops["tail"]["gamma"]), float(ops["tail"]["gm"]) / 2,
+                                 float(memory["gamma"]), float(memory["gm"]), loop) * float(memory["sid"]) / loop
+        own = noise.degenerated(pair.sid, pair.gm, pair.gmb, degeneration, kt_of(info))
+        pair = dataclasses.replace(pair, gain=math.sqrt(1 + tails / own))
 
     # PMOS sources of OTA1, OTA2 and the conveyor at each summing node, with their cascodes
     conveyor_source = scaled(sizes["psource"], bus.conveyor_loads, bus.loads)
@@ -407,13 +421,6 @@ def split_tail_noise(gamma_tail, gm_tail, gamma_memory, gm_memory, gain):
     """Noise of the two tails of N I / 2 in a split-tail pair, per pair device and against that device's own
     gamma 4 k T gm / D: the tails' difference reaches the output at (D - 1) / D."""
     return gamma_tail * gm_tail * (gain - 1) ** 2 / (gamma_memory * gm_memory * gain)
-
-
-def pair_noise(gm, gmb, resistance, gamma):
-    """Drain noise of a pair device with a source resistor, its own channel and the resistor's, against
-    4 k T gamma G with G = gm / (1 + (gm + gmb) R)."""
-    gain = 1 + (gm + gmb) * resistance
-    return (1 + (gm + gmb) ** 2 * resistance / (gamma * gm)) / gain
 
 
 def pair_split(gate_voltage, fingers, tail, difference, resistance):
