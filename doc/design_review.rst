@@ -747,3 +747,79 @@ at the corners named.
      - The settling bench's growth check and its reference check.
      - Open. The leak passes both checks at tt, ss_hot and ff_cold.
 
+
+Review of closure round two
+---------------------------
+
+Round one left rows snr_thermal and settling_error unmet, and the design description's section "Closing INT1
+at I = 5 uA" was rewritten around the sum of noise densities that the tracking copier samples. One fresh
+reviewer read it with the requirements and the locked limits, by hand calculation and the kit's passive corner
+values, without simulation. The offset sensitivity of U3 was recomputed as 0.74 to 1.12 % per mV at a state of
+I, which does not change the fix. The status column gives what closure round two built and measured (figures
+from ``signoff run signoff/int1_sky130.toml`` and ``python3 -m bigcopier attempts``).
+
+.. list-table:: Faults found in the plan of closure round two
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - U1
+     - The levers were read at round one's C_s, where ss_hot settles to 0.63 to 0.70 %. Cutting C_s by 1.39
+       for 0.1 % costs 1.44 dB at every corner, so the sinks' 69.77 dB at ff_cold becomes about 68.3 dB.
+     - serious
+     - Every attempt is quoted at the C_s that settles ss_hot to 0.1 %, projected from the measured figures,
+       beside the C_s it was measured at. A PMOS memory pair joins round two as lever 6.
+     - The measured attempts table of the sizing study (``bigcopier attempts``), and
+       ``test_settled_storage`` in ``tests/test_attempts.py``.
+     - Built. A13 to A15 project 68.36, 68.85 and 69.12 dB at ff_cold at the C_s that settles ss_hot to
+       0.1 %. Lever 6 is not built yet.
+   * - U2
+     - Lever 4 asked for 50 mV at ss_hot at the 3.2 I end state, while the tool's rule was ss_cold at N I. A
+       stage that follows a storage node can pass the first and be 90 mV in triode at the state the tool
+       sizes for.
+     - serious
+     - One rule: every stage keeps 50 mV of V_DS - V_DSsat at 3.5 I at ss_hot and ss_cold, 3.0 V, with
+       resistor drops at their high corner.
+     - The headroom bench (``bigcopier bench headroom``) at ss_hot and ss_cold, the settling bench's
+       ``least_saturation_v``, and ``test_storage_node_stack`` for the tool's stack at the largest state.
+     - Partly met. The settling bench's signal path keeps +83 mV at ss_hot and +145 mV at ss_cold on A13 to
+       A15. The headroom bench still finds the NMOS cascode gate's PMOS source (-408 mV), DAC1's cascode
+       (-35 mV), OTA3's PMOS cascodes (-16 mV) at ss_hot and the conveyor gate's NMOS sink (-87 mV) at
+       ss_cold below the rule on A15.
+   * - U3
+     - One missing OTA3 unit of k = 12 per side moves the scale by about 2.2 %, not 4 %, and a scale read at
+       one point also counts OTA3's offset.
+     - serious
+     - The fault's shift is computed with the tail fixed, and the mirror bench reads the scale as the gain
+       between held states of +I and -I.
+     - The sizing test of the predicted shift, fault ota3_unit_scale and row output_scale_mismatch.
+     - The mirror bench is built. The fault is not planted yet (``fault:ota3_unit_scale``).
+   * - U4
+     - The 34 ns bound was set against the balanced G, while settling follows the slope at the end state,
+       about 0.67 of it.
+     - minor
+     - The bound is stated against the end-state slope G_end.
+     - ``test_settling_model_against_the_bench`` at tt, ss_hot and ff_cold.
+     - Built in round one (V3). The ff_cold case stays a listed miss.
+   * - U5
+     - A model that missed a term of 46 % read only 1.45 dB optimistic, so its other terms erred by about
+       1.2 dB the other way.
+     - minor
+     - The tool's noise sum now takes every density at the summing nodes and on the storage bus from the
+       tables at its own operating point (pairs of both copiers, PMOS sources and cascodes, bus sinks with
+       their resistors, DAC1 and its twin, and the noise of vbp and vbn through their poles). The old bracket
+       gave the conveyor a term of its own, which the bench reads at 0.3 %.
+     - ``test_noise_model_against_the_bench`` and ``test_noise_groups_against_the_tool`` at tt, ss_hot and
+       ff_cold, and ``tests/test_noise_model.py``.
+     - Built. The tool is within 0.11 dB of the bench on A15 and within 0.26 dB on A7.
+   * - U6
+     - Fault storage_quarter cuts C_s to a quarter, but the planned test expected a quarter of the MIM area.
+     - minor
+     - The test computes the expected MIM area from the design file's gate capacitance.
+     - The patch's unit test and fault storage_quarter in ``signoff run``.
+     - Not built yet (``fault:storage_quarter``).

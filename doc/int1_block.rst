@@ -89,6 +89,19 @@ weak diodes on series stacks of reference fingers, whose currents need not be ex
 port sits one ``casc_n`` gate voltage above ``vbn``, 2.06 V at tt and 2.28 V at ss_cold, so the reference
 source must leave it that much room.
 
+The frozen design is topology ``native_sinks``, the native pair with degenerated storage bus sinks (attempt
+A15 of the sizing study). Each ``cmr_sink`` sits on ``sink_res`` ``res_sink`` units in series (20.0 kohm a
+unit at tt, 60 kohm in all) and each ``sink_trim`` on ``trim_res`` units (140 kohm), so that both drop about
+0.36 V and their noise falls toward 4kT / R. The common-mode diode stack, which carries a tenth of a sink,
+sits on ``res_bias`` units of ten ``res_sink`` segments each. The trim sinks take their gate ``vbt`` from a
+replica ``ref_n`` diode on the same resistors, fed by one ``ref_p`` finger at vbp, so that each carries I / 2
+at every corner from the block's own reference. The PMOS cascode gate ``vcp`` is one ``dio_cp`` diode and
+``vcp_res`` ``res_bias`` units below vdd at I / 2, which keeps the cascodes and the sources saturated at both
+ss_hot and ss_cold, where two diodes in series moved 0.44 V between the two. The native common-mode diodes
+are 1.0 um wide and the conveyor has two ``conv_p`` units a side, which gives the conveyor room at the largest
+state. The supply is 87.1 uA at tt and 87.4 uA at ff_cold (``signoff run``), 5 uA more than the native pair's,
+mostly the trim replica and the ``vcp`` branch.
+
 Timing
 ------
 
@@ -431,7 +444,7 @@ whose two diodes hold ``vcn`` at 2.74 V (ss_hot) and 2.81 V (ss_cold) and leave 
 and 0.19 V. The conveyor gate's NMOS stack (``xbias_vcc_n0``) is in triode as well, with ``vcc`` at 0.16 V and
 0.04 V. The two runs read the same figures, because the block is symmetric.
 
-.. list-table:: Bench figures of the frozen native pair on the schematic (``signoff run signoff/int1_sky130.toml``)
+.. list-table:: Bench figures of the frozen design (A15) on the schematic (``signoff run signoff/int1_sky130.toml``)
    :header-rows: 1
 
    * - Corner
@@ -443,35 +456,36 @@ and 0.19 V. The conveyor gate's NMOS stack (``xbias_vcc_n0``) is in triode as we
      - Output scale error (%)
      - Start-up (us)
    * - tt
-     - 82.19
-     - 0.089
-     - 1.61
-     - 69.40
-     - 1.25
-     - 1.15
-     - 1.48
-   * - ss_hot
-     - 81.71
-     - 0.623
-     - 1.51
-     - 70.52
-     - 1.11
-     - 1.24
+     - 87.12
+     - 0.232
+     - 1.19
+     - 71.40
+     - 0.05
+     - 0.59
      - 1.96
+   * - ss_hot
+     - 86.55
+     - 0.458
+     - 1.28
+     - 72.46
+     - 0.11
+     - 0.79
+     - 12.71
    * - ff_cold
-     - 82.37
-     - 0.166
-     - 1.80
-     - 68.11
-     - 1.37
-     - 1.39
-     - 1.48
+     - 87.37
+     - 0.111
+     - 1.24
+     - 70.20
+     - 0.01
+     - 0.67
+     - 1.96
 
-Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at tt. They read up to 3.07 %, six of
-them past 2 %, with a mean of 1.19 % and a standard deviation of 0.75 %. The nominal scale error is mostly the
-integrator's loss of 1.45 % a period (design review W4), which takes the step of the pulse period with it.
-The settling bench's reference reaches 3.136 I to 3.142 I, 1.8 % to 2.0 % short of 3.2 I for the same reason,
-so its 2 % check has almost no room left at ff_cold.
+Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at tt. They read up to 3.23 %, two of
+them past 2 %, with a mean of 0.99 % and a standard deviation of 0.69 %. The settling bench's reference
+reaches 3.160 I to 3.171 I, 0.9 % to 1.2 % short of 3.2 I, against 1.8 % to 2.0 % on the native pair of
+round one: the degenerated sinks leave less of the integrator's loss of design review W4. Start-up at ss_hot
+takes 12.7 us in place of 1.96 us, within row start_up's 20 us. The cause of the slower start at ss_hot has
+not been traced yet.
 
 ``bigcopier bench`` starts ngspice with the kit's HSPICE compatibility (``set ngbehavior=hsa``), as signoff
 does. Without it the settling bench read the state 0.03 % lower at ff_cold.

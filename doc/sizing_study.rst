@@ -91,12 +91,11 @@ series, read from the stacked unit's own table at the stack's total length. The 
 
 The figures at each corner are found as follows.
 
-- Noise is eq 9.14 with Δv_s, Δv_b and Δv_c from the tables at the corner, the corner's temperature and
-  C = C_s g_ms / G, but each term of its bracket is scaled from the 2/3 of eq 9.1 to the tables' γ of its
-  own device at that device's operating point. The 4N pair term takes the memory device's γ, DAC1's switch
-  pair (the +1 of 4N + 1) and the 6N + 1 source term take the PMOS source's, and the 2N conveyor term takes
-  the conveyor device's. The smaller of OTA1's and OTA2's storage sets it. The target is 71.5 dB, which is
-  the 70 dB of row snr_thermal plus the 1.5 dB of row snr_prediction.
+- Noise is the sum of every current noise density at the summing nodes and on the storage bus, each read
+  from the tables at its own device's size and current, sampled by each phase's tracking copier through its
+  own pole (section "Model against the benches" below). Eq 9.14 is the special case in which only the pairs,
+  the PMOS sources and the conveyor count. The target is 71.5 dB, which is the 70 dB of row snr_thermal plus
+  the 1.5 dB of row snr_prediction.
 - The sampling switch of each storage node sits in series with the conveyor's current output, so its noise
   voltage does not reach the storage node while the copier tracks, and the model carries no kT/C term for it.
   The noise bench confirms this: the storage switches carry about 0.1 % of the storage noise at tt.
@@ -184,13 +183,12 @@ writes the table below beside ``size --check`` of the same file (settling at the
 
 .. include:: sizing_measured.inc
 
-The table was measured before the reference diode was put under its cascode diodes and the storage bus short
-was made symmetric (design review W1 to W3). Those changes hold DAC1 and the PMOS sources at I, where they had
-carried 1.7 % more, and on the changed block A7 reads 0.089 %, 0.623 % and 0.166 % settling and 69.40 dB,
-70.52 dB and 68.11 dB at tt, ss_hot and ff_cold (``signoff run``). A new run of the table stops at A8, whose
-noise bench at ff_cold reads a total spectrum that is not finite. The kit's fully-on NMOS devices read nan, and
-the new half of the bus short adds one more of them. With that half taken out of A8's netlist the total is
-finite again. The attempts were therefore not measured again.
+A1 to A9 were measured again with the reference diode under its cascode diodes and the storage bus short made
+symmetric (design review W1 to W3). A8's noise bench at ff_cold reads a total spectrum that is not finite,
+because the kit's fully-on NMOS devices read nan and the new half of the bus short adds one more of them, and
+the table gives that run as refused. The last two columns quote each attempt at the storage that would settle
+ss_hot to 0.1 % (design review U1): a single pole's exponent ln(100 / error) goes as 1 / C_s, and the
+measured SNR moves by 10 log10 of the storage ratio. A refused settling run is not projected.
 
 The levers were measured as follows.
 
@@ -217,6 +215,32 @@ The levers were measured as follows.
 - Lever 4, polarity by the kit's noise, was redone in the model (A5 with the tables' γ loses 0.74 dB against
   A1). The kit has no native PMOS, so it does not combine with lever 1, and no PMOS-pair netlist was built.
 
+Closure round two measured these levers.
+
+- A13 to A15, degenerated bus sinks (topology ``native_sinks``). Each common-mode sink sits on 20, 40 or
+  60 kohm of ``res_sink`` units, each trim sink on 40, 100 or 140 kohm, so that both drop about the same
+  voltage. The common-mode diode stack, a tenth of a sink, sits on ``res_bias`` units of ten segments, and
+  the trim sinks take their gate from a replica ref_n diode on the trim resistors, fed by a ref_p finger at
+  vbp. The same round set the bias gates again by the headroom bench (design review U2): the PMOS cascode gate
+  is one ``dio_cp`` diode of 4 / 1 um and 400 kohm below vdd at I / 2, since two diodes fell 0.44 V from
+  ss_hot to ss_cold and left the cascodes 0.15 V in triode at ss_cold, the common-mode reference's native
+  diodes are 1.0 um wide (about 0.19 V lower at ss_hot), and the conveyor has twice the width with
+  ``dio_cc`` at 2 / 5 um, so that its gate and its source both gain room. The sinks' share of the variance
+  falls from 45 % to 15 % at 60 kohm (sinks and their resistors, phase 1 at ff_cold), and settling at ss_hot
+  falls from 0.623 to about 0.46 %, mostly from the conveyor. A15 settles to 0.805 % at ff_hot_low, where the
+  low resistor corner and the fast native pair leave the sinks the least room; no row is read there.
+- The vbp capacitor (lever 2) was measured as a probe on A15's netlist with a 30 x 30 um ``cap_mim_m3_1``
+  (about 1.8 pF) from vbp to vdd: 70.29 against 70.20 dB at ff_cold and 72.58 against 72.46 dB at ss_hot.
+  The gate capacitance of the 34 PMOS fingers on vbp already filters the bias line below the copier's pole,
+  and 0.1 dB does not pay for 900 um2, so it is not kept.
+- PMOS degeneration (lever 2) was measured as a probe on A15's netlist with 79.4 um of ``res_high_po_0p35``
+  (80 kohm) under each bias_p and ref_p finger: 70.10 dB at ff_cold and 71.29 dB at tt, below A15, and the
+  headroom bench puts every PMOS source 175 mV in triode at ss_hot. The sources keep about 100 mV of room at
+  ss_hot, so a drop needs a smaller overdrive, and at γ = 0.56 a resistor is only about 1.1 times quieter
+  than the device per volt it takes. It is not kept.
+- The degenerated pair with its state loss traced (lever 3), the C_s sweep (lever 5) and the PMOS memory
+  pair (lever 6) belong to the settling step of round two and are not built yet.
+
 IHP SG13G2 has no native device, so lever 1 does not carry over to sg13_hv devices. The column "On
 sg13_hv" gives what each attempt becomes there.
 
@@ -224,9 +248,11 @@ The frozen design
 -----------------
 
 ``python3 -m bigcopier size --topology native_pair --freeze`` wrote attempt A7 into
-``designs/int1_sky130.toml``, and its bias units were set afterwards by bench runs as described above. The
-figures below are the tool's for the file. Its units, the native stacks among them, pass DRC, LVS and
-extraction in ``signoff run``.
+``designs/int1_sky130.toml`` in round one. Round two froze A15 in its place, the best of the measured
+attempts by the worse relative shortfall of rows snr_thermal and settling_error: it meets row snr_thermal
+on the schematic (70.20 dB at ff_cold) and settles to 0.458 % at ss_hot, against 0.623 % for A7. The figures
+below are the tool's for the file. Its units, the native stacks and the two resistor units among them, pass
+DRC, LVS and extraction in ``signoff run``.
 
 .. include:: sizing_design.inc
 
@@ -313,18 +339,28 @@ with W2, brings ff_cold back to 0.064 %. The reviewer of the benches also found 
 zero near the end of the window at ff_cold (design review V4), so a single sample carries about 0.02
 points there.
 
-On the folded pair the noise agrees within 0.14 dB once every device's γ comes from the tables. On the
-native pair the tool is 1.15 to 1.45 dB above the bench, inside row snr_prediction's 1.5 dB but close to
-it. The noise bench prints the share of each device group. On the folded pair the pairs carry 46 % of the
-storage voltage's thermal variance in phase 1 at tt and the storage bus sinks 28 %, and eq 9.14 has no term
-for the sinks, so the bracket's conveyor and source terms stood in for them at about the same weight. On the
-native pair, whose memory devices are quieter, the pairs carry 30 % and the sinks 45 % (``pair_noise1_pct``
-and ``sink_noise1_pct`` of the noise bench at tt), and the stand-in no longer holds. A term of the sinks' own
-is the model's next correction, and ``test_noise_model_against_the_bench`` lists the native pair's
-disagreement as a miss until then. Design review Q6 (C = C_s g_ms / G with the tables' G) costs no measurable
-error. The bench removes every generator's flicker part, because correlated double sampling removes it for
-the copiers. DAC1 reaches the summing nodes in phi1 only, so its flicker noise is not removed that way, and
-the bench does not count it (design review V7).
+The noise model of round one was eq 9.14's bracket with each term scaled by its device's γ. On the native
+pair it read 1.15 to 1.45 dB above the bench, because it had no term for the storage bus sinks, which carried
+45 % of the variance, while its conveyor term stood for a device the bench reads at 0.3 % (design review U5).
+The tool now adds every current noise density at the summing nodes and on the storage bus, each from the
+tables at its own current and size: the pairs of both copiers, the PMOS sources and their cascodes (the
+cascode's share reduced by gds / (gm + gmb + gds) of the source below), the bus sinks, DAC1 in phi1 and its
+twin in phi2, the conveyor, and the noise of vbp and vbn, which DAC1 turns into a differential current
+through the poles that the lines' gate capacitance sets. A source with a resistor R in its source lead has
+the density (sid + 4kT (gm + gmb)² R) / (1 + (gm + gmb) R)². Each phase's tracking copier samples the sum
+through its own pole G / (2π C_s), a flat density S giving S G / (4 C_s), and the SNR takes both phases. On
+A13 to A15 the tool is within 0.07 dB of the bench at tt, ss_hot and ff_cold, on the frozen A15 within 0.11
+dB (``signoff run``), and on A7 within 0.26 dB. Each group's share agrees with the bench's within 2 points
+(``test_noise_groups_against_the_tool``). The tool takes the conveyor at its nominal 1.5 I, while the bench
+reads about 1.7 I, because the tails run about 5 % low at their drain voltage. Design review Q6 (C = C_s g_ms
+/ G with the tables' G) costs no measurable error. The bench removes every generator's flicker part, because
+correlated double sampling removes it for the copiers. DAC1 reaches the summing nodes in phi1 only, so its
+flicker noise is not removed that way, and the bench does not count it (design review V7).
+
+The tool's headroom rule follows design review U2: the stacks are taken at the design file's largest state,
+the on device at (N + state) I / 2 and the off device at the rest, and the bus sinks' resistor drop at the
+corner's resistance lifts the tails where the off gate sits below it. The headroom bench measures the same
+rule on the netlist, device by device.
 
 The model gained these parts in the attempts, each with a test of its own in ``tests/test_levers.py``: the
 native memory device read from the stacked unit's table, the body effect in a degenerated pair (design

@@ -61,9 +61,6 @@ FOLDED = CASES / "folded_pair.toml"
 SETTLING_MISS = pytest.mark.xfail(reason="seen: exponent ratio 1.412 at ff_cold on the native pair; the large-signal "
                                          "model leaves out the conveyor, the common-mode loop and the stack's inner "
                                          "nodes, and the conveyor's current sets ff_cold (design review W2)")
-NOISE_MISS = pytest.mark.xfail(reason="seen: the tool is 1.25, 1.11 and 1.37 dB above the bench at tt, ss_hot and "
-                                      "ff_cold on the native pair; eq 9.14 has no term for the storage bus sinks, "
-                                      "which carry 45 to 48 % of the variance there")
 
 
 @pytest.fixture(scope="module")
@@ -112,7 +109,32 @@ def test_settling_model_against_the_bench(runs, corner):
     assert abs(ratio - 1) <= EXPONENT_AGREEMENT
 
 
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=NOISE_MISS) for corner in CORNERS])
+# the tool's groups against the bench's: its sinks carry their resistors, its dac group the bias lines
+GROUP_MAP = {"pair": ("pair",), "sink": ("sink", "resistor"), "source": ("source",), "dac": ("dac", "switch")}
+MODEL_MAP = {"pair": ("pair",), "sink": ("sink",), "source": ("source",), "dac": ("dac", "bias")}
+SHARE_BAR_PCT = 3.0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_noise_groups_against_the_tool(runs, corner):
+    from bigcopier.design import load_design
+    from bigcopier.sizing.int1 import Corner, evaluate
+    from bigcopier.sizing.report import design_from_file
+
+    bench = bench_result(runs, "noise", corner)
+    design = design_from_file(load_design(DESIGN))
+    figures = evaluate(design, Corner(corner, "sky130", str(ROOT / "build" / "tables"), memory=design.variant.memory))
+    for phase, copier in ((1, "OTA1"), (2, "OTA2")):
+        terms = figures["noise"][copier]
+        total = sum(terms.values())
+        for group, names in GROUP_MAP.items():
+            measured = sum(bench[f"{name}_noise{phase}_pct"] for name in names)
+            model = 100 * sum(terms.get(name, 0.0) for name in MODEL_MAP[group]) / total
+            print(f"{corner} phase {phase} {group}: bench {measured:.2f} %, tool {model:.2f} %")
+            assert abs(measured - model) < SHARE_BAR_PCT
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_noise_model_against_the_bench(runs, corner):
     bench = bench_result(runs, "noise", corner)
     model = float(check(corner)["snr_db"])

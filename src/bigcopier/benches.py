@@ -38,7 +38,7 @@ SATURATED = ("xtail1_0", "xtail2_0", "xconv_p0", "xconv_n0", "xcsp_ota2_p0", "xc
 
 # The headroom deck's pair current lists and device saves sit between these lines, written for the netlist it runs
 HEADROOM_PROBES = ("* headroom probes, written by bigcopier bench for the netlist it runs", "* end of headroom probes")
-SWITCH_UNITS = ("sw_n", "sw_p")
+SWITCH_UNITS = ("sw_n", "sw_p", "sw_dac")
 MOS_MODEL = re.compile(r"__[np]fet_")
 
 # Stage groups of the headroom bench by instance prefix. The memory pairs of OTA1 and OTA2 are split into their on

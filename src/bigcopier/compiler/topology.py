@@ -137,6 +137,8 @@ def _sink_units():
     units = _native_units()
     units["res_sink"] = {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 9.05, "fingers": 2}
     units["res_bias"] = {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 9.05, "fingers": 20}
+    units["sw_dac"] = {"device": "pfet", "role": "switch", "w": 2.0, "l": 0.5, "fingers": 3}
+    units["ref_pw"] = {"device": "pfet", "role": "bias", "w": 2.0, "l": 1.0, "fingers": 1}
     return units
 
 
@@ -147,11 +149,12 @@ NATIVE_SINKS = dataclasses.replace(
     name="native_sinks",
     units=_sink_units(),
     template="int1_native_sinks.spice.j2",
-    counts=dict(NATIVE_PAIR.counts, sink_res=2, trim_res=5, vcp_res=2, conveyor=2),
+    counts=dict(NATIVE_PAIR.counts, sink_res=2, trim_res=5, vcp_res=2, vcn_mirror=2, conveyor=2, dump=2),
     notes=dict(NATIVE_PAIR.notes, sink_res="res_sink units in series under each cmr_sink unit, and res_bias units "
                                            "under the common-mode diode",
                trim_res="res_sink units in series under each trim sink and under its replica diode",
-               vcp_res="res_bias units in series under the PMOS cascode gate's diode"),
+               vcp_res="res_bias units in series under the PMOS cascode gate's diode",
+               vcn_mirror="ref_pw fingers that feed the NMOS cascode gate's diodes"),
 )
 
 TOPOLOGIES = {topology.name: topology

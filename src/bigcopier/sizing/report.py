@@ -253,12 +253,15 @@ def bus_from_file(design, units):
     bias_n, ref_n = units["bias_n"].fingers, units["ref_n"].fingers
     vbn = bias_n * (2 * counts["tail"] + counts["ota3_tail"] + counts["reference"])
     vbn += ref_n * (1 + 4 * counts["ref_stack_n"] + (0 if "trim_res" in counts else 2 * counts["sink_trim"]))
-    # native_sinks adds the trim sinks' replica at I / 2 and biases the PMOS cascode gate at I / 2 in place of I / 8
+    # native_sinks adds the trim sinks' replica at I / 2, biases the PMOS cascode gate at I / 2 in place of I / 8
+    # and the NMOS cascode gate from a weak sink of I / 10 and its mirror
     branches = ()
     if "trim_res" in counts:
         branches += (("trim sink replica", 0.5),)
     if "vcp_res" in counts:
         branches += (("PMOS cascode bias", 0.5 - BRANCHES["PMOS cascode bias"]),)
+    if "vcn_mirror" in counts:
+        branches += (("NMOS cascode bias", 0.1 * (1 + counts["vcn_mirror"]) - BRANCHES["NMOS cascode bias"]),)
     return Bus(bias_branches=branches, sink=size("bias_n"), sinks=counts["cmr_sink"], trim=size("ref_n"), trims=counts["sink_trim"],
                sink_ohm=sink_ohm, trim_ohm=trim_ohm, reference_n=size("ref_n"), reference_p=size("ref_p"),
                reference=size("bias_n"), references=counts["reference"], diode_p=counts["ref_diode_p"],
