@@ -29,6 +29,19 @@ def instances_per_cell(count, topology="folded_pair"):
     """Instances of each unit in the template, written out from its positions. The native pair's templates
     take the common-mode reference from a ref_p stack into two native diode levels, and the cascode gate from
     two dio_cp diodes."""
+    if topology == "native_sinks":
+        cells = instances_per_cell(count, "native_pair")
+
+        # the cascode gate takes one dio_cp diode on res_bias units from one ref_n finger, the trim sinks a
+        # replica diode fed by one ref_p finger, the NMOS cascode gate a ref_pw mirror from a weak sink, and
+        # DAC1 and its twin switch with sw_dac
+        cells.update(dio_cp=1, ref_p=cells["ref_p"] - count["ref_stack_p"] + 1,
+                     ref_n=cells["ref_n"] - count["ref_stack_n"] + 1 + 1 + count["ref_stack_n"],
+                     ref_pw=1 + count["vcn_mirror"], sw_p=cells["sw_p"] - 9, sw_dac=9,
+                     res_sink=2 * count["cmr_sink"] * count["sink_res"] + 2 * count["sink_trim"] * count["trim_res"]
+                     + count["trim_res"],
+                     res_bias=count["sink_res"] + count["vcp_res"])
+        return cells
     if topology != "folded_pair":
         cells = instances_per_cell(count)
         del cells["dio_cm"]
@@ -150,7 +163,7 @@ def printed(log):
     return values
 
 
-@pytest.mark.parametrize("source", [DESIGN, CASES / "folded_pair.toml"], ids=["native_pair", "folded_pair"])
+@pytest.mark.parametrize("source", [DESIGN, CASES / "folded_pair.toml"], ids=["frozen", "folded_pair"])
 @pytest.mark.parametrize("counts", [None, OTHER_COUNTS], ids=["design", "other_counts"])
 def test_instances_follow_the_counts(tmp_path, counts, source):
     design = source
@@ -326,12 +339,16 @@ def test_probe_lines_refuse_a_netlist_without_the_devices(netlist, drop, message
         probe_lines(text)
 
 
-@pytest.mark.parametrize("name", ["folded_pair", "native_pair", "native_legs", "native_split"])
+@pytest.mark.parametrize("name", ["folded_pair", "native_pair", "native_legs", "native_split", "native_sinks_20k",
+                                  "native_sinks_40k", "native_sinks_60k"])
 def test_attempt_design_files_compile(tmp_path, name):
     print(f"checking that the design file of attempt {name} compiles into its topology's netlist")
     design = ROOT / "designs" / "attempts" / f"{name}.toml"
     text = compile_block(design, tmp_path / "build").read_text()
-    assert load_design(design).topology.name == name
+    assert load_design(design).topology.name == name.rsplit("_", 1)[0] if name.startswith("native_sinks") \
+        else load_design(design).topology.name == name
+    if name.startswith("native_sinks"):
+        assert "int1_res_sink" in text and "int1_res_bias" in text and "int1_sw_dac" in text
     if name in ("native_legs", "native_split"):
         assert "int1_res_leg" in text and "sky130_fd_pr__res_high_po_0p35" in text
     if name.startswith("native"):

@@ -8,7 +8,8 @@ import pytest
 from bigcopier.design import load_design, load_units
 from helpers import CASES, DESIGN, run_bigcopier
 
-DESIGN_UNITS = load_design(DESIGN).units
+# resistor units have no gate; LVS and extraction in signoff run read their segments
+DESIGN_UNITS = [unit for unit in load_design(DESIGN).units if unit.role != "resistor"]
 NATIVE = CASES / "native_units.toml"
 NATIVE_UNITS = load_units(NATIVE).units
 

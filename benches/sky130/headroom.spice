@@ -93,41 +93,46 @@ foreach polarity 1 -1
     set pair1n = ( @m.xdut.xpair1_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xpair1_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] )
     set pair2p = ( @m.xdut.xpair2_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xpair2_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] )
     set pair2n = ( @m.xdut.xpair2_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xpair2_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] )
-    set devices = 106
+    set devices = 154
     save @m.xdut.xbias_vbp_n.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_n.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xbias_vbp_nc.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_nc.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xbias_vbp_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xbias_vbp_c.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_c.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xbias_vcp_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vcp_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xbias_vbp_c.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_c.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xbias_vbp_c.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_c.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xbias_vbp_c.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_c.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xbias_vbp_c.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_c.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xbias_vcp_n.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vcp_n.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xbias_vcc_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vcc_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xbias_vcm_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vcm_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xbias_vcn_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vcn_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xbias_vpw_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vpw_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xbias_vcn_pm0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vcn_pm0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xbias_vcn_pm1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vcn_pm1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota1_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota1_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota1_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota1_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota1_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_p1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_p1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota2_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota2_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota2_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota2_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota2_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_p1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_p1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_conv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_conv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_conv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_conv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_conv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_conv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_conv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_conv_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xconv_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_p1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_p1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsink_trim_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsink_trim_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xcmsink_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmsink_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xcmsink_p0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmsink_p0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota1_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota1_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota1_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota1_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota1_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota1_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota1_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota1_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota1_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota1_n1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota1_n1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota2_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_ota2_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_ota2_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_ota2_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_ota2_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_ota2_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_ota2_n1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_ota2_n1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc_conv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_conv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc_conv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc_conv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp_conv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xconv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp_conv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_conv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp_conv_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp_conv_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xconv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xconv_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xconv_n1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xconv_n1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xsink_trim_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsink_trim_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xcmsink_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmsink_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xcmsink_n0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmsink_n0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    save @m.xdut.xbias_vbt_p.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbt_p.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xtail1_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xtail1_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xtail1_1.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_1.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xtail1_1.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_1.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xtail1_2.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_2.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xtail1_2.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xtail1_2.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -153,11 +158,11 @@ foreach polarity 1 -1
     save @m.xdut.xpair3_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xpair3_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[vdsat]
     save @m.xdut.xcsn3_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcsn3_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc3_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc3_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc3_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc3_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp3_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp3_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp3_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_p0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp3_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_p0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xpair3_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xpair3_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[vdsat]
     save @m.xdut.xcsn3_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcsn3_n0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xsrc3_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc3_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc3_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsrc3_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xcsp3_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xcsp3_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp3_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_n0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcsp3_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcsp3_n0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xcmr_tail_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcmr_tail_p0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xcmr_in_p.xm1.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xcmr_in_p.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
     save @m.xdut.xcmr_ref_p.xm1.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xcmr_ref_p.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
@@ -166,12 +171,13 @@ foreach polarity 1 -1
     save @m.xdut.xcmr_ref_n.xm1.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xcmr_ref_n.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
     save @m.xdut.xcmr_mirror0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcmr_mirror0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xdac_src0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdac_src0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdac_src0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdac_src0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xdac_csp0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdac_csp0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xdac_csp0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdac_csp0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdac_csp0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdac_csp0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdac_csp0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdac_csp0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xtwin_src_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_src_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xtwin_csp_p.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_p.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xtwin_csp_p.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_p.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xtwin_csp_p.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_p.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xtwin_csp_p.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_p.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     save @m.xdut.xtwin_src_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_src_n0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xtwin_csp_n.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_n.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    save @m.xdut.xdump0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdump0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xtwin_csp_n.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_n.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xtwin_csp_n.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_n.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xtwin_csp_n.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xtwin_csp_n.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xdump0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdump0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdump0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump0.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.xdut.xdump1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdump1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump1.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xdump1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xdump1.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     * end of headroom probes
     op
     let pin = $pin
