@@ -95,12 +95,24 @@ unit at tt, 60 kohm in all) and each ``sink_trim`` on ``trim_res`` units (140 ko
 0.36 V and their noise falls toward 4kT / R. The common-mode diode stack, which carries a tenth of a sink,
 sits on ``res_bias`` units of ten ``res_sink`` segments each. The trim sinks take their gate ``vbt`` from a
 replica ``ref_n`` diode on the same resistors, fed by one ``ref_p`` finger at vbp, so that each carries I / 2
-at every corner from the block's own reference. The PMOS cascode gate ``vcp`` is one ``dio_cp`` diode and
-``vcp_res`` ``res_bias`` units below vdd at I / 2, which keeps the cascodes and the sources saturated at both
-ss_hot and ss_cold, where two diodes in series moved 0.44 V between the two. The native common-mode diodes
-are 1.0 um wide and the conveyor has two ``conv_p`` units a side, which gives the conveyor room at the largest
-state. The supply is 87.1 uA at tt and 87.4 uA at ff_cold (``signoff run``), 5 uA more than the native pair's,
-mostly the trim replica and the ``vcp`` branch.
+at every corner from the block's own reference.
+
+The bias gates of ``native_sinks`` are set so that every stage keeps 50 mV of V_DS - V_DSsat at the largest
+state of 3.5 I at ss_hot and ss_cold (design review U2, the headroom bench below).
+
+- ``vcp`` is one ``dio_cp`` diode (8 / 0.7 um) and ``vcp_res`` ``res_bias`` units below vdd at I / 2. Two
+  diodes in series fell 0.44 V from ss_hot to ss_cold, and the resistor takes part of the drop without that
+  temperature coefficient.
+- ``vcn`` sits about 0.3 V below vdd at ss_hot, less than a vbp source's saturation voltage, so its diodes
+  take I / 5 from a mirror of ``ref_pw`` fingers (2 / 1 um) at a small overdrive, fed by a weak sink at vbn.
+- The PMOS cascodes have three fingers and the vbp branch's cascode (``ref_pc``) four, which leaves the
+  PMOS sources room when ``vcp`` sits higher.
+- DAC1 and its twin switch through ``sw_dac`` units of three fingers, whose smaller drop gives DAC1's
+  cascode the room the other cascodes have.
+- The conveyor has two ``conv_p`` units of three 2 / 0.5 um fingers a side and ``dio_cc`` is 4 / 2.2 um, so
+  that ``vcc`` sits high enough for its weak sink at ss_cold while the summing nodes stay where the cascodes
+  need them. The native common-mode diodes are 1.0 um wide, which lowers the storage bus by about 0.19 V at
+  ss_hot and gives the conveyor its room at the largest state.
 
 Timing
 ------
@@ -393,56 +405,86 @@ prefix in ``STAGE_GROUPS`` of ``src/bigcopier/benches.py``.
    * - ``ota3``
      - ``xtail3_*``, ``xpair3_*``, ``xcsn3_*``, ``xcsp3_*``, ``xsrc3_*``
 
-.. list-table:: Least margin of each group of the frozen native pair, worse of both runs, in mV
+.. list-table:: Least margin of each group, worse of both runs, in mV (``bigcopier bench headroom``)
    :header-rows: 1
 
    * - Group
-     - ss_hot
-     - ss_cold
+     - Native pair (A7), ss_hot
+     - Native pair (A7), ss_cold
+     - Frozen design (A15), ss_hot
+     - Frozen design (A15), ss_cold
    * - tail
      - 286.29
      - 341.93
+     - 179.06
+     - 272.43
    * - pair_on
      - 101.41
      - 352.56
+     - 199.88
+     - 373.60
    * - pair_off
      - 744.21
      - 794.01
+     - 841.27
+     - 814.69
    * - nmos_cascode
      - 82.47
      - 189.14
+     - 163.73
+     - 86.82
    * - pmos_cascode
      - -3.42
      - -148.95
+     - 95.72
+     - 389.26
    * - pmos_source
      - 182.94
      - 535.37
+     - 150.21
+     - 280.58
    * - conveyor
      - -40.15
      - 208.17
+     - 419.18
+     - 336.80
    * - bus_sinks
      - 635.91
      - 739.12
+     - 122.59
+     - 290.62
    * - dac1
      - -119.20
      - -244.42
+     - 58.52
+     - 279.75
    * - bias
      - -406.12
      - -310.25
+     - 143.17
+     - 54.42
    * - common_mode
      - 273.58
      - 403.37
+     - 321.92
+     - 403.86
    * - ota3
      - -104.29
      - -233.87
+     - 68.86
+     - 171.22
    * - stages below 50 mV
      - 13
      - 13
+     - 0
+     - 0
 
-At both corners the least device is ``xbias_vcn_p0``, the upper PMOS of the NMOS cascode gate's bias branch,
-whose two diodes hold ``vcn`` at 2.74 V (ss_hot) and 2.81 V (ss_cold) and leave the branch's PMOS stack 0.26 V
-and 0.19 V. The conveyor gate's NMOS stack (``xbias_vcc_n0``) is in triode as well, with ``vcc`` at 0.16 V and
-0.04 V. The two runs read the same figures, because the block is symmetric.
+On the native pair of round one the least device at both corners was ``xbias_vcn_p0``, the upper PMOS of the
+NMOS cascode gate's bias branch, whose two diodes held ``vcn`` at 2.74 V (ss_hot) and 2.81 V (ss_cold) and left
+the branch's PMOS stack 0.26 V and 0.19 V. The conveyor gate's NMOS stack (``xbias_vcc_n0``) was in triode as
+well, with ``vcc`` at 0.16 V and 0.04 V. On the frozen design every stage keeps 50 mV. The least devices are
+DAC1's cascode at ss_hot (58.5 mV) and the conveyor gate's sink at ss_cold (54.4 mV). The two runs read the
+same figures, because the block is symmetric.
 
 .. list-table:: Bench figures of the frozen design (A15) on the schematic (``signoff run signoff/int1_sky130.toml``)
    :header-rows: 1

@@ -221,11 +221,11 @@ Closure round two measured these levers.
   60 kohm of ``res_sink`` units, each trim sink on 40, 100 or 140 kohm, so that both drop about the same
   voltage. The common-mode diode stack, a tenth of a sink, sits on ``res_bias`` units of ten segments, and
   the trim sinks take their gate from a replica ref_n diode on the trim resistors, fed by a ref_p finger at
-  vbp. The same round set the bias gates again by the headroom bench (design review U2): the PMOS cascode gate
-  is one ``dio_cp`` diode of 4 / 1 um and 400 kohm below vdd at I / 2, since two diodes fell 0.44 V from
-  ss_hot to ss_cold and left the cascodes 0.15 V in triode at ss_cold, the common-mode reference's native
-  diodes are 1.0 um wide (about 0.19 V lower at ss_hot), and the conveyor has twice the width with
-  ``dio_cc`` at 2 / 5 um, so that its gate and its source both gain room. The sinks' share of the variance
+  vbp. The same round set the bias gates again by the headroom bench, so that every stage keeps 50 mV at
+  3.5 I at ss_hot and ss_cold (design review U2; the block document lists the changes). The common-mode
+  reference's native diodes are 1.0 um wide, about 0.19 V lower at ss_hot, and the conveyor has two units of
+  three 2 / 0.5 um fingers a side, so that the conveyor gains room and its pole moves up. The sinks' share
+  of the variance
   falls from 45 % to 15 % at 60 kohm (sinks and their resistors, phase 1 at ff_cold), and settling at ss_hot
   falls from 0.623 to about 0.46 %, mostly from the conveyor. A15 settles to 0.805 % at ff_hot_low, where the
   low resistor corner and the fast native pair leave the sinks the least room; no row is read there.

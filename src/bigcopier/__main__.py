@@ -165,7 +165,9 @@ def attempts_command(args):
         for corner, values in result["measured"].items():
             settling = values["settling"]
             figure = settling.get("error_pct", settling.get("raw_error_pct"))
-            print(f"{result['label']}.{corner}: snr_db = {values['noise']['snr_db']:.2f}, settling_error_pct = "
+            noise = values["noise"]
+            snr = f"{noise['snr_db']:.2f}" if "snr_db" in noise else "refused by the bench"
+            print(f"{result['label']}.{corner}: snr_db = {snr}, settling_error_pct = "
                   f"{figure:.4g}{' (refused by the bench)' if 'refused' in settling else ''}")
     print(f"attempts: {path}")
 

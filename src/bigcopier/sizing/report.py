@@ -243,16 +243,22 @@ def bus_from_file(design, units):
         sink_ohm, trim_ohm = counts["sink_res"] * each, counts["trim_res"] * each
 
     # gates on vbp: the PMOS sources at both summing nodes, DAC1, OTA3's loads, and the ref_p fingers of the vbp
-    # diode, the twin, the common-mode and NMOS cascode branches and the trim replica
+    # diode, the twin, the common-mode branch, the NMOS cascode branch where vcn hangs from vbp, and the trim
+    # replica
     bias_p, ref_p = units["bias_p"].fingers, units["ref_p"].fingers
     vbp = bias_p * (2 * (2 * counts["load"] + counts["conv_load"]) + counts["dac_source"] + 2 * counts["ota3_load"])
-    vbp += ref_p * (counts["ref_diode_p"] + 2 * counts["twin"] + 2 * counts["ref_stack_p"]
-                    + (1 if "trim_res" in counts else 0))
+    vbp += ref_p * (counts["ref_diode_p"] + 2 * counts["twin"] + counts["ref_stack_p"]
+                    + (0 if "vcn_mirror" in counts else counts["ref_stack_p"]) + (1 if "trim_res" in counts else 0))
 
-    # gates on vbn: the tails, the reference diode, the vbp branch's mirror, the weak bias stacks and the trims
+    # gates on vbn: the tails, the reference diode, the vbp branch's mirror, the weak bias stacks and the trims;
+    # native_sinks sinks the cascode gate's branch with one finger and adds the vcn mirror's stack
     bias_n, ref_n = units["bias_n"].fingers, units["ref_n"].fingers
     vbn = bias_n * (2 * counts["tail"] + counts["ota3_tail"] + counts["reference"])
     vbn += ref_n * (1 + 4 * counts["ref_stack_n"] + (0 if "trim_res" in counts else 2 * counts["sink_trim"]))
+    if "vcp_res" in counts:
+        vbn += ref_n * (1 - counts["ref_stack_n"])
+    if "vcn_mirror" in counts:
+        vbn += ref_n * counts["ref_stack_n"]
     # native_sinks adds the trim sinks' replica at I / 2, biases the PMOS cascode gate at I / 2 in place of I / 8
     # and the NMOS cascode gate from a weak sink of I / 10 and its mirror
     branches = ()
