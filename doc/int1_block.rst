@@ -498,36 +498,36 @@ same figures, because the block is symmetric.
      - Output scale error (%)
      - Start-up (us)
    * - tt
-     - 87.12
-     - 0.232
-     - 1.19
-     - 71.40
-     - 0.05
-     - 0.59
-     - 1.96
+     - 87.16
+     - 0.206
+     - 0.99
+     - 71.41
+     - 0.07
+     - 0.58
+     - 2.94
    * - ss_hot
-     - 86.55
-     - 0.458
-     - 1.28
-     - 72.46
-     - 0.11
-     - 0.79
-     - 12.71
+     - 86.92
+     - 0.471
+     - 1.12
+     - 72.43
+     - 0.09
+     - 0.80
+     - 14.17
    * - ff_cold
-     - 87.37
-     - 0.111
-     - 1.24
-     - 70.20
-     - 0.01
-     - 0.67
+     - 87.24
+     - 0.129
+     - 0.88
+     - 70.23
+     - 0.05
+     - 0.63
      - 1.96
 
-Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at tt. They read up to 3.23 %, two of
-them past 2 %, with a mean of 0.99 % and a standard deviation of 0.69 %. The settling bench's reference
-reaches 3.160 I to 3.171 I, 0.9 % to 1.2 % short of 3.2 I, against 1.8 % to 2.0 % on the native pair of
-round one: the degenerated sinks leave less of the integrator's loss of design review W4. Start-up at ss_hot
-takes 12.7 us in place of 1.96 us, within row start_up's 20 us. The cause of the slower start at ss_hot has
-not been traced yet.
+Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at tt. They read up to 2.62 %, three of
+them past 2 %, with a mean of 0.97 % and a standard deviation of 0.65 %. The settling bench's reference
+reaches 3.157 I to 3.166 I, 1.1 % to 1.3 % short of 3.2 I, against 1.8 % to 2.0 % on the native pair of
+round one. Its least saturation margin at the end state is 0.139, 0.099 and 0.160 V at tt, ss_hot and ff_cold.
+Start-up at ss_hot takes 14.2 us in place of 1.96 us on the native pair, within row start_up's 20 us. The
+cause of the slower start at ss_hot has not been traced yet.
 
 ``bigcopier bench`` starts ngspice with the kit's HSPICE compatibility (``set ngbehavior=hsa``), as signoff
 does. Without it the settling bench read the state 0.03 % lower at ff_cold.

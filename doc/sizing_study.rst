@@ -222,22 +222,23 @@ Closure round two measured these levers.
   voltage. The common-mode diode stack, a tenth of a sink, sits on ``res_bias`` units of ten segments, and
   the trim sinks take their gate from a replica ref_n diode on the trim resistors, fed by a ref_p finger at
   vbp. The same round set the bias gates again by the headroom bench, so that every stage keeps 50 mV at
-  3.5 I at ss_hot and ss_cold (design review U2; the block document lists the changes). The common-mode
-  reference's native diodes are 1.0 um wide, about 0.19 V lower at ss_hot, and the conveyor has two units of
-  three 2 / 0.5 um fingers a side, so that the conveyor gains room and its pole moves up. The sinks' share
-  of the variance
-  falls from 45 % to 15 % at 60 kohm (sinks and their resistors, phase 1 at ff_cold), and settling at ss_hot
-  falls from 0.623 to about 0.46 %, mostly from the conveyor. A15 settles to 0.805 % at ff_hot_low, where the
-  low resistor corner and the fast native pair leave the sinks the least room; no row is read there.
-- The vbp capacitor (lever 2) was measured as a probe on A15's netlist with a 30 x 30 um ``cap_mim_m3_1``
-  (about 1.8 pF) from vbp to vdd: 70.29 against 70.20 dB at ff_cold and 72.58 against 72.46 dB at ss_hot.
-  The gate capacitance of the 34 PMOS fingers on vbp already filters the bias line below the copier's pole,
-  and 0.1 dB does not pay for 900 um2, so it is not kept.
-- PMOS degeneration (lever 2) was measured as a probe on A15's netlist with 79.4 um of ``res_high_po_0p35``
-  (80 kohm) under each bias_p and ref_p finger: 70.10 dB at ff_cold and 71.29 dB at tt, below A15, and the
-  headroom bench puts every PMOS source 175 mV in triode at ss_hot. The sources keep about 100 mV of room at
-  ss_hot, so a drop needs a smaller overdrive, and at γ = 0.56 a resistor is only about 1.1 times quieter
-  than the device per volt it takes. It is not kept.
+  3.5 I at ss_hot and ss_cold (design review U2; the block document lists the changes). The sinks and their
+  resistors carry 15 % of the variance at 60 kohm (phase 1 at ff_cold) in place of the sinks' 45 %, and the
+  noise at ff_cold rises to 69.51, 70.00 and 70.23 dB. Settling at ss_hot reads 0.47 % on all three, against
+  0.623 % on A7; the sinks and the bias changes were measured together, so the table does not tell their
+  parts apart. Like A7, A13 to A15 lose the state at ff_hot_low and the bench refuses that corner (A15 is
+  preloaded to 1.276 I in place of 1.35 I). There, at 3.0 V, 85 C and the fast process, the PMOS sources keep
+  9 mV and A15's common-mode sinks 6 mV at the 3.2 I end state. The rule of U2 is read at ss_hot and
+  ss_cold, and no row is read at ff_hot_low, but this is the corner a layout round must watch.
+- The vbp capacitor (lever 2) was measured as a probe on the frozen A15 with a 30 x 30 um ``cap_mim_m3_1``
+  (about 1.8 pF) from vbp to vdd: 70.33 against 70.23 dB at ff_cold, 72.57 against 72.43 dB at ss_hot and
+  71.53 against 71.41 dB at tt. The gate capacitance of the PMOS fingers on vbp already filters the bias line
+  below the copier's pole, and about 0.1 dB does not pay for 900 um2, so it is not kept.
+- PMOS degeneration (lever 2) was measured as a probe on the frozen A15 with 79.4 um of ``res_high_po_0p35``
+  (80 kohm) under each bias_p and ref_p finger: 70.17, 72.39 and 71.34 dB at ff_cold, ss_hot and tt, each
+  below A15, and the headroom bench puts every PMOS source about 107 mV in triode at ss_hot. The sources keep
+  about 150 mV of room at ss_hot, so a drop of 0.2 V needs a smaller overdrive, and at γ = 0.56 a resistor is
+  only about 1.1 times quieter than the device per volt it takes. It is not kept.
 - The degenerated pair with its state loss traced (lever 3), the C_s sweep (lever 5) and the PMOS memory
   pair (lever 6) belong to the settling step of round two and are not built yet.
 
@@ -250,7 +251,7 @@ The frozen design
 ``python3 -m bigcopier size --topology native_pair --freeze`` wrote attempt A7 into
 ``designs/int1_sky130.toml`` in round one. Round two froze A15 in its place, the best of the measured
 attempts by the worse relative shortfall of rows snr_thermal and settling_error: it meets row snr_thermal
-on the schematic (70.20 dB at ff_cold) and settles to 0.458 % at ss_hot, against 0.623 % for A7. The figures
+on the schematic (70.23 dB at ff_cold) and settles to 0.471 % at ss_hot, against 0.623 % for A7. The figures
 below are the tool's for the file. Its units, the native stacks and the two resistor units among them, pass
 DRC, LVS and extraction in ``signoff run``.
 
@@ -349,8 +350,13 @@ twin in phi2, the conveyor, and the noise of vbp and vbn, which DAC1 turns into 
 through the poles that the lines' gate capacitance sets. A source with a resistor R in its source lead has
 the density (sid + 4kT (gm + gmb)² R) / (1 + (gm + gmb) R)². Each phase's tracking copier samples the sum
 through its own pole G / (2π C_s), a flat density S giving S G / (4 C_s), and the SNR takes both phases. On
-A13 to A15 the tool is within 0.07 dB of the bench at tt, ss_hot and ff_cold, on the frozen A15 within 0.11
-dB (``signoff run``), and on A7 within 0.26 dB. Each group's share agrees with the bench's within 2 points
+A13 to A15 the tool is within 0.10 dB of the bench at tt, ss_hot and ff_cold, on the frozen A15 within
+0.09 dB (``signoff run``), on A1 within 0.09 dB and on A7 within 0.26 dB (the noise benches of ``bigcopier
+attempts``). A9 reads 0.35 to 0.40 dB. A8, whose leg resistors the tool takes at the tables' balanced point,
+reads 0.57 dB at tt, 0.59 dB at ss_hot and 0.64 dB at ss_cold, past the 0.5 dB the model is held to, and is
+left as a miss of round one's topology. The noise bench reads a total spectrum that is not finite on A8 at
+ff_cold and on A15 at ff_cold_slowpassive, where the kit's fully-on NMOS switch halves read nan, so those
+two runs give no figure. Each group's share agrees with the bench's within 2 points
 (``test_noise_groups_against_the_tool``). The tool takes the conveyor at its nominal 1.5 I, while the bench
 reads about 1.7 I, because the tails run about 5 % low at their drain voltage. Design review Q6 (C = C_s g_ms
 / G with the tables' G) costs no measurable error. The bench removes every generator's flicker part, because
