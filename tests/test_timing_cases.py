@@ -21,10 +21,10 @@ STARTUP_CASES = ("latch_in_phi2", "vbp_cascode_on_vcn")
 SUPPLY_CASES = ("latch_in_phi2_supply",)
 PEAK_LIMIT = 2.2
 
-# at zero input the delayed loop settles into a cycle of period 4 whose 16-period mean is exactly zero, so the
-# start-up bench does not see the delay; the supply bench's peak state at 0.85 I DC does
-MISSES = {"latch_in_phi2": "seen: start-up at 1.96 us at tt; the loop a period late cycles +, +, -, - at zero "
-                           "input, whose 16-period mean is zero"}
+# vbp_cascode_on_vcn puts back the gate of design review W1, which hung vcn from vbp; in native_sinks vcn comes
+# from a ref_pw mirror fed at vbn, so the block starts with it and the start-up bench cannot see the case
+MISSES = {"vbp_cascode_on_vcn": "seen: start-up at 2.45 us at tt on native_sinks, whose vcn no longer hangs from "
+                                "vbp, so the old gate does not stop the start"}
 
 
 def run_case(root, name):

@@ -129,7 +129,8 @@ def _projection(result):
 
 def table_lines(results):
     """The measured attempts table, bench figure first and the tool's beside it."""
-    header = ["Attempt", "Change", "SNR at ff_cold, bench / tool (dB)", "Least SNR, bench (dB)",
+    header = ["Attempt", "Change", "SNR at ff_cold, bench / tool (dB)", "SNR at ss_hot and tt, bench / tool (dB)",
+              "Least SNR, bench (dB)",
               "Settling at ss_hot, bench / tool", "Largest settling, bench",
               "Least saturation, bench (V), ss_hot / ss_cold", "Headroom, tool (V), ss_hot / ss_cold",
               "Supply at ff_cold, bench / tool (uA)", "C_s for 0.1 % at ss_hot (pF)",
@@ -153,7 +154,9 @@ def table_lines(results):
             return f"{figures['supply_ua']:.1f}" if "supply_ua" in figures else "not read"
 
         rows.append([result["label"], result["change"],
-                     f"{_snr_text(snr['ff_cold'])} / {predicted['ff_cold']['snr_db']:.2f}", f"{snr[least]:.2f} at {least}",
+                     f"{_snr_text(snr['ff_cold'])} / {predicted['ff_cold']['snr_db']:.2f}",
+                     ", ".join(f"{_snr_text(snr[corner])} / {predicted[corner]['snr_db']:.2f}" for corner in ("ss_hot", "tt")),
+                     f"{snr[least]:.2f} at {least}",
                      f"{_settling_text(settled['ss_hot'])} / {predicted['ss_hot']['settling_pct']:.3f} %",
                      f"{numbers[largest]:.3f} % at {largest}", f"{saturation('ss_hot')} / {saturation('ss_cold')}",
                      f"{predicted['ss_hot']['headroom_v']:+.3f} / {predicted['ss_cold']['headroom_v']:+.3f}",
