@@ -98,7 +98,7 @@ replica ``ref_n`` diode on the same resistors, fed by one ``ref_p`` finger at vb
 at every corner from the block's own reference.
 
 The bias gates of ``native_sinks`` are set so that every stage keeps 50 mV of V_DS - V_DSsat at the largest
-state of 3.5 I at ss_hot and ss_cold (design review U2, the headroom bench below).
+state of 3.5 I at ss_hot and ss_cold (round two's U2 in the design review, the headroom bench below).
 
 - ``vcp`` is one ``dio_cp`` diode (8 / 0.7 um) and ``vcp_res`` ``res_bias`` units below vdd at I / 2. Two
   diodes in series fell 0.44 V from ss_hot to ss_cold, and the resistor takes part of the drop without that

@@ -187,7 +187,7 @@ A1 to A9 were measured again with the reference diode under its cascode diodes a
 symmetric (design review W1 to W3). A8's noise bench at ff_cold reads a total spectrum that is not finite,
 because the kit's fully-on NMOS devices read nan and the new half of the bus short adds one more of them, and
 the table gives that run as refused. The last two columns quote each attempt at the storage that would settle
-ss_hot to 0.1 % (design review U1): a single pole's exponent ln(100 / error) goes as 1 / C_s, and the
+ss_hot to 0.1 % (round two's U1 in the design review): a single pole's exponent ln(100 / error) goes as 1 / C_s, and the
 measured SNR moves by 10 log10 of the storage ratio. A refused settling run is not projected.
 
 The levers were measured as follows.
@@ -222,7 +222,7 @@ Closure round two measured these levers.
   voltage. The common-mode diode stack, a tenth of a sink, sits on ``res_bias`` units of ten segments, and
   the trim sinks take their gate from a replica ref_n diode on the trim resistors, fed by a ref_p finger at
   vbp. The same round set the bias gates again by the headroom bench, so that every stage keeps 50 mV at
-  3.5 I at ss_hot and ss_cold (design review U2; the block document lists the changes). The sinks and their
+  3.5 I at ss_hot and ss_cold (round two's U2 in the design review; the block document lists the changes). The sinks and their
   resistors carry 15 % of the variance at 60 kohm (phase 1 at ff_cold) in place of the sinks' 45 %, and the
   noise at ff_cold rises to 69.51, 70.00 and 70.23 dB. Settling at ss_hot reads 0.47 % on all three, against
   0.623 % on A7; the sinks and the bias changes were measured together, so the table does not tell their
@@ -342,7 +342,7 @@ points there.
 
 The noise model of round one was eq 9.14's bracket with each term scaled by its device's γ. On the native
 pair it read 1.15 to 1.45 dB above the bench, because it had no term for the storage bus sinks, which carried
-45 % of the variance, while its conveyor term stood for a device the bench reads at 0.3 % (design review U5).
+45 % of the variance, while its conveyor term stood for a device the bench reads at 0.3 % (round two's U5 in the design review).
 The tool now adds every current noise density at the summing nodes and on the storage bus, each from the
 tables at its own current and size: the pairs of both copiers, the PMOS sources and their cascodes (the
 cascode's share reduced by gds / (gm + gmb + gds) of the source below), the bus sinks, DAC1 in phi1 and its
@@ -363,7 +363,7 @@ reads about 1.7 I, because the tails run about 5 % low at their drain voltage. D
 correlated double sampling removes it for the copiers. DAC1 reaches the summing nodes in phi1 only, so its
 flicker noise is not removed that way, and the bench does not count it (design review V7).
 
-The tool's headroom rule follows design review U2: the stacks are taken at the design file's largest state,
+The tool's headroom rule follows round two's U2 in the design review: the stacks are taken at the design file's largest state,
 the on device at (N + state) I / 2 and the off device at the rest, and the bus sinks' resistor drop at the
 corner's resistance lifts the tails where the off gate sits below it. The headroom bench measures the same
 rule on the netlist, device by device.
