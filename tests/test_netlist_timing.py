@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bigcopier.benches import header
+from bigcopier.benches import device_paths, header, subcircuits
 from bigcopier.corners import CORNERS
 from bigcopier.spice import read_raw, run_ngspice
 from helpers import ROOT, run_bigcopier
@@ -13,17 +13,19 @@ GAP = 10e-9
 EDGE = 1e-9
 INPUT = 1.5e-6
 PERIODS = 3
-DEVICE = {"p": "msky130_fd_pr__pfet_g5v0d10v5"}
 SWITCHES = {"input": ("xin_gate_p", "xin_dump_p"), "dac": ("xdac_gate_p", "xdac_dump")}
 
 
-def drain(name):
-    return f"@m.xdut.{name}.xm1.{DEVICE['p']}[id]"
+def finger_paths(netlist_text, name):
+    """ngspice paths of every finger of a switch instance, whose unit may have more than one."""
+    cells = subcircuits(netlist_text)
+    cell = next(cell for instance, _, cell in cells["int1"] if instance == name)
+    return device_paths(cells, name, cell)
 
 
-def saved(name):
-    """ngspice writes a saved device current as i(@...)."""
-    return f"i({drain(name)})"
+def current(vectors, paths):
+    """A switch's drain current, the sum of its fingers'; ngspice writes a saved device current as i(@...)."""
+    return sum(vectors[f"i({path}[id])"] for path in paths)
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +33,8 @@ def timing_run(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     result = run_bigcopier("compile", ROOT / "designs" / "int1_sky130.toml", "--build", build)
     assert result.returncode == 0, result.stderr
+    netlist = (build / "sky130" / "spice" / "int1.spice").read_text()
+    paths = {name: finger_paths(netlist, name) for pair in SWITCHES.values() for name in pair}
     folder = tmp_path_factory.mktemp("timing")
     period = 2 * HALF
     start = 200e-9
@@ -42,12 +46,14 @@ def timing_run(tmp_path_factory):
             f"vphi1 phi1 0 pulse(0 {{vdd}} {start} {EDGE} {EDGE} {HALF - GAP - EDGE} {period})",
             f"vphi2 phi2 0 pulse(0 {{vdd}} {start + HALF} {EDGE} {EDGE} {HALF - GAP - EDGE} {period})",
             ".control", "set num_threads=1", "set filetype=binary",
-            "save v(phi1) v(phi2) i(vop) i(von) " + " ".join(drain(name) for pair in SWITCHES.values() for name in pair),
+            "save v(phi1) v(phi2) i(vop) i(von) " + " ".join(f"{path}[id]" for group in paths.values() for path in group),
             f"tran 0.5n {start + PERIODS * period} 0 2n", "write timing.raw", ".endc", ".end"]
     (folder / "timing.sp").write_text("\n".join(deck) + "\n")
     print(f"running the timing transient in {folder}")
     run_ngspice(folder / "timing.sp")
     vectors = read_raw(folder / "timing.raw")
+    for name, group in paths.items():
+        vectors[name] = current(vectors, group)
     return vectors, start, period
 
 
@@ -72,8 +78,8 @@ def test_summing_nodes_get_the_current_in_phi1_only(timing_run, path):
     phi2 = windows(start, period, HALF + 100e-9, 120e-9)
     gap = windows(start, period, period - GAP + 3e-9, 4e-9)
     for label, spans, into_gate in (("phi1", phi1, True), ("phi2", phi2, False), ("gap", gap, False)):
-        through_gate = np.abs(mean_in(vectors, saved(gate), spans))
-        through_dump = np.abs(mean_in(vectors, saved(dump), spans))
+        through_gate = np.abs(mean_in(vectors, gate, spans))
+        through_dump = np.abs(mean_in(vectors, dump, spans))
         print(f"  {label}: gate {through_gate * 1e6} uA, dump {through_dump * 1e6} uA")
         on, off = (through_gate, through_dump) if into_gate else (through_dump, through_gate)
         assert np.all(on > 0.9 * expected)
@@ -82,8 +88,9 @@ def test_summing_nodes_get_the_current_in_phi1_only(timing_run, path):
 
 # the symmetric short of the storage bus kicks both sides at phi1's rise, so the held output settles within about
 # 100 ns in place of 40 ns (design review W3)
-@pytest.mark.xfail(reason="seen: 6.27 nA of spread in period 2 at tt, 0.20 % of the step; the kick at phi1's rise "
-                          "lasts about 100 ns since the storage bus short is symmetric")
+@pytest.mark.xfail(reason="seen: 5.22 nA of spread in period 1 at tt on the frozen A15, 0.16 % of the step (6.27 nA "
+                          "and 0.20 % in period 2 on the native pair); the kick at phi1's rise lasts about 100 ns "
+                          "since the storage bus short is symmetric")
 def test_outputs_hold_from_the_end_of_phi2_through_phi1(timing_run):
     vectors, start, period = timing_run
     output = vectors["i(vop)"] - vectors["i(von)"]
