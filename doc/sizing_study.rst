@@ -333,10 +333,12 @@ The tool first modelled settling as a single pole at the slope of the pair holdi
 bench that gave an exponent ln(100 / error) 30 to 36 % short at the three corners, because the pair's slope
 only falls to its end value near the end of the step. The tool now integrates the step along the pair's
 large-signal current from the tables, and on the folded pair the exponents agree within 12 %. On the native
-pair they agree within 5 % at tt and ss_hot, where the row binds, and differ by 41 % at ff_cold, where the
-conveyor, the common-mode loop and the stack's inner nodes, none of which are in the model, set the end of
-the step. An ideal 0.085 I more into each summing node, which gives the conveyor back the current it lost
-with W2, brings ff_cold back to 0.064 %. The reviewer of the benches also found the bench's response crossing
+pair of round one they agreed within 5 % at tt and ss_hot, where the row binds, and differed by 41 % at
+ff_cold, where the conveyor, the common-mode loop and the stack's inner nodes, none of which are in the model,
+set the end of the step. An ideal 0.085 I more into each summing node, which gives the conveyor back the
+current it lost with W2, brought ff_cold back to 0.064 % there. On the frozen A15 the exponents agree within
+8 % at tt and 2 % at ss_hot and differ by 36 % at ff_cold (0.129 % on the bench against 0.012 % from the
+tool). The reviewer of the benches also found the bench's response crossing
 zero near the end of the window at ff_cold (design review V4), so a single sample carries about 0.02
 points there.
 

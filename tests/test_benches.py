@@ -58,7 +58,8 @@ def bench_result(runs, bench, corner):
 FOLDED = CASES / "folded_pair.toml"
 
 # the frozen native pair misses these agreements; the sizing study gives the figures and the reasons
-SETTLING_MISS = pytest.mark.xfail(reason="seen: exponent ratio 1.412 at ff_cold on the native pair; the large-signal "
+SETTLING_MISS = pytest.mark.xfail(reason="seen: exponent ratio 1.36 at ff_cold on the frozen A15 (1.412 on the native "
+                                         "pair); the large-signal "
                                          "model leaves out the conveyor, the common-mode loop and the stack's inner "
                                          "nodes, and the conveyor's current sets ff_cold (design review W2)")
 
