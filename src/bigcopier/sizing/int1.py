@@ -277,8 +277,8 @@ def evaluate(design, corner):
     # node only where the off device's gate sits low, as in a native pair.
     tail_saturation = saturated("tail", N)
     bus = design.bus
-    sink_units = N / 2 * bus.conveyor_loads / bus.loads + 0.5 - 0.5 * bus.trims
-    sink_drop = max(resistance(bus.sink_ohm, info) * sink_units / bus.sinks, resistance(bus.trim_ohm, info) * 0.5) * I
+    sink_drop = max(resistance(bus.sink_ohm, info) * sink_units(bus) / bus.sinks,
+                    resistance(bus.trim_ohm, info) * TRIM_UNITS) * I
     sink_saturation = dv["dv_b"] + SATURATION_MARGIN if variant.z_current else tail_saturation + sink_drop
     lift = max(0.0, sink_saturation - tail_saturation - rise - float(off["vgs"]))
     bottom = [("tail", tail_saturation), ("tail lift for the bus sinks", lift), ("tail rise at the state", rise),
@@ -326,6 +326,16 @@ def evaluate(design, corner):
     }
 
 
+# Current of each trim sink in I
+TRIM_UNITS = 0.5
+
+
+def sink_units(bus):
+    """Current of a side's common-mode sinks in I: the conveyor's current, which carries DAC1's common mode of
+    I / 2 on top of its source, less the trim sinks'."""
+    return N / 2 * bus.conveyor_loads / bus.loads + 0.5 - TRIM_UNITS * bus.trims
+
+
 def kt_of(info):
     return chapter.BOLTZMANN * (info.temp + chapter.KELVIN)
 
@@ -365,12 +375,8 @@ def noise_parts(design, corner, ops, degeneration):
         sources.append(noise.Part("source", count, float(cascode["sid"]), float(cascode["gm"]),
                                   gain=noise.cascode_gain(below, float(cascode["gm"]), float(cascode["gmb"]))))
 
-    # storage bus sinks: the trims at I / 2 a unit, the common-mode sinks the rest of the conveyor's current,
-    # which carries DAC1's common mode of I / 2 on top of its source
-    trim_units = 0.5 * bus.trims
-    sink_units = conveyor_units + 0.5 - trim_units
-    sinks = [part("sink", "tail", bus.trim, 0.5, 2 * bus.trims, resistance(bus.trim_ohm, info)),
-             part("sink", "tail", bus.sink, sink_units / bus.sinks, 2 * bus.sinks, resistance(bus.sink_ohm, info))]
+    sinks = [part("sink", "tail", bus.trim, TRIM_UNITS, 2 * bus.trims, resistance(bus.trim_ohm, info)),
+             part("sink", "tail", bus.sink, sink_units(bus) / bus.sinks, 2 * bus.sinks, resistance(bus.sink_ohm, info))]
 
     # the conveyor's own channel noise returns mostly through its source, which sees only cascoded branches
     conveyor = ops["conveyor"]

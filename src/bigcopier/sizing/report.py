@@ -232,10 +232,10 @@ def bus_from_file(design, units):
     """The devices of the noise sum that the search does not size, read from a design file."""
     counts = design.counts
 
+    # a stacked unit is read as one device of the stack's whole length
     def size(name):
         unit = units[name]
-        return Size(unit.l * 1e-6, unit.fingers * unit.stack) if unit.stack == 1 else Size(unit.l * unit.stack * 1e-6,
-                                                                                         unit.fingers)
+        return Size(unit.l * unit.stack * 1e-6, unit.fingers)
 
     sink_ohm = trim_ohm = 0.0
     if "res_sink" in units:
@@ -268,11 +268,11 @@ def bus_from_file(design, units):
         branches += (("PMOS cascode bias", 0.5 - BRANCHES["PMOS cascode bias"]),)
     if "vcn_mirror" in counts:
         branches += (("NMOS cascode bias", 0.1 * (1 + counts["vcn_mirror"]) - BRANCHES["NMOS cascode bias"]),)
-    return Bus(bias_branches=branches, sink=size("bias_n"), sinks=counts["cmr_sink"], trim=size("ref_n"), trims=counts["sink_trim"],
+    return Bus(sink=size("bias_n"), sinks=counts["cmr_sink"], trim=size("ref_n"), trims=counts["sink_trim"],
                sink_ohm=sink_ohm, trim_ohm=trim_ohm, reference_n=size("ref_n"), reference_p=size("ref_p"),
                reference=size("bias_n"), references=counts["reference"], diode_p=counts["ref_diode_p"],
                loads=counts["load"], conveyor_loads=counts["conv_load"], dac=counts["dac_source"],
-               twin=counts["twin"], vbp_fingers=vbp, vbn_fingers=vbn)
+               twin=counts["twin"], vbp_fingers=vbp, vbn_fingers=vbn, bias_branches=branches)
 
 
 def write(path, text):
