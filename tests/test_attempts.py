@@ -1,9 +1,11 @@
 # Projection of a measured attempt to the storage that settles ss_hot to 0.1 %
 
+import json
 import math
 
 import pytest
 
+from bigcopier.sizing import attempts
 from bigcopier.sizing.attempts import projected_snr, settled_storage
 
 
@@ -35,3 +37,52 @@ def test_projected_snr_follows_the_storage():
     print(f"70 dB at 1.2 pF is {value:.4f} dB at 0.8 pF, hand {70 + 10 * math.log10(2 / 3):.4f} dB")
     assert value == pytest.approx(70 + 10 * math.log10(2 / 3), abs=1e-9)
     assert projected_snr(70.0, 1e-12, 2e-12) > 70.0
+
+
+def measured_figures(ss_hot, ff_cold):
+    corners = {corner: {"noise": {}, "settling": {}} for corner in attempts.CORNERS}
+    corners["ss_hot"]["noise"]["transconductance1_us"] = ss_hot
+    corners["ff_cold"]["noise"]["transconductance1_us"] = ff_cold
+    return corners
+
+
+@pytest.mark.parametrize("ss_hot, ff_cold, text", [(37.0, 55.8, "37.0 / 55.8, 1.508"),
+                                                    (55.8, 37.0, "55.8 / 37.0, 0.663")])
+def test_slope_columns_keep_their_corners(ss_hot, ff_cold, text):
+    value = attempts._slopes(measured_figures(ss_hot, ff_cold))
+    print(f"G {ss_hot} uS at ss_hot and {ff_cold} uS at ff_cold read as {value}")
+    assert value == text
+
+
+def test_slope_columns_without_a_figure():
+    corners = measured_figures(37.0, 55.8)
+    del corners["ff_cold"]["noise"]["transconductance1_us"]
+    assert attempts._slopes(corners) == "not read"
+
+
+def test_saved_figures_must_exist_and_be_whole(tmp_path, monkeypatch):
+    monkeypatch.setattr(attempts, "ROOT", tmp_path)
+    print("reading saved figures that are missing, garbled and short of a corner")
+    with pytest.raises(FileNotFoundError):
+        attempts.saved("native_pair", "A7", "attempts")
+    folder = tmp_path / "attempts" / "native_pair"
+    folder.mkdir(parents=True)
+    (folder / attempts.FIGURES).write_text("{not json")
+    with pytest.raises(json.JSONDecodeError):
+        attempts.saved("native_pair", "A7", "attempts")
+    whole = {"name": "native_pair", "measured": measured_figures(37.0, 55.8),
+             "predicted": {corner: {} for corner in attempts.CORNERS}}
+    (folder / attempts.FIGURES).write_text(json.dumps(whole))
+    assert attempts.saved("native_pair", "A7", "attempts")["name"] == "native_pair"
+    del whole["predicted"]["ff_hot_low"]
+    (folder / attempts.FIGURES).write_text(json.dumps(whole))
+    with pytest.raises(ValueError):
+        attempts.saved("native_pair", "A7", "attempts")
+    (folder / attempts.FIGURES).write_text(json.dumps(dict(whole, name="native_legs")))
+    with pytest.raises(ValueError):
+        attempts.saved("native_pair", "A7", "attempts")
+
+
+def test_only_refuses_an_unknown_attempt(tmp_path):
+    with pytest.raises(ValueError, match="A99"):
+        attempts.run(out=tmp_path, only=["A99"], progress=lambda text: None)

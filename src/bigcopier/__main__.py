@@ -160,7 +160,7 @@ def bench_command(args):
 def attempts_command(args):
     from bigcopier.sizing.attempts import run
 
-    path, results = run(args.out, args.jobs)
+    path, results = run(args.out, args.jobs, only=args.only)
     for result in results:
         for corner, values in result["measured"].items():
             settling = values["settling"]
@@ -260,6 +260,9 @@ def main(argv=None):
     attempts_parser = commands.add_parser("attempts", help="measure every attempt of designs/attempts on the benches")
     attempts_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
     attempts_parser.add_argument("--jobs", type=int, help="bench runs at once (default: the cores)")
+    attempts_parser.add_argument("--only", nargs="*", metavar="LABEL",
+                                 help="measure only these attempts (such as A15), or none, and read the others from "
+                                      "their saved figures")
     attempts_parser.set_defaults(run=attempts_command)
 
     figure_parser = commands.add_parser("bench-figure", help="plot the settling bench's states at a corner")

@@ -57,6 +57,7 @@ You need these commands, run from the top of the repository.
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
 | `PYTHONPATH=src python3 -m bigcopier attempts` | Measures every design file of `designs/attempts/` on the settling and noise benches at six corners and crossings and writes `doc/sizing_measured.inc` (about 4 minutes on 8 cores) |
+| `PYTHONPATH=src python3 -m bigcopier attempts --only A16` | Measures only the named attempts and writes the table with the others' figures as their last measurement saved them in `build/attempts/<name>/figures.json` |
 | `PYTHONPATH=src python3 -m bigcopier bench settling --corner ss_cold` | Runs one bench of `benches/sky130/` (settling, noise, supply, mirror, startup or headroom) at a corner or crossing in `build/bench/` and prints its figures |
 
 After `make`, the device tables are in `build/tables/` and the loop study in `build/loop/`. The block
