@@ -172,6 +172,20 @@ def attempts_command(args):
     print(f"attempts: {path}")
 
 
+def sweep_command(args):
+    from bigcopier.sizing import sweep
+
+    if args.figures:
+        stored = sweep.load(args.figures)
+        if stored["design"] != args.design or [point["mim_pf"] for point in stored["points"]] != args.pf:
+            raise sweep.SweepError(f"{args.figures} holds {sweep.command_text(stored['design'], [point['mim_pf'] for point in stored['points']])}, not this sweep")
+        table, figure = sweep.write(stored, args.out)
+    else:
+        table, figure, _ = sweep.run(args.design, args.pf, args.out, args.jobs, args.build, args.tables)
+    print(f"cs-sweep: {table}")
+    print(f"cs-sweep: {figure}")
+
+
 def bench_figure_command(args):
     from bigcopier.benches import settling_figure
 
@@ -262,6 +276,19 @@ def main(argv=None):
     attempts_parser.add_argument("--jobs", type=int, help="bench runs at once (default: the cores)")
     attempts_parser.set_defaults(run=attempts_command)
 
+    sweep_parser = commands.add_parser("cs-sweep", help="run the settling and noise benches of a design file at "
+                                       "several MIM storage values and write its table and figure")
+    sweep_parser.add_argument("design", help="design file, such as designs/int1_sky130.toml")
+    sweep_parser.add_argument("--pf", type=float, nargs="+", required=True,
+                              help="MIM values of OTA1 in pF; the design file's own must be one of them")
+    sweep_parser.add_argument("--out", default="doc", help="document folder (default: doc)")
+    sweep_parser.add_argument("--jobs", type=int, help="bench runs at once (default: the cores)")
+    sweep_parser.add_argument("--build", default="build/sweep", help="build folder (default: build/sweep)")
+    sweep_parser.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
+    sweep_parser.add_argument("--figures", help="stored figures of an earlier sweep (cs_sweep.json in its build "
+                                                "folder) to write the table and figure from, without the benches")
+    sweep_parser.set_defaults(run=sweep_command)
+
     figure_parser = commands.add_parser("bench-figure", help="plot the settling bench's states at a corner")
     figure_parser.add_argument("--corner", default="ss_hot")
     figure_parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -301,11 +328,12 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     from bigcopier.loop import LoopError
+    from bigcopier.sizing.sweep import SweepError
     from bigcopier.tables import TableError
 
     try:
         args.run(args)
-    except (DesignError, TableError, SimulationError, KitError, CornerError, LoopError) as error:
+    except (DesignError, TableError, SimulationError, KitError, CornerError, LoopError, SweepError) as error:
         print(f"bigcopier: error: {error}", file=sys.stderr)
         return 1
     return 0

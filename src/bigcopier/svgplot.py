@@ -72,3 +72,41 @@ def plot(series, title, x_label, y_label, command, x_log=False, y_log=False, x_l
         x_ticks=[{"position": round(x_axis(tick), 1), "label": _label(tick)} for tick in x_axis.ticks],
         y_ticks=[{"position": round(y_axis(tick), 1), "label": _label(tick)} for tick in y_axis.ticks],
     )
+
+
+def panels(panels, title, x_label, command, x_log=False, note=None, width=640, panel_height=300):
+    """Panels over one x axis, stacked in one SVG. Each panel is a dict with y_label, y_log, legend (upper right,
+    upper left, lower right or lower left) and series of (label, x, y, style), where style is line, points, dashed
+    or ring."""
+    left, right, top = 70, width - 20, 34
+    gap, footer = 44, 60 + (16 if note else 0)
+    height = top + len(panels) * panel_height + (len(panels) - 1) * gap + footer
+    every_x = [np.asarray(x, dtype=float) for panel in panels for _, x, _, _ in panel["series"]]
+    x_axis = Axis(np.concatenate(every_x), x_log, left, right)
+    rendered = []
+    for index, panel in enumerate(panels):
+        panel_top = top + index * (panel_height + gap)
+        panel_bottom = panel_top + panel_height
+        every_y = [np.asarray(y, dtype=float) for _, _, y, _ in panel["series"]]
+        y_axis = Axis(np.concatenate(every_y), panel.get("y_log", False), panel_bottom, panel_top)
+        series = []
+        for number, (label, xs, ys, style) in enumerate(panel["series"]):
+            if style not in ("line", "points", "dashed", "ring"):
+                raise ValueError(f"unknown series style {style!r}")
+            inside = [(round(x_axis(x), 1), round(y_axis(y), 1)) for x, y in zip(xs, ys)
+                      if x_axis.inside(x) and y_axis.inside(y)]
+            color = "#000000" if style == "ring" else COLORS[number % len(COLORS)]
+            series.append({"label": label, "style": style, "color": color, "points": inside,
+                           "polyline": " ".join(f"{x},{y}" for x, y in inside)})
+        legend = panel.get("legend", "upper right")
+        legend_x = left + 12 if legend.endswith("left") else right - 190
+        legend_y = panel_top + 16 if legend.startswith("upper") else panel_bottom - 10 - 18 * (len(series) - 1)
+        rendered.append({
+            "legend_x": legend_x, "legend_y": legend_y, "top": panel_top, "bottom": panel_bottom, "y_label": panel["y_label"], "series": series,
+            "y_ticks": [{"position": round(y_axis(tick), 1), "label": _label(tick)} for tick in y_axis.ticks],
+        })
+    return TEMPLATES.get_template("panels.svg.j2").render(
+        width=width, height=height, left=left, right=right, title=title, x_label=x_label, command=command,
+        note=note, panels=rendered,
+        x_ticks=[{"position": round(x_axis(tick), 1), "label": _label(tick)} for tick in x_axis.ticks],
+    )
