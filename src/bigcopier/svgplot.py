@@ -77,7 +77,8 @@ def plot(series, title, x_label, y_label, command, x_log=False, y_log=False, x_l
 def panels(panels, title, x_label, command, x_log=False, note=None, width=640, panel_height=300):
     """Panels over one x axis, stacked in one SVG. Each panel is a dict with y_label, y_log, legend (upper right,
     upper left, lower right or lower left) and series of (label, x, y, style), where style is line, points, dashed
-    or ring."""
+    or ring. XML comments must not hold a double hyphen, so the opening comment names the command without its
+    options, and the description and the footer give it whole."""
     left, right, top = 70, width - 20, 34
     gap, footer = 44, 60 + (16 if note else 0)
     height = top + len(panels) * panel_height + (len(panels) - 1) * gap + footer
