@@ -33,6 +33,8 @@ ATTEMPTS = [
      "again (round two, lever 1)", "degenerated sinks of rhigh poly on sg13_hv devices"),
     ("A14", "native_sinks_40k", "A13 with 40 kohm under each common-mode sink (lever 1)", "as A13"),
     ("A15", "native_sinks_60k", "A13 with 60 kohm under each common-mode sink (lever 1)", "as A13"),
+    ("A20", "native_sinks_balanced", "A15 with 0.86 pF of MIM in place of 1.069 pF, where the storage sweep's settling "
+     "errors at ss_hot and ff_cold pass through zero (lever 5)", "as A13"),
 ]
 
 # each measurement is saved beside its build, so that the table can be written again without the benches
