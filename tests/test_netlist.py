@@ -340,16 +340,28 @@ def test_probe_lines_refuse_a_netlist_without_the_devices(netlist, drop, message
 
 
 @pytest.mark.parametrize("name", ["folded_pair", "native_pair", "native_legs", "native_split", "native_sinks_20k",
-                                  "native_sinks_40k", "native_sinks_60k"])
+                                  "native_sinks_40k", "native_sinks_60k", "sinks_legs_1", "sinks_legs_2",
+                                  "sinks_split_1"])
 def test_attempt_design_files_compile(tmp_path, name):
     print(f"checking that the design file of attempt {name} compiles into its topology's netlist")
     design = ROOT / "designs" / "attempts" / f"{name}.toml"
     text = compile_block(design, tmp_path / "build").read_text()
-    assert load_design(design).topology.name == name.rsplit("_", 1)[0] if name.startswith("native_sinks") \
-        else load_design(design).topology.name == name
-    if name.startswith("native_sinks"):
+    numbered = name.startswith(("native_sinks", "sinks_"))
+    assert load_design(design).topology.name == (name.rsplit("_", 1)[0] if numbered else name)
+    if numbered:
         assert "int1_res_sink" in text and "int1_res_bias" in text and "int1_sw_dac" in text
-    if name in ("native_legs", "native_split"):
+    if name in ("native_legs", "native_split") or name.startswith("sinks_"):
         assert "int1_res_leg" in text and "sky130_fd_pr__res_high_po_0p35" in text
+    if name.startswith("sinks_"):
+        rows = block_instances(tmp_path / "build" / "sky130" / "spice" / "int1.spice")
+        legs = [row for row in rows if row[2] == "int1_res_leg"]
+        lift = [row for row in legs if row[0].startswith("Xrbias_vcm")]
+        counts = load_design(design).counts
+        print(f"  {len(legs)} res_leg instances, {len(lift)} under the common-mode reference")
+        assert len(lift) == counts["cm_res"]
+        if name.startswith("sinks_legs"):
+            assert len(legs) - len(lift) == 4 * counts["pair"] + 2 * counts["ota3_pair"]
+        else:
+            assert len(legs) - len(lift) == 4
     if name.startswith("native"):
         assert "sky130_fd_pr__nfet_03v3_nvt" in text

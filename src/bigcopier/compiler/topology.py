@@ -157,6 +157,34 @@ NATIVE_SINKS = dataclasses.replace(
                vcn_mirror="ref_pw fingers that feed the NMOS cascode gate's diodes"),
 )
 
+
+def _degenerated_sink_units():
+    units = _sink_units()
+    units["res_leg"] = {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 10.16, "fingers": 4}
+    return units
+
+
+# native_sinks with a res_leg under each memory unit, and res_leg units under the common-mode reference that
+# lift the storage bus by the legs' drop at balance
+SINKS_LEGS = dataclasses.replace(
+    NATIVE_SINKS,
+    name="sinks_legs",
+    units=_degenerated_sink_units(),
+    template="int1_sinks_legs.spice.j2",
+    counts=dict(NATIVE_SINKS.counts, cm_res=4),
+    notes=dict(NATIVE_SINKS.notes, cm_res="res_leg units in series under the common-mode reference"),
+    levers={"memory": "native", "loop_gain": 1.0},
+)
+
+# native_sinks with split tails and one res_leg between each pair's sources
+SINKS_SPLIT = dataclasses.replace(
+    SINKS_LEGS,
+    name="sinks_split",
+    template="int1_sinks_split.spice.j2",
+    levers={"memory": "native", "tails": "split", "loop_gain": 1.0},
+)
+
 TOPOLOGIES = {topology.name: topology
-              for topology in (FOLDED_PAIR, NATIVE_PAIR, NATIVE_LEGS, NATIVE_SPLIT, NATIVE_SINKS)}
+              for topology in (FOLDED_PAIR, NATIVE_PAIR, NATIVE_LEGS, NATIVE_SPLIT, NATIVE_SINKS, SINKS_LEGS,
+                               SINKS_SPLIT)}
 DEFAULT = FOLDED_PAIR.name

@@ -32,6 +32,12 @@ ATTEMPTS = [
      "again (round two, lever 1)", "degenerated sinks of rhigh poly on sg13_hv devices"),
     ("A14", "native_sinks_40k", "A13 with 40 kohm under each common-mode sink (lever 1)", "as A13"),
     ("A15", "native_sinks_60k", "A13 with 60 kohm under each common-mode sink (lever 1)", "as A13"),
+    ("A16", "sinks_legs_1", "A15 with a res_leg under each memory unit, gm R = 1, and the storage bus lifted by the "
+     "legs' drop through res_leg units under the common-mode reference (round two, lever 3)",
+     "leg resistors of rhigh poly on sg13_hv pairs, whose gate voltage leaves no room to lift the storage bus"),
+    ("A17", "sinks_legs_2", "A16 with legs of gm R = 2 (lever 3)", "as A16"),
+    ("A18", "sinks_split_1", "A15 with split tails and one res_leg between the sources, gm R = 1, the storage bus "
+     "lifted by about 0.1 V (lever 3)", "as A16, with split tails"),
 ]
 
 # Settling error that the storage is projected to (row settling_error)
