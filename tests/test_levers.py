@@ -71,23 +71,39 @@ def test_split_tail_noise_at_t1(frozen):
 
 
 def test_split_tail_drop_in_the_stack(frozen, corners):
-    print("checking the N I R drop of split tails in the storage node stack at tt")
+    print("checking the resistor drops of split and single tails at the stacked state in the storage node stack")
     nominal = 40e3
     plain = int1.evaluate(frozen, corners["tt"])
     split = int1.evaluate(int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state, frozen.step,
                                       frozen.gap, nominal, int1.Variant(tails="split")), corners["tt"])
+    single = int1.evaluate(int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state, frozen.step,
+                                       frozen.gap, nominal), corners["tt"])
     terms = dict(split["stacks"]["storage node"]["terms"])
+    legs = dict(single["stacks"]["storage node"]["terms"])
 
-    # poly at 27 C: 40 kohm (1 + 0.514e-3 (-3) + 0.122e-5 * 9), carrying N I = 20 uA
+    # poly at 27 C: 40 kohm (1 + 0.514e-3 (-3) + 0.122e-5 * 9). The split resistor of 80 kohm carries state I / 2,
+    # the on side's leg (N + state) I / 2.
     resistance = nominal * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)
-    print(f"  resistor term {terms['resistor']:.4f} V, hand {20e-6 * resistance:.4f} V")
-    assert terms["resistor"] == pytest.approx(20e-6 * resistance, rel=1e-6)
+    split_hand = frozen.state * 5e-6 * resistance
+    legs_hand = (4 + frozen.state) / 2 * 5e-6 * resistance
+    print(f"  split: resistor term {terms['resistor']:.4f} V, hand {split_hand:.4f} V; single: "
+          f"{legs['resistor']:.4f} V, hand {legs_hand:.4f} V")
+    assert terms["resistor"] == pytest.approx(split_hand, rel=1e-6)
+    assert legs["resistor"] == pytest.approx(legs_hand, rel=1e-6)
     assert split["stacks"]["storage node"]["total"] > plain["stacks"]["storage node"]["total"]
+    assert dict(plain["stacks"]["storage node"]["terms"])["resistor"] == 0
 
     # the split tails only add noise
-    legs = int1.evaluate(int1.Design(frozen.sizes, frozen.c_mim, frozen.c_mim_ota2, frozen.state, frozen.step,
-                                     frozen.gap, nominal), corners["tt"])
-    assert split["noise"]["OTA1"]["pair"] > legs["noise"]["OTA1"]["pair"]
+    assert split["noise"]["OTA1"]["pair"] > single["noise"]["OTA1"]["pair"]
+
+
+@pytest.mark.parametrize("tails", ["single", "split"])
+def test_resistor_drop_grows_with_the_state(tails):
+    print(f"checking that the {tails} tails' drop grows with the state and vanishes without a resistor")
+    low, high = int1.resistor_drop(3.4, 1e4, tails), int1.resistor_drop(3.6, 1e4, tails)
+    assert high > low > 0
+    assert int1.resistor_drop(3.5, 0.0, tails) == 0
+
 
 
 @pytest.mark.parametrize("corner", ["ff_cold", "ss_hot"])

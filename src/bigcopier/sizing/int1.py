@@ -282,7 +282,7 @@ def evaluate(design, corner):
     sink_saturation = dv["dv_b"] + SATURATION_MARGIN if variant.z_current else tail_saturation + sink_drop
     lift = max(0.0, sink_saturation - tail_saturation - rise - float(off["vgs"]))
     bottom = [("tail", tail_saturation), ("tail lift for the bus sinks", lift), ("tail rise at the state", rise),
-              ("resistor", N * I * degeneration)]
+              ("resistor", resistor_drop(design.state, degeneration, variant.tails))]
     top = [("PMOS cascode", saturated("pcascode", N / 2)), ("PMOS source", saturated("psource", N / 2))]
     if variant.z_current:
         storage_top = [("Z cascode", saturated("pcascode", N / 2)), ("Z source", saturated("psource", N / 2))]
@@ -324,6 +324,15 @@ def evaluate(design, corner):
         "conveyor_margin": conveyor_bias / side_current - 1, "temp": info.temp, "vdd": info.vdd,
         "state_margin": (N - design.state) / N, "z_margin": z_margin,
     }
+
+
+def resistor_drop(state, degeneration, tails="single"):
+    """Drop of the pair's poly between its tail node and the on device's source at a state in I. Single tails
+    carry the on side's (N + state) I / 2 through the leg of degeneration ohms; split tails carry state I / 2
+    through the resistor of twice that between the sides' sources."""
+    if tails == "split":
+        return state * I * degeneration
+    return (N + state) / 2 * I * degeneration
 
 
 # Current of each trim sink in I

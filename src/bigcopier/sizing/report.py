@@ -214,8 +214,28 @@ def design_from_file(design):
                               "device, so its unit cannot be stacked")
         sizes[role] = Size(unit.l * 1e-6, unit.fingers * design.counts[key])
     sizing = design.sizing
+    check_degeneration(design, units, variant, sizing["degeneration_ohm"])
     return Design(sizes, sizing["c_mim_pf"] * 1e-12, sizing["c_mim_ota2_pf"] * 1e-12, sizing["state"], sizing["step"],
                   sizing["gap_ns"] * 1e-9, sizing["degeneration_ohm"], variant, bus_from_file(design, units))
+
+
+# The sizing table's degeneration may differ this much from its res_leg units' nominal resistance
+DEGENERATION_TOLERANCE = 0.02
+
+
+def check_degeneration(design, units, variant, degeneration):
+    """Stop unless degeneration_ohm is the resistance per side that the res_leg units give: a leg under each of
+    count.pair memory units a side, or for split tails half of the resistor between the sources."""
+    if "res_leg" not in units:
+        if degeneration:
+            raise DesignError(f"{design.path}: sizing.degeneration_ohm = {degeneration:g}, but topology "
+                              f"{design.topology.name} has no res_leg unit")
+        return
+    each = unit_resistance(units["res_leg"], design.kit)
+    expected = each / 2 if variant.tails == "split" else each / design.counts["pair"]
+    if abs(degeneration - expected) > DEGENERATION_TOLERANCE * expected:
+        raise DesignError(f"{design.path}: sizing.degeneration_ohm = {degeneration:g}, but the res_leg units give "
+                          f"{expected:.0f} ohm per side, more than {100 * DEGENERATION_TOLERANCE:g} % apart")
 
 
 def unit_resistance(unit, kit):
