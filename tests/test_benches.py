@@ -57,11 +57,16 @@ def bench_result(runs, bench, corner):
 # pair
 FOLDED = CASES / "folded_pair.toml"
 
-# the frozen native pair misses these agreements; the sizing study gives the figures and the reasons
-SETTLING_MISS = pytest.mark.xfail(reason="seen: exponent ratio 1.36 at ff_cold on the frozen A15 (1.412 on the native "
-                                         "pair); the large-signal "
-                                         "model leaves out the conveyor, the common-mode loop and the stack's inner "
-                                         "nodes, and the conveyor's current sets ff_cold (design review W2)")
+# the tool follows the pair alone and predicts a state that falls short of the step. On the frozen A15 the
+# storage bus's common-mode loop rings after the step and the state follows it through the tails, whose
+# current moves with the common mode; the tool does not carry this. The clamped figures hold the bus's
+# common mode with 1 mS per side at its settled value.
+COMMON_MODE_MISS = {
+    "tt": "seen on A15: the bench overshoots by +0.206 % where the tool predicts 0.178 % short; with the storage "
+          "bus's common mode clamped the bench reads -0.257 % in phi1 (exponent ratio 1.06)",
+    "ff_cold": "seen on A15: the bench overshoots by +0.129 % where the tool predicts 0.020 % short; with the "
+               "storage bus's common mode clamped the bench reads -0.029 % in phi2 (exponent ratio 1.05)",
+}
 
 
 @pytest.fixture(scope="module")
@@ -100,13 +105,23 @@ def test_settling_against_the_single_pole_of_its_end_state(runs):
         assert hand <= measured <= 1.5 * hand
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=SETTLING_MISS)])
+def signed_error(figures):
+    """The bench's worst error with its sign, negative where the state falls short of the reference."""
+    polarity = {1: "pos", -1: "neg"}[int(figures["worst_polarity"])]
+    return figures[f"error_pct_{polarity}_phi{int(figures['worst_phase'])}"]
+
+
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xfail(reason=COMMON_MODE_MISS[corner]))
+                                    if corner in COMMON_MODE_MISS else corner for corner in CORNERS])
 def test_settling_model_against_the_bench(runs, corner):
-    bench = bench_result(runs, "settling", corner)["error_pct"]
+    bench = signed_error(bench_result(runs, "settling", corner))
     model = float(check(corner, "--state", str(BENCH_STATE), "--step", str(BENCH_STEP))["settling_error_pct"])
-    ratio = exponent(model) / exponent(bench)
-    print(f"{corner}: settling error {bench:.4f} % on the bench, {model:.4f} % from size --check, "
-          f"exponent ratio {ratio:.3f}")
+    print(f"{corner}: settling error {bench:+.4f} % on the bench, {model:.4f} % short from size --check")
+
+    # an overshoot does not come from the settling that the tool follows, so its size says nothing of it
+    assert bench < 0, f"the bench overshoots by {bench:+.4f} %"
+    ratio = exponent(model) / exponent(-bench)
+    print(f"{corner}: exponent ratio {ratio:.3f}")
     assert abs(ratio - 1) <= EXPONENT_AGREEMENT
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bigcopier.design import load_design
-from bigcopier.sizing import chapter, devices, int1
+from bigcopier.sizing import chapter, devices, int1, settle
 from bigcopier.sizing.report import design_from_file
 from bigcopier.tables import TableError
 from helpers import CASES, DESIGN, TABLES, built_table, gate_voltage, run_bigcopier
@@ -330,9 +330,16 @@ def test_settling_error_at_ss_hot_written_out(frozen, corners):
     size, spec = frozen.sizes["memory"], int1.ROLES["memory"]
     width = size.fingers * table.width
 
-    # the pair devices at (N - s) I / 2 and (N + s) I / 2, written out from the table
+    # the tail mirrors the reference diode at I, the diode's drain at its gate and the tail's at 0.5 V
+    diode = frozen.bus.reference
+    reference = gate_diode(table, diode.length, diode.fingers * table.width * frozen.bus.references, int1.I)
+    tail = table.at(frozen.sizes["tail"].length, frozen.sizes["tail"].fingers * table.width, reference, 0.5)["id"]
+    print(f"tail at ss_hot: {tail / int1.I:.4f} I by hand, {figures['tail_units']:.4f} I by the tool")
+    assert figures["tail_units"] == pytest.approx(tail / int1.I, rel=1e-4)
+
+    # the pair devices at (tail - s) / 2 and (tail + s) / 2, written out from the table
     slopes = []
-    for units in ((int1.N - frozen.state) / 2, (int1.N + frozen.state) / 2):
+    for units in ((tail / int1.I - frozen.state) / 2, (tail / int1.I + frozen.state) / 2):
         vgs = gate_voltage(table, size.length, width, units * int1.I, spec.vds, spec.vsb)
         slopes.append(table.at(size.length, width, vgs, spec.vds, spec.vsb)["gm"])
     slope = 2 * slopes[0] * slopes[1] / (slopes[0] + slopes[1])
@@ -347,7 +354,6 @@ def test_settling_error_at_ss_hot_written_out(frozen, corners):
     assert figures["slope"] == pytest.approx(slope, rel=0.02)
 
     # the step from (s - step) I into s I along the pair's own current, on a plain grid of the current
-    tail = int1.N * int1.I
     coarse = np.linspace(frozen.state - frozen.step, frozen.state, 21) * int1.I
     coarse_voltage = [gate_voltage(table, size.length, width, (tail + value) / 2, spec.vds, spec.vsb)
                       - gate_voltage(table, size.length, width, (tail - value) / 2, spec.vds, spec.vsb)
@@ -361,6 +367,46 @@ def test_settling_error_at_ss_hot_written_out(frozen, corners):
           f"pole of the end state {single_pole:.4f} %")
     assert figures["settling_pct"]["OTA1"] == pytest.approx(expected, rel=0.05)
     assert figures["settling_pct"]["OTA1"] < single_pole
+
+
+def gate_diode(table, length, width, current):
+    """VGS of a diode, drain at gate, carrying current, by bisection on the table lookup."""
+    low, high = float(table.axes["vgs"][0]), float(table.axes["vgs"][-1])
+    for _ in range(40):
+        middle = (low + high) / 2
+        if table.at(length, width, middle, middle)["id"] < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_mirrored_current_written_out():
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    diode, output = int1.Size(2.0e-6, 2), int1.Size(2.0e-6, 8)
+    vgs = gate_diode(table, diode.length, 2 * table.width, int1.I)
+    print(f"reference diode at tt: {vgs:.4f} V for I")
+    for vds in (0.3, 0.5, 1.0):
+        hand = table.at(output.length, 8 * table.width, vgs, vds)["id"]
+        tool = settle.mirrored_current(table, diode, int1.I, output, vds)
+        print(f"  8 fingers at {vds} V: {tool / int1.I:.4f} I by the tool, {hand / int1.I:.4f} I written out")
+        assert tool == pytest.approx(hand, rel=1e-5)
+
+    # the same fingers at the diode's own drain voltage carry its current; lower drains carry less
+    assert settle.mirrored_current(table, diode, int1.I, diode, vgs) == pytest.approx(int1.I, rel=1e-5)
+    assert settle.mirrored_current(table, diode, int1.I, output, 0.3) < \
+        settle.mirrored_current(table, diode, int1.I, output, 0.5) < 4 * int1.I
+
+
+def test_mirrored_current_refuses_what_the_table_does_not_hold():
+    table = built_table("sky130", "nfet_g5v0d10v5", "tt")
+    diode, output = int1.Size(2.0e-6, 2), int1.Size(2.0e-6, 8)
+    highest = float(table.axes["vds"][-1])
+    settle.mirrored_current(table, diode, int1.I, output, highest)
+    for current, vds in ((0.0, 0.5), (-int1.I, 0.5), (int1.I, highest + 0.01), (int1.I, -0.01), (1.0, 0.5)):
+        print(f"diode current {current:g} A, output drain {vds:g} V: refused")
+        with pytest.raises(TableError):
+            settle.mirrored_current(table, diode, current, output, vds)
 
 
 def test_supply_at_tt_is_the_branch_sum(frozen, corners):

@@ -199,6 +199,13 @@ class Corner:
                                            self.tables)
         return self._other[key].point(size.length, size.fingers, current_units * I)
 
+    def mirrored(self, role, diode, output, vds):
+        """Current of a role's output device on the gate of a diode of the same device that carries I."""
+        key = ("mirror", role, diode, output, round(vds, 6))
+        if key not in self._other:
+            self._other[key] = float(settle.mirrored_current(self.models[role].table, diode, I, output, vds))
+        return self._other[key]
+
 
 def evaluate(design, corner):
     """Every figure of a design at one corner: overdrives, noise, settling of each half phase, stacks, supply."""
@@ -248,13 +255,15 @@ def evaluate(design, corner):
 
     # each copier settles in its own half phase along the pair's large-signal current over the step into the
     # end state; the slope at the end state is kept for the reports. The body effect of a degenerated pair
-    # is carried by lengthening R by gmb / gm of the balanced device.
-    low, high = (N - design.state) / 2, (N + design.state) / 2
+    # is carried by lengthening R by gmb / gm of the balanced device. The pair shares the tail's mirrored
+    # current, not N I.
+    tail = tail_current(design, corner)
+    low, high = (tail / I - design.state) / 2, (tail / I + design.state) / 2
     gm_low = degenerated(corner.point("memory", sizes["memory"], low))
     gm_high = degenerated(corner.point("memory", sizes["memory"], high))
     slope = pair_slope(gm_low, gm_high)
     window = chapter.HALF_PHASE - design.gap
-    shape = settle.profile(corner.models["memory"], sizes["memory"], N * I, (design.state - design.step) * I,
+    shape = settle.profile(corner.models["memory"], sizes["memory"], tail, (design.state - design.step) * I,
                            design.state * I, degeneration * (1 + gmb_device / gm_device))
     settling = {name: 100 * settle.step_error(shape, value, window) for name, value in storage.items()}
     settling_storage = settle.largest_storage(shape, SETTLING_LIMIT_PCT / 100, window)
@@ -318,7 +327,7 @@ def evaluate(design, corner):
     z_margin = variant.z_current / side_current - 1 if variant.z_current else math.inf
     return {
         "corner": info.name, "dv": dv, "dv_eff": dv_eff, "g_ms": g_ms, "gm_pair": gm_pair, "slope": slope,
-        "noise": variances, "gamma": gamma, "degeneration": degeneration,
+        "noise": variances, "gamma": gamma, "degeneration": degeneration, "tail_units": tail / I,
         "slope_ratio": slope / gm_pair, "c_unit": c_unit, "storage": storage, "snr_db": snr,
         "settling_pct": settling, "settling_storage": settling_storage, "stacks": stacks, "branches": branches, "idd_ua": idd * 1e6,
         "conveyor_margin": conveyor_bias / side_current - 1, "temp": info.temp, "vdd": info.vdd,
@@ -328,6 +337,14 @@ def evaluate(design, corner):
 
 # Current of each trim sink in I
 TRIM_UNITS = 0.5
+
+
+def tail_current(design, corner):
+    """Current of each copier's tail, which mirrors the reference diode at I with its drain at the tail role's
+    drain voltage. The diode's drain sits at its gate, about 1 V, so the tail carries a few percent less than
+    N I, and the off device of a pair at a large state loses that current and much of its gm."""
+    diode = Size(design.bus.reference.length, design.bus.reference.fingers * design.bus.references)
+    return corner.mirrored("tail", diode, design.sizes["tail"], ROLES["tail"].vds)
 
 
 def sink_units(bus):
