@@ -31,8 +31,9 @@ xdut vdd vss inp inn outp outn dp dn phi1 phi2 ibias int1
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias {iu}
-vop outp 0 {vdd - 1.1}
-von outn 0 {vdd - 1.1}
+.param vhold={vdd - 1.1}
+vop outp 0 {vhold}
+von outn 0 {vhold}
 
 vphi1 phi1 0 pwl(0 {vdd * (run + track1)} {treset} {vdd * (run + track1)} {treset + edge} {vdd * track1}
 + {t1} {vdd * track1} {t1 + edge} {vdd * (run + track1)} {t1 + slow - gap} {vdd * (run + track1)}

@@ -33,9 +33,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias {iu}
 
-* outputs held near the summing nodes' voltage, as INT2's input would hold them
-vop outp 0 {vdd - 1.1}
-von outn 0 {vdd - 1.1}
+* outputs held near the summing nodes' voltage, as INT2's input would hold them; bigcopier bench moves
+* vhold for a topology whose summing nodes sit near vss
+.param vhold={vdd - 1.1}
+vop outp 0 {vhold}
+von outn 0 {vhold}
 
 * both phases high with DAC1 off settle both copiers to the same zero state
 vphi1 s1 0 pwl(0 {vdd} {treset} {vdd} {treset + edge} 0

@@ -20,9 +20,11 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0
 iref vdd ibias pwl(0 0 {ramp} {iu})
 
-* outputs held near the summing nodes' voltage, as INT2's input would hold them
-vop outp 0 {vdd - 1.1}
-von outn 0 {vdd - 1.1}
+* outputs held near the summing nodes' voltage, as INT2's input would hold them; bigcopier bench moves
+* vhold for a topology whose summing nodes sit near vss
+.param vhold={vdd - 1.1}
+vop outp 0 {vhold}
+von outn 0 {vhold}
 
 * clock from the first period, at the level of the supply as it rises
 vc1 c1 0 pulse(0 1 {gap} {edge} {edge} {th - gap - edge} {period})

@@ -15,9 +15,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias {iu}
 
-* outputs held near the summing nodes' voltage, as INT2's input would hold them
-vop outp 0 {vdd - 1.1}
-von outn 0 {vdd - 1.1}
+* outputs held near the summing nodes' voltage, as INT2's input would hold them; bigcopier bench moves
+* vhold for a topology whose summing nodes sit near vss
+.param vhold={vdd - 1.1}
+vop outp 0 {vhold}
+von outn 0 {vhold}
 
 * both phases high until treset settle both copiers to one state, then the 2.048 MHz clock
 vrst rst 0 pwl(0 1 {treset} 1 {treset + edge} 0)

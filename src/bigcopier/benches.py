@@ -41,6 +41,10 @@ HEADROOM_PROBES = ("* headroom probes, written by bigcopier bench for the netlis
 SWITCH_UNITS = ("sw_n", "sw_p", "sw_dac")
 MOS_MODEL = re.compile(r"__[np]fet_")
 
+# Every deck holds the outputs at vhold from this line; a topology with another output_hold gets it rewritten
+HOLD_LINE = ".param vhold={vdd - 1.1}"
+TITLE_TOPOLOGY = re.compile(r"^\*\s*\w+: INT1 and DAC1, topology (\w+)\s*$")
+
 # Stage groups of the headroom bench by instance prefix. The memory pairs of OTA1 and OTA2 are split into their on
 # and off sides by the post script, from the sign of each copier's state.
 STAGE_GROUPS = (
@@ -231,6 +235,31 @@ def with_probes(deck, netlist_text):
     return "\n".join(lines) + "\n" if written else deck
 
 
+def output_hold(netlist_text):
+    """The output voltage of the topology named in a block netlist's title, vdd - 1.1 where none is named."""
+    from bigcopier.compiler.topology import TOPOLOGIES
+
+    first = netlist_text.splitlines()[0] if netlist_text else ""
+    match = TITLE_TOPOLOGY.match(first)
+    if not match:
+        return "vdd - 1.1"
+    if match.group(1) not in TOPOLOGIES:
+        raise SimulationError(f"the netlist names topology {match.group(1)!r}, which bigcopier does not know")
+    return TOPOLOGIES[match.group(1)].output_hold
+
+
+def with_hold(deck, hold):
+    """The deck with its outputs held at hold, in V or as an expression of vdd."""
+    if hold == "vdd - 1.1":
+        return deck
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == HOLD_LINE]
+    if len(found) != 1:
+        raise SimulationError(f"the deck has {len(found)} lines {HOLD_LINE!r}, so its outputs cannot be moved to {hold}")
+    lines[found[0]] = f".param vhold={{{hold}}}"
+    return "\n".join(lines) + "\n"
+
+
 def figures_of(text):
     """name = number lines of a log or a post script's output."""
     found = {}
@@ -258,7 +287,9 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST, design=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    title, _, body = with_probes(deck_path.read_text(), netlist.read_text()).partition("\n")
+    netlist_text = netlist.read_text()
+    deck_text = with_hold(with_probes(deck_path.read_text(), netlist_text), output_hold(netlist_text))
+    title, _, body = deck_text.partition("\n")
     deck = folder / "run.sp"
     deck.write_text("\n".join([title, *header(corner), f".include {netlist}", body]))
 

@@ -9,7 +9,8 @@ class Topology:
 
     units and counts hold the drafts that bigcopier size --freeze writes when it has no design file to copy
     them from. A sizing role's device is its unit's fingers times its count, and each key of halves names
-    an OTA3 count that must be half of the OTA2 count it maps to, at most most_half.
+    an OTA3 count that must be half of the OTA2 count it maps to, at most most_half. output_hold is the
+    benches' voltage on the outputs, near the summing nodes' own, as INT2's input would hold them.
     """
     name: str
     template: str
@@ -21,6 +22,7 @@ class Topology:
     halves: dict
     most_half: int
     levers: dict = dataclasses.field(default_factory=dict)
+    output_hold: str = "vdd - 1.1"
 
 
 FOLDED_PAIR = Topology(
@@ -157,6 +159,93 @@ NATIVE_SINKS = dataclasses.replace(
                vcn_mirror="ref_pw fingers that feed the NMOS cascode gate's diodes"),
 )
 
+def _pmos_units():
+    """native_sinks' units with every polarity turned: each unit name swaps _n and _p with its device."""
+    pfet, nfet = "pfet", "nfet"
+    return {
+        "mem_p": {"device": pfet, "role": "memory", "w": 2.0, "l": 6.0, "fingers": 6},
+        "bias_p": {"device": pfet, "role": "bias", "w": 2.0, "l": 2.0, "fingers": 2},
+        "casc_p": {"device": pfet, "role": "cascode", "w": 2.0, "l": 0.5, "fingers": 1},
+        "casc_n": {"device": nfet, "role": "cascode", "w": 2.0, "l": 0.8, "fingers": 3},
+        "bias_n": {"device": nfet, "role": "bias", "w": 2.0, "l": 1.0, "fingers": 2},
+        "conv_n": {"device": nfet, "role": "cascode", "w": 2.0, "l": 0.5, "fingers": 3},
+        "sw_n": {"device": nfet, "role": "switch", "w": 1.0, "l": 0.5, "fingers": 1},
+        "sw_p": {"device": pfet, "role": "switch", "w": 2.0, "l": 0.5, "fingers": 1},
+        "ref_p": {"device": pfet, "role": "bias", "w": 2.0, "l": 2.0, "fingers": 1},
+        "ref_n": {"device": nfet, "role": "bias", "w": 2.0, "l": 1.0, "fingers": 1},
+        "dio_cn": {"device": nfet, "role": "bias", "w": 8.0, "l": 0.7, "fingers": 1},
+        "dio_cc": {"device": nfet, "role": "bias", "w": 4.0, "l": 2.2, "fingers": 1},
+        "dio_cmp": {"device": pfet, "role": "bias", "w": 2.0, "l": 6.0, "fingers": 1},
+        "dio_cp": {"device": pfet, "role": "bias", "w": 2.0, "l": 4.0, "fingers": 1},
+        "cmr_p": {"device": pfet, "role": "bias", "w": 2.0, "l": 1.0, "fingers": 1},
+        "res_sink": {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 9.05, "fingers": 2},
+        "res_bias": {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 9.05, "fingers": 20},
+        "sw_dac": {"device": nfet, "role": "switch", "w": 2.0, "l": 0.5, "fingers": 3},
+        "ref_nw": {"device": nfet, "role": "bias", "w": 2.0, "l": 1.0, "fingers": 1},
+    }
+
+
+_PMOS_NOTES = {
+    "reference": "bias_n diodes that take ibias",
+    "load": "bias_n sources and casc_n cascodes of OTA1's and of OTA2's load, per side",
+    "conv_load": "bias_n sources and casc_n cascodes of the conveyor's own bias, per side",
+    "conveyor": "conv_n devices of the conveyor, per side",
+    "sink_trim": "ref_p fingers that source a fixed part of the storage bus current, per side",
+    "cmr_sink": "bias_p sources that the common-mode loop drives, per side",
+    "tail": "bias_p devices in the tail of OTA1 and of OTA2",
+    "pair": "mem_p devices per side of the OTA1 and OTA2 pairs (2k)",
+    "ota_cascode": "casc_p cascodes per side of OTA1 and OTA2",
+    "ota3_tail": "bias_p devices in the tail of OTA3, half of tail",
+    "ota3_pair": "mem_p devices per side of OTA3, half of pair (k)",
+    "ota3_cascode": "casc_p cascodes per side of OTA3",
+    "ota3_load": "bias_n sources and casc_n cascodes per output",
+    "switch": "transmission gates in each storage switch",
+    "dac_source": "bias_n sinks and casc_n cascodes of DAC1",
+    "twin": "ref_n fingers per side of DAC1's common-mode twin",
+    "dump": "conv_n followers that hold the dump node",
+    "ref_stack_n": "ref_p fingers in series in each weak PMOS bias source",
+    "ref_stack_p": "ref_n fingers in series in each weak NMOS branch",
+    "ref_diode_p": "ref_p fingers of the vbp diode",
+    "src_res": "res_sink units in series under each bias_n unit, twice that under each ref_n finger on vbn",
+    "sink_res": "res_sink units in series above each cmr_sink unit, and res_bias units above the common-mode diode",
+    "trim_res": "res_sink units in series above each trim source and above its replica diode",
+    "vcn_res": "res_bias units between the NMOS cascode gate and its diode",
+    "vcp_res": "res_bias units between the PMOS cascode gate and its diode",
+    "vcc_res": "res_bias units between the conveyor gate and its diodes",
+    "cm_res": "res_sink units between vdd and the common-mode reference's diode",
+    "vcp_mirror": "ref_nw fingers that feed the PMOS cascode gate's diode",
+}
+
+# native_sinks with every polarity turned: PMOS pairs on a storage bus near vdd with degenerated PMOS bus
+# sources, NMOS sources on res_sink units at the summing nodes near vss, an NMOS conveyor and DAC1 as an
+# NMOS sink. The summing nodes sit near 1 V at every supply, so the benches hold the outputs there.
+PMOS_SINKS = Topology(
+    name="pmos_sinks",
+    template="int1_pmos_sinks.spice.j2",
+    ports=FOLDED_PAIR.ports,
+    units=_pmos_units(),
+    counts={
+        "reference": 1, "load": 2, "conv_load": 1, "conveyor": 2, "sink_trim": 1, "cmr_sink": 1, "tail": 4,
+        "pair": 2, "ota_cascode": 1, "ota3_tail": 2, "ota3_pair": 1, "ota3_cascode": 1, "ota3_load": 1,
+        "switch": 1, "dac_source": 1, "twin": 1, "dump": 2, "ref_stack_n": 5, "ref_stack_p": 2,
+        "ref_diode_p": 1, "src_res": 4, "sink_res": 6, "trim_res": 7, "vcn_res": 2, "vcp_res": 4, "vcc_res": 2,
+        "cm_res": 20, "vcp_mirror": 2,
+    },
+    notes=_PMOS_NOTES,
+    roles={
+        "memory": ("mem_p", "pair"),
+        "tail": ("bias_p", "tail"),
+        "ncascode": ("casc_p", "ota_cascode"),
+        "pcascode": ("casc_n", "load"),
+        "psource": ("bias_n", "load"),
+        "conveyor": ("conv_n", "conveyor"),
+    },
+    halves=FOLDED_PAIR.halves,
+    most_half=FOLDED_PAIR.most_half,
+    levers={"pairs": "pmos"},
+    output_hold="1.0",
+)
+
 TOPOLOGIES = {topology.name: topology
-              for topology in (FOLDED_PAIR, NATIVE_PAIR, NATIVE_LEGS, NATIVE_SPLIT, NATIVE_SINKS)}
+              for topology in (FOLDED_PAIR, NATIVE_PAIR, NATIVE_LEGS, NATIVE_SPLIT, NATIVE_SINKS, PMOS_SINKS)}
 DEFAULT = FOLDED_PAIR.name

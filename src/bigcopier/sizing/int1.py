@@ -84,11 +84,13 @@ class Variant:
     tails "split" gives each pair two tails of N I / 2 with the resistor between the sources, at twice the leg
     resistance so that G is the same. z_current is the Z branch's bias per side in I (0: the conveyor drives
     the storage bus itself); z_source "extra" adds the Z branch to the supply, "conveyor" takes it out of the
-    conveyor's own N I / 2 per side."""
+    conveyor's own N I / 2 per side. pairs "pmos" turns every role to the other polarity: PMOS pairs on a
+    storage bus near vdd, NMOS sources at the summing nodes near vss, and an NMOS conveyor."""
     memory: str = "nfet"
     tails: str = "single"
     z_current: float = 0.0
     z_source: str = "extra"
+    pairs: str = "nmos"
 
 
 def topology_variant(topology):
@@ -109,7 +111,8 @@ class Bus:
     units (each at I / 2 a finger), reference the bias_n unit of the diode that sinks ibias. loads,
     conveyor_loads, dac and twin are the topology's counts. vbp_fingers and vbn_fingers count the gates on the
     two bias lines in units of the PMOS source's and the tail's finger, vbp_capacitance is a capacitor added on
-    vbp. bias_branches holds (name, current in I) of supply branches that the topology adds or changes."""
+    vbp. source_ohm is the nominal resistance under each source unit at a summing node, OTA1's, OTA2's and the
+    conveyor's own, each of which carries N I / 2 over loads. bias_branches holds (name, current in I) of supply branches that the topology adds or changes."""
     sink: Size = Size(2.0e-6, 2)
     sinks: int = 1
     trim: Size = Size(2.0e-6, 1)
@@ -128,6 +131,7 @@ class Bus:
     vbp_fingers: int = 34
     vbn_fingers: int = 45
     vbp_capacitance: float = 0.0
+    source_ohm: float = 0.0
     bias_branches: tuple = ()
 
 
@@ -157,6 +161,13 @@ def pair_slope(gm_low, gm_high):
     return 2 * gm_low * gm_high / (gm_low + gm_high)
 
 
+def model_corner(name, variant, kit="sky130", tables="build/tables"):
+    """Device models of a corner for a design's variant: PMOS pairs swap every role's polarity."""
+    if variant.pairs not in ("nmos", "pmos"):
+        raise ValueError(f"unknown pair polarity {variant.pairs!r}")
+    return Corner(name, kit, tables, swap=variant.pairs == "pmos", memory=variant.memory)
+
+
 def corner_of(name):
     if name not in CORNERS:
         raise CornerError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
@@ -184,7 +195,9 @@ class Corner:
         names = {role: devices[polarity[spec.device]] for role, spec in ROLES.items()}
         if memory == "native":
             names["memory"] = devices["native"]
-        self.models = {role: DeviceModel(kit, names[role], self.corner.table, spec.vds, spec.vsb, tables)
+        # a PMOS pair sits in its own well tied to its tail, so its bulk follows the source
+        self.vsb = {role: 0.0 if swap and role == "memory" else spec.vsb for role, spec in ROLES.items()}
+        self.models = {role: DeviceModel(kit, names[role], self.corner.table, spec.vds, self.vsb[role], tables)
                        for role, spec in ROLES.items()}
 
     def point(self, role, size, current_units):
@@ -195,7 +208,7 @@ class Corner:
         key = (role, round(vds, 6))
         if key not in self._other:
             model = self.models[role]
-            self._other[key] = DeviceModel(self.kit, model.device, self.corner.table, vds, ROLES[role].vsb,
+            self._other[key] = DeviceModel(self.kit, model.device, self.corner.table, vds, self.vsb[role],
                                            self.tables)
         return self._other[key].point(size.length, size.fingers, current_units * I)
 
@@ -207,6 +220,8 @@ def evaluate(design, corner):
     variant = design.variant
     if getattr(corner, "memory", "nfet") != variant.memory:
         raise ValueError(f"a design with {variant.memory} memory pairs evaluated on {corner.memory} tables")
+    if getattr(corner, "swap", False) != (variant.pairs == "pmos"):
+        raise ValueError(f"a design with {variant.pairs} pairs evaluated on tables of the other polarity")
     if variant.tails not in ("single", "split") or variant.z_source not in ("extra", "conveyor") \
             or not 0 <= variant.z_current < N / 2:
         raise ValueError(f"unknown lever in {variant}")
@@ -284,6 +299,8 @@ def evaluate(design, corner):
     bottom = [("tail", tail_saturation), ("tail lift for the bus sinks", lift), ("tail rise at the state", rise),
               ("resistor", N * I * degeneration)]
     top = [("PMOS cascode", saturated("pcascode", N / 2)), ("PMOS source", saturated("psource", N / 2))]
+    if bus.source_ohm:
+        top.append(("source resistor", resistance(bus.source_ohm, info) * N / 2 / bus.loads * I))
     if variant.z_current:
         storage_top = [("Z cascode", saturated("pcascode", N / 2)), ("Z source", saturated("psource", N / 2))]
     else:
@@ -367,10 +384,14 @@ def noise_parts(design, corner, ops, degeneration):
     # PMOS sources of OTA1, OTA2 and the conveyor at each summing node, with their cascodes
     conveyor_source = scaled(sizes["psource"], bus.conveyor_loads, bus.loads)
     conveyor_units = N / 2 * bus.conveyor_loads / bus.loads
-    sources = [part("source", "psource", sizes["psource"], N / 2, 4), part("source", "psource", conveyor_source,
-                                                                       conveyor_units, 2)]
-    for size, units, count in ((sizes["psource"], N / 2, 4), (conveyor_source, conveyor_units, 2)):
-        below = float(corner.point("psource", size, units)["gds"])
+    # each side's OTA source is loads units in parallel, so its resistance is a unit's over loads
+    source_ohm = resistance(bus.source_ohm, info)
+    sources = [part("source", "psource", sizes["psource"], N / 2, 4, source_ohm / bus.loads),
+               part("source", "psource", conveyor_source, conveyor_units, 2, source_ohm / bus.conveyor_loads)]
+    for size, units, count, ohm in ((sizes["psource"], N / 2, 4, source_ohm / bus.loads),
+                                    (conveyor_source, conveyor_units, 2, source_ohm / bus.conveyor_loads)):
+        point = corner.point("psource", size, units)
+        below = float(point["gds"]) / (1 + (float(point["gm"]) + float(point["gmb"])) * ohm)
         cascode = corner.point("pcascode", scaled(sizes["pcascode"], size.fingers, sizes["psource"].fingers), units)
         sources.append(noise.Part("source", count, float(cascode["sid"]), float(cascode["gm"]),
                                   gain=noise.cascode_gain(below, float(cascode["gm"]), float(cascode["gmb"]))))
@@ -410,6 +431,19 @@ def noise_parts(design, corner, ops, degeneration):
                          gain=to_dac * float(mirror["gm"]) / float(reference["gm"]), poles=(vbn_pole, vbp_pole))]
     twin = Size(bus.reference_p.length, bus.reference_p.fingers * bus.twin)
     phase2 = [part("dac", "psource", twin, 0.5, 2)]
+
+    # with PMOS pairs DAC1 and its twin hang from the reference diode's own line, one source unit on the same
+    # resistors, so only that diode's noise comes through the line
+    if variant.pairs == "pmos":
+        unit = Size(sizes["psource"].length, sizes["psource"].fingers // bus.loads)
+        diode = corner.point("psource", Size(unit.length, unit.fingers * bus.references), 1.0)
+        dac = part("dac", "psource", dac_source, 1.0, resistance=source_ohm)
+        line = float(diode["gm"]) / (1 + (float(diode["gm"]) + float(diode["gmb"])) * source_ohm)
+        vbn_pole = noise.line_pole(line, bus.vbp_fingers * finger_p)
+        phase1 = [dac, phase1[1],
+                  noise.Part("bias", 1, float(diode["sid"]), float(diode["gm"]), float(diode["gmb"]), source_ohm,
+                             gain=1 / bus.references, poles=(vbn_pole,))]
+        phase2 = [part("dac", "psource", twin, 0.5, 2, 2 * source_ohm)]
     # a Z branch adds its PMOS source and its NMOS mirror at each storage bus, and the conveyor's drain sink
     if variant.z_current:
         fixed = conveyor_units - variant.z_current

@@ -231,6 +231,8 @@ def unit_resistance(unit, kit):
 def bus_from_file(design, units):
     """The devices of the noise sum that the search does not size, read from a design file."""
     counts = design.counts
+    if topology_variant(design.topology).pairs == "pmos":
+        return pmos_bus(design, units)
 
     # a stacked unit is read as one device of the stack's whole length
     def size(name):
@@ -273,6 +275,33 @@ def bus_from_file(design, units):
                reference=size("bias_n"), references=counts["reference"], diode_p=counts["ref_diode_p"],
                loads=counts["load"], conveyor_loads=counts["conv_load"], dac=counts["dac_source"],
                twin=counts["twin"], vbp_fingers=vbp, vbn_fingers=vbn, bias_branches=branches)
+
+
+def pmos_bus(design, units):
+    """The bus of a design with PMOS pairs, whose unit names carry the other polarity: bias_p and ref_p units
+    source the storage bus, bias_n units and ref_n fingers hang from the reference diode's line vbn."""
+    counts = design.counts
+
+    def size(name):
+        unit = units[name]
+        return Size(unit.l * unit.stack * 1e-6, unit.fingers)
+
+    each = unit_resistance(units["res_sink"], design.kit)
+    bias_n, ref_n = units["bias_n"].fingers, units["ref_n"].fingers
+    line = bias_n * (2 * (2 * counts["load"] + counts["conv_load"]) + counts["dac_source"] + 2 * counts["ota3_load"]
+                     + counts["reference"])
+    line += ref_n * (3 + 2 * counts["twin"])
+    branches = (("trim source replica", 0.5), ("CMR reference", 0.25 - BRANCHES["CMR reference"]),
+                ("PMOS source bias", 0.5 - BRANCHES["PMOS source bias"]),
+                ("NMOS cascode bias", 0.5 - BRANCHES["NMOS cascode bias"]),
+                ("conveyor bias", 0.1 - BRANCHES["conveyor bias"]),
+                ("PMOS cascode bias", 0.1 * (1 + counts["vcp_mirror"]) - BRANCHES["PMOS cascode bias"]))
+    return Bus(sink=size("bias_p"), sinks=counts["cmr_sink"], trim=size("ref_p"), trims=counts["sink_trim"],
+               sink_ohm=counts["sink_res"] * each, trim_ohm=counts["trim_res"] * each, reference_n=size("ref_p"),
+               reference_p=size("ref_n"), reference=size("bias_p"), references=counts["reference"],
+               diode_p=counts["ref_diode_p"], loads=counts["load"], conveyor_loads=counts["conv_load"],
+               dac=counts["dac_source"], twin=counts["twin"], vbp_fingers=line, vbn_fingers=1,
+               source_ohm=counts["src_res"] * each, bias_branches=branches)
 
 
 def write(path, text):
