@@ -45,9 +45,10 @@ def device_path(instance, device):
     return f"@m.xdut.{instance}.{device}.{model}"
 
 
-def run_vectors(sign, margins=None, states=(3.5, 3.5), converged=1):
+def run_vectors(sign, margins=None, states=(3.5, 3.5), converged=1, pairsign=1):
     """One run's operating point: each saved device's vds and vdsat, the pair currents for the states and the
-    solve's record. PMOS devices read negative, so the script's magnitudes are exercised on both signs."""
+    solve's record. PMOS devices read negative, so the script's magnitudes are exercised on both signs. A
+    pairsign of -1 puts the larger current on the n side, as PMOS pairs carry it."""
     margins = MARGINS if margins is None else margins
     vectors = {}
     for (instance, device), margin in margins.items():
@@ -59,10 +60,10 @@ def run_vectors(sign, margins=None, states=(3.5, 3.5), converged=1):
 
     # one unit a side carries the copier's tail of 4 I
     for copier, state in zip((1, 2), states):
-        for side, share in (("p", 2 + sign * state / 2), ("n", 2 - sign * state / 2)):
+        for side, share in (("p", 2 + pairsign * sign * state / 2), ("n", 2 - pairsign * sign * state / 2)):
             vectors[f"i({device_path(f'xpair{copier}_{side}0', 'xm1_8')}[id])"] = np.array([share * UNIT_CURRENT])
     record = {"converged": converged, "count": 7, "devices": len(margins), "pin": sign * 0.56,
-              "input": sign * 15.1e-6, "common": 0.97}
+              "input": sign * 15.1e-6, "common": 0.97, "pairsign": pairsign}
     vectors.update({name: np.array([float(value)]) for name, value in record.items()})
     return vectors
 
@@ -145,6 +146,50 @@ def test_pair_sides_follow_the_state(tmp_path):
         print(f"  {run}: pair_on_mv {values[f'pair_on_mv_{run}']}, pair_off_mv {values[f'pair_off_mv_{run}']}")
         assert float(values[f"pair_on_mv_{run}"]) == pytest.approx(110, abs=0.01)
         assert float(values[f"pair_off_mv_{run}"]) == pytest.approx(700, abs=0.01)
+
+
+def test_pmos_pair_sides_follow_the_state(tmp_path):
+    print("checking that a PMOS pair (pairsign -1) holds the state on its n side and names that side on")
+    write_runs(tmp_path, {run: {"pairsign": -1} for run in RUNS})
+    values = parse(headroom.figures(tmp_path))
+    for run, sign in RUNS.items():
+        print(f"  {run}: state1 {values[f'state1_{run}']}, pair_on_mv {values[f'pair_on_mv_{run}']}")
+        assert float(values[f"state1_{run}"]) == pytest.approx(sign * 3.5)
+    # the pos run's n side carries the state, and MARGINS gives the n units 0.70 and 0.72 V
+    assert float(values["pair_on_mv_pos"]) == pytest.approx(700, abs=0.01)
+    assert float(values["pair_off_mv_pos"]) == pytest.approx(110, abs=0.01)
+
+
+def test_pmos_currents_read_with_the_nmos_sign_fail(tmp_path):
+    print("checking that PMOS pair currents read with pairsign 1 give states of the wrong sign and fail")
+    write_runs(tmp_path, {run: {"pairsign": -1} for run in RUNS})
+    for run in RUNS:
+        vectors = headroom.read_raw(tmp_path / f"headroom_{run}.raw")
+        vectors["pairsign"][:] = 1.0
+        write_raw(tmp_path / f"headroom_{run}.raw", vectors)
+    with pytest.raises(FAILURES, match="not within"):
+        headroom.figures(tmp_path)
+
+
+@pytest.mark.parametrize("value", [0.0, 0.5, -2.0])
+def test_pairsign_other_than_one_fails(tmp_path, value):
+    print(f"checking that pairsign = {value} fails")
+    write_runs(tmp_path)
+    vectors = headroom.read_raw(tmp_path / "headroom_pos.raw")
+    vectors["pairsign"][:] = value
+    write_raw(tmp_path / "headroom_pos.raw", vectors)
+    with pytest.raises(FAILURES, match="neither 1 nor -1"):
+        headroom.figures(tmp_path)
+
+
+def test_missing_pairsign_fails(tmp_path):
+    print("checking that a record without pairsign fails")
+    write_runs(tmp_path)
+    vectors = headroom.read_raw(tmp_path / "headroom_neg.raw")
+    del vectors["pairsign"]
+    write_raw(tmp_path / "headroom_neg.raw", vectors)
+    with pytest.raises(FAILURES, match="no single finite value of pairsign"):
+        headroom.figures(tmp_path)
 
 
 @pytest.mark.parametrize("margin, below", [(0.04999, 1), (0.05001, 0)])
@@ -347,7 +392,30 @@ def test_device_lines_for_the_synthetic_block():
         print(f"  {line[:110]}")
     assert lines[1] == f"set pair1p = ( @m.xdut.xpair1_p0.xm1_2.{NVT}[id] )"
     assert "set devices = 8" in lines
+    assert "set pairsign = 1" in lines
     assert sum(line.startswith("save ") for line in lines) == 6
+
+
+def pmos_pairs(text, copiers=(1, 2)):
+    """The synthetic block with the pairs of the given copiers on a pfet memory cell."""
+    text = text.replace(".subckt blk vdd", ".subckt blk_mem_p d g s b\nXM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=2 "
+                                            "l=6\n.ends blk_mem_p\n.subckt blk vdd")
+    for copier in copiers:
+        for side in "pn":
+            text = text.replace(f"Xpair{copier}_{side}0 d{copier}{side} g{copier}{side} tail{copier} vss blk_mem",
+                                f"Xpair{copier}_{side}0 d{copier}{side} g{copier}{side} tail{copier} vdd blk_mem_p")
+    text = text.replace("Xpair1_p0 d1p g1p s1p0 vss blk_mem" if 1 in copiers else "\0",
+                        "Xpair1_p0 d1p g1p s1p0 vdd blk_mem_p")
+    return text
+
+
+def test_pmos_pairs_write_the_other_sign():
+    print("checking that PMOS pairs write pairsign -1 and a block of mixed pairs stops")
+    lines = headroom_lines(pmos_pairs(NETLIST), "blk")
+    print(f"  {[line for line in lines if 'pairsign' in line]}")
+    assert "set pairsign = -1" in lines
+    with pytest.raises(SimulationError, match="mix device polarities"):
+        headroom_lines(pmos_pairs(NETLIST, copiers=(2,)), "blk")
 
 
 @pytest.mark.parametrize("drop, message", [("Xpair2_n0", "no pair instances xpair2_n"),

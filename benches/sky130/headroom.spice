@@ -1,6 +1,8 @@
 INT1 headroom: saturation margin of every stage at the largest state
 * OTA2's storage is pinned through 1 GH at a difference solved for +-3.5 I, and the input current is solved so
-* that OTA1 tracks the same state. headroom_post.py reads the last operating point of each run.
+* that OTA1 tracks the same state. headroom_post.py reads the last operating point of each run. A PMOS pair
+* delivers its current into the summing node, so its state is the n side's current less the p side's
+* (pairsign -1).
 
 .param iu=5u
 
@@ -96,6 +98,7 @@ foreach polarity 1 -1
     set pair2p = ( @m.xdut.xpair2_p0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xpair2_p1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] )
     set pair2n = ( @m.xdut.xpair2_n0.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xpair2_n1.xm1_8.msky130_fd_pr__nfet_03v3_nvt[id] )
     set devices = 154
+    set pairsign = 1
     save @m.xdut.xbias_vbp_n.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_n.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xbias_vbp_nc.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_nc.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     save @m.xdut.xbias_vbp_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xbias_vbp_p0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
@@ -202,8 +205,8 @@ foreach polarity 1 -1
     foreach name $pair2n
       let sum2n = sum2n + $name
     end
-    let state1 = (sum1p - sum1n) / $unit
-    let state2 = (sum2p - sum2n) / $unit
+    let state1 = $pairsign * (sum1p - sum1n) / $unit
+    let state2 = $pairsign * (sum2p - sum2n) / $unit
     let miss1 = $polarity * state1 - $state
     let miss2 = $polarity * state2 - $state
     let limit = $tolerance / 100 * $state
@@ -238,6 +241,7 @@ foreach polarity 1 -1
 
   * the last op's plot, with the solve's own record
   let converged = $converged
+  let pairsign = $pairsign
   let count = $count
   let devices = $devices
   let common = $common

@@ -51,7 +51,10 @@ def solved_states(vectors, path):
     missing = [f"xpair{copier}_{side}" for copier in (1, 2) for side in "pn" if (copier, side) not in sums]
     if missing:
         raise BenchError(f"{path}: no drain current of {', '.join(missing)}")
-    return {copier: (sums[(copier, "p")] - sums[(copier, "n")]) / UNIT_CURRENT for copier in (1, 2)}
+    sign = scalar(vectors, "pairsign", path)
+    if sign not in (1, -1):
+        raise BenchError(f"{path}: pairsign = {sign:g}, neither 1 nor -1")
+    return {copier: sign * (sums[(copier, "p")] - sums[(copier, "n")]) / UNIT_CURRENT for copier in (1, 2)}, sign
 
 
 def check_states(states, sign, run):
@@ -85,14 +88,15 @@ def margins(vectors, path):
     return result
 
 
-def group_of(instance, states):
-    """Stage group of an instance; a pair unit goes to the on side when its copier's state favours its side."""
+def group_of(instance, states, sign=1):
+    """Stage group of an instance; a pair unit goes to the on side when its copier's state favours its side.
+    sign is the pairs' pairsign: the n side of a PMOS pair carries more at a positive state."""
     group = stage_group(instance)
     if group is None:
         raise BenchError(f"instance {instance} is in no stage group")
     if group == "pair":
         copier, side = int(instance[5]), instance[7]
-        on = (states[copier] > 0) == (side == "p")
+        on = (sign * states[copier] > 0) == (side == "p")
         group = "pair_on" if on else "pair_off"
     return group
 
@@ -107,11 +111,11 @@ def least(values):
     return min(values, key=lambda key: values[key])
 
 
-def run_figures(margin, states):
+def run_figures(margin, states, sign=1):
     """Least margin of every group and of every stage, each with its device."""
     groups, stages = {}, {}
     for (instance, device), value in margin.items():
-        for table, key in ((groups, group_of(instance, states)), (stages, stage_of(instance))):
+        for table, key in ((groups, group_of(instance, states, sign)), (stages, stage_of(instance))):
             if key not in table or value < table[key][0]:
                 table[key] = (value, f"{instance}.{device}")
     empty = [group for group in GROUPS if group not in groups]
@@ -128,9 +132,9 @@ def figures(folder):
         vectors = read_run(path)
         for name in SOLVE:
             scalar(vectors, name, path)
-        states = solved_states(vectors, path)
+        states, pairsign = solved_states(vectors, path)
         check_states(states, sign, run)
-        groups[run], stages[run] = run_figures(margins(vectors, path), states)
+        groups[run], stages[run] = run_figures(margins(vectors, path), states, pairsign)
 
         # one run's lines
         lines += [f"state{copier}_{run} = {state:.5f}" for copier, state in states.items()]

@@ -213,6 +213,12 @@ def headroom_lines(text, block="int1"):
                 raise SimulationError(f"{block} has no pair instances xpair{copier}_{side}")
             lines.append(f"set pair{copier}{side} = ( " + " ".join(f"{path}[id]" for path in paths) + " )")
     lines.append(f"set devices = {len(devices)}")
+
+    # a PMOS pair pushes its current into the summing node, so its state takes the other sign
+    kinds = {MOS_MODEL.search(path).group(0) for instance, path in devices if instance.startswith(("xpair1_", "xpair2_"))}
+    if len(kinds) != 1:
+        raise SimulationError(f"{block}: the pairs of OTA1 and OTA2 mix device polarities")
+    lines.append(f"set pairsign = {-1 if kinds == {'__pfet_'} else 1}")
     by_instance = {}
     for instance, path in devices:
         by_instance.setdefault(instance, []).append(path)
