@@ -93,7 +93,7 @@ def size_command(args):
     from bigcopier.design import load_design
     from bigcopier.loop.study import load_study
     from bigcopier.sizing import report
-    from bigcopier.sizing.int1 import Corner, evaluate
+    from bigcopier.sizing.int1 import evaluate, model_corner
     from bigcopier.sizing.solve import solve
 
     if args.check:
@@ -102,7 +102,7 @@ def size_command(args):
         if args.state is not None or args.step is not None:
             sized = dataclasses.replace(sized, state=sized.state if args.state is None else args.state,
                                         step=sized.step if args.step is None else args.step)
-        corner = Corner(args.corner, design.kit_name, args.tables, memory=sized.variant.memory)
+        corner = model_corner(args.corner, sized.variant, design.kit_name, args.tables)
         for line in report.check_lines(evaluate(sized, corner)):
             print(line)
         return

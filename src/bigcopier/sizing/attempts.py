@@ -10,7 +10,7 @@ from pathlib import Path
 from bigcopier.benches import ROOT, run_bench
 from bigcopier.compiler import compile_design
 from bigcopier.design import load_design
-from bigcopier.sizing.int1 import Corner, evaluate, verdicts
+from bigcopier.sizing.int1 import evaluate, model_corner, verdicts
 from bigcopier.sizing.report import design_from_file
 from bigcopier.spice import SimulationError
 
@@ -32,6 +32,9 @@ ATTEMPTS = [
      "again (round two, lever 1)", "degenerated sinks of rhigh poly on sg13_hv devices"),
     ("A14", "native_sinks_40k", "A13 with 40 kohm under each common-mode sink (lever 1)", "as A13"),
     ("A15", "native_sinks_60k", "A13 with 60 kohm under each common-mode sink (lever 1)", "as A13"),
+    ("A19", "pmos_sinks", "A15 with every polarity turned: a pfet_g5v0d10v5 memory pair on a storage bus near vdd, "
+     "NMOS sources on 60 kohm at the summing nodes (round two, lever 6)",
+     "sg13_hv_pmos pairs with the same polarity turn, without the native devices"),
 ]
 
 # Settling error that the storage is projected to (row settling_error)
@@ -81,7 +84,7 @@ def measure(name, label, jobs, build_root="build/attempts"):
     bench = dataclasses.replace(sized, state=BENCH_STATE, step=BENCH_STEP)
     predicted = {}
     for corner in CORNERS:
-        model = Corner(corner, "sky130", str(ROOT / "build" / "tables"), memory=sized.variant.memory)
+        model = model_corner(corner, sized.variant, "sky130", str(ROOT / "build" / "tables"))
         figures = evaluate(bench, model)
         predicted[corner] = {"snr_db": figures["snr_db"], "settling_pct": max(figures["settling_pct"].values()),
                              "storage": max(figures["storage"].values()),
