@@ -175,7 +175,7 @@ def _pmos_units():
         "ref_n": {"device": nfet, "role": "bias", "w": 2.0, "l": 1.0, "fingers": 1},
         "dio_cn": {"device": nfet, "role": "bias", "w": 8.0, "l": 0.7, "fingers": 1},
         "dio_cc": {"device": nfet, "role": "bias", "w": 4.0, "l": 2.2, "fingers": 1},
-        "dio_cmp": {"device": pfet, "role": "bias", "w": 2.0, "l": 6.0, "fingers": 1},
+        "dio_cmp": {"device": pfet, "role": "bias", "w": 2.0, "l": 6.0, "fingers": 2},
         "dio_cp": {"device": pfet, "role": "bias", "w": 2.0, "l": 4.0, "fingers": 1},
         "cmr_p": {"device": pfet, "role": "bias", "w": 2.0, "l": 1.0, "fingers": 1},
         "res_sink": {"device": "rhigh", "role": "resistor", "w": 0.35, "l": 9.05, "fingers": 2},
