@@ -229,7 +229,7 @@ PMOS_SINKS = Topology(
         "pair": 2, "ota_cascode": 1, "ota3_tail": 2, "ota3_pair": 1, "ota3_cascode": 1, "ota3_load": 1,
         "switch": 1, "dac_source": 1, "twin": 1, "dump": 2, "ref_stack_n": 5, "ref_stack_p": 2,
         "ref_diode_p": 1, "src_res": 3, "sink_res": 6, "trim_res": 7, "vcn_res": 15, "vcp_res": 7, "vcc_res": 13,
-        "cm_res": 1, "vcp_mirror": 1,
+        "cm_res": 3, "vcp_mirror": 1,
     },
     notes=_PMOS_NOTES,
     roles={
