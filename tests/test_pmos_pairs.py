@@ -59,8 +59,9 @@ def test_bus_from_the_design_file(pmos, sized):
     assert bus.trim_ohm == pytest.approx(counts["trim_res"] * each)
     assert bus.sink == int1.Size(units["bias_p"].l * 1e-6, units["bias_p"].fingers)
 
-    # gates on vbn: five source units a side, DAC1, OTA3's loads and the reference, three ref_n fingers and the twin
-    fingers = units["bias_n"].fingers * (2 * 5 + 1 + 2 + 1) + units["ref_n"].fingers * (3 + 2)
+    # gates on ibias: five source units a side, DAC1, OTA3's loads and the reference; the vbp and vbt fingers,
+    # the common-mode reference's two and the twin's two
+    fingers = units["bias_n"].fingers * (2 * 5 + 1 + 2 + 1) + units["ref_n"].fingers * (4 + 2)
     assert bus.vbp_fingers == fingers
 
 

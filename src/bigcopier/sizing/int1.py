@@ -432,8 +432,8 @@ def noise_parts(design, corner, ops, degeneration):
     twin = Size(bus.reference_p.length, bus.reference_p.fingers * bus.twin)
     phase2 = [part("dac", "psource", twin, 0.5, 2)]
 
-    # with PMOS pairs DAC1 and its twin hang from the reference diode's own line, one source unit on the same
-    # resistors, so only that diode's noise comes through the line
+    # with PMOS pairs DAC1 and its twin hang from the reference's own line, one source unit on the same
+    # resistors, so only that unit's noise comes through the line
     if variant.pairs == "pmos":
         unit = Size(sizes["psource"].length, sizes["psource"].fingers // bus.loads)
         diode = corner.point("psource", Size(unit.length, unit.fingers * bus.references), 1.0)

@@ -279,7 +279,7 @@ def bus_from_file(design, units):
 
 def pmos_bus(design, units):
     """The bus of a design with PMOS pairs, whose unit names carry the other polarity: bias_p and ref_p units
-    source the storage bus, bias_n units and ref_n fingers hang from the reference diode's line vbn."""
+    source the storage bus, bias_n units and ref_n fingers hang from the reference's line, ibias."""
     counts = design.counts
 
     def size(name):
@@ -290,7 +290,7 @@ def pmos_bus(design, units):
     bias_n, ref_n = units["bias_n"].fingers, units["ref_n"].fingers
     line = bias_n * (2 * (2 * counts["load"] + counts["conv_load"]) + counts["dac_source"] + 2 * counts["ota3_load"]
                      + counts["reference"])
-    line += ref_n * (3 + 2 * counts["twin"])
+    line += ref_n * (4 + 2 * counts["twin"])
     branches = (("trim source replica", 0.5), ("CMR reference", 0.25 - BRANCHES["CMR reference"]),
                 ("PMOS source bias", 0.5 - BRANCHES["PMOS source bias"]),
                 ("NMOS cascode bias", 0.5 - BRANCHES["NMOS cascode bias"]),
