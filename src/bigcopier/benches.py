@@ -41,6 +41,10 @@ HEADROOM_PROBES = ("* headroom probes, written by bigcopier bench for the netlis
 SWITCH_UNITS = ("sw_n", "sw_p", "sw_dac")
 MOS_MODEL = re.compile(r"__[np]fet_")
 
+# Every deck holds the outputs at vhold from this line; a topology with another output_hold gets it rewritten
+HOLD_LINE = ".param vhold={vdd - 1.1}"
+TITLE_TOPOLOGY = re.compile(r"^\*\s*\w+: INT1 and DAC1, topology (\w+)\s*$")
+
 # Stage groups of the headroom bench by instance prefix. The memory pairs of OTA1 and OTA2 are split into their on
 # and off sides by the post script, from the sign of each copier's state.
 STAGE_GROUPS = (
@@ -209,6 +213,12 @@ def headroom_lines(text, block="int1"):
                 raise SimulationError(f"{block} has no pair instances xpair{copier}_{side}")
             lines.append(f"set pair{copier}{side} = ( " + " ".join(f"{path}[id]" for path in paths) + " )")
     lines.append(f"set devices = {len(devices)}")
+
+    # a PMOS pair pushes its current into the summing node, so its state takes the other sign
+    kinds = {MOS_MODEL.search(path).group(0) for instance, path in devices if instance.startswith(("xpair1_", "xpair2_"))}
+    if len(kinds) != 1:
+        raise SimulationError(f"{block}: the pairs of OTA1 and OTA2 mix device polarities")
+    lines.append(f"set pairsign = {-1 if kinds == {'__pfet_'} else 1}")
     by_instance = {}
     for instance, path in devices:
         by_instance.setdefault(instance, []).append(path)
@@ -229,6 +239,31 @@ def with_probes(deck, netlist_text):
         probes = [indent + line for line in writer(netlist_text)]
         lines, written = lines[:marks[0]] + probes + lines[marks[1] + 1:], True
     return "\n".join(lines) + "\n" if written else deck
+
+
+def output_hold(netlist_text):
+    """The output voltage of the topology named in a block netlist's title, vdd - 1.1 where none is named."""
+    from bigcopier.compiler.topology import TOPOLOGIES
+
+    first = netlist_text.splitlines()[0] if netlist_text else ""
+    match = TITLE_TOPOLOGY.match(first)
+    if not match:
+        return "vdd - 1.1"
+    if match.group(1) not in TOPOLOGIES:
+        raise SimulationError(f"the netlist names topology {match.group(1)!r}, which bigcopier does not know")
+    return TOPOLOGIES[match.group(1)].output_hold
+
+
+def with_hold(deck, hold):
+    """The deck with its outputs held at hold, in V or as an expression of vdd."""
+    if hold == "vdd - 1.1":
+        return deck
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == HOLD_LINE]
+    if len(found) != 1:
+        raise SimulationError(f"the deck has {len(found)} lines {HOLD_LINE!r}, so its outputs cannot be moved to {hold}")
+    lines[found[0]] = f".param vhold={{{hold}}}"
+    return "\n".join(lines) + "\n"
 
 
 def figures_of(text):
@@ -258,7 +293,9 @@ def run_bench(name, corner_name, build="build", netlist=NETLIST, design=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    title, _, body = with_probes(deck_path.read_text(), netlist.read_text()).partition("\n")
+    netlist_text = netlist.read_text()
+    deck_text = with_hold(with_probes(deck_path.read_text(), netlist_text), output_hold(netlist_text))
+    title, _, body = deck_text.partition("\n")
     deck = folder / "run.sp"
     deck.write_text("\n".join([title, *header(corner), f".include {netlist}", body]))
 

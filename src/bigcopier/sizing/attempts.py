@@ -11,7 +11,7 @@ from pathlib import Path
 from bigcopier.benches import ROOT, run_bench
 from bigcopier.compiler import compile_design
 from bigcopier.design import load_design
-from bigcopier.sizing.int1 import Corner, evaluate, verdicts
+from bigcopier.sizing.int1 import evaluate, model_corner, verdicts
 from bigcopier.sizing.report import design_from_file
 from bigcopier.spice import SimulationError
 
@@ -39,6 +39,9 @@ ATTEMPTS = [
     ("A17", "sinks_legs_2", "A16 with legs of gm R = 2 (lever 3)", "as A16"),
     ("A18", "sinks_split_1", "A15 with split tails and one res_leg between the sources, gm R = 1, the storage bus "
      "lifted by about 0.1 V (lever 3)", "as A16, with split tails"),
+    ("A19", "pmos_sinks", "A15 with every polarity turned: a pfet_g5v0d10v5 memory pair on a storage bus near vdd, "
+     "NMOS sources on 60 kohm at the summing nodes (round two, lever 6)",
+     "sg13_hv_pmos pairs with the same polarity turn, without the native devices"),
     ("A20", "native_sinks_balanced", "A15 with 0.86 pF of MIM in place of 1.069 pF, where the storage sweep's settling "
      "errors at ss_hot and ff_cold pass through zero (lever 5)", "as A13"),
 ]
@@ -93,7 +96,7 @@ def measure(name, label, jobs, build_root="build/attempts"):
     bench = dataclasses.replace(sized, state=BENCH_STATE, step=BENCH_STEP)
     predicted = {}
     for corner in CORNERS:
-        model = Corner(corner, "sky130", str(ROOT / "build" / "tables"), memory=sized.variant.memory)
+        model = model_corner(corner, sized.variant, "sky130", str(ROOT / "build" / "tables"))
         figures = evaluate(bench, model)
         predicted[corner] = {"snr_db": figures["snr_db"], "settling_pct": max(figures["settling_pct"].values()),
                              "storage": max(figures["storage"].values()),
