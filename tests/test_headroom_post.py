@@ -120,6 +120,27 @@ def test_least_of_a_group_in_both_orders(tmp_path, first, second):
         assert f"least margin at {device}.xm1 in run pos" in lines
 
 
+@pytest.mark.parametrize("tail, cascode", [(0.12, 0.06), (0.06, 0.12)])
+def test_tail_cascodes_join_the_tail_group_in_both_orders(tmp_path, tail, cascode):
+    print(f"checking that a tail of {tail} V and its cascode of {cascode} V give the tail group the lesser")
+    margins = changed({("xtail1_0", "xm1"): tail, ("xtail2_0", "xm1"): tail, ("xtail_casc2_5", "xm1"): cascode,
+                       ("xtail_casc3_0", "xm1"): 0.055})
+    write_runs(tmp_path, {run: {"margins": margins} for run in RUNS})
+    lines = headroom.figures(tmp_path)
+    values = parse(lines)
+    print(f"  tail_mv = {values['tail_mv']}, ota3_mv = {values['ota3_mv']}")
+    assert float(values["tail_mv"]) == pytest.approx(1e3 * min(tail, cascode), abs=0.01)
+    assert float(values["ota3_mv"]) == pytest.approx(55.0, abs=0.01)
+
+
+@pytest.mark.parametrize("instance, group", [("xtail_casc1_0", "tail"), ("xtail_casc2_15", "tail"),
+                                             ("xtail_casc3_7", "ota3"), ("xtail_casc4_0", None),
+                                             ("xtail_cas1_0", None)])
+def test_tail_cascode_prefixes(instance, group):
+    print(f"checking that {instance} is placed in {group}")
+    assert stage_group(instance) == group
+
+
 @pytest.mark.parametrize("pos, neg", [(0.07, 0.095), (0.095, 0.07)])
 def test_worse_of_the_two_runs_in_both_orders(tmp_path, pos, neg):
     print(f"checking that the conveyor reads the worse of {pos} V (pos) and {neg} V (neg)")

@@ -341,7 +341,7 @@ def test_probe_lines_refuse_a_netlist_without_the_devices(netlist, drop, message
 
 @pytest.mark.parametrize("name", ["folded_pair", "native_pair", "native_legs", "native_split", "native_sinks_20k",
                                   "native_sinks_40k", "native_sinks_60k", "sinks_legs_1", "sinks_legs_2",
-                                  "sinks_split_1"])
+                                  "sinks_split_1", "native_sinks_balanced", "cascoded_tails"])
 def test_attempt_design_files_compile(tmp_path, name):
     print(f"checking that the design file of attempt {name} compiles into its topology's netlist")
     design = ROOT / "designs" / "attempts" / f"{name}.toml"
@@ -365,3 +365,49 @@ def test_attempt_design_files_compile(tmp_path, name):
             assert len(legs) - len(lift) == 4
     if name.startswith("native"):
         assert "sky130_fd_pr__nfet_03v3_nvt" in text
+    if name == "cascoded_tails":
+        check_cascoded_tails(tmp_path / "build" / "sky130" / "spice" / "int1.spice", load_design(design).counts)
+
+
+def check_cascoded_tails(netlist, counts):
+    rows = block_instances(netlist)
+    print(f"  checking the tail cascodes, the tails' replica and the lifted reference of {netlist.name}")
+    for ota, tails, cascodes in ((1, counts["tail"], counts["tail_cascode"]), (2, counts["tail"], counts["tail_cascode"]),
+                                 (3, counts["ota3_tail"], counts["ota3_tail_cascode"])):
+        # tails on the replica's gate, under cascodes on their own gate
+        tail = [nodes for name, nodes, cell in rows if name.startswith(f"Xtail{ota}_")]
+        cascode = [nodes for name, nodes, cell in rows if name.startswith(f"Xtail_casc{ota}_")]
+        print(f"  OTA{ota}: {len(tail)} tails, {len(cascode)} cascodes")
+        assert len(tail) == tails and len(cascode) == cascodes
+        assert {tuple(nodes) for nodes in tail} == {(f"tail{ota}_low", "vbl", "vss", "vss")}
+        assert {tuple(nodes) for nodes in cascode} == {(f"tail{ota}", "vtc", f"tail{ota}_low", "vss")}
+        pairs = [nodes for name, nodes, cell in rows if name.startswith(f"Xpair{ota}_")]
+        assert pairs and {nodes[2] for nodes in pairs} == {f"tail{ota}"}
+
+    # replica and resistors by their counts
+    named = {}
+    for name, nodes, cell in rows:
+        named.setdefault(name.rstrip("0123456789"), []).append(cell)
+    print(f"  replica: {named.get('Xbias_vbl_n')}, {named.get('Xbias_vbl_c')}")
+    assert named["Xbias_vbl_n"] == ["int1_ref_n"] * counts["replica_stack"]
+    assert named["Xbias_vbl_c"] == ["int1_casc_n"] * counts["replica_cascode"]
+    assert named["Xrbias_vtc"] == ["int1_res_sink"] * counts["vtc_res"]
+    assert named["Xrbias_vcm"] == ["int1_res_sink"] * counts["cm_res"]
+
+
+@pytest.mark.parametrize("line, change", [("Xtail2_0 ", ("vbl", "vbn")), ("Xtail_casc3_0 ", ("vtc", "vbl")),
+                                          ("Xrbias_vcm0 ", None), ("Xbias_vbl_c1 ", None)])
+def test_cascoded_tails_check_refuses_a_changed_netlist(tmp_path, line, change):
+    print(f"checking that the cascoded tails' check stops on a netlist with {line.strip()} changed")
+    design = ROOT / "designs" / "attempts" / "cascoded_tails.toml"
+    netlist = compile_block(design, tmp_path / "build")
+    lines = netlist.read_text().splitlines()
+    found = [index for index, text in enumerate(lines) if text.startswith(line)]
+    assert len(found) == 1
+    if change is None:
+        del lines[found[0]]
+    else:
+        lines[found[0]] = lines[found[0]].replace(f" {change[0]} ", f" {change[1]} ")
+    netlist.write_text("\n".join(lines) + "\n")
+    with pytest.raises(AssertionError):
+        check_cascoded_tails(netlist, load_design(design).counts)

@@ -44,7 +44,7 @@ MOS_MODEL = re.compile(r"__[np]fet_")
 # Stage groups of the headroom bench by instance prefix. The memory pairs of OTA1 and OTA2 are split into their on
 # and off sides by the post script, from the sign of each copier's state.
 STAGE_GROUPS = (
-    ("tail", ("xtail1_", "xtail2_")),
+    ("tail", ("xtail1_", "xtail2_", "xtail_casc1_", "xtail_casc2_")),
     ("pair", ("xpair1_", "xpair2_")),
     ("nmos_cascode", ("xcsn1_", "xcsn2_")),
     ("pmos_cascode", ("xcsp_",)),
@@ -54,7 +54,7 @@ STAGE_GROUPS = (
     ("dac1", ("xdac_", "xtwin_", "xdump")),
     ("bias", ("xbias_", "xref")),
     ("common_mode", ("xcmr_",)),
-    ("ota3", ("xtail3_", "xpair3_", "xcsn3_", "xcsp3_", "xsrc3_")),
+    ("ota3", ("xtail3_", "xtail_casc3_", "xpair3_", "xcsn3_", "xcsp3_", "xsrc3_")),
 )
 
 

@@ -184,7 +184,24 @@ SINKS_SPLIT = dataclasses.replace(
     levers={"memory": "native", "tails": "split", "loop_gain": 1.0},
 )
 
+# native_sinks with casc_n cascodes over each tail, the tails and their cascodes biased from a replica at a
+# quarter of a unit's current, and the storage bus lifted by res_sink units under the common-mode reference to
+# make the cascodes' room
+CASCODED_TAILS = dataclasses.replace(
+    NATIVE_SINKS,
+    name="cascoded_tails",
+    template="int1_cascoded_tails.spice.j2",
+    counts=dict(NATIVE_SINKS.counts, tail_cascode=8, ota3_tail_cascode=4, vtc_res=9, replica_stack=2, replica_cascode=2,
+                cm_res=6),
+    notes=dict(NATIVE_SINKS.notes, tail_cascode="casc_n cascodes over the tail of OTA1 and of OTA2",
+               ota3_tail_cascode="casc_n cascodes over the tail of OTA3",
+               vtc_res="res_sink units in series between the tail cascode gate and the tails' gate",
+               replica_stack="ref_n units in series in the tails' replica, at a quarter of a tail unit's current",
+               replica_cascode="casc_n units over the tails' replica",
+               cm_res="res_sink units in series under the common-mode reference"),
+)
+
 TOPOLOGIES = {topology.name: topology
               for topology in (FOLDED_PAIR, NATIVE_PAIR, NATIVE_LEGS, NATIVE_SPLIT, NATIVE_SINKS, SINKS_LEGS,
-                               SINKS_SPLIT)}
+                               SINKS_SPLIT, CASCODED_TAILS)}
 DEFAULT = FOLDED_PAIR.name
