@@ -41,10 +41,9 @@ ATTEMPTS = [
      "lifted by about 0.1 V (lever 3)", "as A16, with split tails"),
     ("A20", "native_sinks_balanced", "A15 with 0.86 pF of MIM in place of 1.069 pF, where the storage sweep's settling "
      "errors at ss_hot and ff_cold pass through zero (lever 5)", "as A13"),
-    ("A21", "cascoded_tails", "A15 with casc_n cascodes over every tail, biased from a replica of a tail unit, and the "
-     "storage bus lifted by res_sink units under the common-mode reference, so that the bus common mode no longer "
-     "reaches the state through the tails", "cascoded tails of sg13_hv NMOS, which need the room under the pair that "
-     "only the native pair frees"),
+    ("A21", "cascoded_tails", "A15 with casc_n cascodes over every tail, biased from a replica of a tail unit, the "
+     "storage bus lifted by res_sink units under the common-mode reference, and 0.72 pF of MIM from its storage sweep",
+     "cascoded tails of sg13_hv NMOS, not measured on that kit"),
 ]
 
 # each measurement is saved beside its build, so that the table can be written again without the benches
