@@ -341,7 +341,8 @@ def test_probe_lines_refuse_a_netlist_without_the_devices(netlist, drop, message
 
 @pytest.mark.parametrize("name", ["folded_pair", "native_pair", "native_legs", "native_split", "native_sinks_20k",
                                   "native_sinks_40k", "native_sinks_60k", "sinks_legs_1", "sinks_legs_2",
-                                  "sinks_split_1", "native_sinks_balanced", "cascoded_tails"])
+                                  "sinks_split_1", "native_sinks_balanced", "cascoded_tails",
+                                  "native_sinks_096", "pmos_sinks"])
 def test_attempt_design_files_compile(tmp_path, name):
     print(f"checking that the design file of attempt {name} compiles into its topology's netlist")
     design = ROOT / "designs" / "attempts" / f"{name}.toml"

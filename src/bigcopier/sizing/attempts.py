@@ -47,6 +47,8 @@ ATTEMPTS = [
     ("A21", "cascoded_tails", "A15 with casc_n cascodes over every tail, biased from a replica of a tail unit, the "
      "storage bus lifted by res_sink units under the common-mode reference, and 0.72 pF of MIM from its storage sweep",
      "cascoded tails of sg13_hv NMOS, not measured on that kit"),
+    ("A22", "native_sinks_096", "A15 with 0.96 pF of MIM in place of 1.069 pF, where the larger of the overshoot at tt "
+     "and the undershoot at ss_hot is least on the storage sweep (lever 5)", "as A13"),
 ]
 
 # each measurement is saved beside its build, so that the table can be written again without the benches
