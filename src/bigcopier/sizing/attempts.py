@@ -85,6 +85,21 @@ def _noise(corner, build, netlist, design):
         return {"refused": str(error).split("error: ")[-1]}
 
 
+def predict(design):
+    """The sizing tool's figures of a design file at every corner of CORNERS, settling at the bench's step."""
+    sized = design_from_file(design)
+    bench = dataclasses.replace(sized, state=BENCH_STATE, step=BENCH_STEP)
+    predicted = {}
+    for corner in CORNERS:
+        model = model_corner(corner, sized.variant, "sky130", str(ROOT / "build" / "tables"))
+        figures = evaluate(bench, model)
+        predicted[corner] = {"snr_db": figures["snr_db"], "settling_pct": max(figures["settling_pct"].values()),
+                             "storage": max(figures["storage"].values()),
+                             "headroom_v": verdicts(evaluate(sized, model))["headroom"]["margin"],
+                             "idd_ua": figures["idd_ua"]}
+    return predicted
+
+
 def measure(name, label, jobs, build_root="build/attempts"):
     """Compile an attempt's design file and run both benches at every corner of CORNERS."""
     design_path = ROOT / "designs" / "attempts" / f"{name}.toml"
@@ -97,17 +112,7 @@ def measure(name, label, jobs, build_root="build/attempts"):
         noise = {corner: pool.submit(_noise, corner, build, netlist, design_path) for corner in CORNERS}
         measured = {corner: {"settling": settling[corner].result(), "noise": noise[corner].result()}
                     for corner in CORNERS}
-    sized = design_from_file(design)
-    bench = dataclasses.replace(sized, state=BENCH_STATE, step=BENCH_STEP)
-    predicted = {}
-    for corner in CORNERS:
-        model = model_corner(corner, sized.variant, "sky130", str(ROOT / "build" / "tables"))
-        figures = evaluate(bench, model)
-        predicted[corner] = {"snr_db": figures["snr_db"], "settling_pct": max(figures["settling_pct"].values()),
-                             "storage": max(figures["storage"].values()),
-                             "headroom_v": verdicts(evaluate(sized, model))["headroom"]["margin"],
-                             "idd_ua": figures["idd_ua"]}
-    result = {"name": name, "label": label, "measured": measured, "predicted": predicted}
+    result = {"name": name, "label": label, "measured": measured, "predicted": predict(design)}
     (ROOT / build / FIGURES).write_text(json.dumps(result, indent=1))
     return result
 
@@ -122,6 +127,13 @@ def saved(name, label, build_root="build/attempts"):
                or corner not in result.get("predicted", {})]
     if result.get("name") != name or missing:
         raise ValueError(f"{path}: not the figures of {name} at {', '.join(CORNERS)}")
+    return result
+
+
+def remeasured(name, label, build_root="build/attempts"):
+    """An attempt's saved bench figures beside the sizing tool's figures as the model gives them now."""
+    result = saved(name, label, build_root)
+    result["predicted"] = predict(load_design(ROOT / "designs" / "attempts" / f"{name}.toml"))
     return result
 
 
@@ -225,7 +237,7 @@ def run(out="doc", jobs=None, build_root="build/attempts", progress=print, only=
     for label, name, change, sg13 in ATTEMPTS:
         if only is not None and label not in only:
             progress(f"attempts: {label} ({name}) from its saved figures")
-            result = saved(name, label, build_root)
+            result = remeasured(name, label, build_root)
         else:
             progress(f"attempts: {label} ({name}) on the settling and noise benches at {', '.join(CORNERS)}")
             result = measure(name, label, jobs, build_root)

@@ -58,8 +58,8 @@ You need these commands, run from the top of the repository.
 | `make loop` | Runs the behavioural loop study and writes `build/loop/loop_study.toml`, which holds the largest INT1 state |
 | `make size` | Sizes INT1 and DAC1 at every corner and crossing and writes `build/sky130/int1/sizing.toml` and its report |
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
-| `PYTHONPATH=src python3 -m bigcopier attempts` | Measures every design file of `designs/attempts/` on the settling and noise benches at six corners and crossings and writes `doc/sizing_measured.inc` (about 4 minutes on 8 cores) |
-| `PYTHONPATH=src python3 -m bigcopier attempts --only A16` | Measures only the named attempts and writes the table with the others' figures as their last measurement saved them in `build/attempts/<name>/figures.json` |
+| `PYTHONPATH=src python3 -m bigcopier attempts` | Measures every design file of `designs/attempts/` on the settling and noise benches at six corners and crossings and writes `doc/sizing_measured.inc` (about half an hour on 8 cores) |
+| `PYTHONPATH=src python3 -m bigcopier attempts --only A16` | Measures only the named attempts and writes the table with the others' bench figures as their last measurement saved them in `build/attempts/<name>/figures.json`, beside the sizing tool's figures of the model as it is now. `--only` with no label measures none |
 | `PYTHONPATH=src python3 -m bigcopier cs-sweep designs/int1_sky130.toml --pf 0.65 0.9 1.06885 1.25` | Runs the settling bench at ss_hot and ff_cold and the noise bench at ss_hot, ff_cold and tt on a copy of the design file at each MIM value of OTA1 (OTA2's MIM keeps its ratio), and writes `doc/sizing_sweep.inc` and `doc/figures/cs-sweep.svg`. The values must include the design file's own. It takes about 2 minutes of one core a value, and `--figures build/sweep/cs_sweep.json` writes both files again from the stored figures |
 | `PYTHONPATH=src python3 -m bigcopier bench settling --corner ss_cold` | Runs one bench of `benches/sky130/` (settling, noise, supply, mirror, startup or headroom) at a corner or crossing in `build/bench/` and prints its figures |
 
