@@ -2,10 +2,11 @@ INT1 and DAC1 on SKY130
 =======================
 
 ``bigcopier compile`` writes the block ``int1`` into ``build/sky130/spice/int1.spice`` from the design file
-and the template of its topology. The frozen design is of topology ``native_pair``, whose template
-``int1_native_pair.spice.j2`` extends that of ``folded_pair`` in its memory unit, its common-mode reference
-and its cascode gate. The topologies ``native_legs`` and ``native_split`` of the closure attempts extend it
-in turn with resistors in the copier pairs (see the sizing study). The file holds the
+and the template of its topology. The frozen design is of topology ``native_sinks``, whose template
+``int1_native_sinks.spice.j2`` extends that of ``native_pair``, which extends that of ``folded_pair`` in its
+memory unit, its common-mode reference and its cascode gate. The other topologies of the closure attempts
+(``native_legs``, ``native_split``, ``sinks_legs``, ``sinks_split``, ``cascoded_tails`` and ``pmos_sinks``)
+are described in the sizing study. The file holds the
 block together with the subcircuit of every unit it uses, so you can include it on its own. Every element of
 the block is an instance of a unit cell or of the kit's ``cap_mim_m3_1``, and matched devices are repeated
 instances of one unit.
@@ -90,7 +91,7 @@ port sits one ``casc_n`` gate voltage above ``vbn``, 2.06 V at tt and 2.28 V at 
 source must leave it that much room.
 
 The frozen design is topology ``native_sinks``, the native pair with degenerated storage bus sinks (attempt
-A15 of the sizing study). Each ``cmr_sink`` sits on ``sink_res`` ``res_sink`` units in series (20.0 kohm a
+A22 of the sizing study, which is A15 with 0.96 pF of MIM in place of 1.069 pF). Each ``cmr_sink`` sits on ``sink_res`` ``res_sink`` units in series (20.0 kohm a
 unit at tt, 60 kohm in all) and each ``sink_trim`` on ``trim_res`` units (140 kohm), so that both drop about
 0.36 V and their noise falls toward 4kT / R. The common-mode diode stack, which carries a tenth of a sink,
 sits on ``res_bias`` units of ten ``res_sink`` segments each. The trim sinks take their gate ``vbt`` from a
@@ -276,10 +277,12 @@ When group rest carries more than 5 %, a text line names its largest instance an
        device and the bench's pin resistors
 
 The storage switches carry little, because a switch sits in series with the conveyor's current output. The
-frozen native pair reads the following shares in percent (``bigcopier bench noise``), and in every run the
-generators' sum was within 0.15 % of the total spectrum's thermal variance.
+native pair of round one (A7) read the following shares in percent (``bigcopier bench noise``), and in every run
+the generators' sum was within 0.15 % of the total spectrum's thermal variance. The frozen A22 reads 47 % for
+the pairs, 25 % for the PMOS sources, 12 % for DAC1, 11 % for the sink resistors and 4 % for the sinks in phase 1
+at ff_cold (its noise bench in ``bigcopier attempts``).
 
-.. list-table:: Thermal variance shares of the frozen native pair (%)
+.. list-table:: Thermal variance shares of the native pair of round one, A7 (%)
    :header-rows: 1
 
    * - Corner, phase
@@ -411,8 +414,8 @@ prefix in ``STAGE_GROUPS`` of ``src/bigcopier/benches.py``.
    * - Group
      - Native pair (A7), ss_hot
      - Native pair (A7), ss_cold
-     - Frozen design (A15), ss_hot
-     - Frozen design (A15), ss_cold
+     - A15, ss_hot
+     - A15, ss_cold
    * - tail
      - 286.29
      - 341.93
@@ -482,11 +485,12 @@ prefix in ``STAGE_GROUPS`` of ``src/bigcopier/benches.py``.
 On the native pair of round one the least device at both corners was ``xbias_vcn_p0``, the upper PMOS of the
 NMOS cascode gate's bias branch, whose two diodes held ``vcn`` at 2.74 V (ss_hot) and 2.81 V (ss_cold) and left
 the branch's PMOS stack 0.26 V and 0.19 V. The conveyor gate's NMOS stack (``xbias_vcc_n0``) was in triode as
-well, with ``vcc`` at 0.16 V and 0.04 V. On the frozen design every stage keeps 50 mV. The least devices are
-DAC1's cascode at ss_hot (58.5 mV) and the conveyor gate's sink at ss_cold (54.4 mV). The two runs read the
-same figures, because the block is symmetric.
+well, with ``vcc`` at 0.16 V and 0.04 V. On A15 every stage keeps 50 mV. The least devices are DAC1's
+cascode at ss_hot (58.5 mV) and the conveyor gate's sink at ss_cold (54.4 mV). The two runs read the same
+figures, because the block is symmetric. The frozen A22 differs from A15 only in its MIM, which the headroom
+bench's DC operating points do not see, so the table was not run again for it.
 
-.. list-table:: Bench figures of the frozen design (A15) on the schematic (``signoff run signoff/int1_sky130.toml``)
+.. list-table:: Bench figures of the frozen design (A22) on the schematic (``signoff run signoff/int1_sky130.toml``)
    :header-rows: 1
 
    * - Corner
@@ -499,35 +503,61 @@ same figures, because the block is symmetric.
      - Start-up (us)
    * - tt
      - 87.16
-     - 0.206
-     - 0.99
-     - 71.41
-     - 0.07
-     - 0.58
-     - 2.94
+     - 0.281
+     - 0.95
+     - 70.97
+     - 0.04
+     - 0.54
+     - 1.96
    * - ss_hot
      - 86.92
-     - 0.471
-     - 1.12
-     - 72.43
-     - 0.09
-     - 0.80
-     - 14.17
+     - 0.201
+     - 0.97
+     - 72.00
+     - 0.07
+     - 0.59
+     - 11.73
    * - ff_cold
      - 87.24
-     - 0.129
-     - 0.88
-     - 70.23
-     - 0.05
-     - 0.63
+     - 0.065
+     - 0.94
+     - 69.79
+     - 0.02
+     - 0.71
      - 1.96
 
-Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at tt. They read up to 2.62 %, three of
-them past 2 %, with a mean of 0.97 % and a standard deviation of 0.65 %. The settling bench's reference
-reaches 3.157 I to 3.166 I, 1.1 % to 1.3 % short of 3.2 I, against 1.8 % to 2.0 % on the native pair of
-round one. Its least saturation margin at the end state is 0.139, 0.099 and 0.160 V at tt, ss_hot and ff_cold.
-Start-up at ss_hot takes 14.2 us in place of 1.96 us on the native pair, within row start_up's 20 us. The
-cause of the slower start at ss_hot has not been traced yet.
+The settling error at tt and ff_cold is an overshoot of the storage bus's common-mode loop and the one at
+ss_hot an undershoot (sizing study). Row output_scale_mismatch runs the mirror bench on 40 mismatch samples at
+tt. They read up to 2.58 % (sample 35), three of them past 2 %, with a mean of 0.95 % and a standard deviation
+of 0.64 %. The settling bench's reference reaches 3.158 I to 3.167 I, 1.0 % to 1.3 % short of 3.2 I, against
+1.8 % to 2.0 % on the native pair of round one. Its least saturation margin at the end state is 0.139, 0.099
+and 0.160 V at tt, ss_hot and ff_cold. Start-up at ss_hot takes 11.7 us (14.2 us on A15), within row
+start_up's 20 us, and its cause has not been traced.
+
+The four crossings were run once on A22 with the settling and noise benches (``bigcopier attempts`` and
+``bigcopier bench --corner ss_hot_fastpassive``):
+
+.. list-table:: Crossings of the frozen design (A22) on the schematic
+   :header-rows: 1
+
+   * - Crossing
+     - Settling error (%)
+     - SNR (dB)
+   * - ss_cold
+     - 0.069
+     - 71.21
+   * - ss_hot_fastpassive
+     - 0.043
+     - 70.74
+   * - ff_hot_low
+     - refused, preloaded to 1.276 I (raw 0.913)
+     - 70.41
+   * - ff_cold_slowpassive
+     - refused, preloaded to 1.322 I (raw 0.407)
+     - no figure, the total spectrum is not finite at 10 GHz
+
+At ff_hot_low the storage bus sinks sit in triode at the preloaded state, and the bus's conductance takes
+3.2 % of the state a copy (measured on A15). Both refusals stay in ``signoff/pending``.
 
 ``bigcopier bench`` starts ngspice with the kit's HSPICE compatibility (``set ngbehavior=hsa``), as signoff
 does. Without it the settling bench read the state 0.03 % lower at ff_cold.

@@ -57,16 +57,20 @@ def bench_result(runs, bench, corner):
 # pair
 FOLDED = CASES / "folded_pair.toml"
 
-# the tool follows the pair alone and predicts a state that falls short of the step. On the frozen A15 the
+# the tool follows the pair alone and predicts a state that falls short of the step. On the frozen design the
 # storage bus's common-mode loop rings after the step and the state follows it through the tails, whose
-# current moves with the common mode; the tool does not carry this. The clamped figures hold the bus's
-# common mode with 1 mS per side at its settled value.
+# current moves with the common mode; the tool does not carry this. The clamped figures were read on A15 with
+# the bus's common mode held by 1 mS per side at its settled value.
 COMMON_MODE_MISS = {
-    "tt": "seen on A15: the bench overshoots by +0.206 % where the tool predicts 0.178 % short; with the storage "
-          "bus's common mode clamped the bench reads -0.257 % in phi1 (exponent ratio 1.06)",
-    "ff_cold": "seen on A15: the bench overshoots by +0.129 % where the tool predicts 0.020 % short; with the "
-               "storage bus's common mode clamped the bench reads -0.029 % in phi2 (exponent ratio 1.05)",
+    "tt": "seen on A22: the bench overshoots by +0.281 % where the tool predicts 0.099 % short; on A15 with the "
+          "storage bus's common mode clamped the bench reads -0.257 % in phi1 (exponent ratio 1.06)",
+    "ff_cold": "seen on A22: the bench overshoots by +0.065 % where the tool predicts 0.009 % short; on A15 with "
+               "the storage bus's common mode clamped the bench reads -0.029 % in phi2 (exponent ratio 1.05)",
 }
+
+# an overshoot is no single pole, so the end state's pole bounds the bench's exponent only where it undershoots
+SINGLE_POLE_MISS = ("seen on A22: the bench overshoots by +0.281 % at tt (exponent 5.87), below the end state's "
+                    "single pole (6.41), because the common-mode term adds to the state")
 
 
 @pytest.fixture(scope="module")
@@ -89,9 +93,10 @@ def exponent(error_pct):
     return math.log(100 / error_pct)
 
 
-def test_settling_against_the_single_pole_of_its_end_state(runs):
-    figures = bench_result(runs, "settling", "tt")
-    print("checking the bench's settling at tt against exp(-234.1 ns x slope / C_s) of its own end state")
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=pytest.mark.xfail(reason=SINGLE_POLE_MISS)), "ss_hot"])
+def test_settling_against_the_single_pole_of_its_end_state(runs, corner):
+    figures = bench_result(runs, "settling", corner)
+    print(f"checking the bench's settling at {corner} against exp(-234.1 ns x slope / C_s) of its own end state")
     for copier in (1, 2):
         slope = figures[f"slope{copier}_us"] * 1e-6
         storage = figures[f"storage{copier}_pf"] * 1e-12

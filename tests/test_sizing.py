@@ -1,5 +1,6 @@
 # Sizing tool: the chapter's equations, the corner figures of the frozen design and the limit checks
 
+import dataclasses
 import math
 
 import numpy as np
@@ -298,9 +299,9 @@ def test_check_prints_every_figure():
         assert 0.3 < float(printed[f"gamma.{role}"]) < 3.0
 
 
-@pytest.mark.xfail(reason="seen: with the tables' gamma the search picks memory L = 2.5 um and psource L = 2.5 um "
-                          "against the committed 2 um and 5 um, and with gamma held at 2/3 it picks the committed "
-                          "memory; designs/int1_sky130.toml is not refrozen with the tables' gamma yet")
+@pytest.mark.xfail(reason="seen: size --freeze searches the folded pair of thick-oxide devices and picks a memory "
+                          "device of L = 2 um, while the frozen A22 carries the native stack of eight 0.9 um "
+                          "fingers (7.2 um), which the search of the default topology cannot pick")
 def test_frozen_design_carries_the_sizes_of_the_tool(tmp_path):
     result = run_bigcopier("size", "--build", tmp_path, "--design", tmp_path / "frozen.toml", "--freeze",
                            "--tables", TABLES)
@@ -407,6 +408,23 @@ def test_mirrored_current_refuses_what_the_table_does_not_hold():
         print(f"diode current {current:g} A, output drain {vds:g} V: refused")
         with pytest.raises(TableError):
             settle.mirrored_current(table, diode, current, output, vds)
+
+
+def test_tail_mirrors_its_own_unit(frozen, corners):
+    # the tail's own fingers at N I set the same gate as the reference's two fingers at I
+    corner = corners["tt"]
+    tail = frozen.sizes["tail"]
+    own = int1.tail_current(frozen, corner)
+    reference = corner.mirrored("tail", int1.Size(tail.length, tail.fingers // int1.N), tail, int1.ROLES["tail"].vds)
+    print(f"tail of {tail.fingers} fingers at tt: {own / int1.I:.4f} I from its own unit, "
+          f"{reference / int1.I:.4f} I from a quarter of it at I")
+    assert own == pytest.approx(reference, rel=1e-6)
+
+    # a tail at another length than the bus's reference still carries a few percent under N I
+    longer = dataclasses.replace(frozen, sizes=dict(frozen.sizes, tail=int1.Size(6.0e-6, tail.fingers)))
+    current = int1.tail_current(longer, corner) / int1.I
+    print(f"the same tail at L = 6 um: {current:.4f} I")
+    assert 0.9 * int1.N < current < int1.N
 
 
 def test_supply_at_tt_is_the_branch_sum(frozen, corners):

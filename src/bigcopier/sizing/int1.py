@@ -212,11 +212,11 @@ class Corner:
                                            self.tables)
         return self._other[key].point(size.length, size.fingers, current_units * I)
 
-    def mirrored(self, role, diode, output, vds):
-        """Current of a role's output device on the gate of a diode of the same device that carries I."""
-        key = ("mirror", role, diode, output, round(vds, 6))
+    def mirrored(self, role, diode, output, vds, units=1.0):
+        """Current of a role's output device on the gate of a diode of the same device that carries units I."""
+        key = ("mirror", role, diode, output, round(vds, 6), units)
         if key not in self._other:
-            self._other[key] = float(settle.mirrored_current(self.models[role].table, diode, I, output, vds))
+            self._other[key] = float(settle.mirrored_current(self.models[role].table, diode, units * I, output, vds))
         return self._other[key]
 
 
@@ -366,11 +366,12 @@ TRIM_UNITS = 0.5
 
 
 def tail_current(design, corner):
-    """Current of each copier's tail, which mirrors the reference diode at I with its drain at the tail role's
+    """Current of each copier's tail, which mirrors a diode of its own unit at I with its drain at the tail role's
     drain voltage. The diode's drain sits at its gate, about 1 V, so the tail carries a few percent less than
-    N I, and the off device of a pair at a large state loses that current and much of its gm."""
-    diode = Size(design.bus.reference.length, design.bus.reference.fingers * design.bus.references)
-    return corner.mirrored("tail", diode, design.sizes["tail"], ROLES["tail"].vds)
+    N I, and the off device of a pair at a large state loses that current and much of its gm. The diode is
+    taken as the tail's own size at N I, since a search may size the tail at another length than the bus's
+    reference."""
+    return corner.mirrored("tail", design.sizes["tail"], design.sizes["tail"], ROLES["tail"].vds, N)
 
 
 def sink_units(bus):

@@ -1,5 +1,6 @@
 # Minimum-C sizing of INT1 at every corner and crossing
 
+import dataclasses
 import functools
 import itertools
 import math
@@ -83,6 +84,8 @@ def solve(study, kit="sky130", tables="build/tables", gap=WINDOW_GAP, search=SEA
           loop_gain=0.0, swap=False, headroom=True, variant=Variant(), progress=print):
     """Sizes and MIM storage of the smallest storage that closes noise, settling, headroom and supply at every
     corner; where none closes, the point whose worst margin is best."""
+    if swap:
+        variant = dataclasses.replace(variant, pairs="pmos")
     state = min(study["int1_peak"] + STATE_MARGIN, N)
     step = study["int1_step_into_peak"]
     models = {name: CachedCorner(name, kit, tables, swap, variant.memory) for name in corners}

@@ -36,7 +36,9 @@ is of topology `native_sinks`: memory pairs that are stacks of native `nfet_03v3
 headroom rule. `folded_pair` is the native pair's circuit with thick-oxide pairs, and `native_legs` and
 `native_split` degenerate the native pairs with poly resistors. `sinks_legs` and `sinks_split` put the same resistors on
 `native_sinks`, and lift the storage bus by the legs' drop at balance with `res_leg` units under the common-mode
-reference (count `cm_res`). The design files of the closure attempts are in `designs/attempts/`. The `[count]` table
+reference (count `cm_res`). `cascoded_tails` puts `casc_n` cascodes over every tail, and `pmos_sinks` turns
+every polarity of `native_sinks`, with PMOS memory pairs (its benches hold the outputs at 1.0 V). The design
+files of the closure attempts are in `designs/attempts/`. The `[count]` table
 gives the number of unit instances at each device position of the
 topology, such as `pair` (memory units per side of the OTA1 and OTA2 pairs) or `load` (PMOS sources and
 cascodes of each summing-node branch). A device that the sizing tool sizes is its unit's fingers times its
@@ -60,7 +62,7 @@ You need these commands, run from the top of the repository.
 | `make test` | Builds the tables, runs the unit tests, compiles the design and runs `signoff run signoff/int1_sky130.toml` |
 | `PYTHONPATH=src python3 -m bigcopier attempts` | Measures every design file of `designs/attempts/` on the settling and noise benches at six corners and crossings and writes `doc/sizing_measured.inc` (about half an hour on 8 cores) |
 | `PYTHONPATH=src python3 -m bigcopier attempts --only A16` | Measures only the named attempts and writes the table with the others' bench figures as their last measurement saved them in `build/attempts/<name>/figures.json`, beside the sizing tool's figures of the model as it is now. `--only` with no label measures none |
-| `PYTHONPATH=src python3 -m bigcopier cs-sweep designs/int1_sky130.toml --pf 0.65 0.9 1.06885 1.25` | Runs the settling bench at ss_hot and ff_cold and the noise bench at ss_hot, ff_cold and tt on a copy of the design file at each MIM value of OTA1 (OTA2's MIM keeps its ratio), and writes `doc/sizing_sweep.inc` and `doc/figures/cs-sweep.svg`. The values must include the design file's own. It takes about 2 minutes of one core a value, and `--figures build/sweep/cs_sweep.json` writes both files again from the stored figures |
+| `PYTHONPATH=src python3 -m bigcopier cs-sweep designs/int1_sky130.toml --pf 0.81 0.9 0.96 1.06885` | Runs the settling bench at ss_hot and ff_cold and the noise bench at ss_hot, ff_cold and tt on a copy of the design file at each MIM value of OTA1 (OTA2's MIM keeps its ratio), and writes `doc/sizing_sweep.inc` and `doc/figures/cs-sweep.svg`. The values must include the design file's own. It takes about 2 minutes of one core a value, and `--figures build/sweep/cs_sweep.json` writes both files again from the stored figures |
 | `PYTHONPATH=src python3 -m bigcopier bench settling --corner ss_cold` | Runs one bench of `benches/sky130/` (settling, noise, supply, mirror, startup or headroom) at a corner or crossing in `build/bench/` and prints its figures |
 
 After `make`, the device tables are in `build/tables/` and the loop study in `build/loop/`. The block
