@@ -10,6 +10,7 @@ from xml.etree import ElementTree
 import numpy as np
 import pytest
 
+from bigcopier.design import load_design
 from bigcopier.loopbench import BenchError
 from bigcopier.sizing import sweep
 from bigcopier.sizing.sweep import SweepError
@@ -287,8 +288,9 @@ def test_track_slope_without_its_clock_or_devices_fails():
 def test_sweep_refuses_bad_values_before_any_run(tmp_path):
     with pytest.raises(SweepError, match="own c_mim_pf"):
         sweep.measure(DESIGN, [0.8, 0.9], tmp_path)
+    own = load_design(DESIGN).sizing["c_mim_pf"]
     with pytest.raises(SweepError, match="given twice"):
-        sweep.measure(DESIGN, [0.8, 1.06885, 0.8], tmp_path)
+        sweep.measure(DESIGN, [0.8, own, 0.8], tmp_path)
     assert not any(tmp_path.iterdir())
 
 

@@ -23,8 +23,11 @@ PEAK_LIMIT = 2.2
 
 # vbp_cascode_on_vcn puts back the gate of design review W1, which hung vcn from vbp; in native_sinks vcn comes
 # from a ref_pw mirror fed at vbn, so the block starts with it and the start-up bench cannot see the case
-MISSES = {"vbp_cascode_on_vcn": "seen: start-up at 2.45 us at tt on native_sinks, whose vcn no longer hangs from "
-                                "vbp, so the old gate does not stop the start"}
+MISSES = {"vbp_cascode_on_vcn": "seen: start-up at 2.94 us at tt on A22 (native_sinks), whose vcn no longer hangs "
+                                "from vbp, so the old gate does not stop the start",
+          "latch_in_phi2": "seen: start-up at 2.45 us at tt on A22 (0.96 pF of MIM), which starts with DAC1 a "
+                           "period late where A15 (1.069 pF) did not; the supply bench still shows the delay "
+                           "(peak state 3.24 I)"}
 
 
 def run_case(root, name):
