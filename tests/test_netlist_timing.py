@@ -88,9 +88,9 @@ def test_summing_nodes_get_the_current_in_phi1_only(timing_run, path):
 
 # the symmetric short of the storage bus kicks both sides at phi1's rise, so the held output settles within about
 # 100 ns in place of 40 ns (design review W3)
-@pytest.mark.xfail(reason="seen: 5.22 nA of spread in period 1 at tt on the frozen A15, 0.16 % of the step (6.27 nA "
-                          "and 0.20 % in period 2 on the native pair); the kick at phi1's rise lasts about 100 ns "
-                          "since the storage bus short is symmetric")
+@pytest.mark.xfail(reason="seen: 6.80 nA of spread in period 1 at tt on the frozen A22, 0.21 % of the step (5.22 nA "
+                          "and 0.16 % on A15, 6.27 nA and 0.20 % in period 2 on the native pair); the kick at phi1's "
+                          "rise lasts about 100 ns since the storage bus short is symmetric")
 def test_outputs_hold_from_the_end_of_phi2_through_phi1(timing_run):
     vectors, start, period = timing_run
     output = vectors["i(vop)"] - vectors["i(von)"]
