@@ -177,7 +177,7 @@ polarities, each half phase) against the reference run, in percent of the increm
 when the reference run does not reach 3.2 I within 2 %. It also prints each copier's pair slope and storage
 C_s at the end state from the devices' own operating point, with the single-pole error
 exp(-234.1 ns x slope / C_s) that they imply. A stacked memory unit's slope is solved from each series
-device's gm, gds and gmbs. At the same point it prints the margin |vds| - |vdsat| of the tails, the
+device's gm, gds and gmbs. At the same point it prints the margin ``|vds| - |vdsat|`` of the tails, the
 conveyor devices, OTA2's PMOS source and cascode and NMOS cascode and the storage bus sinks
 (``saturation_v_<instance>`` and the least of them, ``least_saturation_v``), and the mean supply current over
 the step period, reference branch included (``supply_ua``). These lines read device operating points, so they
@@ -366,7 +366,7 @@ The last operating point of each run saves vds and vdsat of every transistor tha
 all devices except those of the switch units (``sw_n`` and ``sw_p``), the diodes and the lower devices of a
 series stack, whose drain only meets the next device's source on the same gate. Resistor units hold no
 transistors. ``bigcopier bench`` writes the list for the netlist it runs between the deck's second pair of
-marker lines, and the committed deck holds the list of the frozen design. The post script takes |vds| - |vdsat|
+marker lines, and the committed deck holds the list of the frozen design. The post script takes ``|vds| - |vdsat|``
 of each device. ngspice reports vds and vdsat of the PMOS devices as positive magnitudes (source less drain),
 as a hand reading of an OTA2 PMOS cascode's node voltages at ss_hot shows. Its vds is 1.2 mV short of the
 node difference, which is the drop across the model's drain and source resistances (``rsh`` times ``nrd`` and
