@@ -207,7 +207,7 @@ def test_missing_unit_shift_by_hand(gain):
         positive, negative = source_solve(beta, fingers, tail / 2, difference, 2 * resistance)
         hand.append((positive - negative) / (state * int1.I / 2) - 1)
     expected = min(hand, key=abs)
-    print(f"  shifts by hand {100 * hand[0]:+.3f} % and {100 * hand[1]:+.3f} %, tool {100 * tool:+.3f} %")
+    print(f"  shifts written out {100 * hand[0]:+.3f} % and {100 * hand[1]:+.3f} %, tool {100 * tool:+.3f} %")
     assert tool == pytest.approx(expected, rel=1e-4, abs=1e-6)
 
     # with every unit in place the pair delivers exactly half of OTA2's state

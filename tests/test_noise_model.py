@@ -44,7 +44,7 @@ def test_degenerated_against_hand_figures(gm, gmb, resistance, hand):
     # must give the same density
     value = noise.degenerated(1e-24, gm, gmb, resistance, KT)
     print(f"gm {gm * 1e6:g} uS, gmb {gmb * 1e6:g} uS, R {resistance / 1e3:g} kohm: {value:.6e} A^2/Hz from the "
-          f"tool, {hand:.6e} A^2/Hz by hand")
+          f"tool, {hand:.6e} A^2/Hz written out")
     assert value == pytest.approx(hand, rel=1e-9)
 
 
@@ -106,7 +106,7 @@ def test_density_scales_with_count_and_gain_squared():
     scaled = dataclasses.replace(single, count=3, gain=0.5)
     base = noise.degenerated(9e-25, 40e-6, 16e-6, 40e3, KT)
     print(f"one device {noise.density(single, KT):.4e} A^2/Hz, three at gain 0.5 {noise.density(scaled, KT):.4e} "
-          f"A^2/Hz, 0.75 of it by hand {0.75 * base:.4e} A^2/Hz")
+          f"A^2/Hz, 0.75 of it written out {0.75 * base:.4e} A^2/Hz")
     assert noise.density(single, KT) == pytest.approx(base, rel=1e-12)
     assert noise.density(scaled, KT) == pytest.approx(0.75 * base, rel=1e-12)
     assert noise.density(dataclasses.replace(single, count=2), KT) == pytest.approx(2 * base, rel=1e-12)
@@ -117,7 +117,7 @@ def test_density_scales_with_count_and_gain_squared():
 @pytest.mark.parametrize("amplitude,hand", [(1.0, 70.0), (0.85, 68.5884)])
 def test_snr_against_a_hand_figure(amplitude, hand):
     value = noise.snr_db([1.0e-16, 0.6e-16], amplitude)
-    print(f"amplitude {amplitude:g} I: SNR {value:.4f} dB from the tool, {hand:.4f} dB by hand")
+    print(f"amplitude {amplitude:g} I: SNR {value:.4f} dB from the tool, {hand:.4f} dB written out")
     assert value == pytest.approx(hand, abs=1e-4)
 
 
@@ -199,7 +199,7 @@ def test_unit_resistance_of_the_sink_resistor():
 
     # two 9.05 um segments of 994.96 ohm/um with 963 ohm of heads each
     value = unit_resistance(units["res_sink"], design.kit)
-    print(f"res_sink: {value:.3f} ohm from the tool, 2 x (994.96 x 9.05 + 963) = 19934.776 ohm by hand")
+    print(f"res_sink: {value:.3f} ohm from the tool, 2 x (994.96 x 9.05 + 963) = 19934.776 ohm written out")
     assert value == pytest.approx(19934.776, rel=1e-9)
     with pytest.raises(DesignError, match="kit sky130"):
         unit_resistance(dataclasses.replace(units["res_sink"], w=0.5), design.kit)
@@ -503,7 +503,7 @@ def test_replica_carries_half_the_unit_current(block, corner):
     currents = block[corner]
     print(f"{corner} replica: {currents['replica'] * 1e6:.4f} uA simulated (its ref_p "
           f"{currents['replica_source'] * 1e6:.4f} uA, the vbp diode {currents['vbp_diode'] * 1e6:.4f} uA), "
-          f"I / 2 = {I / 2 * 1e6:.4f} uA by hand, ratio {ratio_gap(currents['replica'], I / 2):.4f}")
+          f"I / 2 = {I / 2 * 1e6:.4f} uA written out, ratio {ratio_gap(currents['replica'], I / 2):.4f}")
     assert within(currents["replica"], I / 2, MIRROR_BAR)
 
 
@@ -542,5 +542,5 @@ def test_stack_of_five_against_one_finger(compiled, tmp_path, corner):
     currents = printed(figures_of(log.read_text(errors="replace")), ["single", "stack"])
     ratio = ratio_gap(currents["single"], currents["stack"])
     print(f"{corner} at {STACK_GATE} V: one finger {currents['single'] * 1e6:.4f} uA, stack of five "
-          f"{currents['stack'] * 1e6:.4f} uA, ratio {ratio:.3f} against 5 by hand")
+          f"{currents['stack'] * 1e6:.4f} uA, ratio {ratio:.3f} against 5 written out")
     assert within(ratio, 5.0, MIRROR_BAR)

@@ -48,7 +48,7 @@ def test_variant_and_corner_polarity(sized):
 
 
 def test_bus_from_the_design_file(pmos, sized):
-    print("checking the PMOS bus against the design file's counts by hand")
+    print("checking the PMOS bus against the design file's counts written out")
     units = {unit.name: unit for unit in pmos.units}
     each = unit_resistance(units["res_sink"], pmos.kit)
     counts = pmos.counts
@@ -73,7 +73,7 @@ def test_source_resistor_in_the_stack(sized, corner):
     bare = int1.evaluate(dataclasses.replace(sized, bus=dataclasses.replace(sized.bus, source_ohm=0.0)), model)
     terms = dict(with_resistor["terms"])
     drop = int1.resistance(sized.bus.source_ohm, model.corner) * 2 / sized.bus.loads * int1.I
-    print(f"  drop {terms['source resistor'] * 1e3:.1f} mV, by hand {drop * 1e3:.1f} mV")
+    print(f"  drop {terms['source resistor'] * 1e3:.1f} mV, written out {drop * 1e3:.1f} mV")
     assert terms["source resistor"] == pytest.approx(drop, rel=1e-9)
     assert "source resistor" not in dict(bare["stacks"]["storage node"]["terms"])
 

@@ -335,7 +335,7 @@ def test_settling_error_at_ss_hot_written_out(frozen, corners):
     diode = frozen.bus.reference
     reference = gate_diode(table, diode.length, diode.fingers * table.width * frozen.bus.references, int1.I)
     tail = table.at(frozen.sizes["tail"].length, frozen.sizes["tail"].fingers * table.width, reference, 0.5)["id"]
-    print(f"tail at ss_hot: {tail / int1.I:.4f} I by hand, {figures['tail_units']:.4f} I by the tool")
+    print(f"tail at ss_hot: {tail / int1.I:.4f} I written out, {figures['tail_units']:.4f} I by the tool")
     assert figures["tail_units"] == pytest.approx(tail / int1.I, rel=1e-4)
 
     # the pair devices at (tail - s) / 2 and (tail + s) / 2, written out from the table
