@@ -219,6 +219,15 @@ def test_design_copy_scales_both_mims():
         {key: value for key, value in own.items() if key not in sweep.SCALED_KEYS}
 
 
+def test_design_copy_of_a_pmos_pair_reads_its_own_polarity():
+    # a design with PMOS pairs is evaluated on the swapped tables, so its own MIM gives back its own storage
+    design = DESIGN.parent / "attempts" / "pmos_sinks.toml"
+    own = tomllib.loads(design.read_text())["sizing"]
+    _, values = sweep.design_copy(design, own["c_mim_pf"], "build/tables")
+    print(f"pmos_sinks at its own {own['c_mim_pf']} pF: C_s {values['c_s_pf']:.6f} pF, file {own['c_s_pf']} pF")
+    assert values["c_s_pf"] == pytest.approx(own["c_s_pf"], rel=1e-5)
+
+
 def test_sizing_text_refuses_an_unclear_table():
     with pytest.raises(SweepError, match="set 0 times"):
         sweep.sizing_text("[sizing]\nc_pf = 1\n", {"c_mim_pf": 1.0})

@@ -177,8 +177,9 @@ def sweep_command(args):
 
     if args.figures:
         stored = sweep.load(args.figures)
-        if stored["design"] != args.design or [point["mim_pf"] for point in stored["points"]] != args.pf:
-            raise sweep.SweepError(f"{args.figures} holds {sweep.command_text(stored['design'], [point['mim_pf'] for point in stored['points']])}, not this sweep")
+        values = [point["mim_pf"] for point in stored["points"]]
+        if stored["design"] != args.design or values != args.pf:
+            raise sweep.SweepError(f"{args.figures} holds {sweep.command_text(stored['design'], values)}, not this sweep")
         table, figure = sweep.write(stored, args.out)
     else:
         table, figure, _ = sweep.run(args.design, args.pf, args.out, args.jobs, args.build, args.tables)

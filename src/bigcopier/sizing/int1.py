@@ -112,7 +112,8 @@ class Bus:
     conveyor_loads, dac and twin are the topology's counts. vbp_fingers and vbn_fingers count the gates on the
     two bias lines in units of the PMOS source's and the tail's finger, vbp_capacitance is a capacitor added on
     vbp. source_ohm is the nominal resistance under each source unit at a summing node, OTA1's, OTA2's and the
-    conveyor's own, each of which carries N I / 2 over loads. bias_branches holds (name, current in I) of supply branches that the topology adds or changes."""
+    conveyor's own, each of which carries N I / 2 over loads. bias_branches holds (name, current in I) of supply
+    branches that the topology adds or changes."""
     sink: Size = Size(2.0e-6, 2)
     sinks: int = 1
     trim: Size = Size(2.0e-6, 1)
@@ -366,11 +367,11 @@ TRIM_UNITS = 0.5
 
 
 def tail_current(design, corner):
-    """Current of each copier's tail, which mirrors a diode of its own unit at I with its drain at the tail role's
-    drain voltage. The diode's drain sits at its gate, about 1 V, so the tail carries a few percent less than
-    N I, and the off device of a pair at a large state loses that current and much of its gm. The diode is
-    taken as the tail's own size at N I, since a search may size the tail at another length than the bus's
-    reference."""
+    """Current of each copier's tail, read as the tail's own device on the gate it would have as a diode at N I,
+    with its drain at the tail role's drain voltage. The diode's drain sits at its gate, about 1 V, so the tail
+    carries a few percent less than N I, and the off device of a pair at a large state loses that current and
+    much of its gm. The tail's own size stands for the reference, since a search may size the tail at another
+    length than the bus's reference."""
     return corner.mirrored("tail", design.sizes["tail"], design.sizes["tail"], ROLES["tail"].vds, N)
 
 

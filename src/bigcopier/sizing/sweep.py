@@ -86,7 +86,7 @@ def design_copy(design_path, mim_pf, tables):
     """Text of a copy of the design file with OTA1's MIM set to mim_pf and OTA2's scaled by the same ratio, and
     c_pf and c_s_pf of the sizing tool at tt for that storage."""
     from bigcopier.design import load_design
-    from bigcopier.sizing.int1 import Corner, evaluate
+    from bigcopier.sizing.int1 import evaluate, model_corner
     from bigcopier.sizing.report import design_from_file
 
     design = load_design(design_path)
@@ -98,7 +98,7 @@ def design_copy(design_path, mim_pf, tables):
     ratio = mim_pf / own
     sized = design_from_file(design)
     trial = dataclasses.replace(sized, c_mim=sized.c_mim * ratio, c_mim_ota2=sized.c_mim_ota2 * ratio)
-    typical = evaluate(trial, Corner("tt", design.kit_name, tables, memory=sized.variant.memory))
+    typical = evaluate(trial, model_corner("tt", sized.variant, design.kit_name, tables))
     values = {"c_pf": typical["c_unit"] * 1e12, "c_s_pf": typical["storage"]["OTA1"] * 1e12,
               "c_mim_pf": mim_pf, "c_mim_ota2_pf": design.sizing["c_mim_ota2_pf"] * ratio}
     text = sizing_text(Path(design_path).read_text(), values, design_path)
