@@ -550,14 +550,17 @@ The four crossings were run once on A22 with the settling and noise benches (``b
      - 0.043
      - 70.74
    * - ff_hot_low
-     - refused, preloaded to 1.276 I (raw 0.913)
+     - fails, 0.913 against its own reference, which is preloaded to 1.276 I
      - 70.41
    * - ff_cold_slowpassive
-     - refused, preloaded to 1.322 I (raw 0.407)
+     - fails, 0.407 against its own reference, which is preloaded to 1.322 I
      - no figure, the total spectrum is not finite at 10 GHz
 
-At ff_hot_low the storage bus sinks sit in triode at the preloaded state, and the bus's conductance takes
-3.2 % of the state a copy (measured on A15). Both refusals stay in ``signoff/pending``.
+Row settling_error fails at ff_hot_low and ff_cold_slowpassive. There the reference's preload misses 1.35 I
+by more than 2 %, so the post script stops, and ``bigcopier attempts`` reads the step's errors against that
+reference from the runs' waveforms. Both are past 0.1 %. At ff_hot_low the storage bus sinks sit in triode at
+the preloaded state, and the bus's conductance takes 3.2 % of the state a copy (measured on A15). Both
+failures stay in ``signoff/pending`` under ``release2:crossings``.
 
 ``bigcopier bench`` starts ngspice with the kit's HSPICE compatibility (``set ngbehavior=hsa``), as signoff
 does. Without it the settling bench read the state 0.03 % lower at ff_cold.
